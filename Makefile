@@ -2,8 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-# Two jobs by default because the development machines are shared; CI passes its own count.
-JOBS ?= 2
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 ifeq ($(filter 1 2 3 4 5 6 7 8,$(JOBS)),)
 $(error JOBS must be a whole number from 1 to 8, not '$(JOBS)')
 endif
@@ -19,16 +18,24 @@ CELLS := $(SCHEMATICS:cells/%.sch=%)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist plots test clean
+.PHONY: all setup netlist plots test clean
 
 # TYPICAL RESULTS
-all: netlist
+all: setup netlist
 	$(PYTHON) scripts/typical_table.py -j $(JOBS) $(CONFIG)
 
 # PLOTS
 # Redraws doc/plots from the typical runs that the main job leaves in build/.
-plots:
+plots: setup
 	$(PYTHON) scripts/plots.py
+
+# PYTHON PACKAGES
+# The posts of every bench import numpy and scipy, so the packages come before any simulation.
+setup: build/python.stamp
+
+build/python.stamp: requirements.txt
+	$(PYTHON) -m pip install --disable-pip-version-check --root-user-action=ignore -q -r requirements.txt
+	@mkdir -p build && touch $@
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -53,7 +60,7 @@ build/xschem/%.spice: cells/%.sch $(SCHEMATICS) $(SYMBOLS) $(XSCHEMRC)
 	@! grep -n 'IS MISSING' $@ >&2 || { echo "error: $@ lacks a symbol" >&2; exit 1; }
 
 # TESTS
-test: netlist
+test: setup netlist
 	@echo "OPEN ITEMS (signoff/pending)"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none listed"; fi
 	@echo

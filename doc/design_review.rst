@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed by engineers who had no part in writing it. They were given the
-requirements and the plan, worked concrete cases by hand and reported only the faults they
-could show. Nothing was simulated in that review.
+The plan was reviewed by reviewers who had no part in writing it. They were given the
+requirements and the plan, worked concrete cases analytically and reported only the faults
+they could show. Nothing was simulated in that review.
 
 Each finding below names the case that fails, the fix we took and the run that covers it.
 Runs are named by their bench and by the row of the sign-off configuration that judges them.
@@ -140,8 +140,8 @@ Review of the first transistor cut
 The first cut changed the plan (a higher cancellation ratio, a larger drop under the
 common-mode replica, a cascoded bias mirror, a larger CMFB share of the loads and new
 device lengths). A reviewer with no part in the design got the requirements, the plan and
-the list of changes, and worked the cases below by hand. Nothing was simulated in that
-review. The measured figures beside the hand results come from ``signoff sim`` on the
+the list of changes, and worked the cases below analytically. Nothing was simulated in that
+review. The measured figures beside the analytic results come from ``signoff sim`` on the
 schematic.
 
 .. list-table::
@@ -157,7 +157,7 @@ schematic.
      - high
      - Wide loop gain at slow_hot. With fixed tails the gm/ID of both pairs falls to 0.84 of
        typical, wcs rppd raises Rf to 1.26 kOhm and β falls to 0.166, and r falls from 0.77 to
-       0.66. The hand result is 13.6 dB against 18 dB. Bench ``loop`` measured 13.8 dB.
+       0.66. The analytic result is 13.6 dB against 18 dB. Bench ``loop`` measured 13.8 dB.
      - Open. The cross-coupled tail must track temperature so that r stays near 0.75, and
        about 2.5 dB more must come from output resistance.
      - ``loop_gain_wide`` and ``loop_gain_mismatch``, both in ``signoff/pending``.
@@ -172,7 +172,7 @@ schematic.
    * - C3
      - medium
      - HD3 at 5 MHz, wide, slow_cold. The cross-coupled tail grew to 1.55 mA, so the pair's
-       third-harmonic current is about 8 µA a side and the hand result is -42.0 dBc against
+       third-harmonic current is about 8 µA a side and the analytic result is -42.0 dBc against
        -42 dBc. Bench ``hd3`` measured -45.9 dBc at slow_cold and -37.9 dBc at fast_hot.
      - Open. Running the pair at a larger current with a smaller width cuts its third
        harmonic at the same effective gm.
@@ -181,7 +181,7 @@ schematic.
      - low
      - Narrow noise at 85 C. The 3.75 kOhm Thevenin resistance at each tap reaches the input
        through the cross-coupled gm and adds about 5.6 pA/√Hz differential, which the plan's
-       budget divided away. The hand total is 6.9 pA/√Hz against 14 pA/√Hz.
+       budget divided away. The analytic total is 6.9 pA/√Hz against 14 pA/√Hz.
      - None needed now. Bench ``noise`` measured 6.9 pA/√Hz at typical and 7.1 pA/√Hz at
        slow_hot. A halved sense string would win back room for flicker noise.
      - ``noise_narrow``.
