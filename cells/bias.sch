@@ -14,6 +14,9 @@ C {ipin.sym} -800 -520 0 0 {name=p3 lab=iref}
 C {opin.sym} -800 -470 0 0 {name=p4 lab=nb}
 C {opin.sym} -800 -440 0 0 {name=p5 lab=pb}
 C {opin.sym} -800 -410 0 0 {name=p6 lab=vcm}
+C {ipin.sym} -800 -360 0 0 {name=p7 lab=wide}
+C {iopin.sym} -800 -310 0 0 {name=p8 lab=sinkp}
+C {iopin.sym} -800 -280 0 0 {name=p9 lab=sinkn}
 C {sg13g2_pr/rppd.sym} -500 -500 0 0 {name=R1 w=1e-6 l=23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 -530 0 0 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -500 -470 0 0 {name=l2 sig_type=std_logic lab=nb}
@@ -68,3 +71,54 @@ C {lab_pin.sym} 900 -350 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 900 -260 0 0 {name=C3 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 900 -290 0 0 {name=l33 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 900 -230 0 0 {name=l34 sig_type=std_logic lab=vss}
+T {SUMMING-NODE SINKS, WIDE RANGE ONLY} -500 0 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 100 0 0 {name=MSA l=2u w=14.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -480 70 0 1 {name=l101 sig_type=std_logic lab=sinkp}
+C {lab_pin.sym} -520 100 0 0 {name=l102 sig_type=std_logic lab=nbs}
+C {lab_pin.sym} -480 130 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -480 100 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {0.9 unit, 47 uA, lowers the wide-range input CM about 50 mV through Rf} -460 140 0 0 0.2 0.2 {}
+T {no larger: the OTA tail keeps 61 mV over VDSAT at fast_hot} -460 160 0 0 0.2 0.2 {}
+T {unit L holds the ratio over corners, gds 11 uS against 0.88 mS of Rf} -460 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=MSB l=2u w=14.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 70 0 1 {name=l105 sig_type=std_logic lab=sinkn}
+C {lab_pin.sym} -120 100 0 0 {name=l106 sig_type=std_logic lab=nbs}
+C {lab_pin.sym} -80 130 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 100 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {matched to MSA} -60 140 0 0 0.2 0.2 {}
+T {SINK GATE SWITCH} 400 0 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 70 0 1 {name=l109 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 100 0 0 {name=l110 sig_type=std_logic lab=wide}
+C {lab_pin.sym} 420 130 0 1 {name=l111 sig_type=std_logic lab=wideb}
+C {lab_pin.sym} 420 100 0 1 {name=l112 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 170 0 1 {name=l113 sig_type=std_logic lab=wideb}
+C {lab_pin.sym} 380 200 0 0 {name=l114 sig_type=std_logic lab=wide}
+C {lab_pin.sym} 420 230 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 200 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {local complement of wide} 460 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MT1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 70 0 1 {name=l117 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 680 100 0 0 {name=l118 sig_type=std_logic lab=wide}
+C {lab_pin.sym} 720 130 0 1 {name=l119 sig_type=std_logic lab=nbs}
+C {lab_pin.sym} 720 100 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 200 0 0 {name=MT2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 170 0 1 {name=l121 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 680 200 0 0 {name=l122 sig_type=std_logic lab=wideb}
+C {lab_pin.sym} 720 230 0 1 {name=l123 sig_type=std_logic lab=nbs}
+C {lab_pin.sym} 720 200 0 1 {name=l124 sig_type=std_logic lab=vdd}
+T {passes nb, carries only gate charge} 760 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 320 0 0 {name=MT3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 290 0 1 {name=l125 sig_type=std_logic lab=nbs}
+C {lab_pin.sym} 680 320 0 0 {name=l126 sig_type=std_logic lab=wideb}
+C {lab_pin.sym} 720 350 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 320 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {holds the sinks off in the narrow range} 760 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 100 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1100 70 0 0 {name=l129 sig_type=std_logic lab=sinkp}
+C {lab_pin.sym} 1100 130 0 0 {name=l130 sig_type=std_logic lab=vss}
+T {sink lines to the summing nodes} 1140 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 220 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1100 190 0 0 {name=l131 sig_type=std_logic lab=sinkn}
+C {lab_pin.sym} 1100 250 0 0 {name=l132 sig_type=std_logic lab=vss}

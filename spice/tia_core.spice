@@ -4,7 +4,7 @@
 * (cross-coupled pair), cmc against cmo (common-mode loop).
 .subckt tia_core vdd vss iref wide inp inn gp gn outp outn xgp xgn tapp tapn cmo cmc
 xcore vdd vss gp gn outp outn nb pb vcm cmc cmo xgp xgn tapp tapn wide ota_core
-xbias vdd vss iref nb pb vcm bias
+xbias vdd vss iref nb pb vcm wide inp inn bias
 xbankp inp outp wide vdd vss fbbank
 xbankn inn outn wide vdd vss fbbank
 .ends tia_core

@@ -50,3 +50,41 @@ The cross-coupled tail current is fixed, so its gm follows 1/T while the output 
 - Tried (scratch): an emulated tail current with 58% of it proportional to absolute temperature held r between 0.70 and 0.80 over the five corners.
 - Tried (scratch): a PTAT share from a degenerated mirror (VGS difference of two NMOS devices over an rppd) was too process dependent, 30 uA at slow_cold against 55 uA at fast_hot.
 - Not fixed in this cut. The rows stay in `signoff/pending` with their figures.
+
+## HD3 at fast_hot
+
+The first cut gave -37.9 dBc at fast_hot against -42 dBc. Rf holds the summing nodes at the output common mode, so the input pair's VDS equals its own VGS. The cross-coupled gates sit at the output common mode too, so that pair's VDS is its VGS as well. At fast_hot both pairs sat 32 mV below VDSAT at the negative peak of a 0.5 Vppd output (bench `op`, rows input_pair_headroom and xc_pair_headroom).
+
+- Fix: a sink of 47 uA on each summing node in the wide range, an `nb` mirror in the bias cell whose gate is switched to vss in the narrow range. It lowers the wide input common mode by 48 to 59 mV, and the input pair's margin at fast_hot rises from -31.9 mV to +9.6 mV. HD3 is then -42.8 dBc at fast_hot and -45.6 dBc or better elsewhere (bench `hd3`).
+- The sink cannot be larger. The OTA tail's margin falls from 101.9 mV to 60.9 mV at fast_hot (bench `op`), and twice the sink leaves it 7 mV (scratch).
+
+We found the dominant term by removing one term at a time. Bench figures come from `signoff sim signoff/adavir.toml BENCH --corner C --samples 0 --at wide=1` on the schematic. Scratch figures come from the same command on an edited copy outside the repository. "Tail off" shrinks M4A and M4B to 0.15 um. "xc VDS +50 mV" puts an ideal 50 mV source in series with each cross-coupled gate, which lowers `xtail` and nothing else. "Resized" stands for the cross-coupled rework: inner sense segments in rsil (1 um x 708 um), fixed loads 2064 um / 1 um, M3A and M3B at 360 um with a 2.25 mA wide tail.
+
+| HD3, wide (dBc) | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| first cut (bench) | -52.1 | -45.9 | -49.2 | -49.5 | -37.9 |
+| first cut, tail off (scratch) | -65.5 | -55.3 | -49.7 | -73.3 | -43.5 |
+| with sink (bench) | -51.8 | -45.6 | -49.4 | -49.1 | -42.8 |
+| with sink, tail off (scratch) | -65.9 | -55.0 | -50.0 | -71.9 | -52.5 |
+| with sink, xc VDS +50 mV (scratch) | -51.8 | -45.3 | -49.7 | -48.8 | -48.3 |
+| with sink, M3 at 360 um and 2.25 mA only (scratch) | -52.1 | -46.6 | -49.2 | -51.1 | -44.1 |
+| resized, no sink (scratch) | -52.7 | -48.8 | -47.2 | -57.1 | -38.1 |
+| resized with sink (scratch) | -52.5 | -48.5 | -47.3 | -56.5 | -44.1 |
+| resized with sink, tail off (scratch) | -66.3 | -51.2 | -46.3 | -72.8 | -54.2 |
+| resized with sink, xc VDS +50 mV (scratch) | -52.9 | -48.4 | -47.7 | -56.5 | -47.7 |
+
+At slow_hot we also raised the supply from 1.08 V to 1.2 V, which gives only the PMOS loads more room. With the sink it gave -52.5 dBc, and -60.5 dBc with the tail off (scratch). The resized copy gave -50.0 dBc and -59.9 dBc.
+
+The dominant term after the sink is:
+
+- fast_hot: the cross-coupled pair, mostly its drain headroom. Its margin stays at -32.0 mV because the sink does not move it, and 50 mV more VDS gains 5.5 dB. The input pair's own term is below -52 dBc.
+- typical, slow_cold and fast_cold: the cross-coupled pair's own transconductance. The tail off gains 9 to 23 dB while more VDS gains nothing, and a higher current density helps at cold.
+- slow_hot: the PMOS loads' headroom at 1.08 V. The tail off gains 0.6 dB and the higher supply 3.1 dB.
+
+Side effects of the sink, all bench runs:
+
+- The input pair's output conductance falls with its larger VDS, so r rises by 0.028 to 0.037 and the wide loop gain by 0.9 to 2.7 dB at every corner (benches `xc` and `loop`). r went from 0.900 to 0.936 at fast_cold and the loop gain from 13.8 dB to 14.7 dB at slow_hot. The narrow range does not change. In the resized copy r at fast_cold went from 0.773 to 0.803 (scratch), so the wide cross-coupled tail must absorb about 4 %.
+- The OTA tail loses 79 to 91 uA at its lower VDS, so the supply current rises by only 2 to 14 uA. Power at typical is 9.66 mW wide and 9.33 mW narrow (bench `power`).
+- noise_narrow at 85 C is unchanged within 0.05 % (6.89, 7.11 and 6.67 pA/rtHz at typical, slow_hot and fast_hot). Phase margins and start-up at fast_hot and slow_cold moved by at most 1.9 deg and 0.6 mV (benches `stability` and `startup`, both ranges).
+
+Not fixed: xc_pair_headroom is -32.0 mV at fast_hot in the wide range. The higher density takes it to only -1.1 mV (scratch), because VDSAT rises with VGS. A lower DC level on the cross-coupled gates would fix it. The narrow range, where the sinks are off, prints -30.1 mV for the input pair and -38.0 mV for the cross-coupled pair at fast_hot, and has no linearity row.
