@@ -16,13 +16,13 @@ C {iopin.sym} -700 -310 0 0 {name=p6 lab=outn}
 C {ipin.sym} -700 -260 0 0 {name=p7 lab=nb}
 C {ipin.sym} -700 -230 0 0 {name=p8 lab=pb}
 C {ipin.sym} -700 -200 0 0 {name=p9 lab=cmc}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -300 0 0 {name=M1A l=0.75u w=2400u ng=240 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -300 0 0 {name=M1A l=0.85u w=2720u ng=272 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -330 0 1 {name=l1 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -420 -300 0 0 {name=l2 sig_type=std_logic lab=gp}
 C {lab_pin.sym} -380 -270 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -380 -300 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {gm/ID 18 at 2.9 mA, L=0.75u trades ro against Miller capacitance} -520 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -300 0 0 {name=M1B l=0.75u w=2400u ng=240 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm/ID 18 at 3 mA, L=0.85u trades ro against Miller capacitance} -520 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -300 0 0 {name=M1B l=0.85u w=2720u ng=272 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -330 0 1 {name=l5 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -120 -300 0 0 {name=l6 sig_type=std_logic lab=gn}
 C {lab_pin.sym} -80 -270 0 1 {name=l7 sig_type=std_logic lab=tail}
@@ -34,13 +34,13 @@ C {lab_pin.sym} -270 -100 0 0 {name=l10 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -230 -70 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -230 -100 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {120 units of the nb diode, 6 mA, L=2u because its gds sets the CM output resistance} -200 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MFA l=0.5u w=1032u ng=258 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MFA l=1u w=1920u ng=240 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 -400 0 0 {name=l14 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 220 -370 0 1 {name=l15 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 220 -400 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {fixed share, 43 units of the pb diode (2.15 mA)} 260 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MFB l=0.5u w=1032u ng=258 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fixed share, 2.2 mA (57 %), L=1u for ro, width set by simulation} 260 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MFB l=1u w=1920u ng=240 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -430 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 -400 0 0 {name=l18 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 520 -370 0 1 {name=l19 sig_type=std_logic lab=outn}

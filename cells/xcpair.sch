@@ -16,30 +16,30 @@ C {ipin.sym} -700 -340 0 0 {name=p5 lab=xgp}
 C {ipin.sym} -700 -310 0 0 {name=p6 lab=xgn}
 C {ipin.sym} -700 -260 0 0 {name=p7 lab=nb}
 C {ipin.sym} -700 -230 0 0 {name=p8 lab=wide}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -350 0 0 {name=M3A l=0.75u w=620u ng=62 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -350 0 0 {name=M3A l=0.75u w=480u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -380 0 1 {name=l1 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -420 -350 0 0 {name=l2 sig_type=std_logic lab=xgp}
 C {lab_pin.sym} -380 -320 0 1 {name=l3 sig_type=std_logic lab=xtail}
 C {lab_pin.sym} -380 -350 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {replica density, 0.78 mA wide, gate from the outn-side tap} -520 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -350 0 0 {name=M3B l=0.75u w=620u ng=62 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.86 mA wide at 1.4x the replica density for a wider linear range, gate from the outn-side tap} -520 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -350 0 0 {name=M3B l=0.75u w=480u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -380 0 1 {name=l5 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -120 -350 0 0 {name=l6 sig_type=std_logic lab=xgn}
 C {lab_pin.sym} -80 -320 0 1 {name=l7 sig_type=std_logic lab=xtail}
 C {lab_pin.sym} -80 -350 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {matched to M3A} -60 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -100 0 0 {name=M4A l=2u w=400u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -100 0 0 {name=M4A l=2u w=432u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -130 0 1 {name=l9 sig_type=std_logic lab=xtail}
 C {lab_pin.sym} -420 -100 0 0 {name=l10 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -380 -70 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 -100 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {25 units, 1.25 mA, r near 0.77 with the narrow bank} -520 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -100 0 0 {name=M4B l=2u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {27 units, 1.35 mA, narrow r 0.79 at typical} -520 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -100 0 0 {name=M4B l=2u w=120u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -130 0 1 {name=l13 sig_type=std_logic lab=xtail}
 C {lab_pin.sym} -120 -100 0 0 {name=l14 sig_type=std_logic lab=nbw}
 C {lab_pin.sym} -80 -70 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 -100 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {6 more units for the lower wide-range load} -60 -40 0 0 0.2 0.2 {}
+T {7.5 more units for the lower wide-range load, wide r 0.79 at typical} -60 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 -400 0 0 {name=l18 sig_type=std_logic lab=wide}
