@@ -43,10 +43,45 @@ The summing nodes follow the output common mode through Rf, so the input pair ac
 
 At slow_cold the transmission gate in series with Rb has about 0.5 V of gate drive. At 80 um / 320 um it reads 18 Ohm at typical and up to 129 Ohm at slow_cold with the summing node at 0.55 V (scratch runs of the bank alone), against a wish of 20 Ohm of spread. The summing node actually sits at 0.73 V at slow_cold (bench `op`), where the switch reads about 24 Ohm. The PMOS wells sit on `sum`, which removes their body effect.
 
-## Cancellation ratio follows temperature (open)
+## Cancellation ratio follows temperature
 
-The cross-coupled tail current is fixed, so its gm follows 1/T while the output conductance that it cancels does not. Scratch runs at the prototype sizes gave r from 0.66 at slow_hot to 0.91 at fast_cold. With the present sizes bench `loop` gives 13.8 dB at slow_hot against 18 dB.
+The cross-coupled tail current is fixed, so its gm follows 1/T while the output conductance that it cancels does not. Scratch runs at the prototype sizes gave r from 0.66 at slow_hot to 0.91 at fast_cold. With the first-cut sizes bench `loop` gave 13.8 dB at slow_hot against 18 dB.
 
 - Tried (scratch): an emulated tail current with 58% of it proportional to absolute temperature held r between 0.70 and 0.80 over the five corners.
 - Tried (scratch): a PTAT share from a degenerated mirror (VGS difference of two NMOS devices over an rppd) was too process dependent, 30 uA at slow_cold against 55 uA at fast_hot.
-- Not fixed in this cut. The rows stay in `signoff/pending` with their figures.
+- Fix: the inner sense-string segments R2A and R2B are rsil (0.5 um x 368 um, one straight strip each), the outer ones stay rppd. The tap ratio at 1 MHz runs from 0.203 at fast_cold to 0.287 at slow_hot (scratch, tap voltages read from the deck of bench `ac`). The fixed loads moved to L = 1 um, the input devices to L = 0.85 um, and the pair to 480 um with a 1.73 mA wide and 1.35 mA narrow tail.
+- Result (bench `xc`, `signoff sim signoff/adavir.toml xc --corner C --samples 0`, schematic): r from 0.752 to 0.794 wide and 0.755 to 0.791 narrow. Bench `loop` gives 18.4 dB (slow_hot) to 21.3 dB (fast_cold) wide. With 60 samples the worst r at fast_cold is 0.755 wide and 0.758 narrow, and the least loop gain 17.9 dB at slow_hot and 19.7 dB at slow_cold.
+- Typical now holds the highest r in both ranges, so the project row `cancellation_corners` sets the tail current, and the worst sample at fast_cold lands near 0.76 rather than 0.78.
+
+## Dense cross-coupled pair starved its tail
+
+With the pair at 360 um and a 2.25 mA wide tail (3.1 uA/um), bench `op` gave the cross-coupled tail 36.5 mV above VDSAT at fast_hot, wide, against 50 mV for `tail_headroom`. The pair's VGS sat 57 mV above the replica's.
+
+- Fix: 480 um at 1.73 mA wide (1.8 uA/um, 1.4 times the replica's density). Bench `op` then gives 77 mV at fast_hot wide and at least 99 mV elsewhere.
+
+## Sense-string taps under-compensated after the pair was resized
+
+The smaller, denser pair changed the gate load on the taps. With C1 = 1.02 pF the tap ratio at typical fell from 0.250 at 1 MHz to 0.220 above 30 MHz (scratch, from the deck of bench `ac`), so R1 C1 was short of R2 (C2 + Cgg).
+
+- Fix: C1A and C1B at 1.16 pF, which gives 0.250 to 0.251 from 1 MHz to 1 GHz at typical. The effective gate load is about 3.1 pF, Miller included. The caps follow the cap_cmim corner and the gate does not, so above 30 MHz the ratio reads 0.22 at the fast corners and 0.27 to 0.28 at the slow ones.
+- The extra cancellation at high frequency raised bw_wide to 51.6 MHz at typical and 64.5 MHz at fast_cold (bench `ac`), so Ca went from 1.8 pF to 2.36 pF and Cb from 2.8 pF to 2.92 pF. Bench `ac` then gives 32.6 to 50.4 MHz wide and 4.25 to 5.91 MHz narrow.
+
+## Common-mode phase margin fell with the long fixed loads
+
+The fixed loads at L = 1 um raise the common-mode output resistance, hence the common-mode loop gain and its crossover. Bench `stability` gives 46.3 deg at fast_cold narrow, against 51.4 deg with the same circuit and the fixed loads at L = 0.5 um.
+
+- Not fixed: the row (45 deg) is met at every corner, and the 57 % / 43 % split of the load current was kept. The margin is thin for the extraction.
+
+## Third harmonic at fast_hot (open)
+
+Bench `hd3` gives -36.5 dBc at fast_hot against -42 dBc, and -46.8 to -55.0 dBc at the other corners. The cause is the input pair's VDS at the negative output peak (design review, finding F2), which the cross-coupled pair's density does not cure.
+
+- Tried (scratch, deck of bench `hd3` with ideal 90 uA sinks on `inp` and `inn`): -43.8 dBc at fast_hot, -46.7 to -54.1 dBc elsewhere.
+- Not fixed in these cells. The range-switched sinks belong in the bias cell.
+
+## Summing-node sinks raise the wide cancellation ratio
+
+The same ideal 90 uA sinks lower the input common mode by about 100 mV, so the input devices' gds falls. The wide r rises to 0.81 (fast_cold) to 0.86 (typical) and the wide loop gain to 21.6 to 24.4 dB (scratch, decks of benches `xc` and `loop`).
+
+- With M4B cut from 15 to 6 fingers and the sinks in place, r reads 0.751 (fast_cold) to 0.794 (typical), the loop gain 19.0 dB at slow_hot and HD3 -44.2 dBc at fast_hot (scratch).
+- Not applied here, because the sinks are not in this branch. M4B must be cut when they land.
