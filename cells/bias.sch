@@ -57,10 +57,10 @@ C {lab_pin.sym} 380 -370 0 0 {name=l24 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 420 -340 0 1 {name=l25 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 420 -370 0 1 {name=l26 sig_type=std_logic lab=vss}
 T {replica of M1A at 1/60 of its width and current} 440 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -230 0 0 {name=R2 w=1e-6 l=26.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -230 0 0 {name=R2 w=1e-6 l=27.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -260 0 0 {name=l27 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 400 -200 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {about 0.33 V, the tails' VDS, puts vcm at 0.66 V} 430 -240 0 0 0.2 0.2 {}
+T {about 0.35 V, puts the outputs at 0.66 V and the fast_hot tails 58 mV over VDSAT} 430 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 -500 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 900 -530 0 0 {name=l29 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 900 -470 0 0 {name=l30 sig_type=std_logic lab=vss}

@@ -55,7 +55,7 @@ C {lab_pin.sym} 220 -350 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {sense side, replica density} 240 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -350 0 0 {name=M5B l=0.75u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -380 0 1 {name=l21 sig_type=std_logic lab=cmo}
-C {lab_pin.sym} 480 -350 0 0 {name=l22 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 480 -350 0 0 {name=l22 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 520 -320 0 1 {name=l23 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} 520 -350 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {reference side} 540 -300 0 0 0.2 0.2 {}
@@ -86,3 +86,28 @@ C {lab_pin.sym} 900 -350 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1100 -500 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1100 -530 0 0 {name=l41 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} 1100 -470 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {TAP LEVEL SHIFT} -500 100 0 0 0.4 0.4 {}
+T {Each tap sits about 33 mV below its output, so the cross-coupled pair keeps that much more VDS
+at the negative output peak. M8C and R3 lower the reference by the same drop, so the outputs stay at vcm.} -500 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=M8A l=2.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 170 0 1 {name=l60 sig_type=std_logic lab=tapp}
+C {lab_pin.sym} -420 200 0 0 {name=l61 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -380 230 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 200 0 1 {name=l63 sig_type=std_logic lab=vss}
+T {1/23 unit, 2.2 uA through R1A, long L for matching} -360 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 200 0 0 {name=M8B l=2.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 170 0 1 {name=l64 sig_type=std_logic lab=tapn}
+C {lab_pin.sym} -120 200 0 0 {name=l65 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -80 230 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 200 0 1 {name=l67 sig_type=std_logic lab=vss}
+T {matched to M8A} -60 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=R3 w=1e-6 l=57.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 170 0 0 {name=l68 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 200 230 0 0 {name=l69 sig_type=std_logic lab=vref}
+T {copy of R1A, so the two drops track} 230 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=M8C l=2.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 170 0 1 {name=l70 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 480 200 0 0 {name=l71 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 520 230 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 200 0 1 {name=l73 sig_type=std_logic lab=vss}
+T {matched to M8A} 540 220 0 0 0.2 0.2 {}
