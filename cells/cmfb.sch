@@ -6,7 +6,6 @@ S {}
 E {}
 T {SENSE STRING WITH TAPS AT 1/4 OF THE SWING} -500 -620 0 0 0.4 0.4 {}
 T {ERROR AMPLIFIER} 200 -620 0 0 0.4 0.4 {}
-T {WIRE LOADS} 900 -620 0 0 0.4 0.4 {}
 T {A rising output common mode steers the tail toward M5A, so the cmo diode current and the
 mirrored load current fall. cmo must stay on the reference side.} 200 -120 0 0 0.25 0.25 {}
 C {iopin.sym} -800 -600 0 0 {name=p1 lab=vdd}
@@ -76,12 +75,3 @@ C {lab_pin.sym} 330 -220 0 0 {name=l34 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 370 -190 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 370 -220 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {8 units, 0.4 mA} 390 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -500 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 900 -530 0 0 {name=l37 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 900 -470 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 -380 0 0 {name=C4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 900 -410 0 0 {name=l39 sig_type=std_logic lab=cmo}
-C {lab_pin.sym} 900 -350 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 -500 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1100 -530 0 0 {name=l41 sig_type=std_logic lab=ctail}
-C {lab_pin.sym} 1100 -470 0 0 {name=l42 sig_type=std_logic lab=vss}

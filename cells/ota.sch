@@ -6,7 +6,6 @@ S {}
 E {}
 T {INPUT PAIR AND TAIL} -400 -520 0 0 0.4 0.4 {}
 T {LOADS} 200 -520 0 0 0.4 0.4 {}
-T {WIRE LOADS} 900 -520 0 0 0.4 0.4 {}
 C {iopin.sym} -700 -500 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -470 0 0 {name=p2 lab=vss}
 C {ipin.sym} -700 -420 0 0 {name=p3 lab=gp}
@@ -58,24 +57,3 @@ C {lab_pin.sym} 480 -200 0 0 {name=l26 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 520 -170 0 1 {name=l27 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 520 -200 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {matched to MCA} 560 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -400 0 0 {name=C1 model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 900 -430 0 0 {name=l29 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 900 -370 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {output bus to bank, sense string, next stage} 940 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -280 0 0 {name=C2 model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 900 -310 0 0 {name=l31 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 900 -250 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 -160 0 0 {name=C3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 900 -190 0 0 {name=l33 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 900 -130 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {gate bus from summing node} 940 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -40 0 0 {name=C4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 900 -70 0 0 {name=l35 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 900 -10 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 -400 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1100 -430 0 0 {name=l37 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1100 -370 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 -280 0 0 {name=C6 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1100 -310 0 0 {name=l39 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 1100 -250 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {cmc runs to both load arrays} 1140 -290 0 0 0.2 0.2 {}

@@ -7,7 +7,6 @@ E {}
 T {CROSS-COUPLED PAIR} -400 -520 0 0 0.4 0.4 {}
 T {TAIL, SECOND BRANCH FOR THE WIDE RANGE} -400 -200 0 0 0.4 0.4 {}
 T {GATE SWITCH} 300 -520 0 0 0.4 0.4 {}
-T {WIRE LOADS} 900 -520 0 0 0.4 0.4 {}
 C {iopin.sym} -700 -500 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -470 0 0 {name=p2 lab=vss}
 C {iopin.sym} -700 -420 0 0 {name=p3 lab=outp}
@@ -68,13 +67,3 @@ C {lab_pin.sym} 580 -180 0 0 {name=l34 sig_type=std_logic lab=wideb}
 C {lab_pin.sym} 620 -150 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -180 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {holds M4B off in the narrow range} 660 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -400 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 900 -430 0 0 {name=l37 sig_type=std_logic lab=xgp}
-C {lab_pin.sym} 900 -370 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {tap lines from the sense string} 940 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -280 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 900 -310 0 0 {name=l39 sig_type=std_logic lab=xgn}
-C {lab_pin.sym} 900 -250 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 -160 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 900 -190 0 0 {name=l41 sig_type=std_logic lab=xtail}
-C {lab_pin.sym} 900 -130 0 0 {name=l42 sig_type=std_logic lab=vss}
