@@ -19,7 +19,7 @@ CELLS := $(SCHEMATICS:cells/%.sch=%)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist plots test clean
+.PHONY: all netlist layout layout-plot plots test clean
 
 # TYPICAL RESULTS
 all: netlist
@@ -52,8 +52,27 @@ build/xschem/%.spice: cells/%.sch $(SCHEMATICS) $(SYMBOLS) $(XSCHEMRC)
 	@grep -Eq '^[A-Za-z]' $@ || { echo "error: $@ holds no device" >&2; exit 1; }
 	@! grep -n 'IS MISSING' $@ >&2 || { echo "error: $@ lacks a symbol" >&2; exit 1; }
 
+# LAYOUT
+# Magic draws ota_core from the kit's generators. Its GDS lacks EXTBlock on the rppd resistors,
+# which layout/extblock.py adds.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/ota_core.gds
+
+build/layout/ota_core.gds: layout/ota_core.tcl layout/extblock.py $(MAGICRC)
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_core.tcl \
+	  < /dev/null > build/layout_magic.log 2>&1 \
+	  || { cat build/layout_magic.log >&2; exit 1; }
+	@test -s $@ || { echo "error: Magic wrote no $@" >&2; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+layout-plot: build/layout/ota_core.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/plots/ota_core_layout.png
+
 # TESTS
-test: netlist
+test: netlist layout
 	@echo "OPEN ITEMS (signoff/pending)"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none listed"; fi
 	@echo

@@ -50,3 +50,23 @@ The cross-coupled tail current is fixed, so its gm follows 1/T while the output 
 - Tried (scratch): an emulated tail current with 58% of it proportional to absolute temperature held r between 0.70 and 0.80 over the five corners.
 - Tried (scratch): a PTAT share from a degenerated mirror (VGS difference of two NMOS devices over an rppd) was too process dependent, 30 uA at slow_cold against 55 uA at fast_hot.
 - Not fixed in this cut. The rows stay in `signoff/pending` with their figures.
+
+## Layout of ota_core: DRC and LVS traps
+
+The first full build of `layout/ota_core.tcl` (`make layout`) was checked with `signoff run signoff/ota_core.toml --only drc,lvs`.
+
+- Metal1 area (M1.d, 0.09 um²): 1005 errors on the gate contacts of the L = 0.5 um PMOS rows that no bus reaches. The kit's contact metal there is 0.46 um by 0.16 um. Fix: every gate contact in a row gets its metal1 grown 0.14 um away from the diffusion. The same rule then flagged the unused lower gate contact of the five single transistors (0.26 um by 0.16 um), which now gets a 0.4 um tall pad.
+- LVS refused the schematic because it held the `cap_cpara` wire loads of `ota`, `xcpair` and `cmfb`, which are ideal elements. They were removed, since the extraction now carries the wiring.
+- LVS found no rppd in the layout: Magic writes the rppd cells without EXTBlock (111/0), so the resistors were extracted as wires. Fix: `layout/extblock.py` adds EXTBlock over each resistor body and its heads, grown 0.18 um like the pSD that Magic writes there.
+- The kit's via procedures (`sg13g2::via1_draw` and the others) read the box in internal units and refused every via while the script ran in microns. The script now switches to internal units around those calls.
+- Symmetry, read from `signoff extract signoff/ota_core.toml`: the load rows first had their single gate bus above the row, so `outn` lay next to `cmc` and `outp` did not. Each port line also ran up to a label at the top of the block on the left side only, which gave `gn` to `xgp` 13.8 fF against 0.9 fF for `gp` to `xgn`. Matched rows now take the first device's gates from above and the second's from below, the right channel takes the left one's order with p and n exchanged, and each port is labelled at the end of its own line. The totals are now 1378 fF on `outp` and 1384 fF on `outn`, 599 fF on each input gate and 190 fF on each cross-coupled gate. What remains is in the schematic: C1A has its top plate on `outp` and C1B its bottom plate on `outn`, and C2A and C2B likewise, so `outn` has 4.4 fF more to `vss` and `tapp` 4.6 fF more to `mid` than their partners.
+- The latch-up rule (LU.a, every p+ diffusion within 20 um of an n tie) held at today's sizes but failed on a trial build of the table with the fixed loads at 2064 um / 1 um, the cross-coupled pair at 360 um and the inner sense segments in rsil (1 um by 708 um in six pieces): the fixed-load array grew to ten rows with its well ties only around the edge. The script now puts a well tie strip across the PMOS arrays every three rows. That trial layout then passed the kit's KLayout deck (`run_drc.py`, one thread, outside the project); its LVS was not run, because no schematic of those sizes exists yet.
+
+## Extracted core against the schematic
+
+With the layout above in `signoff/adavir.toml`, `signoff sim signoff/adavir.toml xc --corner typical --samples 0 --at wide=1` gives r = 0.764 (schematic with wire loads 0.765), but bench `ac` at the same corner gives a wide bandwidth of 33.2 MHz against the schematic's 39.6 MHz, 29.6 MHz at slow_hot against 30 MHz (schematic 35.2 MHz) and 31.0 MHz at slow_cold (schematic 37.6 MHz).
+
+- Cause, read from `signoff extract signoff/ota_core.toml`: each output carries about 1.03 pF of wiring against the 60 fF that the schematic estimated. Most of it lies between the metal1 columns of the fingers, which is inside the arrays: 334 fF to `vdd` in the PMOS loads, 150 fF to `tail` in the input pair, 104 fF to the input gate and 98 fF to `pb`. The cross-coupled gates `xgp`/`xgn` carry 164 fF each and the taps `tapp`/`tapn` about 95 fF (20 fF estimated in all), which adds about 0.24 pF to the 3.1 pF below each tap. By that estimate, not simulated on its own, the tap ratio at high frequency falls about 8 % below 1/4.
+- Tried: the first cut of the layout had 1.38 pF on each output and gave 31.8 MHz at typical. Narrower metal2 tracks over the rows (1.5 um) and channel lines with `tail` between `outp` and `outn` brought it to 1.03 pF and 33.2 MHz.
+- Not fixed in the layout. The bypass capacitors and Ca of the bank must be re-centred for the extracted wiring, together with the re-sizing of the cells.
+- The cancellation ratio on the extraction (`signoff run signoff/ota_core.toml`, row `cancellation_ratio`) is 0.764 at typical, 0.648 to 0.655 at slow_hot and 0.899 to 0.908 at fast_cold, as on the schematic, so that row fails at fast_cold for the reason given in the entry on the cancellation ratio above.
