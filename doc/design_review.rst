@@ -130,9 +130,9 @@ The last row comes from a second review.
      - The extraction replaces ``ota_core`` in every row except the mismatch rows. Mismatch
        rows are judged on the schematic with estimated wire loads and one instance per matched
        device, never on the extraction.
-     - Not built yet, because nothing is drawn. Once a layout exists, the cover is
-       ``loop_gain_mismatch``, ``cancellation_mismatch``, ``latch_differential_mismatch`` and
-       ``latch_common_mode_mismatch`` run on the schematic.
+     - Withdrawn by F6 below. The kit scales the per-instance spread of the threshold and
+       mobility by the instance's own area, so a device split into fingers keeps its spread,
+       and the mismatch rows now run on the extraction like every other row.
 
 Review of the first transistor cut
 ----------------------------------
@@ -185,3 +185,82 @@ schematic.
      - None needed now. Bench ``noise`` measured 6.9 pA/√Hz at typical and 7.1 pA/√Hz at
        slow_hot. A halved sense string would win back room for flicker noise.
      - ``noise_narrow``.
+
+Review of the first cut's measurements
+--------------------------------------
+
+The first cut was run at the five corners with ``signoff sim`` on its schematic, and a
+reviewer with no part in the design worked the failing rows analytically from those figures
+and the netlists. The fixes below were then built and measured. Figures in the last column
+come from ``signoff sim signoff/adavir.toml`` on the schematic with wire loads, nominal
+sample unless a row names its 60 samples, before ``ota_core`` was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 37 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - Cancellation window. At a fixed tail current every gm follows 1/T while every gds stays
+       within 10 %, so r fell to 0.65 at slow_hot (13.8 dB of loop gain) and rose to 0.90 at
+       fast_cold. Counting the pair's own gds, 18 dB at slow_hot needs r ≥ 0.79, while the
+       worst sample at fast_cold must stay at or below 0.8, so the window in r was empty.
+     - The tap ratio carries the tracking. The inner sense-string segments are rsil
+       (+3100 ppm/K) and the outer ones rppd, so k runs from 0.20 at fast_cold to 0.29 at
+       slow_hot at 1 MHz while the bypass capacitors hold 1/4 at high frequency. The fixed
+       loads moved to L = 1 µm and the input devices to L = 0.85 µm.
+     - ``loop_gain_wide`` (18.7 to 21.6 dB), ``loop_gain_mismatch`` (18.4 dB worst of 60 at
+       slow_hot), ``cancellation_mismatch`` (0.757 worst of 60 at fast_cold) and the project
+       row ``cancellation_corners``, which prints r at every corner in both ranges (0.750 to
+       0.791), all from benches ``loop`` and ``xc``.
+   * - F2
+     - high
+     - HD3 at fast_hot, −37.9 dBc. Rf holds the summing nodes at the output common mode, so
+       the input pair's VDS equals its VGS, 0.25 V at fast_hot and about 0.12 V at the negative
+       output peak. The cross-coupled gates sit at the output common mode too.
+     - A 47 µA sink on each summing node in the wide range, mirrored from ``nb`` and switched
+       off in the narrow range, lowers the input common mode by about 50 mV. A 2.2 µA sink on
+       each tap holds the cross-coupled gates 33 mV below the outputs, and the same drop in
+       front of the error pair's reference keeps the outputs at ``vcm``. The cross-coupled
+       devices run at 1.4 times the replica's density.
+     - ``hd3_wide`` at every corner (−45.5 dBc at fast_hot, −54.4 dBc at fast_cold), and the
+       project rows ``input_pair_headroom`` and ``xc_pair_headroom`` of bench ``op``, which
+       print each pair's VDS less VDSAT at the negative output peak.
+   * - F3
+     - medium
+     - The output common mode follows the replica's VGS, 0.58 V at fast_hot and 0.73 V at
+       slow_cold against the specification's 0.66 V. No bench current or supply gives a better
+       fixed level, because an rppd drop spreads ±10 %.
+     - The tracking is kept, because it holds every tail at the same VDS. Bench ``op`` prints
+       the output common mode at every corner, and the README gives its range.
+     - ``output_cm_mv`` of bench ``op`` (0.578 V at fast_hot to 0.737 V at slow_cold, wide).
+   * - F4
+     - medium
+     - The README's main command failed on a fresh machine, because only ``.ci/run`` installed
+       scipy, and took about 9 minutes at two jobs because the typical table also ran the
+       60-sample rows.
+     - ``make`` installs its Python packages first, leaves the mismatch samples to the sign-off
+       run, uses up to eight cores and prints the table that ``signoff sim`` writes.
+     - ``.ci/run`` runs both README commands from a clean clone with an empty HOME.
+   * - F5
+     - low
+     - The review text said that people reviewed the plan and worked cases by hand.
+     - The text says that reviewers with no part in the design worked the cases analytically.
+     - Reading this file.
+   * - F6
+     - medium
+     - The plan kept the mismatch rows on the schematic after drawing, because extraction splits
+       devices into fingers. The kit scales the threshold and mobility spread by the area of each
+       instance, so fingers keep the spread of the whole device, and only the small fixed length
+       error averages out.
+     - Once ``ota_core`` is drawn, every row, the mismatch rows included, is judged on its
+       extraction. The schematic figures from before the layout stay in the README with their
+       run.
+     - ``loop_gain_mismatch``, ``cancellation_mismatch``, ``latch_differential_mismatch`` and
+       ``latch_common_mode_mismatch`` on the extraction.
+
