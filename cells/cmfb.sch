@@ -41,11 +41,11 @@ C {lab_pin.sym} -200 -430 0 0 {name=l11 sig_type=std_logic lab=tapp}
 C {lab_pin.sym} -200 -370 0 0 {name=l12 sig_type=std_logic lab=mid}
 T {0.49 pF} -170 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -200 -300 0 0 {name=C2B model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -200 -330 0 0 {name=l13 sig_type=std_logic lab=mid}
-C {lab_pin.sym} -200 -270 0 0 {name=l14 sig_type=std_logic lab=tapn}
+C {lab_pin.sym} -200 -330 0 0 {name=l13 sig_type=std_logic lab=tapn}
+C {lab_pin.sym} -200 -270 0 0 {name=l14 sig_type=std_logic lab=mid}
 C {sg13g2_pr/cap_cmim.sym} -200 -200 0 0 {name=C1B model=cap_cmim w=27.8e-6 l=27.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -200 -230 0 0 {name=l15 sig_type=std_logic lab=tapn}
-C {lab_pin.sym} -200 -170 0 0 {name=l16 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -200 -230 0 0 {name=l15 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -200 -170 0 0 {name=l16 sig_type=std_logic lab=tapn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -350 0 0 {name=M5A l=0.75u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -380 0 1 {name=l17 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 180 -350 0 0 {name=l18 sig_type=std_logic lab=mid}

@@ -5,34 +5,38 @@
 # resistor or capacitor (a MIM's first terminal is its top plate).
 set devices {
     M0   nmos 1920 2    240 {tail  nb    vss}
-    M4A  nmos 400  2    50  {xtail nb    vss}
-    M4B  nmos 96   2    12  {xtail nbw   vss}
+    M4A  nmos 432  2    54  {xtail nb    vss}
+    M4B  nmos 80   2    10  {xtail nbw   vss}
     M6   nmos 128  2    16  {ctail nb    vss}
-    M1A  nmos 2400 0.75 240 {outp  gp    tail}
-    M1B  nmos 2400 0.75 240 {outn  gn    tail}
-    M3A  nmos 620  0.75 62  {outp  xgp   xtail}
-    M3B  nmos 620  0.75 62  {outn  xgn   xtail}
+    M1A  nmos 2720 0.85 272 {outp  gp    tail}
+    M1B  nmos 2720 0.85 272 {outn  gn    tail}
+    M3A  nmos 480  0.75 48  {outp  xgp   xtail}
+    M3B  nmos 480  0.75 48  {outn  xgn   xtail}
     M5A  nmos 160  0.75 16  {sd    mid   ctail}
-    M5B  nmos 160  0.75 16  {cmo   vcm   ctail}
+    M5B  nmos 160  0.75 16  {cmo   vref  ctail}
     MI2  nmos 0.5  0.13 1   {wideb wide  vss}
     MT1  nmos 1    0.13 1   {nb    wide  nbw}
     MT3  nmos 1    0.13 1   {nbw   wideb vss}
+    M8A  nmos 1    2.5  1   {tapp  nb    vss}
+    M8B  nmos 1    2.5  1   {tapn  nb    vss}
+    M8C  nmos 1    2.5  1   {vref  nb    vss}
     MI1  pmos 1    0.13 1   {wideb wide  vdd}
     MT2  pmos 1    0.13 1   {nbw   wideb nb}
     R1A  rppd 1    57.8 1   {outp  tapp}
-    R2A  rppd 1    19.1 1   {tapp  mid}
-    R2B  rppd 1    19.1 1   {mid   tapn}
     R1B  rppd 1    57.8 1   {tapn  outn}
-    C1A  cmim 26   26   1   {outp  tapp}
+    R3   rppd 1    57.8 1   {vcm   vref}
+    R2A  rsil 0.5  368  3   {tapp  mid}
+    R2B  rsil 0.5  368  3   {mid   tapn}
+    C1A  cmim 27.8 27.8 1   {outp  tapp}
     C2A  cmim 18   18   1   {tapp  mid}
-    C2B  cmim 18   18   1   {mid   tapn}
-    C1B  cmim 26   26   1   {tapn  outn}
+    C2B  cmim 18   18   1   {tapn  mid}
+    C1B  cmim 27.8 27.8 1   {outn  tapn}
     M7A  pmos 96   0.5  24  {sd    sd    vdd}
     M7B  pmos 96   0.5  24  {cmo   cmo   vdd}
     MCA  pmos 792  0.5  198 {outp  cmc   vdd}
     MCB  pmos 792  0.5  198 {outn  cmc   vdd}
-    MFA  pmos 1032 0.5  258 {outp  pb    vdd}
-    MFB  pmos 1032 0.5  258 {outn  pb    vdd}
+    MFA  pmos 1920 1    240 {outp  pb    vdd}
+    MFB  pmos 1920 1    240 {outn  pb    vdd}
 }
 
 # Groups from the bottom of the block to the top. Two MOS devices of equal size in one group
@@ -42,9 +46,10 @@ set groups {
     input   {M1A M1B}
     cross   {M3A M3B}
     error   {M5A M5B}
-    logicn  {MI2 MT1 MT3}
+    logicn  {MI2 MT1 MT3 M8A M8B M8C}
     logicp  {MI1 MT2}
-    string  {R1A R2A R2B R1B}
+    string  {R1A R1B R3}
+    inner   {R2A R2B}
     bypass  {C1A C2A C2B C1B}
     diodes  {M7A M7B}
     cmload  {MCA MCB}
@@ -530,7 +535,7 @@ proc capacitor_group {group names y0} {
 # channels but share no full-width wire get a metal4 strap across the top.
 # The right channel takes the left one's order with p and n exchanged, so that each output,
 # gate and tap line sees the mirror image of its partner's neighbours.
-set line_order {outp tail outn xtail ctail gp vdd gn xgp vss xgn tapp mid tapn sd cmo cmc pb nb nbw vcm wide wideb}
+set line_order {outp tail outn xtail ctail gp vdd gn xgp vss xgn tapp mid tapn sd cmo cmc pb nb nbw vcm vref wide wideb}
 set partner {outp outn outn outp gp gn gn gp xgp xgn xgn xgp tapp tapn tapn tapp}
 
 proc channels {y_top} {
