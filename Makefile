@@ -18,10 +18,10 @@ CELLS := $(SCHEMATICS:cells/%.sch=%)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlist layout layout-plot plots test clean
+.PHONY: all setup netlist layout extract layout-plot plots test clean
 
 # TYPICAL RESULTS
-all: setup netlist
+all: setup netlist layout extract
 	$(PYTHON) scripts/typical_table.py -j $(JOBS) $(CONFIG)
 
 # PLOTS
@@ -75,11 +75,24 @@ build/layout/ota_core.gds: layout/ota_core.tcl layout/extblock.py $(MAGICRC)
 	@test -s $@ || { echo "error: Magic wrote no $@" >&2; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
+# EXTRACTION
+# Magic writes each finger as a device of its own, which makes every transient many times
+# slower, so the fingers of each device are merged into one instance with m.
+extract: build/layout/ota_core.spice
+
+build/layout/ota_core.spice: build/layout/ota_core.gds layout/flatten.py layout/extract.tcl layout/merge_fingers.py
+	$(PYTHON_EXE) layout/flatten.py $< build/layout/ota_core_flat.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl \
+	  < /dev/null > build/layout_extract.log 2>&1 \
+	  || { cat build/layout_extract.log >&2; exit 1; }
+	@test -s build/layout/ota_core.fingers.spice || { echo "error: Magic wrote no extraction" >&2; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/layout/ota_core.fingers.spice $@
+
 layout-plot: build/layout/ota_core.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/plots/ota_core_layout.png
 
 # TESTS
-test: setup netlist layout
+test: setup netlist layout extract
 	@echo "OPEN ITEMS (signoff/pending)"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none listed"; fi
 	@echo

@@ -32,10 +32,10 @@ C {lab_pin.sym} -500 -270 0 0 {name=l6 sig_type=std_logic lab=tapn}
 C {sg13g2_pr/rppd.sym} -500 -200 0 0 {name=R1B w=1e-6 l=57.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 -230 0 0 {name=l7 sig_type=std_logic lab=tapn}
 C {lab_pin.sym} -500 -170 0 0 {name=l8 sig_type=std_logic lab=outn}
-C {sg13g2_pr/cap_cmim.sym} -200 -500 0 0 {name=C1A model=cap_cmim w=27.8e-6 l=27.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 -500 0 0 {name=C1A model=cap_cmim w=28.9e-6 l=28.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -530 0 0 {name=l9 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -200 -470 0 0 {name=l10 sig_type=std_logic lab=tapp}
-T {1.16 pF, R1 C1 = R2 (C2 + 3.1 pF Miller-loaded gate of M3) puts k at 1/4 above 10 MHz} -170 -510 0 0 0.2 0.2 {}
+T {1.25 pF, R1 C1 = R2 (C2 + 3.1 pF Miller-loaded gate of M3 + 0.26 pF drawn tap wiring) puts k at 1/4 above 10 MHz} -170 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -200 -400 0 0 {name=C2A model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -430 0 0 {name=l11 sig_type=std_logic lab=tapp}
 C {lab_pin.sym} -200 -370 0 0 {name=l12 sig_type=std_logic lab=mid}
@@ -43,7 +43,7 @@ T {0.49 pF} -170 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -200 -300 0 0 {name=C2B model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -330 0 0 {name=l13 sig_type=std_logic lab=tapn}
 C {lab_pin.sym} -200 -270 0 0 {name=l14 sig_type=std_logic lab=mid}
-C {sg13g2_pr/cap_cmim.sym} -200 -200 0 0 {name=C1B model=cap_cmim w=27.8e-6 l=27.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 -200 0 0 {name=C1B model=cap_cmim w=28.9e-6 l=28.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -230 0 0 {name=l15 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -200 -170 0 0 {name=l16 sig_type=std_logic lab=tapn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -350 0 0 {name=M5A l=0.75u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -66,16 +66,16 @@ C {lab_pin.sym} 360 440 0 1 {name=l11 sig_type=std_logic lab=rb_switch}
 C {lab_pin.sym} 440 380 0 1 {name=l12 sig_type=std_logic lab=sum}
 T {4x M1, well on sum removes body effect} 510 370 0 0 0.2 0.2 {}
 T {WIDE RANGE CAPACITOR} 720 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 760 0 0 0 {name=Ca model=cap_cmim w=39.6e-6 l=39.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 0 0 0 {name=Ca model=cap_cmim w=36.0e-6 l=36.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 760 -60 0 0 {name=l13 sig_type=std_logic lab=out}
 C {lab_pin.sym} 760 60 0 0 {name=l14 sig_type=std_logic lab=sum}
-T {2.36 pF, centres bw_wide on 40.6 MHz over the corners} 720 90 0 0 0.2 0.2 {}
+T {1.94 pF, centres bw_wide between 32 and 50 MHz with the extracted core} 720 90 0 0 0.2 0.2 {}
 T {bottom plate on sum} 720 110 0 0 0.2 0.2 {}
 T {NARROW RANGE LEG} 1080 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=Cb model=cap_cmim w=44.1e-6 l=44.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=Cb model=cap_cmim w=43.0e-6 l=43.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1120 -60 0 0 {name=l15 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1120 60 0 0 {name=l16 sig_type=std_logic lab=cb_switch}
-T {Ca + Cb = 5.3 pF, centres bw_narrow on 5.0 MHz over the corners} 1080 90 0 0 0.2 0.2 {}
+T {Ca + Cb = 4.7 pF, centres bw_narrow between 4.2 and 5.9 MHz with the extracted core} 1080 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 220 0 0 {name=M3 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 160 0 1 {name=l17 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1080 220 0 0 {name=l18 sig_type=std_logic lab=narrow}

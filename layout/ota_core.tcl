@@ -27,10 +27,10 @@ set devices {
     R3   rppd 1    57.8 1   {vcm   vref}
     R2A  rsil 0.5  368  3   {tapp  mid}
     R2B  rsil 0.5  368  3   {mid   tapn}
-    C1A  cmim 27.8 27.8 1   {outp  tapp}
+    C1A  cmim 28.9 28.9 1   {outp  tapp}
     C2A  cmim 18   18   1   {tapp  mid}
     C2B  cmim 18   18   1   {tapn  mid}
-    C1B  cmim 27.8 27.8 1   {outn  tapn}
+    C1B  cmim 28.9 28.9 1   {outn  tapn}
     M7A  pmos 96   0.5  24  {sd    sd    vdd}
     M7B  pmos 96   0.5  24  {cmo   cmo   vdd}
     MCA  pmos 792  0.5  198 {outp  cmc   vdd}
