@@ -22,7 +22,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 # TYPICAL RESULTS
 all: setup netlist layout extract
-	$(PYTHON) scripts/typical_table.py -j $(JOBS) $(CONFIG)
+	$(PYTHON) scripts/typical_table.py -j $(JOBS) $(CONFIGS)
 
 # PLOTS
 # Redraws doc/plots from the typical runs that the main job leaves in build/.

@@ -192,8 +192,10 @@ Review of the first cut's measurements
 The first cut was run at the five corners with ``signoff sim`` on its schematic, and a
 reviewer with no part in the design worked the failing rows analytically from those figures
 and the netlists. The fixes below were then built and measured. Figures in the last column
-come from ``signoff sim signoff/adavir.toml`` on the schematic with wire loads, nominal
-sample unless a row names its 60 samples, before ``ota_core`` was drawn.
+come from ``signoff sim signoff/adavir.toml`` with every row's own corners and samples, on
+the extracted ``ota_core`` with the bias and bank schematics, nominal sample unless a row
+names its 60 samples. The headroom figures come from ``signoff/headroom.toml`` on the
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -214,10 +216,10 @@ sample unless a row names its 60 samples, before ``ota_core`` was drawn.
        (+3100 ppm/K) and the outer ones rppd, so k runs from 0.20 at fast_cold to 0.29 at
        slow_hot at 1 MHz while the bypass capacitors hold 1/4 at high frequency. The fixed
        loads moved to L = 1 µm and the input devices to L = 0.85 µm.
-     - ``loop_gain_wide`` (18.7 to 21.6 dB), ``loop_gain_mismatch`` (18.4 dB worst of 60 at
-       slow_hot), ``cancellation_mismatch`` (0.757 worst of 60 at fast_cold) and the project
-       row ``cancellation_corners``, which prints r at every corner in both ranges (0.750 to
-       0.791), all from benches ``loop`` and ``xc``.
+     - ``loop_gain_wide`` (18.7 to 21.7 dB), ``loop_gain_mismatch`` (18.4 dB worst of 60 at
+       slow_hot), ``cancellation_mismatch`` (0.762 worst of 60 at fast_cold) and the project
+       row ``cancellation_corners``, which prints r at every corner in both ranges (0.755 to
+       0.795), all from benches ``loop`` and ``xc``.
    * - F2
      - high
      - HD3 at fast_hot, −37.9 dBc. Rf holds the summing nodes at the output common mode, so
@@ -228,7 +230,7 @@ sample unless a row names its 60 samples, before ``ota_core`` was drawn.
        each tap holds the cross-coupled gates 33 mV below the outputs, and the same drop in
        front of the error pair's reference keeps the outputs at ``vcm``. The cross-coupled
        devices run at 1.4 times the replica's density.
-     - ``hd3_wide`` at every corner (−45.5 dBc at fast_hot, −54.4 dBc at fast_cold), and the
+     - ``hd3_wide`` at every corner (−45.8 dBc at fast_hot, −54.4 dBc at fast_cold), and the
        project rows ``input_pair_headroom`` and ``xc_pair_headroom`` of bench ``op``, which
        print each pair's VDS less VDSAT at the negative output peak.
    * - F3
@@ -238,7 +240,8 @@ sample unless a row names its 60 samples, before ``ota_core`` was drawn.
        fixed level, because an rppd drop spreads ±10 %.
      - The tracking is kept, because it holds every tail at the same VDS. Bench ``op`` prints
        the output common mode at every corner, and the README gives its range.
-     - ``output_cm_mv`` of bench ``op`` (0.578 V at fast_hot to 0.737 V at slow_cold, wide).
+     - ``output_cm_mv`` of bench ``op`` in ``signoff/headroom.toml`` (0.578 V at fast_hot to
+       0.737 V at slow_cold, wide).
    * - F4
      - medium
      - The README's main command failed on a fresh machine, because only ``.ci/run`` installed
@@ -262,5 +265,6 @@ sample unless a row names its 60 samples, before ``ota_core`` was drawn.
        extraction. The schematic figures from before the layout stay in the README with their
        run.
      - ``loop_gain_mismatch``, ``cancellation_mismatch``, ``latch_differential_mismatch`` and
-       ``latch_common_mode_mismatch`` on the extraction.
+       ``latch_common_mode_mismatch`` on the extraction, whose merged devices keep the kit's
+       spread of the schematic's single instances.
 

@@ -1,4 +1,3 @@
-"""Draws the typical-corner curves of the README from the runs that `make` leaves in build/."""
 import sys
 from pathlib import Path
 
@@ -18,7 +17,7 @@ RANGES = {"1": "wide", "0": "narrow"}
 
 
 def run_folder(bench, wide):
-    folder = RUNS / f"adavir.sim.{bench}" / "spec" / bench / f"typical_wide_{wide}"
+    folder = RUNS / "typical.adavir" / "spec" / bench / f"typical_wide_{wide}"
     if not folder.is_dir():
         raise SystemExit(f"plots: {folder} is missing; run make first")
     return folder
@@ -32,7 +31,7 @@ for wide, label in RANGES.items():
     axis.semilogx(record.scale, frequency.decibels(record["zt"]), label=f"{label}, -3 dB at {bandwidth:.1f} MHz")
 axis.set_xlabel("frequency (Hz)")
 axis.set_ylabel("|vod / iin| (dB Ohm)")
-axis.set_title("Differential transimpedance, typical, schematic, bench ac", fontsize=10)
+axis.set_title("Differential transimpedance, typical, extracted core, bench ac", fontsize=10)
 axis.grid(True, which="both", alpha=0.3)
 axis.legend()
 figure.tight_layout()
@@ -46,7 +45,7 @@ for values, scale, label in ((differential, sweep, "differential"), (common, com
     magnitude.semilogx(scale, frequency.decibels(values), label=label)
     phase.semilogx(scale, np.degrees(np.unwrap(np.angle(values))), label=label)
 magnitude.set_ylabel("|T| (dB)")
-magnitude.set_title("Loop gain (Tian), wide, typical, schematic, bench stability", fontsize=10)
+magnitude.set_title("Loop gain (Tian), wide, typical, extracted core, bench stability", fontsize=10)
 phase.set_ylabel("phase of T (deg)")
 phase.set_xlabel("frequency (Hz)")
 for axis in (magnitude, phase):

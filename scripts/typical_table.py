@@ -5,7 +5,6 @@ import tomllib
 from pathlib import Path
 
 CORNER = "typical"
-OUT = Path("build/signoff/typical")
 
 
 def bench_names(config):
@@ -20,33 +19,40 @@ def bench_names(config):
     return names
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("config")
-    parser.add_argument("-j", dest="jobs", type=int, default=2)
-    args = parser.parse_args()
-
+def run(config, jobs):
     # Mismatch rows are left out here, because 60 samples a row belong to the sign-off run.
-    command = ["signoff", "sim", "-j", str(args.jobs), "--out", str(OUT), args.config,
-               *bench_names(args.config), "--corner", CORNER, "--samples", "0"]
+    out = Path("build/signoff") / f"typical.{Path(config).stem}"
+    command = ["signoff", "sim", "-j", str(jobs), "--out", str(out), config,
+               *bench_names(config), "--corner", CORNER, "--samples", "0"]
     print(" ".join(command), file=sys.stderr, flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    Path(f"{OUT}.log").write_text(result.stdout + result.stderr)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    Path(f"{out}.log").write_text(result.stdout + result.stderr)
 
-    table = OUT / "spec" / "table.md"
+    table = out / "spec" / "table.md"
     if not table.is_file() or not table.read_text().strip():
-        sys.exit(f"error: signoff sim wrote no {table}; see {OUT}.log\n{result.stdout}{result.stderr}")
+        sys.exit(f"error: signoff sim wrote no {table}; see {out}.log\n{result.stdout}{result.stderr}")
+    print(f"## {config}\n")
     print(table.read_text().rstrip())
 
     # every figure that the benches printed, judged or not
     print()
     for line in result.stdout.splitlines():
-        if not line.startswith(("row ", "Not a sign-off")):
+        if not line.startswith("row "):
             print(line)
+    print()
+    return result.returncode
 
-    if result.returncode != 0:
-        sys.exit(f"error: signoff sim exited {result.returncode}; see {OUT}.log")
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("configs", nargs="+")
+    parser.add_argument("-j", dest="jobs", type=int, default=2)
+    args = parser.parse_args()
+
+    failed = [config for config in args.configs if run(config, args.jobs) != 0]
+    if failed:
+        sys.exit(f"error: signoff sim found a row missed or a run failed in {', '.join(failed)}")
 
 
 if __name__ == "__main__":

@@ -19,13 +19,14 @@ Adavir is a fully differential baseband transimpedance amplifier for one I or Q 
           │          │         NMOS error pair, cmo diode     │
           │          └───┬────────────────────────────────┬──┘
           └── 250 Ω ── inn ─── (mirror image) ─────────────┴──── outn ── 1 pF, 20 kΩ
-                 bias: iref 50 µA → nb (tails), pb (fixed loads), vcm = replica VGS + 0.33 V
+                 bias: iref 50 µA → nb (tails, sinks), pb (fixed loads), vcm = replica VGS + 0.35 V
+                 wide range only: 47 µA sink on each summing node
 ```
 
 | Level | Kind | Contents |
 |---|---|---|
 | `ota`, `xcpair`, `cmfb`, `bias`, `fbbank` | xschem leaf cells in `cells/` | one block each |
-| `ota_core` | xschem, `cells/ota_core.sch` | ota, xcpair and cmfb, the unit to be drawn |
+| `ota_core` | xschem, `cells/ota_core.sch`, drawn by `layout/ota_core.tcl` | ota, xcpair and cmfb, the unit that is drawn |
 | `tia_core` | SPICE, `spice/tia_core.spice` | ota_core, bias and two banks, every loop break as a port pair |
 | `adavir_tia` | SPICE, `spice/adavir_tia.spice` | tia_core with each break pair joined, the product top |
 
@@ -39,63 +40,81 @@ Adavir is a fully differential baseband transimpedance amplifier for one I or Q 
 
 ## Results at typical
 
-Every figure below comes from the schematic with estimated wire loads (no layout exists yet), at tt, 1.2 V and 27 C, from `signoff sim signoff/adavir.toml BENCH --corner typical` as run by `make`. Rows marked extracted in the specification are judged on the schematic until `ota_core` is drawn.
+`ota_core` is drawn in Magic and every figure below comes from its C-only extraction, with the bias cell and the two banks still on their schematics, at tt, 1.2 V and 27 C. The table is what `make` printed (`signoff sim` on each configuration at the typical corner, nominal sample).
 
 | Row | Bench | Wide | Narrow | Limit |
 |---|---|---|---|---|
-| bw_wide, bw_narrow | ac | 39.6 MHz | 5.00 MHz | 30 to 55 MHz, 3.7 to 6.8 MHz |
-| loop_gain_wide | loop | 19.1 dB | | at least 18 dB |
-| hd3_wide | hd3 | -52.1 dBc | | -42 dBc or better |
-| noise_narrow (85 C) | noise | | 6.9 pA/√Hz | at most 14 pA/√Hz |
-| function_typical | tran | +0.1% | +1.0% | within ±15% |
-| power | power | 9.66 mW | 9.33 mW | at most 11 mW |
-| phase_margin_differential | stability | 106 deg | 118 deg | at least 45 deg |
-| phase_margin_common_mode | stability | 68 deg | 59 deg | at least 45 deg |
-| startup_common_mode | startup | 0.7 mV | 8.9 mV | at most 30 mV |
+| bw_wide, bw_narrow | ac | 40.1 MHz | 4.83 MHz | 30 to 55 MHz, 3.7 to 6.8 MHz |
+| loop_gain_wide | loop | 21.0 dB | | at least 18 dB |
+| hd3_wide | hd3 | -51.6 dBc | | -42 dBc or better |
+| noise_narrow (85 C) | noise | | 7.0 pA/√Hz | at most 14 pA/√Hz |
+| function_typical | tran | +2.3 % | +6.0 % | within ±15 % |
+| power | power | 9.72 mW | 9.45 mW | at most 11 mW |
+| phase_margin_differential | stability | 96 deg | 118 deg | at least 45 deg |
+| phase_margin_common_mode | stability | 80 deg | 69 deg | at least 45 deg |
+| startup_common_mode | startup | 3.4 mV | 11.5 mV | at most 30 mV |
 | startup_differential | startup | below 0.001 mV | below 0.001 mV | at most 50 mV |
-| cancellation ratio, 60 samples | xc | 0.757 to 0.771 | 0.757 to 0.772 | the row is at fast_cold, at most 0.8 |
+| cancellation_corners (project) | xc | 0.795 | 0.793 | at most 0.8 |
 
-The power figure is the mean supply power from a transient and excludes the 50 µA reference current, which the testbench feeds from a separate source. The noise figure is from `.noise` with the mixer, load and reference resistors noiseless, and the kit's rppd resistors were checked to make thermal noise in `.noise`. The narrow loop gain is not a row. The curves below were drawn by `scripts/plots.py` (`make plots`) from the same typical runs of benches `ac` and `stability`.
+The power figure is the mean supply power from a transient and excludes the 50 µA reference current, which the testbench feeds from a separate source. The noise figure is from `.noise` with the mixer, load and reference resistors noiseless, and the kit's rppd and rsil resistors were checked to make thermal noise in `.noise`. The narrow loop gain (9.1 dB, bench `loop` at wide=0) is not a row. The curves below were drawn by `scripts/plots.py` (`make plots`) from the typical runs of benches `ac` and `stability` that `make` leaves in `build/`, on the extracted core.
 
 ![Transimpedance](doc/plots/transimpedance.png)
 ![Loop gain](doc/plots/loop_gain.png)
 
 ## Results over corners
 
-The table below is from `signoff run signoff/adavir.toml` (the CI job) on the schematic, nominal sample except where a mismatch row reads 60 fixed-seed samples, in which case the worst sample is given. Blank cells are corners where the row is not judged.
+The table below is from `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop hd3` with each row's own corners and samples, which runs the spec rows exactly as `signoff run` does, on the extracted core. A mismatch row gives the worst of its 60 fixed-seed samples. Blank cells are corners where the row is not judged.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit |
 |---|---|---|---|---|---|---|---|
-| bw_wide (MHz) | wide | 39.5 | 37.6 | 35.2 | 44.5 | 40.7 | 30 to 55 |
-| bw_narrow (MHz) | narrow | 5.00 | 4.12 | 5.27 | 4.85 | 6.03 | 3.7 to 6.8 |
-| loop_gain_wide (dB) | wide | 19.1 | 23.7 | **13.8** | 27.7 | **15.9** | at least 18 |
-| hd3_wide (dBc) | wide | -52.1 | -45.9 | -49.2 | -49.5 | **-37.9** | -42 or better |
-| function (%) | wide | +0.1 | +14.2 | +2.4 | -4.2 | -13.5 | within ±25 |
-| function (%) | narrow | +1.0 | +20.6 | -12.2 | +13.0 | -16.9 | within ±25 |
-| phase_margin_common_mode (deg) | narrow | 59 | 64 | 67 | 53 | 57 | at least 45 |
-| startup_common_mode (mV) | narrow | 8.9 | 3.4 | 2.5 | 12.4 | 20.2 | at most 30 |
-| noise_narrow (pA/√Hz, 85 C) | narrow | 6.9 | | 7.1 | | 6.7 | at most 14 |
-| loop_gain_mismatch (dB, 60 samples) | wide | | 22.6 | **13.4** | | | at least 15 |
-| cancellation_mismatch (60 samples) | wide / narrow | | | | **0.907 / 0.916** | | at most 0.8 |
-| latch_differential_mismatch (mV, 60 samples) | wide / narrow | | | | 2.7 / 10.4 | | at most 200 |
-| latch_common_mode_mismatch (mV, 60 samples) | wide / narrow | | | | 8.3 / 15.8 | | at most 50 |
+| bw_wide (MHz) | wide | 40.1 | 41.1 | 32.2 | 50.3 | 39.6 | 30 to 55 |
+| bw_narrow (MHz) | narrow | 4.83 | 4.82 | 4.18 | 5.93 | 5.24 | 3.7 to 6.8 |
+| loop_gain_wide (dB) | wide | 21.0 | 20.8 | 18.7 | 21.7 | 19.1 | at least 18 |
+| hd3_wide (dBc) | wide | -51.6 | -47.1 | -47.5 | -54.4 | -45.8 | -42 or better |
+| function (%) | wide | +2.3 | +12.0 | +11.0 | -8.1 | -9.5 | within ±25 |
+| function (%) | narrow | +6.0 | +11.4 | +6.1 | -1.6 | -7.0 | within ±25 |
+| phase_margin_differential (deg) | wide / narrow | 96 / 118 | 97 / 107 | 101 / 120 | 94 / 118 | 97 / 135 | at least 45 |
+| phase_margin_common_mode (deg) | wide / narrow | 80 / 69 | 86 / 77 | 87 / 76 | 75 / 64 | 78 / 64 | at least 45 |
+| startup_common_mode (mV) | wide / narrow | 3.4 / 11.5 | 2.4 / 3.8 | 6.7 / 3.2 | 11.5 / 17.8 | 8.2 / 17.9 | at most 30 |
+| noise_narrow (pA/√Hz, 85 C) | narrow | 7.0 | | 7.3 | | 6.7 | at most 14 |
+| cancellation_corners, project (r) | wide / narrow | 0.795 / 0.793 | 0.777 / 0.762 | 0.789 / 0.778 | 0.755 / 0.760 | 0.758 / 0.767 | at most 0.8 |
+| loop_gain_mismatch (dB, 60 samples) | wide | | 20.3 | 18.4 | | | at least 15 |
+| cancellation_mismatch (60 samples) | wide / narrow | | | | 0.758 / 0.762 | | at most 0.8 |
+| latch_differential_mismatch (mV, 60 samples) | wide / narrow | | | | 3.0 / 7.2 | | at most 200 |
+| latch_common_mode_mismatch (mV, 60 samples) | wide / narrow | | | | 14.6 / 20.9 | | at most 50 |
 
-The differential phase margin is at least 102 deg and the common-mode margin in the wide range at least 62 deg at every corner. The rows in bold are not met and stand in `signoff/pending` with these figures. The wide loop gain, the mismatch loop gain and the cancellation ratio share one cause: the cross-coupled tail current is fixed, so its gm follows 1/T while the conductance it cancels does not (`doc/failures.md`, last entry).
+Every binding row is met at every corner. The stretch rows are not: the loop gain at typical is 21.0 dB against 24 dB, and HD3 is -45.8 dBc at fast_hot against -50 dBc (-51.6 dBc at typical). The thinnest margins are the wide loop gain at slow_hot (0.7 dB) and the cancellation ratio at typical (0.795 against the project's 0.8).
+
+The output common mode follows the replica's VGS, so the outputs sit at 0.662 V at typical, 0.578 V at fast_hot and 0.737 V at slow_cold in the wide range (0.587 V to 0.743 V narrow), from bench `op` on the schematic. The tracking holds every tail at the same VDS over the corners, which a fixed level cannot.
+
+Before the layout, the same command on the schematic with estimated wire loads (and the bank and tap capacitors of that time, Ca 2.36 pF, Cb 2.92 pF and C1 1.16 pF) gave bw_wide 33.1 to 51.1 MHz, bw_narrow 4.26 to 5.92 MHz, a wide loop gain of 18.7 to 21.6 dB, HD3 -45.5 dBc at fast_hot, r from 0.750 to 0.791, 18.4 dB as the least loop gain of 60 samples at slow_hot and 0.757 as the worst r of 60 samples at fast_cold. The drawn wiring (about 1.13 pF on each output) moved the bandwidth, so the capacitors were re-centred on the extraction (`doc/failures.md`).
+
+## Layout
+
+![ota_core](doc/plots/ota_core_layout.png)
+
+`layout/ota_core.tcl` draws `ota_core` (95 000 µm², from `signoff run signoff/ota_core.toml`) with the kit's Magic device generators from one table of device sizes. The input pair, the cross-coupled pair, the error pair and the CMFB diodes are common-centroid arrays with a dummy unit at each end of every row, the outputs, gates and taps run in mirrored channels on both sides, and every port is labelled on metal3. `make layout` writes the GDS into `build/layout/` and adds the EXTBlock layer that Magic leaves off the rppd resistors, and `make layout-plot` draws the picture above with KLayout.
+
+Magic writes each finger as a device of its own, so `make extract` reads a flattened copy of the GDS and `layout/merge_fingers.py` joins the fingers of each device into one instance with `m`, with the junction areas kept. The kit scales the mismatch of an instance by m·W·L, so a merged device keeps the spread of the schematic's single instance. At typical this netlist gives the same bandwidth, cancellation ratio and HD3 as Magic's per-finger one to the last printed digit, and it runs a transient many times faster.
 
 ## Commands
 
-    make          # netlists every cell and prints the typical results table (the main job)
+    make          # builds the netlists, the layout and its extraction, and prints the typical results (the main job)
     make test     # pytest, then signoff run on each configuration in signoff/ (what CI runs)
 
-`make plots` redraws the two figures after `make`. `.ci/run` installs the Debian and Python packages that these targets use and calls `make test`.
+`make plots` and `make layout-plot` redraw the figures after `make`. `make` installs the Python packages it needs first. `.ci/run` installs the Debian and Python packages, then runs both commands with an empty HOME.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine image, together with xschem, ngspice and the IHP SG13G2 kit. `signoff run signoff/adavir.toml` simulates every bench at the five corners of the locked limits and with fixed-seed mismatch where the rows ask for it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make test` prints first.
+The project needs `signoff`, the sign-off tool installed on the machine image, together with xschem, ngspice, Magic, Netgen, KLayout and the IHP SG13G2 kit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make test` prints first.
 
-Once `ota_core` is drawn, its C-only extraction will replace the schematic in every row except the mismatch rows (`loop_gain_mismatch`, `cancellation_mismatch` and both latch rows). Those stay on the schematic with estimated wire loads and one instance per matched device, because an extraction that splits a device into fingers draws an independent length error for each finger and averages the mismatch away.
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/adavir.toml` | models | every row of the specification, on the extracted `ota_core` with the bias and bank schematics, at the five locked corners and with 60 fixed-seed samples where a row asks; the planted CMFB fault |
+| `signoff/ota_core.toml` | analog | DRC and LVS of the drawn core, the cancellation ratio of the core on its extraction at typical, slow_hot and fast_cold, and the planted layout fault |
+| `signoff/headroom.toml` | models | VDS less VDSAT of the tails, loads and both pairs at every corner, on the schematic, because device operating points cannot be probed in an extraction and a C-only extraction has the schematic's operating point |
 
-The limits in `signoff/adavir.limits.toml` are a copy of the locked file and are never edited here. The project adds its own headroom rows (bench `op`) and the planted fault `tests/faults/cmfb_sense_side.patch`, which takes `cmo` from the sense side of the CMFB error pair and must fail `startup_common_mode`.
+The limits in `signoff/adavir.limits.toml` are a copy of the locked file and are never edited here. Every row, the mismatch rows included, is judged on the extraction, because the kit draws the threshold and mobility spread of each instance from its own area and a device split into fingers keeps its spread. The project adds two planted faults. `tests/faults/cmfb_sense_side.patch` takes `cmo` from the sense side of the CMFB error pair in the schematic and the layout and must fail `startup_common_mode`. `tests/faults/ota_core_input_finger.patch` wires one input-pair finger's drain to the opposite output in the layout and must fail `lvs`.
 
 ## Layout of the repository
 
@@ -106,5 +125,6 @@ The limits in `signoff/adavir.limits.toml` are a copy of the locked file and are
 | `benches/` | ngspice testbenches, with the shared bench conditions and Tian's probe in `benches/include/` |
 | `adavir/` | measurement package run after each bench (Tian's return ratio, phase margin, bandwidth, FFT, lock-in) |
 | `tests/` | pytest tests, their input netlists in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, locked limits and the open items |
+| `layout/` | the Magic script of `ota_core`, its extraction and the GDS fix-ups |
+| `signoff/` | sign-off configurations, locked limits and the open items |
 | `doc/` | design review, design failures and plots |

@@ -143,3 +143,36 @@ With the layout above in `signoff/adavir.toml`, `signoff sim signoff/adavir.toml
 - Tried: the first cut of the layout had 1.38 pF on each output and gave 31.8 MHz at typical. Narrower metal2 tracks over the rows (1.5 um) and channel lines with `tail` between `outp` and `outn` brought it to 1.03 pF and 33.2 MHz.
 - Not fixed in the layout. The bypass capacitors and Ca of the bank must be re-centred for the extracted wiring, together with the re-sizing of the cells.
 - The cancellation ratio on the extraction (`signoff run signoff/ota_core.toml`, row `cancellation_ratio`) is 0.764 at typical, 0.648 to 0.655 at slow_hot and 0.899 to 0.908 at fast_cold, as on the schematic, so that row fails at fast_cold for the reason given in the entry on the cancellation ratio above.
+
+## Summing-node sinks raised the cancellation ratio
+
+With the 47 uA sinks of the bias cell and the re-sized cross-coupled pair together, bench `xc` gave r = 0.827 at typical in the wide range and 0.824 at slow_hot, against 0.8 for the project row `cancellation_corners` (`signoff sim signoff/adavir.toml xc --corner C --samples 0 --at wide=1`, schematic).
+
+- Fix: the wide-only branch M4B went from 15 to 10 fingers. r is then 0.750 to 0.791 in both ranges at every corner and the wide loop gain 18.7 dB at slow_hot (same benches, schematic, after the tap level shift below).
+
+## Cross-coupled pair headroom at fast_hot
+
+The taps sit at the output common mode, so the cross-coupled pair's VDS equals its own VGS. With the sinks and the re-sized pair, bench `op` gave -20 mV for `xc_pair_headroom` at fast_hot (wide), and HD3 there was -42.5 dBc, 0.5 dB inside the limit (schematic).
+
+- Attempt 1 (schematic, benches `op`, `hd3` and `startup`): a 2.2 uA sink on each tap, an `nb` mirror of 1 um / 2.5 um, holds each tap 33 mV below its output through R1A. The pair's margin rose to +8 mV and HD3 at fast_hot to -46.3 dBc. But the CMFB regulates the taps' midpoint, so the outputs rose 33 mV above `vcm`, and `startup_common_mode` failed at 48 mV (fast_hot, narrow) while the loads kept only 32 mV at slow_hot. Lowering the replica drop by 16 mV put the loads back at 53 mV but left the common-mode error.
+- Attempt 2, kept: the same tap sinks, with a matched sink M8C and a copy of R1A (R3) between `vcm` and the error pair's reference gate, so the reference drops by the same 33 mV and the outputs stay at `vcm`. The cross-coupled tail then loses 33 mV, which the replica drop (R2 in the bias cell, 26.4 um to 27.8 um, +16 mV) gives back. Every headroom row is met at every corner (least margins: 4.8 mV for the cross-coupled pair and 5.6 mV for the input pair at fast_hot, 58 mV for the tails, 54 mV for the loads), HD3 is -45.5 dBc at fast_hot and `startup_common_mode` at most 17.9 mV (schematic, all benches at the five corners).
+
+## Extraction of ota_core, fingers and parasitic estimates
+
+Magic writes each finger of the drawn core as a device of its own, 2087 PSP instances in all. On that netlist one run of bench `hd3` took about 5 minutes against a few seconds on the schematic, which puts the sign-off run with its 120 start-up samples far beyond 30 minutes.
+
+- Fix: `make extract` runs Magic on a flattened copy of the GDS (`layout/extract.tcl`) and `layout/merge_fingers.py` joins the parallel fingers of each device into one instance with `m`, with each finger's junction area kept. The kit scales the mismatch of an instance by its m·W·L, so a merged device keeps the spread of the schematic's one instance. `signoff/adavir.toml` and `signoff/ota_core.toml` name this netlist as the extraction to simulate.
+- Three traps on the way. Read through the generator cells, Magic put most of each output's drain area on the PMOS devices (890 um2 against 515 um2 read flat), so the GDS is flattened with KLayout first. Without `pre_layout=0` the kit's model adds its own fringe and overlap estimate on top of the extracted wiring, which cut bw_wide at typical from 34.0 MHz to 29.3 MHz. The bodies of the rsil pieces come out as nodes with capacitors alone, which left the operating point singular, so those few attofarads are dropped.
+- Check: at typical the merged netlist gives bw_wide 33.996 MHz, r 0.79441 and HD3 -52.204 dBc, the same figures to the last digit as Magic's per-finger netlist that signoff writes (`signoff sim signoff/adavir.toml ac xc hd3 --corner typical --samples 0`, both netlists).
+
+## Bandwidth with the drawn wiring
+
+The drawn core puts about 1.13 pF of wiring on each output and 0.26 pF on each tap and cross-coupled gate line, where the schematic had estimated 60 fF and 40 fF. On the extraction bw_wide fell to 27.2 MHz at slow_hot against 30 MHz (schematic 33.1 MHz) and bw_narrow to 3.73 MHz against 3.7 MHz (bench `ac`, extracted core).
+
+- Fix: C1A and C1B went from 1.16 pF to 1.25 pF for the extra tap load, Ca from 2.36 pF to 1.94 pF and Cb from 2.92 pF to 2.77 pF. Bench `ac` on the extraction then gives 32.2 to 50.3 MHz wide and 4.18 to 5.93 MHz narrow.
+
+## Device probes on the extraction
+
+Bench `op` reads VDSAT of named devices (`@n.xdut...xm0.nsg13_lv_nmos[vdss]`) and inner nets by their schematic path. Neither exists in an extracted netlist, whose devices are renumbered, so its rows gave no figure once ota_core was drawn.
+
+- Fix: the headroom rows moved to their own configuration of kind models, `signoff/headroom.toml`, on the schematic. The extraction carries capacitance only, so the operating point that these rows judge is the schematic's.
