@@ -141,8 +141,8 @@ With the layout above in `signoff/adavir.toml`, `signoff sim signoff/adavir.toml
 
 - Cause, read from `signoff extract signoff/ota_core.toml`: each output carries about 1.03 pF of wiring against the 60 fF that the schematic estimated. Most of it lies between the metal1 columns of the fingers, which is inside the arrays: 334 fF to `vdd` in the PMOS loads, 150 fF to `tail` in the input pair, 104 fF to the input gate and 98 fF to `pb`. The cross-coupled gates `xgp`/`xgn` carry 164 fF each and the taps `tapp`/`tapn` about 95 fF (20 fF estimated in all), which adds about 0.24 pF to the 3.1 pF below each tap. By that estimate, not simulated on its own, the tap ratio at high frequency falls about 8 % below 1/4.
 - Tried: the first cut of the layout had 1.38 pF on each output and gave 31.8 MHz at typical. Narrower metal2 tracks over the rows (1.5 um) and channel lines with `tail` between `outp` and `outn` brought it to 1.03 pF and 33.2 MHz.
-- Not fixed in the layout. The bypass capacitors and Ca of the bank must be re-centred for the extracted wiring, together with the re-sizing of the cells.
-- The cancellation ratio on the extraction (`signoff run signoff/ota_core.toml`, row `cancellation_ratio`) is 0.764 at typical, 0.648 to 0.655 at slow_hot and 0.899 to 0.908 at fast_cold, as on the schematic, so that row fails at fast_cold for the reason given in the entry on the cancellation ratio above.
+- Not fixed in the layout. The bypass capacitors and Ca of the bank were re-centred on the extraction once the cells were re-sized (entry "Bandwidth with the drawn wiring" below).
+- The cancellation ratio on the extraction (`signoff run signoff/ota_core.toml`, row `cancellation_ratio`) is 0.764 at typical, 0.648 to 0.655 at slow_hot and 0.899 to 0.908 at fast_cold, as on the schematic, so that row fails at fast_cold for the reason given in the entry on the cancellation ratio above. These figures are from the first cut's sizes, drawn before the re-sizing.
 
 ## Summing-node sinks raised the cancellation ratio
 
