@@ -8,7 +8,6 @@ $(error JOBS must be a whole number from 1 to 8, not '$(JOBS)')
 endif
 
 PYTHON ?= python3
-CONFIG := signoff/adavir.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -81,6 +80,7 @@ build/layout/ota_core.gds: layout/ota_core.tcl layout/extblock.py $(MAGICRC)
 extract: build/layout/ota_core.spice
 
 build/layout/ota_core.spice: build/layout/ota_core.gds layout/flatten.py layout/extract.tcl layout/merge_fingers.py
+	@rm -f build/layout/ota_core.fingers.spice
 	$(PYTHON_EXE) layout/flatten.py $< build/layout/ota_core_flat.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl \
 	  < /dev/null > build/layout_extract.log 2>&1 \

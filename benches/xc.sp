@@ -1,5 +1,7 @@
 * Adavir xc: cancellation ratio of the cross-coupled pair by Tian's method
 .include ../build/xschem/ota_core.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/fbbank.spice
 .include ../spice/tia_core.spice
 .include include/fixture.sp
 .include include/tian.sp
