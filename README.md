@@ -56,7 +56,7 @@ Adavir is a fully differential baseband transimpedance amplifier for one I or Q 
 | startup_differential | startup | below 0.001 mV | below 0.001 mV | at most 50 mV |
 | cancellation_corners (project) | xc | 0.795 | 0.793 | at most 0.8 |
 
-The power figure is the mean supply power from a transient and excludes the 50 µA reference current, which the testbench feeds from a separate source. The noise figure is from `.noise` with the mixer, load and reference resistors noiseless, and the kit's rppd and rsil resistors were checked to make thermal noise in `.noise`. The narrow loop gain (9.1 dB, bench `loop` at wide=0) is not a row. The curves below were drawn by `scripts/plots.py` (`make plots`) from the typical runs of benches `ac` and `stability` that `make` leaves in `build/`, on the extracted core.
+The power figure is the mean supply power from a transient and excludes the 50 µA reference current, which the testbench feeds from a separate source. The noise figure is from `.noise` with the mixer, load and reference resistors noiseless, and the kit's resistors make thermal noise in `.noise` (checked for rppd in the first cut, and for rsil by a scratch `.noise` run of one segment, 9.08 nV/√Hz against 8.98 nV/√Hz for 4kTR). The narrow loop gain (9.1 dB, bench `loop` at wide=0) is not a row. The curves below were drawn by `scripts/plots.py` (`make plots`) from the typical runs of benches `ac` and `stability` that `make` leaves in `build/`, on the extracted core.
 
 ![Transimpedance](doc/plots/transimpedance.png)
 ![Loop gain](doc/plots/loop_gain.png)
@@ -87,7 +87,7 @@ Every binding row is met at every corner. The stretch rows are not: the loop gai
 
 The output common mode follows the replica's VGS, so the outputs sit at 0.662 V at typical, 0.578 V at fast_hot and 0.737 V at slow_cold in the wide range (0.587 V to 0.743 V narrow), from bench `op` on the schematic. The tracking holds every tail at the same VDS over the corners, which a fixed level cannot.
 
-Before the layout, the same command on the schematic with estimated wire loads (and the bank and tap capacitors of that time, Ca 2.36 pF, Cb 2.92 pF and C1 1.16 pF) gave bw_wide 33.1 to 51.1 MHz, bw_narrow 4.26 to 5.92 MHz, a wide loop gain of 18.7 to 21.6 dB, HD3 -45.5 dBc at fast_hot, r from 0.750 to 0.791, 18.4 dB as the least loop gain of 60 samples at slow_hot and 0.757 as the worst r of 60 samples at fast_cold. The drawn wiring (about 1.13 pF on each output) moved the bandwidth, so the capacitors were re-centred on the extraction (`doc/failures.md`).
+Before the layout, the same command on the schematic with estimated wire loads (project commit e0ef42f) (and the bank and tap capacitors of that time, Ca 2.36 pF, Cb 2.92 pF and C1 1.16 pF) gave bw_wide 33.1 to 51.1 MHz, bw_narrow 4.26 to 5.92 MHz, a wide loop gain of 18.7 to 21.6 dB, HD3 -45.5 dBc at fast_hot, r from 0.750 to 0.791, 18.4 dB as the least loop gain of 60 samples at slow_hot and 0.757 as the worst r of 60 samples at fast_cold. The drawn wiring (about 1.13 pF on each output) moved the bandwidth, so the capacitors were re-centred on the extraction (`doc/failures.md`).
 
 ## Layout
 
@@ -95,7 +95,7 @@ Before the layout, the same command on the schematic with estimated wire loads (
 
 `layout/ota_core.tcl` draws `ota_core` (95 149 µm², from `signoff run signoff/ota_core.toml`) with the kit's Magic device generators from one table of device sizes. The input pair, the cross-coupled pair, the error pair and the CMFB diodes are common-centroid arrays with a dummy unit at each end of every row, the outputs, gates and taps run in mirrored channels on both sides, and every port is labelled on metal3. `make layout` writes the GDS into `build/layout/` and adds the EXTBlock layer that Magic leaves off the rppd resistors, and `make layout-plot` draws the picture above with KLayout.
 
-Magic writes each finger as a device of its own, so `make extract` reads a flattened copy of the GDS and `layout/merge_fingers.py` joins the fingers of each device into one instance with `m`, with the junction areas kept. The kit scales the mismatch of an instance by m·W·L, so a merged device keeps the spread of the schematic's single instance. At typical this netlist gives the same bandwidth, cancellation ratio and HD3 as Magic's per-finger one to the last printed digit, and it runs a transient many times faster.
+Magic writes each finger as a device of its own, so `make extract` reads a flattened copy of the GDS and `layout/merge_fingers.py` joins the fingers of each device into one instance with `m`, with the junction areas kept. The kit scales the mismatch of an instance by m·W·L, so a merged device keeps the spread of the schematic's single instance. At typical this netlist gives the same bandwidth, cancellation ratio and HD3 as Magic's per-finger one to the last printed digit (`signoff sim signoff/adavir.toml ac xc hd3 --corner typical --samples 0` on both netlists), and it runs a transient many times faster.
 
 ## Commands
 
