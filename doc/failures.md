@@ -162,7 +162,7 @@ The taps sit at the output common mode, so the cross-coupled pair's VDS equals i
 Magic writes each finger of the drawn core as a device of its own, 2087 PSP instances in all. On that netlist one run of bench `hd3` took about 5 minutes against a few seconds on the schematic, which puts the sign-off run with its 120 start-up samples far beyond 30 minutes.
 
 - Fix: `make extract` runs Magic on a flattened copy of the GDS (`layout/extract.tcl`) and `layout/merge_fingers.py` joins the parallel fingers of each device into one instance with `m`, with each finger's junction area kept. The kit scales the mismatch of an instance by its m·W·L, so a merged device keeps the spread of the schematic's one instance. `signoff/adavir.toml` and `signoff/ota_core.toml` name this netlist as the extraction to simulate.
-- Magic's own merge (`ext2spice merge conservative`) was tried first and dropped: it gave a shorted dummy the junction area of its whole net and then multiplied it by the dummy's finger count, which put about 25 pF of junction on the OTA tail.
+- Magic's own merge (`ext2spice merge conservative`) was tried first and dropped: it gave a shorted dummy the junction area of its whole net and then multiplied it by the dummy's finger count, which put about 25 000 um2 of source junction on the OTA tail (read from the netlist, not simulated).
 - Three traps on the way. Read through the generator cells, Magic put most of each output's drain area on the PMOS devices (890 um2 against 515 um2 read flat), so the GDS is flattened with KLayout first. Without `pre_layout=0` the kit's model adds its own fringe and overlap estimate on top of the extracted wiring, which cut bw_wide at typical from 34.0 MHz to 29.3 MHz. The bodies of the rsil pieces come out as nodes with capacitors alone, which left the operating point singular, so those few attofarads are dropped.
 - Check: at typical the merged netlist gives bw_wide 33.996 MHz, r 0.79441 and HD3 -52.204 dBc, the same figures to the last digit as Magic's per-finger netlist that signoff writes (`signoff sim signoff/adavir.toml ac xc hd3 --corner typical --samples 0`, both netlists).
 
