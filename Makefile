@@ -17,10 +17,10 @@ CELLS := $(SCHEMATICS:cells/%.sch=%)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlist layout extract layout-plot plots test clean
+.PHONY: all setup netlist layout extract model layout-plot plots test clean
 
 # TYPICAL RESULTS
-all: setup netlist layout extract
+all: setup netlist layout extract model
 	$(PYTHON) scripts/typical_table.py -j $(JOBS) $(CONFIGS)
 
 # PLOTS
@@ -88,11 +88,19 @@ build/layout/ota_core.spice: build/layout/ota_core.gds layout/flatten.py layout/
 	@test -s build/layout/ota_core.fingers.spice || { echo "error: Magic wrote no extraction" >&2; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/layout/ota_core.fingers.spice $@
 
+# VERILOG-A MODEL
+model: build/model/adavir_tia.osdi
+
+build/model/adavir_tia.osdi: model/adavir_tia.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log >&2; exit 1; }
+	@test -s $@ || { echo "error: OpenVAF wrote no $@" >&2; exit 1; }
+
 layout-plot: build/layout/ota_core.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/plots/ota_core_layout.png
 
 # TESTS
-test: setup netlist layout extract
+test: setup netlist layout extract model
 	@echo "OPEN ITEMS (signoff/pending)"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none listed"; fi
 	@echo

@@ -1,0 +1,42 @@
+* Adavir model: transimpedance of the Verilog-A model
+.include @HEADER@
+.include @PARAMETERS@
+.include @ROOT@/benches/include/fixture.sp
+
+.param wide=@WIDE@
+
+vdd vdd 0 {vdd}
+vsupply supply 0 {vdd}
+vwide drive 0 {wide*vdd}
+rwide drive wide 1k
+
+ndut vdd 0 iref wide inp inn outp outn adavir_tia_model
+xmixer inp inn mixer
+xloads outp outn loads
+xref supply iref reference
+
+* 1 A differential into the summing nodes, so zt reads in Ohm
+isig inn inp dc 0 ac 1
+
+.control
+pre_osdi @OSDI@
+set num_threads=1
+set numdgt=10
+set wr_singlescale
+set wr_vecnames
+optran 1 1 1 0 0 0
+op
+if length(v(outp)) = 0
+  echo "Error: the operating point did not converge"
+  quit 1
+end
+let outp_v = v(outp)
+let outn_v = v(outn)
+let inp_v = v(inp)
+let supply_i = -i(vdd)
+print outp_v outn_v inp_v supply_i > model_op.txt
+ac dec 50 10k 1g
+let zt = v(outp) - v(outn)
+wrdata model.txt zt
+.endc
+.end

@@ -1,0 +1,3 @@
+* Bench conditions for the model's deck tests
+.temp 27
+.param vdd=1.2
