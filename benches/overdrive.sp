@@ -1,0 +1,35 @@
+* Adavir overdrive: 1 us differential pulse at four times full scale
+.include ../build/xschem/ota_core.spice
+.include ../spice/tia_core.spice
+.include ../spice/adavir_tia.spice
+.include include/fixture.sp
+
+* Full scale gives 0.5 Vppd at the nominal transimpedance of the range.
+.param zt_nominal={2000*wide + 8000*(1-wide)}
+.param overdrive={4*0.25/zt_nominal}
+
+vdd vdd 0 {vdd}
+vsupply supply 0 {vdd}
+vwide drive 0 {wide*vdd}
+rwide drive wide 1k
+
+xdut vdd 0 iref wide inp inn outp outn adavir_tia
+xmixer inp inn mixer
+xloads outp outn loads
+xref supply iref reference
+
+* 5 ns edges, 1 us between the half-height points
+vsense inn source 0
+ipulse source inp dc 0 pwl(0 0 1u 0 1.005u {overdrive} 2u {overdrive} 2.005u 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 4n 4.6u 0 4n
+let outp = v(outp)
+let outn = v(outn)
+let iin = i(vsense)
+wrdata overdrive.txt outp outn iin
+.endc
+.end
