@@ -17,7 +17,7 @@ MINIMUM_POINTS_PER_PERIOD = 20  # simulator points needed in the window
 STARTUP_READ_TIME = 6e-6        # s
 POWER_START = 3e-6              # s
 POWER_STOP = 5e-6               # s
-NOMINAL_ZT = {"1": 2000.0, "0": 8000.0}  # Ohm, by SIGNOFF_WIDE
+NOMINAL_ZT = {1: 2000.0, 0: 8000.0}  # Ohm, by SIGNOFF_WIDE
 
 
 def environment(name):
@@ -25,6 +25,17 @@ def environment(name):
     if value is None or not value.strip():
         raise MeasurementError(f"{name} is not set")
     return value.strip()
+
+
+def range_setting(text):
+    # a row's at gives "1", the command line's --at gives "1.0"
+    try:
+        value = float(text)
+    except ValueError:
+        value = None
+    if value not in (0.0, 1.0):
+        raise MeasurementError(f"SIGNOFF_WIDE is '{text}', expected 1 or 0")
+    return int(value)
 
 
 # BENCHES
@@ -68,9 +79,7 @@ def hd3(folder):
 
 
 def tran(folder):
-    wide = environment("SIGNOFF_WIDE")
-    if wide not in NOMINAL_ZT:
-        raise MeasurementError(f"SIGNOFF_WIDE is '{wide}', expected 1 or 0")
+    wide = range_setting(environment("SIGNOFF_WIDE"))
     record = read(folder / "tran.txt", "time", {"vod": "real", "iin": "real"})
     settings = (TRAN_TONE, PERIODS, SAMPLES_PER_PERIOD, MINIMUM_POINTS_PER_PERIOD)
     output = abs(waveform.lockin(record.scale, record["vod"], *settings))

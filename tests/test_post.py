@@ -169,7 +169,14 @@ def test_tran_narrow_channel(tmp_path, monkeypatch, capsys):
     assert figures["gain_error_pct"] == pytest.approx(100 * (2200 / 8000 - 1), rel=1e-4)
 
 
-@pytest.mark.parametrize("wide", ["", "2", "yes", "1.0"])
+def test_tran_wide_as_float(tmp_path, monkeypatch, capsys):
+    make_tran(tmp_path)
+    code, figures, error = run_inline("tran", tmp_path, monkeypatch, capsys, wide="0.0")
+    assert code == 0, error
+    assert figures["gain_error_pct"] == pytest.approx(100 * (2200 / 8000 - 1), rel=1e-4)
+
+
+@pytest.mark.parametrize("wide", ["", "2", "yes", "0.5", "nan"])
 def test_tran_bad_wide_fails(wide, tmp_path, monkeypatch, capsys):
     make_tran(tmp_path)
     code, figures, error = run_inline("tran", tmp_path, monkeypatch, capsys, wide=wide)
