@@ -17,15 +17,46 @@ CELLS := $(SCHEMATICS:cells/%.sch=%)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlist layout extract layout-plot plots test clean
+.PHONY: all setup netlist layout extract layout-plot plots datasheet test clean
 
 # TYPICAL RESULTS
 all: setup netlist layout extract
 	$(PYTHON) scripts/typical_table.py -j $(JOBS) $(CONFIGS)
 
+# DATASHEET
+# Every row at the five corners with its own samples, the headroom rows on the schematic, and
+# bench hd3 over output amplitude at typical and at fast_hot, the worst hd3_wide corner.
+# The first run takes about 17 minutes at two jobs. A missed row still gives a datasheet,
+# which prints it as missed, so only a run that left no values stops the build.
+DATASHEET_BENCHES := ac tran power startup noise stability xc loop hd3
+HD3_CORNERS := typical,fast_hot
+HD3_PEAKS := 0.1,0.15,0.2,0.25,0.3,0.35
+DATASHEET_INPUTS := $(NETLISTS) build/layout/ota_core.spice $(wildcard benches/*.sp benches/include/*.sp spice/*.spice adavir/*.py)
+ifneq ($(wildcard build/signoff/ota_core/report.json),)
+AREA_REPORT := --report build/signoff/ota_core/report.json
+endif
+
+define simulate
+	signoff sim $(1) --out $(2) > $(2).log 2>&1 || echo "signoff sim missed a row or failed a run, see $(2).log" >&2
+	@test -s $(2)/spec/values.csv || { cat $(2).log >&2; exit 1; }
+	@echo 'signoff sim $(1) --out $(2)' > $(2)/command.txt
+endef
+
+datasheet: setup build/datasheet_run/command.txt build/datasheet_headroom/command.txt build/datasheet_hd3/command.txt
+	$(PYTHON) scripts/datasheet.py $(AREA_REPORT) doc/datasheet.md README.md
+
+build/datasheet_run/command.txt: $(DATASHEET_INPUTS) signoff/adavir.toml signoff/adavir.limits.toml
+	$(call simulate,-j $(JOBS) signoff/adavir.toml $(DATASHEET_BENCHES),build/datasheet_run)
+
+build/datasheet_headroom/command.txt: $(DATASHEET_INPUTS) signoff/headroom.toml
+	$(call simulate,-j $(JOBS) signoff/headroom.toml op,build/datasheet_headroom)
+
+build/datasheet_hd3/command.txt: $(DATASHEET_INPUTS) signoff/adavir.toml
+	$(call simulate,-j $(JOBS) signoff/adavir.toml hd3 --corner $(HD3_CORNERS) --samples 0 --at wide=1 --at output_peak=$(HD3_PEAKS),build/datasheet_hd3)
+
 # PLOTS
-# Redraws doc/plots from the typical runs that the main job leaves in build/.
-plots: setup
+# Redraws doc/plots from the datasheet runs.
+plots: setup build/datasheet_run/command.txt build/datasheet_hd3/command.txt
 	$(PYTHON) scripts/plots.py
 
 # PYTHON PACKAGES

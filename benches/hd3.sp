@@ -5,6 +5,8 @@
 .include include/fixture.sp
 
 .param amplitude=1u
+.param output_peak=0.25
+.csparam output_peak={output_peak}
 
 vdd vdd 0 {vdd}
 vsupply supply 0 {vdd}
@@ -23,10 +25,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* drive for exactly 0.25 V peak differential at this corner
+* drive for exactly output_peak, V peak differential, at this corner
 ac lin 1 5meg 5meg
 let gain = mag(v(outp) - v(outn))
-let drive = 0.25 / gain
+let drive = output_peak / gain
 alterparam amplitude = $&drive
 reset
 

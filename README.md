@@ -56,32 +56,53 @@ Adavir is a fully differential baseband transimpedance amplifier for one I or Q 
 | startup_differential | startup | below 0.001 mV | below 0.001 mV | at most 50 mV |
 | cancellation_corners (project) | xc | 0.795 | 0.793 | at most 0.8 |
 
-The power figure is the mean supply power from a transient and excludes the 50 µA reference current, which the testbench feeds from a separate source. The noise figure is from `.noise` with the mixer, load and reference resistors noiseless, and the kit's resistors make thermal noise in `.noise` (checked for rppd in the first cut, and for rsil by a scratch `.noise` run of one segment, 9.08 nV/√Hz against 8.98 nV/√Hz for 4kTR). The narrow loop gain (9.1 dB, bench `loop` at wide=0) is not a row. The curves below were drawn by `scripts/plots.py` (`make plots`) from the typical runs of benches `ac` and `stability` that `make` leaves in `build/`, on the extracted core.
+The power figure is the mean supply power from a transient and excludes the 50 µA reference current, which the testbench feeds from a separate source. The noise figure is from `.noise` with the mixer, load and reference resistors noiseless, and the kit's resistors make thermal noise in `.noise` (checked for rppd in the first cut, and for rsil by a scratch `.noise` run of one segment, 9.08 nV/√Hz against 8.98 nV/√Hz for 4kTR). The narrow loop gain (9.1 dB, bench `loop` at wide=0) is not a row. The curves below are drawn by `scripts/plots.py` (`make plots`) from the typical runs of benches `ac` and `stability` in the datasheet run (`make datasheet`), on the extracted core. The datasheet has the noise and HD3 curves as well.
 
 ![Transimpedance](doc/plots/transimpedance.png)
 ![Loop gain](doc/plots/loop_gain.png)
 
+The full figures, with the operating conditions they hold under, are in the [datasheet](doc/datasheet.md).
+
 ## Results over corners
 
-The table below is from `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop hd3` with each row's own corners and samples, which runs the spec rows exactly as `signoff run` does, on the extracted core. A mismatch row gives the worst of its 60 fixed-seed samples. Blank cells are corners where the row is not judged.
+The datasheet, `doc/datasheet.md`, gives the operating conditions, every row over the corners with its margin, the headroom rows, the curves and the open items. The table below is written by `scripts/datasheet.py` (`make datasheet`) from the same run as the datasheet, which runs every row exactly as `signoff run` does, with each row's own corners and samples. A mismatch row gives the worst of its 60 fixed-seed samples. Blank cells are corners where the row is not judged.
 
-| Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit |
-|---|---|---|---|---|---|---|---|
-| bw_wide (MHz) | wide | 40.1 | 41.1 | 32.2 | 50.3 | 39.6 | 30 to 55 |
-| bw_narrow (MHz) | narrow | 4.83 | 4.82 | 4.18 | 5.93 | 5.24 | 3.7 to 6.8 |
-| loop_gain_wide (dB) | wide | 21.0 | 20.8 | 18.7 | 21.7 | 19.1 | at least 18 |
-| hd3_wide (dBc) | wide | -51.6 | -47.1 | -47.5 | -54.4 | -45.8 | -42 or better |
-| function (%) | wide | +2.3 | +12.0 | +11.0 | -8.1 | -9.5 | within ±25 |
-| function (%) | narrow | +6.0 | +11.4 | +6.1 | -1.6 | -7.0 | within ±25 |
-| phase_margin_differential (deg) | wide / narrow | 96 / 118 | 97 / 107 | 101 / 120 | 94 / 118 | 97 / 135 | at least 45 |
-| phase_margin_common_mode (deg) | wide / narrow | 80 / 69 | 86 / 77 | 87 / 76 | 75 / 64 | 78 / 64 | at least 45 |
-| startup_common_mode (mV) | wide / narrow | 3.4 / 11.5 | 2.4 / 3.8 | 6.7 / 3.2 | 11.5 / 17.8 | 8.2 / 17.9 | at most 30 |
-| noise_narrow (pA/√Hz, 85 C) | narrow | 7.0 | | 7.3 | | 6.7 | at most 14 |
-| cancellation_corners, project (r) | wide / narrow | 0.795 / 0.793 | 0.777 / 0.762 | 0.789 / 0.778 | 0.755 / 0.760 | 0.758 / 0.767 | at most 0.8 |
-| loop_gain_mismatch (dB, 60 samples) | wide | | 20.3 | 18.4 | | | at least 15 |
-| cancellation_mismatch (60 samples) | wide / narrow | | | | 0.758 / 0.762 | | at most 0.8 |
-| latch_differential_mismatch (mV, 60 samples) | wide / narrow | | | | 3.0 / 7.2 | | at most 200 |
-| latch_common_mode_mismatch (mV, 60 samples) | wide / narrow | | | | 14.6 / 20.9 | | at most 50 |
+<!-- BEGIN GENERATED corners by scripts/datasheet.py -->
+From `signoff sim -j 2 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 --out build/datasheet_run`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+
+| Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Margin |
+|---|---|---|---|---|---|---|---|---|
+| bw_wide (MHz) | wide | 40.1 | 41.1 | 32.2 | 50.3 | 39.6 | 30 to 55 | 2.21 |
+| loop_gain_wide (dB) | wide | 21.0 | 20.8 | 18.7 | 21.7 | 19.1 | at least 18 | 0.686 |
+| hd3_wide (dBc) | wide | -51.6 | -47.1 | -47.5 | -54.4 | -45.8 | at most -42 | 3.76 |
+| bw_narrow (MHz) | narrow | 4.83 | 4.82 | 4.18 | 5.93 | 5.24 | 3.7 to 6.8 | 0.475 |
+| noise_narrow (pA/rtHz) | narrow, 85 C | 7.01 |  | 7.32 |  | 6.68 | at most 14 | 6.68 |
+| loop_gain_mismatch (dB, worst of 60 samples) | wide |  | 20.3 | 18.4 |  |  | at least 15 | 3.37 |
+| cancellation_mismatch (worst of 60 samples) | wide |  |  |  | 0.758 |  | at most 0.8 | 0.0424 |
+| cancellation_mismatch (worst of 60 samples) | narrow |  |  |  | 0.762 |  | at most 0.8 | 0.0376 |
+| latch_differential_mismatch (mV, worst of 60 samples) | wide |  |  |  | 3.05 |  | at most 200 | 197 |
+| latch_differential_mismatch (mV, worst of 60 samples) | narrow |  |  |  | 7.21 |  | at most 200 | 193 |
+| latch_common_mode_mismatch (mV, worst of 60 samples) | wide |  |  |  | 14.6 |  | at most 50 | 35.4 |
+| latch_common_mode_mismatch (mV, worst of 60 samples) | narrow |  |  |  | 20.9 |  | at most 50 | 29.1 |
+| power (mW) | wide | 9.72 |  |  |  |  | at most 11 | 1.28 |
+| power (mW) | narrow | 9.45 |  |  |  |  | at most 11 | 1.55 |
+| function_typical (%) | wide | 2.29 |  |  |  |  | within ±15 | 12.7 |
+| function_typical (%) | narrow | 6.03 |  |  |  |  | within ±15 | 8.97 |
+| function (%) | wide | 2.29 | 11.9 | 11.0 | -8.12 | -9.46 | within ±25 | 13.1 |
+| function (%) | narrow | 6.03 | 11.4 | 6.12 | -1.62 | -6.99 | within ±25 | 13.6 |
+| phase_margin_differential (deg) | wide | 96.2 | 96.8 | 101 | 93.8 | 97.0 | at least 45 | 48.8 |
+| phase_margin_differential (deg) | narrow | 118 | 107 | 120 | 118 | 135 | at least 45 | 62.1 |
+| phase_margin_common_mode (deg) | wide | 79.7 | 85.7 | 87.1 | 75.1 | 78.1 | at least 45 | 30.1 |
+| phase_margin_common_mode (deg) | narrow | 68.7 | 76.6 | 75.6 | 64.5 | 64.4 | at least 45 | 19.4 |
+| startup_common_mode (mV) | wide | 3.40 | 2.42 | 6.68 | 11.5 | 8.25 | at most 30 | 18.5 |
+| startup_common_mode (mV) | narrow | 11.5 | 3.83 | 3.15 | 17.8 | 17.9 | at most 30 | 12.1 |
+| startup_differential (mV) | wide | below 0.001 | below 0.001 | below 0.001 | 0 | below 0.001 | at most 50 | 50.0 |
+| startup_differential (mV) | narrow | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | 50.0 |
+| cancellation_corners | wide | 0.795 | 0.777 | 0.789 | 0.755 | 0.757 | at most 0.8 | 0.00492 |
+| cancellation_corners | narrow | 0.793 | 0.762 | 0.778 | 0.759 | 0.767 | at most 0.8 | 0.00699 |
+
+Not in this run, because the bench does not exist yet: `model_bandwidth`.
+<!-- END GENERATED corners -->
 
 Every binding row is met at every corner. The stretch rows are not: the loop gain at typical is 21.0 dB against 24 dB, and HD3 is -45.8 dBc at fast_hot against -50 dBc (-51.6 dBc at typical). The thinnest margins are the wide loop gain at slow_hot (0.7 dB) and the cancellation ratio at typical (0.795 against the project's 0.8).
 
@@ -102,7 +123,7 @@ Magic writes each finger as a device of its own, so `make extract` reads a flatt
     make          # builds the netlists, the layout and its extraction, and prints the typical results (the main job)
     make test     # pytest, then signoff run on each configuration in signoff/ (what CI runs)
 
-`make plots` and `make layout-plot` redraw the figures after `make`. `make` installs the Python packages it needs first. `.ci/run` installs the Debian and Python packages, then runs both commands with an empty HOME.
+`make datasheet` runs every row at the five corners, the headroom rows and the HD3 amplitude sweep, then writes the generated tables of `doc/datasheet.md` and of this file. It takes about 20 minutes at `JOBS=2` and keeps its runs in `build/datasheet_*`, so a second call only rewrites the tables. `make plots` redraws the curves from those runs, and `make layout-plot` draws the layout picture. `make` installs the Python packages it needs first. `.ci/run` installs the Debian and Python packages, then runs both commands with an empty HOME.
 
 ## Sign-off
 
