@@ -24,14 +24,16 @@ all: setup netlist layout extract model
 	$(PYTHON) scripts/typical_table.py -j $(JOBS) $(CONFIGS)
 
 # DATASHEET
-# Every row at the five corners with its own samples, the headroom rows on the schematic, and
-# bench hd3 over output amplitude at typical and at fast_hot, the worst hd3_wide corner.
-# The first run takes about 17 minutes at two jobs. A missed row still gives a datasheet,
-# which prints it as missed, so only a run that left no values stops the build.
-DATASHEET_BENCHES := ac tran power startup noise stability xc loop hd3
+# Every row at the five corners with its own samples, the model and mode-change benches among
+# them, the headroom rows on the schematic, and bench hd3 over output amplitude at typical and
+# at fast_hot, the worst hd3_wide corner. The first run takes about 20 minutes at two jobs.
+# A missed row still gives a datasheet, which prints it as missed, so only a run that left no
+# values stops the build. The area comes from the report of make test, when there is one.
+DATASHEET_BENCHES := ac tran power startup noise stability xc loop hd3 model modeswitch overdrive noref
 HD3_CORNERS := typical,fast_hot
 HD3_PEAKS := 0.1,0.15,0.2,0.25,0.3,0.35
-DATASHEET_INPUTS := $(NETLISTS) build/layout/ota_core.spice $(wildcard benches/*.sp benches/include/*.sp spice/*.spice adavir/*.py)
+DATASHEET_INPUTS := $(NETLISTS) build/layout/ota_core.spice build/model/adavir_tia.osdi \
+  $(wildcard benches/*.sp benches/include/*.sp benches/model/*.sp spice/*.spice adavir/*.py)
 ifneq ($(wildcard build/signoff/ota_core/report.json),)
 AREA_REPORT := --report build/signoff/ota_core/report.json
 endif

@@ -11,8 +11,24 @@ CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 RANGES = {"1": "wide", "0": "narrow"}
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ASSIGNED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+LOGS = ("run.log", "post.log", "command.log")
 BEGIN = re.compile(r"<!-- BEGIN GENERATED (\w+) by scripts/datasheet\.py -->")
 END = "<!-- END GENERATED {} -->"
+
+AREA = "ota_core.area_um2"
+
+# Benches with a section of their own, and the printed figures that no row judges
+MODE_BENCHES = ("modeswitch", "overdrive", "noref")
+OWN_SECTIONS = ("model",) + MODE_BENCHES
+SWITCH_NAMES = {"1": "wide to narrow", "0": "narrow to wide"}
+MODEL_NETLISTS = {"model.bw_error_pct": "model against transistors"}
+MODE_RECORDS = (
+    ("modeswitch", "gain_step_db", "tone gain after the edge against before (dB)"),
+    ("modeswitch", "cm_excursion_mv", "largest common-mode excursion after the edge (mV)"),
+    ("overdrive", "swing_mv", "peak differential swing during the pulse (mV)"),
+    ("noref", "open_level_mv", "output common mode while open (mV)"),
+)
 
 
 class DatasheetError(Exception):
@@ -38,10 +54,10 @@ class Run:
         self.netlist = describe_netlist(self.config)
 
     def printed(self, bench, where):
-        """Every 'name = number' that a run's deck or post script printed."""
+        """Every 'name = number' that a run's deck, post script or command bench printed."""
         path = self.folder / "spec" / bench / where
         figures = {}
-        for log in ("run.log", "post.log"):
+        for log in LOGS:
             if (path / log).is_file():
                 for line in (path / log).read_text().splitlines():
                     match = PRINTED.match(line)
@@ -50,6 +66,26 @@ class Run:
         if not figures:
             raise DatasheetError(f"{path} holds no printed figure")
         return figures
+
+    def record(self, bench, where, name):
+        """One printed figure, or None when the bench left no folder, log or line for it."""
+        path = self.folder / "spec" / bench / where
+        found = None
+        for log in LOGS:
+            if not (path / log).is_file():
+                continue
+            for line in (path / log).read_text().splitlines():
+                match = ASSIGNED.match(line)
+                if not match or match.group(1) != name:
+                    continue
+                try:
+                    found = float(match.group(2))
+                except ValueError:
+                    raise DatasheetError(f"{path / log}: {name} is '{match.group(2)}', "
+                                         "not a number") from None
+                if not math.isfinite(found):
+                    raise DatasheetError(f"{path / log}: {name} is not finite")
+        return found
 
 
 def load_toml(path):
@@ -174,9 +210,10 @@ def range_key(settings):
     return key
 
 
-def range_label(settings):
+def range_label(settings, names=None):
     key = range_key(settings)
-    words = [RANGES[key]] if key else []
+    names = names or RANGES
+    words = [names[key]] if names.get(key) else []
     for name, setting in settings.items():
         if name == "temp":
             words.append(f"{setting} C")
@@ -190,12 +227,12 @@ def worst(row, values):
     return min(values, key=lambda value: margin(row, value))
 
 
-def row_lines(row, values):
+def row_lines(row, values, names=None):
     """Table lines of one row: one a range, each corner's worst value and the row's margin."""
     ranges = {}
     for entry in values:
         if entry["row"] == row["name"]:
-            label = range_label(entry["settings"])
+            label = range_label(entry["settings"], names)
             ranges.setdefault((range_key(entry["settings"]) != "0", label), {}) \
                 .setdefault(entry["corner"], []).append(entry["value"])
     notes = [row["unit"]] if row.get("unit") else []
@@ -228,24 +265,31 @@ HEADER = ("| Row | Range | " + " | ".join(CORNERS) + " | Limit | Margin |\n"
           "|---|---|" + "---|" * len(CORNERS) + "---|---|")
 
 
-def corner_table(run, stretch):
-    lines = [HEADER]
-    missing = []
+def bench_of(row):
+    return row.get("figure", "").partition(".")[0]
+
+
+def select(run, stretch=False, benches=None):
+    """The run's rows of the given benches, or of every bench without a section of its own."""
+    chosen = []
     for row in run.rows:
         if bool(row.get("stretch")) != stretch:
             continue
-        found = row_lines(row, run.values)
-        if found:
-            lines += found
-        else:
-            missing.append(row["name"])
+        if benches is None and bench_of(row) in OWN_SECTIONS:
+            continue
+        if benches is not None and bench_of(row) not in benches:
+            continue
+        chosen.append(row)
+    return chosen
+
+
+def corner_table(run, rows):
+    lines = [HEADER]
+    for row in rows:
+        lines += row_lines(row, run.values)
     if len(lines) == 1:
         raise DatasheetError(f"{run.folder}: no row of {run.config} has a value")
-    text = "\n".join(lines)
-    if missing:
-        text += "\n\nNot in this run, because the bench does not exist yet: " \
-                + ", ".join(f"`{name}`" for name in missing) + "."
-    return text
+    return "\n".join(lines) + missing_note(run, rows)
 
 
 # SECTIONS
@@ -254,11 +298,63 @@ def source(run):
 
 
 def section_corners(runs):
-    return source(runs["run"]) + "\n\n" + corner_table(runs["run"], stretch=False)
+    run = runs["run"]
+    return source(run) + "\n\n" + corner_table(run, select(run))
 
 
 def section_stretch(runs):
-    return source(runs["run"]) + "\n\n" + corner_table(runs["run"], stretch=True)
+    run = runs["run"]
+    return source(run) + "\n\n" + corner_table(run, select(run, stretch=True))
+
+
+def record_cells(run, bench, where, name):
+    cells = []
+    for corner in CORNERS:
+        value = run.record(bench, corner + where, name)
+        cells.append("**no figure**" if value is None else number(value))
+    return cells
+
+
+def missing_note(run, rows):
+    missing = [row["name"] for row in rows if not any(entry["row"] == row["name"] for entry in run.values)]
+    if not missing:
+        return ""
+    return "\n\nNo value in this run: " + ", ".join(f"`{name}`" for name in missing) + "."
+
+
+def section_model(runs):
+    run = runs["model"]
+    rows = select(run, benches=("model",))
+    if not rows:
+        raise DatasheetError(f"{run.config} has no row of bench model")
+    lines = ["| Figure | Netlist | " + " | ".join(CORNERS) + " | Limit | Margin |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|",
+             "| wide bandwidth (MHz) | transistors | "
+             + " | ".join(record_cells(run, "model", "", "bw_transistors_mhz")) + " |  |  |"]
+    for row in rows:
+        netlist = MODEL_NETLISTS.get(row["figure"], "Verilog-A model")
+        lines += row_lines(row, run.values, {"": netlist})
+    return source(run) + "\n\n" + "\n".join(lines) + missing_note(run, rows)
+
+
+def section_modes(runs):
+    run = runs["modes"]
+    rows = select(run, benches=MODE_BENCHES)
+    if not rows:
+        raise DatasheetError(f"{run.config} has no row of benches {', '.join(MODE_BENCHES)}")
+    lines = [HEADER]
+    for row in rows:
+        lines += row_lines(row, run.values, SWITCH_NAMES if bench_of(row) == "modeswitch" else None)
+
+    records = ["| Record | Bench | Range | " + " | ".join(CORNERS) + " |",
+               "|---|---|---|" + "---|" * len(CORNERS)]
+    for bench, name, text in MODE_RECORDS:
+        names = SWITCH_NAMES if bench == "modeswitch" else RANGES
+        for key in RANGES:
+            records.append(f"| {text} | {bench} | {names[key]} | "
+                           + " | ".join(record_cells(run, bench, f"_wide_{key}", name)) + " |")
+    return (source(run) + "\n\n" + "\n".join(lines) + missing_note(run, rows) + "\n\n"
+            + "\n".join(records))
 
 
 def section_power(runs):
@@ -290,7 +386,7 @@ def section_headroom(runs):
                 raise DatasheetError(f"{run.folder}: bench op printed no output_cm_mv at {corner}")
             cells.append(number(figures["output_cm_mv"]))
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
-    return "\n".join(lines) + "\n\n" + corner_table(run, stretch=False)
+    return "\n".join(lines) + "\n\n" + corner_table(run, select(run))
 
 
 def section_hd3(runs):
@@ -328,35 +424,20 @@ def section_hd3(runs):
     return "\n".join(lines)
 
 
-def find_figure(data, name):
-    if isinstance(data, dict):
-        if isinstance(data.get(name), (int, float)):
-            return float(data[name])
-        if name in (data.get("name"), data.get("figure")) and isinstance(data.get("value"), (int, float)):
-            return float(data["value"])
-        children = data.values()
-    elif isinstance(data, list):
-        children = data
-    else:
-        return None
-    for child in children:
-        found = find_figure(child, name)
-        if found is not None:
-            return found
-    return None
-
-
 def section_area(report):
-    if report is None or not report.is_file():
+    if report is None:
         return "No report of `signoff run signoff/ota_core.toml` was given to this build."
     try:
         data = json.loads(report.read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise DatasheetError(f"{report}: {error}") from error
-    area = find_figure(data, "ota_core.area_um2")
-    if area is None:
-        raise DatasheetError(f"{report} holds no ota_core.area_um2")
-    return (f"From `signoff run signoff/ota_core.toml` ({report}), drawn layout.\n\n"
+    figures = data.get("figures") if isinstance(data, dict) else None
+    if not isinstance(figures, dict) or AREA not in figures:
+        raise DatasheetError(f"{report} has no figure {AREA}")
+    area = figures[AREA]
+    if isinstance(area, bool) or not isinstance(area, (int, float)) or not math.isfinite(area) or area <= 0:
+        raise DatasheetError(f"{report}: {AREA} is {area!r}, not an area")
+    return (f"From the LVS check of `signoff run signoff/ota_core.toml` (`{report}`), drawn layout.\n\n"
             "| Block | Area (µm²) |\n|---|---|\n"
             f"| ota_core | {area:.0f} |")
 
@@ -398,18 +479,23 @@ def main(arguments=None):
     parser.add_argument("--run", type=Path, default=Path("build/datasheet_run"))
     parser.add_argument("--headroom", type=Path, default=Path("build/datasheet_headroom"))
     parser.add_argument("--hd3", type=Path, default=Path("build/datasheet_hd3"))
+    parser.add_argument("--model-run", type=Path, default=None, help="run of bench model, if not in --run")
+    parser.add_argument("--modes-run", type=Path, default=None,
+                        help="run of the mode-change benches, if not in --run")
     parser.add_argument("--report", type=Path, default=None, help="report.json of signoff run on ota_core")
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     parser.add_argument("files", nargs="+", type=Path)
     args = parser.parse_args(arguments)
 
-    folders = {"run": args.run, "headroom": args.headroom, "hd3": args.hd3}
+    folders = {"run": args.run, "headroom": args.headroom, "hd3": args.hd3,
+               "model": args.model_run or args.run, "modes": args.modes_run or args.run}
     runs = {}
 
     def use(*names):
         for name in names:
             if name not in runs:
-                runs[name] = Run(folders[name])
+                shared = next((key for key in runs if folders[key] == folders[name]), None)
+                runs[name] = runs[shared] if shared else Run(folders[name])
         return runs
 
     sections = {
@@ -418,6 +504,8 @@ def main(arguments=None):
         "power": lambda: section_power(use("run")),
         "headroom": lambda: section_headroom(use("headroom")),
         "hd3": lambda: section_hd3(use("run", "hd3")),
+        "model": lambda: section_model(use("model")),
+        "modes": lambda: section_modes(use("modes")),
         "area": lambda: section_area(args.report),
         "pending": lambda: section_pending(args.pending),
     }

@@ -125,10 +125,45 @@ def hd3_amplitude(sweep, out):
     finish(figure, out / "hd3_amplitude.png")
 
 
+# MODE CHANGES
+def mode_changes(run, out, corner):
+    figure, axes = plt.subplots(1, 3, figsize=(10, 3.4), dpi=DPI, sharey=True)
+
+    record = read(folder(run, "modeswitch", f"{corner}_wide_0") / "modeswitch.txt", "time",
+                  {"vod": "real", "vcm": "real", "wide_pin": "real"})
+    axes[0].plot(record.scale * 1e6, record["vcm"], label="common mode")
+    axes[0].plot(record.scale * 1e6, record["vod"], label="differential", linewidth=0.8)
+    axes[0].set_title("range change, narrow to wide", fontsize=10)
+
+    record = read(folder(run, "overdrive", f"{corner}_wide_0") / "overdrive.txt", "time",
+                  {"outp": "real", "outn": "real"})
+    axes[1].plot(record.scale * 1e6, record["outp"], label="outp")
+    axes[1].plot(record.scale * 1e6, record["outn"], label="outn")
+    axes[1].set_title("1 us overdrive, four times full scale, narrow", fontsize=10)
+
+    record = read(folder(run, "noref", f"{corner}_wide_0") / "noref.txt", "time",
+                  {"outp": "real", "outn": "real"})
+    axes[2].plot(record.scale * 1e6, (record["outp"] + record["outn"]) / 2, label="common mode")
+    axes[2].plot(record.scale * 1e6, record["outp"] - record["outn"], label="differential", linewidth=0.8)
+    axes[2].set_title("reference open, then restored, narrow", fontsize=10)
+
+    axes[0].set_ylabel("output (V)")
+    for axis in axes:
+        axis.set_xlabel("time (us)")
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=8)
+    figure.suptitle(f"Mode changes at {corner}, extracted core, benches modeswitch, overdrive and noref",
+                    fontsize=10)
+    finish(figure, out / "mode_changes.png")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", type=Path, default=Path("build/datasheet_run"))
     parser.add_argument("--hd3", type=Path, default=Path("build/datasheet_hd3"))
+    parser.add_argument("--modes-run", type=Path, default=None,
+                        help="run of the mode-change benches, if not in --run")
+    parser.add_argument("--modes-corner", default="slow_hot")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     args = parser.parse_args()
 
@@ -137,6 +172,7 @@ def main():
     loop_gain(args.run, args.out)
     noise(args.run, args.out)
     hd3_amplitude(args.hd3, args.out)
+    mode_changes(args.modes_run or args.run, args.out, args.modes_corner)
 
 
 if __name__ == "__main__":

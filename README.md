@@ -100,8 +100,6 @@ From `signoff sim -j 2 signoff/adavir.toml ac tran power startup noise stability
 | startup_differential (mV) | narrow | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | 50.0 |
 | cancellation_corners | wide | 0.795 | 0.777 | 0.789 | 0.755 | 0.757 | at most 0.8 | 0.00492 |
 | cancellation_corners | narrow | 0.793 | 0.762 | 0.778 | 0.759 | 0.767 | at most 0.8 | 0.00699 |
-
-Not in this run, because the bench does not exist yet: `model_bandwidth`.
 <!-- END GENERATED corners -->
 
 Every binding row is met at every corner. The stretch rows are not: the loop gain at typical is 21.0 dB against 24 dB, and HD3 is -45.8 dBc at fast_hot against -50 dBc (-51.6 dBc at typical). The thinnest margins are the wide loop gain at slow_hot (0.7 dB) and the cancellation ratio at typical (0.795 against the project's 0.8).
@@ -110,11 +108,38 @@ The output common mode follows the replica's VGS, so the outputs sit at 0.662 V 
 
 Before the layout, the same command on the schematic with estimated wire loads (project commit e0ef42f) (and the bank and tap capacitors of that time, Ca 2.36 pF, Cb 2.92 pF and C1 1.16 pF) gave bw_wide 33.1 to 51.1 MHz, bw_narrow 4.26 to 5.92 MHz, a wide loop gain of 18.7 to 21.6 dB, HD3 -45.5 dBc at fast_hot, r from 0.750 to 0.791, 18.4 dB as the least loop gain of 60 samples at slow_hot and 0.757 as the worst r of 60 samples at fast_cold. The drawn wiring (about 1.13 pF on each output) moved the bandwidth, so the capacitors were re-centred on the extraction (`doc/failures.md`).
 
+## Behavioural model
+
+`model/adavir_tia.va` is a Verilog-A model with the ports of `adavir_tia`. `make model` compiles it into `build/model/adavir_tia.osdi`, which a deck loads with `pre_osdi` and instantiates as `N... vdd vss iref wide inp inn outp outn adavir_tia_model`. Bench `model` (`python3 -m adavir.modelbench`) fits its parameters at each corner from simulations of the extracted `ota_core` with the bias cell and of `fbbank` alone in each range, and writes them to `adavir_tia_parameters.spice` in the run's folder. It then runs the model and the transistors in the fixture of the other benches and prints the wide bandwidth of each and their difference.
+
+| Corner | Model (MHz) | Transistors (MHz) | Difference (%) |
+|---|---|---|---|
+| typical | 39.8 | 40.1 | 0.77 |
+| slow_cold | 40.7 | 41.1 | 1.03 |
+| slow_hot | 31.9 | 32.2 | 0.93 |
+| fast_cold | 49.9 | 50.3 | 0.82 |
+| fast_hot | 39.3 | 39.6 | 0.91 |
+
+These figures come from `signoff sim -j 2 signoff/adavir.toml model modeswitch overdrive noref --out build/datasheet_new` on the extracted core, and agree to the printed digit with the figures recorded earlier from `signoff sim signoff/adavir.toml model --corner C --samples 0` at each corner. The specification holds the difference to 8 % (`model_bandwidth`). The project row `model_bandwidth_window` holds the model's own wide bandwidth to 30 to 55 MHz, and the planted fault `tests/faults/bank_polarity.patch`, which swaps the bank's range polarity, moves it to 2.3 to 4.7 MHz (recorded when the fault was planted, not rerun for these tables). The model's two-tone and range-switching records are not written yet.
+
+## Mode changes
+
+Three benches show that a range change, an overdriven input or a missing reference cannot leave the TIA latched or biased wrongly. They run at every corner in both ranges, on the extracted core.
+
+| Bench | Stimulus | Worst figure | Limit |
+|---|---|---|---|
+| `modeswitch` | `wide` toggled once at a peak of a 2 MHz tone (0.25 Vppd in the narrow range) | output common mode settled 0.25 us after the edge (slow_hot, narrow to wide) | 1 us |
+| `overdrive` | 1 us differential pulse of four times full scale | recovered 0.15 us after the pulse (slow_hot, narrow) | 1 us |
+| `noref` | `iref` held by 1 GOhm alone for 2 us, then the reference returns on a 0.5 us ramp | supply current while open 0.2 % of normal (fast_hot) | 1 % |
+| `noref` | | restarted 0.66 us after the reference returns (slow_hot, narrow) | 1 us |
+
+Settling is counted to a 10 mV band that must hold for at least 0.5 us before the record ends, so an output that never settles prints no figure and its row fails. The figures come from the same `build/datasheet_new` run. The datasheet gives every row at every corner and range, with the figures the benches print beside them.
+
 ## Layout
 
 ![ota_core](doc/plots/ota_core_layout.png)
 
-`layout/ota_core.tcl` draws `ota_core` (95 149 µm², from `signoff run signoff/ota_core.toml`) with the kit's Magic device generators from one table of device sizes. The input pair, the cross-coupled pair, the error pair and the CMFB diodes are common-centroid arrays with a dummy unit at each end of every row, the outputs, gates and taps run in mirrored channels on both sides, and every port is labelled on metal3. `make layout` writes the GDS into `build/layout/` and adds the EXTBlock layer that Magic leaves off the rppd resistors, and `make layout-plot` draws the picture above with KLayout.
+`layout/ota_core.tcl` draws `ota_core` (94 895 µm², the LVS check's area in the last CI run of `signoff run signoff/ota_core.toml`) with the kit's Magic device generators from one table of device sizes. The input pair, the cross-coupled pair, the error pair and the CMFB diodes are common-centroid arrays with a dummy unit at each end of every row, the outputs, gates and taps run in mirrored channels on both sides, and every port is labelled on metal3. `make layout` writes the GDS into `build/layout/` and adds the EXTBlock layer that Magic leaves off the rppd resistors, and `make layout-plot` draws the picture above with KLayout.
 
 Magic writes each finger as a device of its own, so `make extract` reads a flattened copy of the GDS and `layout/merge_fingers.py` joins the fingers of each device into one instance with `m`, with the junction areas kept. The kit scales the mismatch of an instance by m·W·L, so a merged device keeps the spread of the schematic's single instance. At typical this netlist gives the same bandwidth, cancellation ratio and HD3 as Magic's per-finger one to the last printed digit (`signoff sim signoff/adavir.toml ac xc hd3 --corner typical --samples 0` on both netlists), and it runs a transient many times faster.
 
@@ -123,7 +148,7 @@ Magic writes each finger as a device of its own, so `make extract` reads a flatt
     make          # builds the netlists, the layout and its extraction, and prints the typical results (the main job)
     make test     # pytest, then signoff run on each configuration in signoff/ (what CI runs)
 
-`make datasheet` runs every row at the five corners, the headroom rows and the HD3 amplitude sweep, then writes the generated tables of `doc/datasheet.md` and of this file. It takes about 20 minutes at `JOBS=2` and keeps its runs in `build/datasheet_*`, so a second call only rewrites the tables. `make plots` redraws the curves from those runs, and `make layout-plot` draws the layout picture. `make` installs the Python packages it needs first. `.ci/run` installs the Debian and Python packages, then runs both commands with an empty HOME.
+`make model` compiles the Verilog-A model, which `make` and `make test` also do. `make datasheet` runs every row at the five corners, the model and mode-change benches among them, then the headroom rows and the HD3 amplitude sweep, and writes the generated tables of `doc/datasheet.md` and of this file. It takes about 20 minutes at `JOBS=2` and keeps its runs in `build/datasheet_*`, so a second call only rewrites the tables. `make plots` redraws the curves from those runs, and `make layout-plot` draws the layout picture. `make` installs the Python packages it needs first. `.ci/run` installs the Debian and Python packages, then runs both commands with an empty HOME.
 
 ## Sign-off
 
@@ -131,11 +156,11 @@ The project needs `signoff`, the sign-off tool installed on the machine image, t
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/adavir.toml` | models | every row of the specification, on the extracted `ota_core` with the bias and bank schematics, at the five locked corners and with 60 fixed-seed samples where a row asks; the planted CMFB fault |
+| `signoff/adavir.toml` | models | every row of the specification, on the extracted `ota_core` with the bias and bank schematics, at the five locked corners and with 60 fixed-seed samples where a row asks; the planted CMFB and bank-polarity faults |
 | `signoff/ota_core.toml` | analog | DRC and LVS of the drawn core, the cancellation ratio of the core on its extraction at typical, slow_hot and fast_cold, and the planted layout fault |
 | `signoff/headroom.toml` | models | VDS less VDSAT of the tails, loads and both pairs at every corner, on the schematic, because device operating points cannot be probed in an extraction and a C-only extraction has the schematic's operating point |
 
-The limits in `signoff/adavir.limits.toml` are a copy of the locked file and are never edited here. Every row, the mismatch rows included, is judged on the extraction, because the kit draws the threshold and mobility spread of each instance from its own area and a device split into fingers keeps its spread. The project adds two planted faults. `tests/faults/cmfb_sense_side.patch` takes `cmo` from the sense side of the CMFB error pair in the schematic and the layout and must fail `startup_common_mode`. `tests/faults/ota_core_input_finger.patch` wires one input-pair finger's drain to the opposite output in the layout and must fail `lvs`.
+The limits in `signoff/adavir.limits.toml` are a copy of the locked file and are never edited here. Every row, the mismatch rows included, is judged on the extraction, because the kit draws the threshold and mobility spread of each instance from its own area and a device split into fingers keeps its spread. The project adds three planted faults. `tests/faults/cmfb_sense_side.patch` takes `cmo` from the sense side of the CMFB error pair in the schematic and the layout and must fail `startup_common_mode`. `tests/faults/ota_core_input_finger.patch` wires one input-pair finger's drain to the opposite output in the layout and must fail `lvs`. `tests/faults/bank_polarity.patch` swaps the range polarity of the bank and must fail `model_bandwidth_window`.
 
 ## Layout of the repository
 

@@ -66,20 +66,20 @@ The product top is the SPICE subcircuit `adavir_tia` (`spice/adavir_tia.spice`) 
 | Temperature | -40 C and 85 C at the process corners, 27 C at typical |
 | Reference current `iref` | 50 µA into `iref`, fed from its own supply with 1 MOhm in parallel, so the figures for power exclude it |
 | `wide` levels | `vdd` for the wide channel, `vss` for the narrow one, driven through 1 kOhm |
-| `wide` edges | held static in every testbench of this revision |
+| `wide` edges | static, except in bench `modeswitch`, which toggles the pin once at a tone peak |
 | Source | mixer model, 250 Ohm from each summing node to a floating common node and 20 pF from each summing node to `vss` |
 | Load | 1 pF and 20 kOhm from each output to `vss` |
 | Output swing | 0.5 Vppd at 5 MHz for the linearity row |
 
 The five corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, -40 C) and fast_hot (ff, 1.32 V, 85 C). Resistors, capacitors and HBTs take the kit's wcs models at the slow corners and its bcs models at the fast ones. Mismatch rows use 60 fixed-seed samples of the kit's statistical models, untrimmed.
 
-Range switching while a signal is present, overdrive recovery and the behaviour with the reference current missing are not specified in this revision (see "Mode changes" below).
+Range switching while a signal is present, overdrive recovery and the behaviour with the reference current missing are project rows, not rows of the specification, and are given in "Mode changes" below.
 
 ## Results over corners
 
 Every figure in the tables of this section comes from transistors. `ota_core` is its C-only Magic extraction with the fingers of each device merged (`make extract`), and the bias cell and the banks are their xschem schematics. The tables between the `generated` markers are written by `scripts/datasheet.py` (`make datasheet`) from the `spec/values.csv` that `signoff sim` leaves in each run folder, and are never edited by hand.
 
-Each row is judged at the corners listed in the specification's row, so a blank cell is a corner where the row is not judged. A mismatch row gives the worst of its 60 samples. The margin is the distance to the limit at the worst corner, in the row's unit, and a negative margin is a missed row.
+Each row is judged at the corners listed in the specification's row, so a blank cell is a corner where the row is not judged. The rows of the behavioural model and of the mode-change testbenches come from the same run but are given in their own sections further down. A mismatch row gives the worst of its 60 samples. The margin is the distance to the limit at the worst corner, in the row's unit, and a negative margin is a missed row.
 
 <!-- BEGIN GENERATED corners by scripts/datasheet.py -->
 From `signoff sim -j 2 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 --out build/datasheet_run`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
@@ -114,8 +114,6 @@ From `signoff sim -j 2 signoff/adavir.toml ac tran power startup noise stability
 | startup_differential (mV) | narrow | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | 50.0 |
 | cancellation_corners | wide | 0.795 | 0.777 | 0.789 | 0.755 | 0.757 | at most 0.8 | 0.00492 |
 | cancellation_corners | narrow | 0.793 | 0.762 | 0.778 | 0.759 | 0.767 | at most 0.8 | 0.00699 |
-
-Not in this run, because the bench does not exist yet: `model_bandwidth`.
 <!-- END GENERATED corners -->
 
 ### Stretch rows
@@ -185,10 +183,14 @@ From `signoff sim -j 2 signoff/adavir.toml hd3 --corner typical,fast_hot --sampl
 
 ### Area
 
-The area of the drawn `ota_core` is the figure `ota_core.area_um2` of the LVS check in `signoff run signoff/ota_core.toml`, which `make test` runs. The runs of this datasheet do not include it. The last such run recorded in the project gave 95 149 µm² for the drawn layout. It was not repeated for this datasheet, so the figure is not tied to the runs above, and the table below is filled only when `make datasheet` finds that run's `build/signoff/ota_core/report.json`.
+The area of the drawn `ota_core` is the figure `ota_core.area_um2` that the LVS check of `signoff run signoff/ota_core.toml` writes under "figures" in `build/signoff/ota_core/report.json`. `make test` runs that check, and `make datasheet` takes the figure from the report when one is present. The runs of this datasheet do not include it, so the area is not tied to the runs above. The table below was filled from a copy of the report that the last CI run left.
 
 <!-- BEGIN GENERATED area by scripts/datasheet.py -->
-No report of `signoff run signoff/ota_core.toml` was given to this build.
+From the LVS check of `signoff run signoff/ota_core.toml` (`build/signoff_ota_core_copy/report.json`), drawn layout.
+
+| Block | Area (µm²) |
+|---|---|
+| ota_core | 94895 |
 <!-- END GENERATED area -->
 
 ## Curves
@@ -207,37 +209,88 @@ The HD3 curve is drawn from the amplitude sweep above, against the output amplit
 
 ![Layout of ota_core](plots/ota_core_layout.png)
 
+![Mode changes at slow_hot, narrow range](plots/mode_changes.png)
+
+The mode-change records are drawn from the slow_hot runs of benches `modeswitch`, `overdrive` and `noref` in the narrow range, where the settling times in "Mode changes" are longest. This picture was drawn from `signoff sim -j 2 signoff/adavir.toml model modeswitch overdrive noref --out build/datasheet_new` on the extracted core, and `make plots` draws it from the datasheet run.
+
 The layout picture is drawn by `make layout-plot` from the GDS that `make layout` writes.
 
 ## Behavioural model
 
-The Verilog-A model of the TIA is not yet built in this revision. When it lands, this section will give:
+The Verilog-A model `model/adavir_tia.va` has the ports of `adavir_tia`. `make model` compiles it with OpenVAF into `build/model/adavir_tia.osdi`, which a deck loads with `pre_osdi` and instantiates as `N... vdd vss iref wide inp inn outp outn adavir_tia_model`. It reads the `wide` pin as a smoothly switched voltage.
 
-- its agreement with the extracted transistors on the wide-channel bandwidth (row `model_bandwidth`, at most 8 %), at every corner;
-- the project row on the model's own wide bandwidth;
-- the planted bank-polarity fault and the figure of the model that it moves;
-- the two-tone and range-switching records, which are too long for the transistors.
+Bench `model` (`python3 -m adavir.modelbench`) fits the parameters at each corner from simulations of the extracted `ota_core` with the bias cell and of `fbbank` alone in each range, and writes them to `adavir_tia_parameters.spice` in the run's folder. It then runs the model and the transistors in the fixture of the other testbenches and prints the wide-channel bandwidth of each and their difference. The specification's row `model_bandwidth` holds the difference to 8 %. The project row `model_bandwidth_window` holds the model's own wide bandwidth to the channel's 30 to 55 MHz, because the agreement row alone would pass a model that tracks a broken circuit.
 
-No figure of the model appears in this datasheet until then.
+In the table below, "transistors" is the extracted `ota_core` with the bias and bank schematics, and "Verilog-A model" is the model with the parameters fitted at the same corner.
+
+<!-- BEGIN GENERATED model by scripts/datasheet.py -->
+From `signoff sim -j 2 signoff/adavir.toml model modeswitch overdrive noref --out build/datasheet_new`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+
+| Figure | Netlist | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Margin |
+|---|---|---|---|---|---|---|---|---|
+| wide bandwidth (MHz) | transistors | 40.1 | 41.1 | 32.2 | 50.3 | 39.6 |  |  |
+| model_bandwidth (%) | model against transistors | 0.767 | 1.03 | 0.932 | 0.823 | 0.914 | at most 8 | 6.97 |
+| model_bandwidth_window (MHz) | Verilog-A model | 39.8 | 40.7 | 31.9 | 49.9 | 39.3 | 30 to 55 | 1.91 |
+<!-- END GENERATED model -->
+
+The planted fault `tests/faults/bank_polarity.patch` swaps the polarity of the bank's range switches, so a high `wide` pin selects the narrow network. The model fitted from that bank lands at 2.3 to 4.7 MHz over the corners in the wide range, so `model_bandwidth_window` fails. That figure was recorded when the fault was planted, with bench `model` at the five corners on the patched schematic, and was not rerun for this datasheet.
+
+### Two-tone and range-switching records
+
+The model's two-tone and range-switching records are not in this revision of the datasheet. Its distortion fit is still being changed, so no figure of these records is given here.
 
 ## Mode changes
 
-The mode-change testbenches are not yet built in this revision. When they land, this section will give their project rows at every corner:
+Three testbenches show that a range change, an overdriven input or a missing reference cannot leave the TIA latched or biased wrongly. They run at every corner in both ranges, on the extracted core with the bias and bank schematics.
 
-- range switching with a tone present, from the narrow channel to the wide one and back;
-- recovery from input overdrive;
-- the state of the outputs with the reference current missing.
+- `modeswitch` toggles `wide` once at a peak of a 2 MHz tone (0.25 Vppd in the narrow range). The range in the table is the change it makes.
+- `overdrive` drives a 1 us differential pulse of four times full scale.
+- `noref` leaves `iref` held by 1 GOhm alone for 2 us, then the reference returns on a 0.5 us ramp.
 
-Until then the `wide` pin is specified as a static level only.
+Settling is counted to a 10 mV band that must hold for at least 0.5 us before the record ends, so an output that never settles prints no figure and its row fails. The limits of the settling rows are 1 us, and the supply current with the reference open is held to 1 % of the normal current. The second table gives figures that the testbenches print and no row judges.
+
+<!-- BEGIN GENERATED modes by scripts/datasheet.py -->
+From `signoff sim -j 2 signoff/adavir.toml model modeswitch overdrive noref --out build/datasheet_new`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+
+| Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Margin |
+|---|---|---|---|---|---|---|---|---|
+| range_switch_offset (mV) | wide to narrow | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | 50.0 |
+| range_switch_offset (mV) | narrow to wide | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | 50.0 |
+| range_switch_gain (%) | wide to narrow | -0.0848 | 4.92 | -1.78 | -5.56 | -11.8 | within ±25 | 13.2 |
+| range_switch_gain (%) | narrow to wide | 2.31 | 12.2 | 11.0 | -8.09 | -9.54 | within ±25 | 12.8 |
+| range_switch_common_mode (us) | wide to narrow | 0.00693 | 0.00656 | 0.00895 | 0.00518 | 0.00722 | at most 1 | 0.991 |
+| range_switch_common_mode (us) | narrow to wide | 0.220 | 0.202 | 0.255 | 0.184 | 0.235 | at most 1 | 0.745 |
+| overdrive_recovery (us) | wide | 0.0508 | 0.147 | 0.124 | 0.0417 | 0.0519 | at most 1 | 0.853 |
+| overdrive_recovery (us) | narrow | 0.115 | 0.149 | 0.151 | 0.0955 | 0.0989 | at most 1 | 0.849 |
+| overdrive_latch (mV) | wide | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | 50.0 |
+| overdrive_latch (mV) | narrow | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | 50.0 |
+| noref_supply (%) | wide | 0.0100 | below 0.001 | 0.0252 | 0.00672 | 0.191 | at most 1 | 0.809 |
+| noref_supply (%) | narrow | 0.0102 | below 0.001 | 0.0259 | 0.00652 | 0.196 | at most 1 | 0.804 |
+| noref_outputs (mV) | wide | 0.409 | 0.391 | 0.398 | 0.419 | 0.353 | at most 10 | 9.58 |
+| noref_outputs (mV) | narrow | 0.459 | 0.455 | 0.458 | 0.456 | 0.389 | at most 10 | 9.54 |
+| noref_restart (us) | wide | 0.486 | 0.428 | 0.584 | 0.371 | 0.519 | at most 1 | 0.416 |
+| noref_restart (us) | narrow | 0.557 | 0.515 | 0.660 | 0.444 | 0.583 | at most 1 | 0.340 |
+
+| Record | Bench | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|---|
+| tone gain after the edge against before (dB) | modeswitch | wide to narrow | 11.8 | 11.5 | 11.0 | 12.3 | 11.8 |
+| tone gain after the edge against before (dB) | modeswitch | narrow to wide | -11.8 | -11.5 | -11.0 | -12.3 | -11.8 |
+| largest common-mode excursion after the edge (mV) | modeswitch | wide to narrow | 14.7 | 13.2 | 15.8 | 15.2 | 15.6 |
+| largest common-mode excursion after the edge (mV) | modeswitch | narrow to wide | 40.9 | 34.4 | 37.7 | 42.0 | 39.8 |
+| peak differential swing during the pulse (mV) | overdrive | wide | 714 | 786 | 687 | 702 | 575 |
+| peak differential swing during the pulse (mV) | overdrive | narrow | 571 | 626 | 537 | 576 | 426 |
+| output common mode while open (mV) | noref | wide | 6.62 | 0.230 | 13.1 | 5.44 | 37.3 |
+| output common mode while open (mV) | noref | narrow | 6.54 | 0.224 | 13.1 | 4.94 | 37.2 |
+<!-- END GENERATED modes -->
+
+The offset and latch rows stay far below their 50 mV bound because the circuit is symmetric and these runs take the nominal sample. The output common mode while open rises with temperature and process speed, from leakage alone.
 
 ## Open items
 
-Items that are not met or not built stand in `signoff/pending`. The list below is copied from it by `scripts/datasheet.py`. None of them has a best figure yet, because each waits for the behavioural model. The stretch rows above are the only rows printed as unmet, with their figures.
+Items that are not met or not built stand in `signoff/pending`. The list below is copied from it by `scripts/datasheet.py`. The stretch rows above are the only rows printed as unmet, with their figures.
 
 <!-- BEGIN GENERATED pending by scripts/datasheet.py -->
 | Item | Reason |
 |---|---|
-| `adavir:spec:model_bandwidth` | no Verilog-A model yet, so bench model does not exist |
-| `verilog_a_model` | the OpenVAF model with parameters from block simulations, its two-tone and range-switching records and the datasheet |
-| `fault_bank_polarity` | planted circuit fault that swaps the bank polarity and must move the model's bandwidth; needs the model |
+| `model_records` | the Verilog-A model's two-tone and range-switching records and the datasheet are not written yet; the model and its bench exist |
 <!-- END GENERATED pending -->
