@@ -3,6 +3,8 @@ import re
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq
 
 from adavir import MeasurementError, frequency
 
@@ -11,6 +13,9 @@ LOW_BAND = (1e5, 1e6)           # Hz, conductances and transconductances
 BAND = (1e7, 1e8)               # Hz, capacitances, around the wide bandwidth
 BANK_BAND = (1e6, 3e7)          # Hz, feedback capacitor and its series resistance
 PAIR_SPAN = 0.1                 # V, half the gate swing of the cross-coupled fit
+OUTPUT_AMPLITUDE = 0.25         # V, peak differential output of the compression fit
+HARMONIC_POINTS = 256
+TANH_DRIVE = 2.0                # peak argument of the pair's tanh in the compression fit
 SERIES_FLOOR = 0.1              # Ohm, least series resistance passed to the model
 SERIES_TOLERANCE = 10.0         # Ohm, a fit further below zero is a failure
 
@@ -92,28 +97,78 @@ def fit_tap_ratio(sweep, ratio):
 
 
 # CROSS-COUPLED PAIR
-def fit_pair(step, current, span=PAIR_SPAN):
-    """gxc and gxc3 of the pair from a DC sweep of its half gate drive.
-
-    current is half the difference of the currents into the held outputs, which is
-    -(gxc x - gxc3 x^3) for a compressive pair, so a sign error shows as a negative gxc.
-    """
+def odd_fit(step, current, span):
+    """Linear and cubic coefficients of current against step within +-span."""
     mask = np.abs(step) <= span * (1 + 1e-9)
     if np.count_nonzero(mask) < 7:
         raise MeasurementError(f"fewer than seven sweep points within +-{span:g} V")
     x = step[mask]
     basis = np.column_stack([x, x ** 3, x ** 5])
     linear, cubic, _ = np.linalg.lstsq(basis, current[mask], rcond=None)[0]
-    return {"gxc": positive("gxc", -float(linear)), "gxc3": positive("gxc3", float(cubic))}
+    return float(linear), float(cubic)
+
+
+def fit_pair(step, current, span=PAIR_SPAN):
+    """gxc of the pair from a DC sweep of its half gate drive.
+
+    current is half the difference of the currents into the held outputs, which is
+    -(gxc x - c x^3) for a compressive pair, so a sign error shows as a negative gxc.
+    """
+    linear, _ = odd_fit(step, current, span)
+    return {"gxc": positive("gxc", -linear)}
+
+
+def third_harmonic(function, amplitude, points=HARMONIC_POINTS):
+    """Peak third harmonic of function(x) driven by x = amplitude cos(theta)."""
+    theta = 2 * np.pi * np.arange(points) / points
+    return float(2 * np.mean(function(amplitude * np.cos(theta)) * np.cos(3 * theta)))
+
+
+def pair_harmonic(gxc, gxc3, kdc, amplitude):
+    """Third harmonic of the model's output-side current at a differential output amplitude."""
+    limit = np.sqrt(gxc ** 3 / (3 * gxc3))
+    return third_harmonic(lambda x: -limit * np.tanh(gxc * kdc * x / 2 / limit), amplitude)
+
+
+def fit_compression(step, current, gxc, kdc, amplitude=OUTPUT_AMPLITUDE):
+    """gxc3 from a DC sweep of the differential output with the gates held.
+
+    current is half the difference of the source currents at the outputs, so the output
+    side draws -current. gxc3 is set so that the model's pair gives the same third
+    harmonic as the whole output side at amplitude, which also carries the loads, the
+    input drains and the pair's own drain swing. The fit uses the harmonic and not the
+    cubic coefficient, because at fast_hot the pair's headroom adds a fifth-order term
+    of the same size.
+    """
+    if amplitude > min(-step[0], step[-1]) * (1 + 1e-9):
+        raise MeasurementError(f"output sweep spans {step[0]:g} to {step[-1]:g} V, "
+                               f"not +-{amplitude:g} V")
+    spline = CubicSpline(step, -current)
+    target = third_harmonic(spline, amplitude)
+    if target <= 0:
+        raise MeasurementError(f"output side expands at {amplitude:g} V, its third harmonic "
+                               f"is {target:g} A, and a tanh pair cannot follow it")
+
+    # The harmonic rises with gxc3 only while the tanh's argument stays below about 2.5,
+    # so the search ends where the argument reaches TANH_DRIVE.
+    scale = 4 * gxc / (3 * (kdc * amplitude) ** 2)
+    small, large = 1e-6 * scale, TANH_DRIVE ** 2 * scale
+    if pair_harmonic(gxc, large, kdc, amplitude) < target:
+        raise MeasurementError(f"third harmonic of the output side, {target:g} A, is beyond "
+                               "what the pair's tanh can give")
+    gxc3 = brentq(lambda value: pair_harmonic(gxc, value, kdc, amplitude) - target,
+                  small, large, xtol=1e-12, rtol=1e-9)
+    return {"gxc3": positive("gxc3", float(gxc3))}
 
 
 # OTA CORE
-def fit_ota(gate, output, pair_step, pair_current, loop_sweep, loop):
+def fit_ota(gate, output, pair, output_side, loop_sweep, loop):
     """Parameters of the OTA half circuit from the gate-driven and output-driven runs.
 
     gate and output are Records of i(vgp), i(vgn), i(vop), i(von) (and the taps in
-    output) with the sides driven at +0.5 V and -0.5 V. loop is the common-mode
-    return ratio against loop_sweep.
+    output) with the sides driven at +0.5 V and -0.5 V. pair and output_side are the
+    DC sweeps (step, current) of the pair's gates and of the outputs. loop is the
+    common-mode return ratio against loop_sweep.
     """
     sweep = gate.scale
     if len(output) != len(sweep) or np.any(np.abs(output.scale / sweep - 1) > 1e-6):
@@ -125,8 +180,9 @@ def fit_ota(gate, output, pair_step, pair_current, loop_sweep, loop):
     y12 = -(output["i(vgp)"] - output["i(vgn)"])
     ratio = output["v(tapp)"] - output["v(tapn)"]
 
-    parameters = fit_pair(pair_step, pair_current)
+    parameters = fit_pair(*pair)
     parameters.update(fit_tap_ratio(sweep, ratio))
+    parameters.update(fit_compression(*output_side, parameters["gxc"], parameters["kdc"]))
     cgd = positive("cgd", -capacitance(sweep, y12, BAND, "gate-drain capacitance"))
 
     # output admittance with the pair's share added back

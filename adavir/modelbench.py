@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from adavir import MeasurementError, frequency, model, tian
+from adavir import MeasurementError, frequency, model, post, tian
 from adavir.reader import read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -113,13 +113,18 @@ def block_parameters(folder, label, wide, common):
         tokens, OUTP=f"{op['outp_v']:.9f}", OUTN=f"{op['outn_v']:.9f}",
         GP=f"{op['gp_v']:.9f}", GN=f"{op['gn_v']:.9f}"))
     step = read(pair / "pair.txt", "v-sweep", {"idiff": "real"})
+    side = simulate("output.sp", folder / label / "output", dict(
+        tokens, OUTP=f"{op['outp_v']:.9f}", OUTN=f"{op['outn_v']:.9f}",
+        GP=f"{op['gp_v']:.9f}", GN=f"{op['gn_v']:.9f}"))
+    swing = read(side / "output_side.txt", "v-sweep", {"idiff": "real"})
 
     currents = {name: "complex" for name in ("i(vgp)", "i(vgn)", "i(vop)", "i(von)")}
     gate = read(ota_folder / "gate.txt", "frequency", currents)
     output = read(ota_folder / "output.txt", "frequency",
                   dict(currents, **{"v(tapp)": "complex", "v(tapn)": "complex"}))
     loop_sweep, loop = tian.load(ota_folder, "single", "single")
-    parameters.update(model.fit_ota(gate, output, step.scale, step["idiff"], loop_sweep, loop))
+    parameters.update(model.fit_ota(gate, output, (step.scale, step["idiff"]),
+                                    (swing.scale, swing["idiff"]), loop_sweep, loop))
     return parameters
 
 
@@ -156,11 +161,13 @@ def main():
     simulate("model.sp", compare, dict(common, WIDE=wide, PARAMETERS=card, OSDI=osdi))
     transistors = transimpedance_bandwidth(compare / "tia.txt")
     behavioural = transimpedance_bandwidth(compare / "model.txt")
+    distortion = post.hd3(compare)
 
     figures = {
         "bw_error_pct": model.bandwidth_error(behavioural, transistors),
         "bw_model_mhz": behavioural / 1e6,
         "bw_transistors_mhz": transistors / 1e6,
+        "hd3_model_dbc": distortion["hd3_dbc"],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

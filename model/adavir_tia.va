@@ -27,7 +27,7 @@ module adavir_tia(vdd, vss, iref, wide, inp, inn, outp, outn);
     // CROSS-COUPLED PAIR
     parameter real gxc_wide = 13e-3 from (0:inf);       // S, per device
     parameter real gxc_narrow = 11e-3 from (0:inf);     // S
-    parameter real gxc3_wide = 0.5 from (0:inf);        // A/V^3, compression of the pair
+    parameter real gxc3_wide = 0.5 from (0:inf);        // A/V^3, compression of the output side
     parameter real gxc3_narrow = 0.5 from (0:inf);      // A/V^3
     parameter real kdc_wide = 0.25 from (0:1);          // tap ratio at low frequency
     parameter real kdc_narrow = 0.25 from (0:1);
@@ -130,7 +130,9 @@ module adavir_tia(vdd, vss, iref, wide, inp, inn, outp, outn);
         // CROSS-COUPLED PAIR
         // The tap string passes kdc of the output at low frequency and khf above ftap.
         // The pair's current is a tanh whose cubic term is gxc3, so it stays bounded
-        // when overdriven instead of turning round as a bare cubic would.
+        // when overdriven instead of turning round as a bare cubic would. gxc3 is fitted
+        // to the third harmonic of the whole output side at the hd3 drive, so it also
+        // carries the loads, the input drains and the pair's own drain swing.
         I(tap, vss) <+ V(tap, vss) - kdc * V(outp, outn);
         I(tap, vss) <+ ddt(V(tap, vss) - khf * V(outp, outn)) / (`M_TWO_PI * ftap);
         u = 0.5 * V(tap, vss);

@@ -16,8 +16,9 @@ STEP = np.linspace(-0.3, 0.3, 61)
 LOOP_SWEEP = np.logspace(3, 9, 121)
 
 OTA = {"gm": 0.055, "gds": 3.4e-3, "cin": 12e-12, "cgd": 1.4e-12, "cout": 4.5e-12,
-       "gxc": 13e-3, "gxc3": 0.8, "kdc": 0.25, "khf": 0.24, "ftap": 10e6, "acm": 20.0,
+       "gxc": 13e-3, "gxc3": 0.5, "kdc": 0.25, "khf": 0.24, "ftap": 10e6, "acm": 20.0,
        "fcm": 0.9e6}
+PAIR_CUBIC = 0.8                # A/V^3, the pair alone, which the model does not take
 CURRENTS = ("i(vgp)", "i(vgn)", "i(vop)", "i(von)")
 
 
@@ -52,7 +53,15 @@ def ota_records(folder, values, swap_gates=False):
 
 
 def pair_current(values, step=STEP):
-    return -(values["gxc"] * step - values["gxc3"] * step ** 3)
+    return -(values["gxc"] * step - PAIR_CUBIC * step ** 3)
+
+
+def output_current(values, step=STEP):
+    """Half the source-current difference of the output sweep for a model with these values."""
+    limit = np.sqrt(values["gxc"] ** 3 / (3 * values["gxc3"]))
+    drive = values["kdc"] * step / 2
+    # the sources feed gds and take what the pair's negative conductance gives back
+    return -(values["gds"] * step / 2 - limit * np.tanh(values["gxc"] * drive / limit))
 
 
 def common_mode_loop(values):
@@ -61,8 +70,8 @@ def common_mode_loop(values):
 
 def fit(folder, values, **options):
     gate, output = ota_records(folder, values, **options)
-    return model.fit_ota(gate, output, STEP, pair_current(values), LOOP_SWEEP,
-                          common_mode_loop(values))
+    return model.fit_ota(gate, output, (STEP, pair_current(values)),
+                         (STEP, output_current(values)), LOOP_SWEEP, common_mode_loop(values))
 
 
 def test_ota_fit_known_answer(tmp_path):
@@ -72,7 +81,7 @@ def test_ota_fit_known_answer(tmp_path):
         assert fitted[name] == pytest.approx(value, rel=tolerance), name
 
 
-@pytest.mark.parametrize("name", ["gm", "gds", "cin", "cgd", "cout", "gxc", "ftap"])
+@pytest.mark.parametrize("name", ["gm", "gds", "cin", "cgd", "cout", "gxc", "gxc3", "ftap"])
 def test_ota_fit_follows_a_factor_of_two(tmp_path, name):
     fitted = fit(tmp_path, dict(OTA, **{name: 2 * OTA[name]}))
     assert fitted[name] == pytest.approx(2 * OTA[name], rel=0.01)
@@ -88,9 +97,52 @@ def test_pair_fit_rejects_a_regenerative_sign():
         model.fit_pair(STEP, -pair_current(OTA))
 
 
-def test_pair_fit_holds_the_cubic_term():
-    fitted = model.fit_pair(STEP, pair_current(dict(OTA, gxc3=0.4)))
-    assert fitted["gxc3"] == pytest.approx(0.4, rel=0.01)
+def test_compression_known_answer_from_a_cubic():
+    # A bare cubic c x^3 has a third harmonic of c A^3 / 4, and a weakly driven tanh pair
+    # gxc3 kdc^3 A^3 / 32. The cubic is small so that the tanh's fifth order stays below 1 %.
+    cubic = 1e-4
+    fitted = model.fit_compression(STEP, -(4e-5 * STEP + cubic * STEP ** 3), OTA["gxc"], OTA["kdc"])
+    assert fitted["gxc3"] == pytest.approx(8 * cubic / OTA["kdc"] ** 3, rel=0.01)
+
+
+def test_compression_takes_the_fifth_order():
+    # a fifth-order term of the output side raises gxc3 beyond the cubic alone
+    cubic = -(4e-5 * STEP + 1e-3 * STEP ** 3)
+    fifth = cubic - 2e-2 * STEP ** 5
+    assert (model.fit_compression(STEP, fifth, OTA["gxc"], OTA["kdc"])["gxc3"]
+            > 1.1 * model.fit_compression(STEP, cubic, OTA["gxc"], OTA["kdc"])["gxc3"])
+
+
+def test_compression_rejects_an_expanding_output_side():
+    with pytest.raises(MeasurementError, match="expands"):
+        model.fit_compression(STEP, output_current(OTA) * -1, OTA["gxc"], OTA["kdc"])
+
+
+def test_compression_rejects_a_short_sweep():
+    short = STEP[np.abs(STEP) <= 0.2 + 1e-9]
+    with pytest.raises(MeasurementError, match="spans"):
+        model.fit_compression(short, output_current(OTA, short), OTA["gxc"], OTA["kdc"])
+
+
+def test_compression_rejects_what_the_tanh_cannot_reach():
+    huge = -(4e-5 * STEP + 10.0 * STEP ** 3)
+    with pytest.raises(MeasurementError, match="beyond"):
+        model.fit_compression(STEP, huge, OTA["gxc"], OTA["kdc"])
+
+
+def test_output_deck_known_answer(tmp_path):
+    tokens = dict(bank_tokens(CASES / "model_output.spice"), OUTP=0.66, OUTN=0.66, GP=0.6, GN=0.6)
+    modelbench.simulate("output.sp", tmp_path, tokens)
+    swing = read(tmp_path / "output_side.txt", "v-sweep", {"idiff": "real"})
+    fitted = model.fit_compression(swing.scale, swing["idiff"], OTA["gxc"], OTA["kdc"])
+    assert fitted["gxc3"] == pytest.approx(8e-4 / OTA["kdc"] ** 3, rel=0.01)
+
+
+def test_pair_harmonic_grows_with_the_drive():
+    low = model.pair_harmonic(OTA["gxc"], 0.05, OTA["kdc"], 0.25)
+    high = model.pair_harmonic(OTA["gxc"], 0.1, OTA["kdc"], 0.25)
+    assert 0 < low < high
+    assert high / low == pytest.approx(2, rel=0.02)
 
 
 def test_tap_ratio_fit_in_both_orders():
@@ -104,8 +156,8 @@ def test_tap_ratio_fit_in_both_orders():
 def test_common_mode_loop_must_be_negative_feedback(tmp_path):
     gate, output = ota_records(tmp_path, OTA)
     with pytest.raises(MeasurementError, match="negative feedback"):
-        model.fit_ota(gate, output, STEP, pair_current(OTA), LOOP_SWEEP,
-                      -common_mode_loop(OTA))
+        model.fit_ota(gate, output, (STEP, pair_current(OTA)), (STEP, output_current(OTA)),
+                      LOOP_SWEEP, -common_mode_loop(OTA))
 
 
 # DC LEVELS

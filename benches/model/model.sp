@@ -3,7 +3,7 @@
 .include @PARAMETERS@
 .include @ROOT@/benches/include/fixture.sp
 
-.param wide=@WIDE@
+.param wide=@WIDE@ amplitude=1u
 
 vdd vdd 0 {vdd}
 vsupply supply 0 {vdd}
@@ -16,7 +16,7 @@ xloads outp outn loads
 xref supply iref reference
 
 * 1 A differential into the summing nodes, so zt reads in Ohm
-isig inn inp dc 0 ac 1
+isig inn inp dc 0 ac 1 sin(0 {amplitude} 5meg)
 
 .control
 pre_osdi @OSDI@
@@ -38,5 +38,16 @@ print outp_v outn_v inp_v supply_i > model_op.txt
 ac dec 50 10k 1g
 let zt = v(outp) - v(outn)
 wrdata model.txt zt
+
+* THIRD HARMONIC
+* same drive as bench hd3, 0.25 V peak differential at 5 MHz
+ac lin 1 5meg 5meg
+let gain = mag(v(outp) - v(outn))
+let drive = 0.25 / gain
+alterparam amplitude = $&drive
+reset
+tran 0.5n 2u 0 0.5n
+let vod = v(outp) - v(outn)
+wrdata hd3.txt vod
 .endc
 .end

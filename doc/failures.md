@@ -177,3 +177,21 @@ The drawn core puts about 1.13 pF of wiring on each output and 0.26 pF on each t
 Bench `op` reads VDSAT of named devices (`@n.xdut...xm0.nsg13_lv_nmos[vdss]`) and inner nets by their schematic path. Neither exists in an extracted netlist, whose devices are renumbered, so its rows gave no figure once ota_core was drawn.
 
 - Fix: the headroom rows moved to their own configuration of kind models, `signoff/headroom.toml`, on the schematic. The extraction carries capacitance only, so the operating point that these rows judge is the schematic's.
+
+## Third harmonic of the Verilog-A model
+
+The first model took its pair's cubic from a DC sweep of the cross-coupled gates with the outputs held. A transient of the model at typical (5 MHz, 0.49 Vppd) gave HD3 -47.2 dBc against the transistors' -51.6 dBc (scratch deck of bench `hd3` with the model and the parameters of `signoff sim signoff/adavir.toml model --corner typical --samples 0`, against bench `hd3` on the extracted core). With the pair's cubic set to zero the model's HD3 fell below -160 dBc, so all of its distortion came from that one term.
+
+- Cause: a DC sweep of the whole output side of `ota_core` (gates held at their operating point, taps driving the pair, outputs swept in antiphase over ±0.3 V differential) gives a cubic 40 % smaller than the pair's alone at typical (gxc3 0.47 against 0.78 A/V³ referred to the pair's gate). The loads, the input drains and the pair's own drain swing compress less than the pair's transconductance, so the model overstated the distortion by about 4.5 dB. Its linear part (80.6 uS a side) agrees with the model's gds less gxc·kdc (81.3 uS).
+- Attempt 1: gxc3 from the cubic coefficient of that sweep. Model HD3 -51.1 dBc at typical, -47.6 at slow_cold, -48.4 at slow_hot and -54.1 at fast_cold (transistors -51.6, -47.1, -47.5, -54.4). At fast_hot the fit failed, because the narrow range's sweep has a negative cubic over ±0.3 V (and the wide range's fell to 0.08 A/V³). There the pair's headroom adds a fifth-order term as large as the cubic at 0.25 V peak.
+- Attempt 2, kept: gxc3 is set so that the model's tanh gives the same third harmonic of output current as the sweep does at 0.25 V peak differential, which is the drive of bench `hd3`. Figures below.
+
+| Corner | gxc3, pair alone (A/V³) | gxc3, output side (A/V³) | Model HD3 (dBc) | Transistors HD3 (dBc) | bw_error_pct |
+|---|---|---|---|---|---|
+| typical | 0.78 | 0.50 | -50.7 | -51.6 | 0.77 |
+| slow_cold | 1.33 | 1.30 | -46.1 | -47.1 | 1.03 |
+| slow_hot | 0.46 | 0.46 | -46.7 | -47.5 | 0.93 |
+| fast_cold | 1.39 | 0.81 | -53.9 | -54.4 | 0.82 |
+| fast_hot | 0.50 | 0.66 | -47.1 | -45.8 | 0.91 |
+
+The model's figures are `hd3_model_dbc` and `bw_error_pct` of `signoff sim signoff/adavir.toml model --corner typical,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 2`, and the transistors' come from `signoff sim signoff/adavir.toml hd3` with the same corners, both on the extracted core. The model stays within 1.4 dB of the transistors at every corner. The input pair's own transconductance nonlinearity was not fitted separately, since the output side alone brings the model within that margin.
