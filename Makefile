@@ -127,6 +127,14 @@ build/model/adavir_tia.osdi: model/adavir_tia.va
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log >&2; exit 1; }
 	@test -s $@ || { echo "error: OpenVAF wrote no $@" >&2; exit 1; }
 
+# RECORDS
+# Two-tone, range-switching and HD3 records at one corner, outside the main job and the tests
+# because they take several minutes. doc/records.md is written from them.
+CORNER ?= typical
+.PHONY: records
+records: setup netlist layout extract model
+	$(PYTHON) -m adavir.records --corner $(CORNER) --doc doc/records.md
+
 layout-plot: build/layout/ota_core.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/plots/ota_core_layout.png
 

@@ -1,0 +1,333 @@
+import argparse
+import math
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from adavir import MeasurementError, modelbench, modes, post
+from adavir.reader import read
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/adavir.toml"
+CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
+OUTPUT = ROOT / "build" / "records"
+SIGNOFF_TIMEOUT = 1800          # s, one signoff command
+
+# TWO-TONE TEST
+TONES = (4.9e6, 5.1e6)          # Hz
+TONE_PEAK = 0.125               # V, differential, half the 0.25 V peak of bench hd3
+SETTLE = 2e-6                   # s, before the measured window
+WINDOW = 10e-6                  # s, whole periods of both tones and both products
+RATE = 1e9                      # Hz, resampling of the window
+LOAD = 40e3                     # Ohm, differential load of the fixture (20 kOhm a side)
+FLOOR_DB = -140                 # dBc, products below this are resampling noise
+
+# RANGE SWITCHING
+SWITCH_DECK = ROOT / "benches" / "modeswitch.sp"
+SWITCH_FIGURES = ("gain_step_db", "cm_excursion_mv", "cm_settle_us")
+EDGES = {1: "wide to narrow", 0: "narrow to wide"}
+
+# The model deck is the bench's own deck with the transistor levels and the DUT line
+# replaced, so that the stimulus and the fixture stay those of the transistor record.
+SWITCH_SWAPS = (
+    (".include ../build/xschem/ota_core.spice\n", ".include {header}\n.param wide={wide}\n.include {card}\n"),
+    (".include ../spice/tia_core.spice\n", ""),
+    (".include ../spice/adavir_tia.spice\n", ""),
+    (".include include/fixture.sp\n", ".include {root}/benches/include/fixture.sp\n"),
+    ("xdut vdd 0 iref wide inp inn outp outn adavir_tia\n",
+     "ndut vdd 0 iref wide inp inn outp outn " + modelbench.MODEL_NAME + "\n"),
+    (".control\n", ".control\npre_osdi {osdi}\n"),
+)
+
+
+# MEASUREMENTS
+def bins(frequencies, window):
+    """DFT bin of each frequency over window, which must hold a whole number of its periods."""
+    indices = []
+    for frequency in frequencies:
+        cycles = frequency * window
+        if frequency <= 0 or abs(cycles - round(cycles)) > 1e-6:
+            raise MeasurementError(f"{window:g} s does not hold whole periods of {frequency:g} Hz")
+        indices.append(int(round(cycles)))
+    return indices
+
+
+def spectrum_at(time, signal, frequencies, window=WINDOW, rate=RATE):
+    """Complex peak amplitude at each frequency over the last window of the record."""
+    stop = time[-1]
+    start = stop - window
+    if start < time[0]:
+        raise MeasurementError(f"record spans {stop - time[0]:g} s, shorter than the {window:g} s window")
+    indices = bins(frequencies, window)
+    points = int(round(window * rate))
+    if max(indices) >= points // 2:
+        raise MeasurementError(f"{rate:g} Hz resampling is too slow for {max(frequencies):g} Hz")
+    first = max(int(np.searchsorted(time, start)) - 3, 0)
+    grid = start + np.arange(points) / rate
+    uniform = CubicSpline(time[first:], signal[first:])(grid)
+    spectrum = np.fft.rfft(uniform) * 2 / points
+    return [complex(spectrum[index]) for index in indices]
+
+
+def two_tone(time, signal, low=TONES[0], high=TONES[1], load=LOAD, window=WINDOW):
+    """IM3 of each product against its neighbouring tone and the output intercept.
+
+    The tone and product levels are the rms differential output. OIP3 takes the larger
+    product, so it is the lower of the two intercepts.
+    """
+    if not 0 < low < high:
+        raise MeasurementError(f"tones {low:g} and {high:g} Hz are not in order")
+    lower, upper = 2 * low - high, 2 * high - low
+    amplitudes = [abs(value) for value in spectrum_at(time, signal, (low, high, lower, upper), window)]
+    tone_low, tone_high, product_low, product_high = amplitudes
+    if min(tone_low, tone_high) == 0:
+        raise MeasurementError("a tone is missing from the record")
+    floor = 10 ** (FLOOR_DB / 20) * min(tone_low, tone_high)
+    if min(product_low, product_high) < floor:
+        raise MeasurementError(f"a third-order product is below the {FLOOR_DB} dBc floor")
+    im3_low = 20 * math.log10(product_low / tone_low)
+    im3_high = 20 * math.log10(product_high / tone_high)
+    tone_dbv = 20 * math.log10(math.sqrt(tone_low * tone_high) / math.sqrt(2))
+    oip3_dbv = tone_dbv - max(im3_low, im3_high) / 2
+    return {
+        "im3_low_dbc": im3_low,
+        "im3_high_dbc": im3_high,
+        "tone_vpk": math.sqrt(tone_low * tone_high),
+        "oip3_dbv": oip3_dbv,
+        "oip3_dbm": oip3_dbv + 10 * math.log10(1e3 / load),
+    }
+
+
+def two_tone_file(path):
+    record = read(path, "time", {"vod": "real"})
+    return two_tone(record.scale, record["vod"])
+
+
+def switch_figures(folder):
+    """Gain step, CM excursion and CM settling of one range edge, by bench modeswitch's own post."""
+    figures = modes.modeswitch(Path(folder))
+    return {name: figures[name] for name in SWITCH_FIGURES}
+
+
+def hd3_figure(folder):
+    return post.hd3(Path(folder))["hd3_dbc"]
+
+
+# RUNS
+def signoff(benches, corners, out, log, extra=()):
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners),
+               "--samples", "0", "-j", "2", "--out", str(Path(out).relative_to(ROOT)), *extra]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                                timeout=SIGNOFF_TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise MeasurementError(f"{' '.join(command)} did not finish ({error})") from None
+    log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    # A missed row is reported, not raised, so the run is judged by its waveform files.
+    failed = [line for line in result.stdout.splitlines() if "exited with" in line]
+    if failed:
+        raise MeasurementError(failed[0])
+    return " ".join(command)
+
+
+def run_folder(out, bench, name):
+    folder = Path(out) / "spec" / bench / name
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder} is missing, the {bench} run left no record there")
+    return folder
+
+
+def ngspice(deck_text, folder, name):
+    folder.mkdir(parents=True, exist_ok=True)
+    modelbench.spiceinit(folder)
+    deck = folder / name
+    deck.write_text(deck_text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=modelbench.TIMEOUT * 4)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise MeasurementError(f"{deck}: ngspice did not finish ({error})") from None
+    log = result.stdout + result.stderr
+    (folder / (deck.stem + ".log")).write_text(log)
+    errors = [line for line in log.splitlines() if modelbench.ERROR_LINE.match(line)]
+    if result.returncode != 0 or errors:
+        raise MeasurementError(f"{deck}: ngspice failed ({errors[0].strip() if errors else result.returncode})")
+    return folder
+
+
+def two_tone_deck(model_folder, on_model, wide=1):
+    if on_model:
+        includes = f".include {model_folder / 'adavir_tia_parameters.spice'}"
+        dut, subcircuit = "ndut", modelbench.MODEL_NAME
+        load = f"pre_osdi {modelbench.osdi_file()}"
+    else:
+        includes = "\n".join([f".include {model_folder / 'cells.spice'}",
+                              f".include {ROOT / 'spice' / 'tia_core.spice'}",
+                              f".include {ROOT / 'spice' / 'adavir_tia.spice'}"])
+        dut, subcircuit, load = "xdut", "adavir_tia", ""
+    tokens = {"HEADER": model_folder / "header.spice", "INCLUDES": includes, "ROOT": ROOT,
+              "WIDE": wide, "DUT": dut, "SUBCIRCUIT": subcircuit, "LOAD": load,
+              "LOW": f"{TONES[0]:g}", "HIGH": f"{TONES[1]:g}", "PEAK": TONE_PEAK,
+              "STOP": f"{SETTLE + WINDOW:g}"}
+    text = (modelbench.DECKS / "twotone.sp").read_text()
+    for name, value in tokens.items():
+        text = text.replace(f"@{name}@", str(value))
+    left = modelbench.TOKEN.findall(text)
+    if left:
+        raise MeasurementError(f"twotone.sp: {', '.join(sorted(set(left)))} not filled in")
+    return text
+
+
+def switch_deck(model_folder, wide):
+    text = SWITCH_DECK.read_text()
+    values = {"header": model_folder / "header.spice", "card": model_folder / "adavir_tia_parameters.spice",
+              "root": ROOT, "osdi": modelbench.osdi_file(), "wide": wide}
+    for old, new in SWITCH_SWAPS:
+        if text.count(old) != 1:
+            raise MeasurementError(f"{SWITCH_DECK.name}: '{old.strip()}' is not there exactly once")
+        text = text.replace(old, new.format(**values))
+    return text
+
+
+# REPORT
+def number(value, digits=1):
+    if isinstance(value, MeasurementError):
+        return "not settled"
+    return f"{value:.{digits}f}"
+
+
+def report(corner, runs, hd3, two_tones, switches, seconds):
+    lines = [f"# Records at {corner}", ""]
+    lines += ["These records put the Verilog-A model beside the transistors where no row of the "
+              "specification does: its distortion at every corner, a two-tone test at the wide "
+              "range, and a range change under a tone. The model's parameters are fitted by bench "
+              "`model` at each corner from block runs, so the model figures follow the transistors' "
+              "corners without any hand tuning.", "",
+              "Every transistor figure is from the extracted `ota_core` with the bias and bank "
+              "schematics. This file is generated by `python3 -m adavir.records` (`make records`, "
+              f"`CORNER={corner}`), which writes its runs and waveforms to `build/records/`.", ""]
+
+    lines += ["## Third harmonic, single tone", "",
+              "5 MHz at 0.5 Vppd differential output, wide range.", "",
+              "| Corner | Model (dBc) | Transistors (dBc) | Model less transistors (dB) | Model bw_error_pct |",
+              "|---|---|---|---|---|"]
+    for name in CORNERS:
+        model_hd3, transistor_hd3, error = hd3[name]
+        lines.append(f"| {name} | {model_hd3:.1f} | {transistor_hd3:.1f} | "
+                     f"{model_hd3 - transistor_hd3:+.1f} | {error:.2f} |")
+    lines += ["", f"Model: `{runs['model']}`, figure `hd3_model_dbc`. "
+              f"Transistors: `{runs['hd3']}`.", ""]
+
+    lines += ["## Two tones", "",
+              f"{TONES[0] / 1e6:g} MHz and {TONES[1] / 1e6:g} MHz, each at {TONE_PEAK:g} V peak differential "
+              f"output (0.5 Vppd together), wide range, at {corner}. IM3 is each product against its "
+              f"neighbouring tone. OIP3 is the rms differential output in dBV, and in dBm into the "
+              f"fixture's {LOAD / 1e3:g} kOhm differential load, from the larger product.", "",
+              "| DUT | Tone (V peak) | IM3 at 2f1-f2 (dBc) | IM3 at 2f2-f1 (dBc) | OIP3 (dBV) | OIP3 (dBm) |",
+              "|---|---|---|---|---|---|"]
+    for label, figures in two_tones.items():
+        lines.append(f"| {label} | {figures['tone_vpk']:.4f} | {figures['im3_low_dbc']:.1f} | "
+                     f"{figures['im3_high_dbc']:.1f} | {figures['oip3_dbv']:.1f} | {figures['oip3_dbm']:.1f} |")
+    lines += ["", f"Deck `benches/model/twotone.sp` with the parameters and header of `{runs['model']}` "
+              f"at {corner}; the transistor run includes that run's netlist.", ""]
+
+    lines += ["## Range switching", "",
+              f"Bench `modeswitch` at {corner}: a 2 MHz tone, the range pin toggled once at a tone peak. "
+              "The CM excursion is the largest distance of the output common mode from its value after "
+              "the edge, and the settling time runs from the edge until it stays within 10 mV of that value.", "",
+              "| DUT | Edge | Gain step (dB) | CM excursion (mV) | CM settling (us) |",
+              "|---|---|---|---|---|"]
+    for (label, wide), figures in switches.items():
+        lines.append(f"| {label} | {EDGES[wide]} | {figures['gain_step_db']:+.2f} | "
+                     f"{number(figures['cm_excursion_mv'])} | {number(figures['cm_settle_us'], 3)} |")
+    lines += ["", f"Transistors: `{runs['modeswitch']}`. Model: the same deck with `adavir_tia` "
+              "replaced by the model and its parameters at that corner.", ""]
+    lines += [f"The whole set took {seconds / 60:.1f} min.", ""]
+    return "\n".join(lines)
+
+
+def keep(source, destination):
+    destination.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(source, destination)
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m adavir.records")
+    parser.add_argument("--corner", default="typical", choices=CORNERS)
+    parser.add_argument("--doc", help="also write the report here")
+    parser.add_argument("--no-transistor-two-tone", action="store_true")
+    options = parser.parse_args(arguments)
+    corner = options.corner
+    began = time.monotonic()
+
+    if OUTPUT.exists():
+        shutil.rmtree(OUTPUT)
+    logs, waves = OUTPUT / "logs", OUTPUT / "waveforms"
+    logs.mkdir(parents=True)
+
+    # SIGNOFF RUNS
+    runs = {}
+    runs["model"] = signoff(["model"], CORNERS, OUTPUT / "runs" / "model", logs / "model.log")
+    runs["hd3"] = signoff(["hd3"], CORNERS, OUTPUT / "runs" / "hd3", logs / "hd3.log")
+    runs["modeswitch"] = signoff(["modeswitch"], [corner], OUTPUT / "runs" / "modeswitch",
+                                 logs / "modeswitch.log")
+
+    hd3 = {}
+    for name in CORNERS:
+        model_folder = run_folder(OUTPUT / "runs" / "model", "model", name)
+        transistor_folder = run_folder(OUTPUT / "runs" / "hd3", "hd3", f"{name}_wide_1")
+        hd3[name] = (hd3_figure(model_folder / "compare"), hd3_figure(transistor_folder),
+                     bandwidth_error(model_folder))
+    model_folder = run_folder(OUTPUT / "runs" / "model", "model", corner)
+
+    # TWO TONES
+    two_tones = {}
+    duts = [("model", True)] + ([] if options.no_transistor_two_tone else [("transistors", False)])
+    for label, on_model in duts:
+        folder = ngspice(two_tone_deck(model_folder, on_model), OUTPUT / "runs" / f"twotone_{label}",
+                         "twotone.sp")
+        two_tones[label] = two_tone_file(folder / "twotone.txt")
+        keep(folder / "twotone.txt", waves / f"twotone_{label}.txt")
+
+    # RANGE SWITCHING
+    switches = {}
+    for wide in EDGES:
+        folder = run_folder(OUTPUT / "runs" / "modeswitch", "modeswitch", f"{corner}_wide_{wide}")
+        switches[("transistors", wide)] = switch_figures(folder)
+        keep(folder / "modeswitch.txt", waves / f"modeswitch_transistors_wide_{wide}.txt")
+    for wide in EDGES:
+        folder = ngspice(switch_deck(model_folder, wide), OUTPUT / "runs" / f"modeswitch_model_wide_{wide}",
+                         "modeswitch.sp")
+        switches[("model", wide)] = switch_figures(folder)
+        keep(folder / "modeswitch.txt", waves / f"modeswitch_model_wide_{wide}.txt")
+
+    text = report(corner, runs, hd3, two_tones, switches, time.monotonic() - began)
+    (OUTPUT / "records.md").write_text(text)
+    if options.doc:
+        Path(options.doc).write_text(text)
+    print(text)
+
+
+def bandwidth_error(model_folder):
+    compare = model_folder / "compare"
+    transistors = modelbench.transimpedance_bandwidth(compare / "tia.txt")
+    behavioural = modelbench.transimpedance_bandwidth(compare / "model.txt")
+    return modelbench.model.bandwidth_error(behavioural, transistors)
+
+
+def run(arguments):
+    try:
+        main(arguments)
+    except MeasurementError as error:
+        print(f"adavir.records: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run(sys.argv[1:]))

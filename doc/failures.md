@@ -195,3 +195,10 @@ The first model took its pair's cubic from a DC sweep of the cross-coupled gates
 | fast_hot | 0.50 | 0.66 | -47.1 | -45.8 | 0.91 |
 
 The model's figures are `hd3_model_dbc` and `bw_error_pct` of `signoff sim signoff/adavir.toml model --corner typical,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 2`, and the transistors' come from `signoff sim signoff/adavir.toml hd3` with the same corners, both on the extracted core. The model stays within 1.4 dB of the transistors at every corner. The input pair's own transconductance nonlinearity was not fitted separately, since the output side alone brings the model within that margin.
+
+## Model's common mode at a range change
+
+`make records` at typical runs bench `modeswitch` on the transistors and the same deck on the model. The gain steps agree within 0.01 dB, but the common mode does not. At the narrow-to-wide edge the transistors' output common mode jumps 32 mV at the edge, swings 16 mV below its final value about 80 ns later and settles within 10 mV after 0.22 us (excursion 40.9 mV). The model moves straight to its new level (excursion 16.0 mV, settled after 1 ns). At the wide-to-narrow edge the excursions are 14.7 mV and 22.3 mV.
+
+- Cause: the model switches its parameters through a 30 mV tanh of the range pin, with no charge from the range switches and no delay in the summing-node sinks of the bias cell. The kick and the undershoot come from those, and the model's common-mode loop sees only the step of its settled level.
+- Not fixed. The model is fitted to small-signal and distortion figures in each range, and no row judges it at a range change. Its common-mode figures at the edge must not stand in for the transistors'.
