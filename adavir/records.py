@@ -119,9 +119,9 @@ def hd3_figure(folder):
 
 
 # RUNS
-def signoff(benches, corners, out, log, extra=()):
+def signoff(benches, corners, out, log):
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners),
-               "--samples", "0", "-j", "2", "--out", str(Path(out).relative_to(ROOT)), *extra]
+               "--samples", "0", "-j", "2", "--out", str(Path(out).relative_to(ROOT))]
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                                 timeout=SIGNOFF_TIMEOUT)
@@ -192,6 +192,13 @@ def switch_deck(model_folder, wide):
             raise MeasurementError(f"{SWITCH_DECK.name}: '{old.strip()}' is not there exactly once")
         text = text.replace(old, new.format(**values))
     return text
+
+
+def bandwidth_error(model_folder):
+    compare = model_folder / "compare"
+    transistors = modelbench.transimpedance_bandwidth(compare / "tia.txt")
+    behavioural = modelbench.transimpedance_bandwidth(compare / "model.txt")
+    return modelbench.model.bandwidth_error(behavioural, transistors)
 
 
 # REPORT
@@ -311,13 +318,6 @@ def main(arguments):
     if options.doc:
         Path(options.doc).write_text(text)
     print(text)
-
-
-def bandwidth_error(model_folder):
-    compare = model_folder / "compare"
-    transistors = modelbench.transimpedance_bandwidth(compare / "tia.txt")
-    behavioural = modelbench.transimpedance_bandwidth(compare / "model.txt")
-    return modelbench.model.bandwidth_error(behavioural, transistors)
 
 
 def run(arguments):
