@@ -1,2 +1,13 @@
 class MeasurementError(Exception):
     """A record that cannot be measured: missing, garbled, non-finite or undecidable."""
+
+
+def range_setting(text):
+    """The range from SIGNOFF_WIDE: a row's at gives "1", signoff sim's --at gives "1.0"."""
+    try:
+        value = float(text)
+    except ValueError:
+        value = None
+    if value not in (0.0, 1.0):
+        raise MeasurementError(f"SIGNOFF_WIDE is '{text}', expected 1 or 0")
+    return int(value)

@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from adavir import MeasurementError, frequency, model, post, tian
+from adavir import MeasurementError, frequency, model, post, range_setting, tian
 from adavir.reader import read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,17 +32,6 @@ def environment(name, default=None):
     if value is None or not str(value).strip():
         raise MeasurementError(f"{name} is not set")
     return str(value).strip()
-
-
-def range_setting(text):
-    # a row's at gives "1", the command line's --at gives "1.0"
-    try:
-        value = float(text)
-    except ValueError:
-        value = None
-    if value not in (0.0, 1.0):
-        raise MeasurementError(f"SIGNOFF_WIDE is '{text}', expected 1 or 0")
-    return int(value)
 
 
 # DECKS

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from adavir import MeasurementError, frequency, tian, waveform
+from adavir import MeasurementError, frequency, range_setting, tian, waveform
 from adavir.reader import read
 
 # CONSTANTS
@@ -25,17 +25,6 @@ def environment(name):
     if value is None or not value.strip():
         raise MeasurementError(f"{name} is not set")
     return value.strip()
-
-
-def range_setting(text):
-    # a row's at gives "1", the command line's --at gives "1.0"
-    try:
-        value = float(text)
-    except ValueError:
-        value = None
-    if value not in (0.0, 1.0):
-        raise MeasurementError(f"SIGNOFF_WIDE is '{text}', expected 1 or 0")
-    return int(value)
 
 
 # BENCHES
