@@ -9,7 +9,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from adavir import frequency, tian  # noqa: E402
+from adavir import frequency, records, tian  # noqa: E402
 from adavir.reader import read  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -157,6 +157,58 @@ def mode_changes(run, out, corner):
     finish(figure, out / "mode_changes.png")
 
 
+# RECORDS
+def record_file(waveforms, name):
+    path = waveforms / name
+    if not path.is_file():
+        raise SystemExit(f"plots: {path} is missing; run make records first")
+    return path
+
+
+def two_tone_spectrum(waveforms, out):
+    # The window holds whole periods of both tones and both products, so no taper is needed.
+    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    for offset, name, label, marker in ((-0.012, "transistors", "extracted transistors", "o"),
+                                        (0.012, "model", "Verilog-A model", "s")):
+        record = read(record_file(waveforms, f"twotone_{name}.txt"), "time", {"vod": "real"})
+        time, vod = record.scale, record["vod"]
+        points = int(round(records.WINDOW * records.RATE))
+        grid = time[-1] - records.WINDOW + np.arange(points) / records.RATE
+        spectrum = np.abs(np.fft.rfft(np.interp(grid, time, vod)))
+        bins = np.fft.rfftfreq(points, 1 / records.RATE)
+        shown = (bins > 4.05e6) & (bins < 5.95e6)
+        level = np.maximum(20 * np.log10(np.maximum(spectrum[shown], 1e-30) / spectrum.max()), -120)
+        line, = axis.plot(bins[shown] / 1e6 + offset, level, marker, markersize=3, linestyle="none",
+                          label=label)
+        axis.vlines(bins[shown] / 1e6 + offset, -120, level, linewidth=1.2, color=line.get_color())
+    axis.set_ylim(-120, 5)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("output (dB against a tone)")
+    axis.set_title("Two tones at 4.9 and 5.1 MHz, 0.5 Vppd, wide, typical, make records", fontsize=10)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    finish(figure, out / "two_tone.png")
+
+
+def range_switching(waveforms, out):
+    figure, axes = plt.subplots(2, 2, figsize=(9, 4.8), dpi=DPI, sharex=True)
+    for column, (wide, edge) in enumerate(records.EDGES.items()):
+        for name, label in (("transistors", "extracted transistors"), ("model", "Verilog-A model")):
+            record = read(record_file(waveforms, f"modeswitch_{name}_wide_{wide}.txt"), "time",
+                          {"vod": "real", "vcm": "real"})
+            axes[0][column].plot(record.scale * 1e6, record["vod"], label=label, linewidth=0.8)
+            axes[1][column].plot(record.scale * 1e6, record["vcm"] * 1e3, label=label, linewidth=0.8)
+        axes[0][column].set_title(f"{edge}, 2 MHz tone", fontsize=10)
+        axes[1][column].set_xlabel("time (us)")
+    axes[0][0].set_ylabel("differential (V)")
+    axes[1][0].set_ylabel("common mode (mV)")
+    for axis in axes.flat:
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7)
+    figure.suptitle("Range change under a tone, typical, make records", fontsize=10)
+    finish(figure, out / "range_switching.png")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", type=Path, default=Path("build/datasheet_run"))
@@ -164,6 +216,7 @@ def main():
     parser.add_argument("--modes-run", type=Path, default=None,
                         help="run of the mode-change benches, if not in --run")
     parser.add_argument("--modes-corner", default="slow_hot")
+    parser.add_argument("--records", type=Path, default=Path("build/records/waveforms"))
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     args = parser.parse_args()
 
@@ -173,6 +226,8 @@ def main():
     noise(args.run, args.out)
     hd3_amplitude(args.hd3, args.out)
     mode_changes(args.modes_run or args.run, args.out, args.modes_corner)
+    two_tone_spectrum(args.records, args.out)
+    range_switching(args.records, args.out)
 
 
 if __name__ == "__main__":

@@ -68,7 +68,7 @@ The full figures, with the operating conditions they hold under, are in the [dat
 The datasheet, `doc/datasheet.md`, gives the operating conditions, every row over the corners with its margin, the headroom rows, the curves and the open items. The table below is written by `scripts/datasheet.py` (`make datasheet`) from the same run as the datasheet, which runs every row exactly as `signoff run` does, with each row's own corners and samples. A mismatch row gives the worst of its 60 fixed-seed samples. Blank cells are corners where the row is not judged.
 
 <!-- BEGIN GENERATED corners by scripts/datasheet.py -->
-From `signoff sim -j 2 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 --out build/datasheet_run`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 model modeswitch overdrive noref --out build/datasheet_run`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Margin |
 |---|---|---|---|---|---|---|---|---|
@@ -120,7 +120,11 @@ Before the layout, the same command on the schematic with estimated wire loads (
 | fast_cold | 49.9 | 50.3 | 0.82 |
 | fast_hot | 39.3 | 39.6 | 0.91 |
 
-These figures come from `signoff sim -j 2 signoff/adavir.toml model modeswitch overdrive noref --out build/datasheet_new` on the extracted core, and agree to the printed digit with the figures recorded earlier from `signoff sim signoff/adavir.toml model --corner C --samples 0` at each corner. The specification holds the difference to 8 % (`model_bandwidth`). The project row `model_bandwidth_window` holds the model's own wide bandwidth to 30 to 55 MHz, and the planted fault `tests/faults/bank_polarity.patch`, which swaps the bank's range polarity, moves it to 2.3 to 4.7 MHz (recorded when the fault was planted, not rerun for these tables). The model's two-tone and range-switching records are not written yet.
+These figures come from the datasheet's run (`make datasheet`, `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 model modeswitch overdrive noref --out build/datasheet_run`) on the extracted core. The specification holds the difference to 8 % (`model_bandwidth`). The project row `model_bandwidth_window` holds the model's own wide bandwidth to 30 to 55 MHz, and the planted fault `tests/faults/bank_polarity.patch`, which swaps the bank's range polarity, moves it to 2.3 to 4.7 MHz (bench `model` at the five corners on the patched schematic when the fault was planted).
+
+The cross-coupled pair's compression in the model is fitted to the third harmonic of the whole output side of `ota_core` (gates held, taps driving the pair, outputs swept differentially), because the loads and the input devices' drains cancel part of the pair's own compression. `make records` (about 3 minutes, `CORNER=typical` unless given, never part of `make` or `make test`) runs the model's HD3 beside the transistors' at every corner, a two-tone test and a range change under a 2 MHz tone on the model and on the extracted core, and writes `doc/records.md`. At typical the model gives -50.7 dBc HD3 against the transistors' -51.6 dBc (within 1.4 dB at every corner), and IM3 of -54.1 dBc with an OIP3 of +5.9 dBV rms differential, the same as the transistors. The model's output common mode at a range edge steps straight to its new level and does not show the transistors' 0.22 us recovery, so it must not stand in for bench `modeswitch`.
+
+![Two tones, model and extracted core](doc/plots/two_tone.png)
 
 ## Mode changes
 
@@ -133,7 +137,7 @@ Three benches show that a range change, an overdriven input or a missing referen
 | `noref` | `iref` held by 1 GOhm alone for 2 us, then the reference returns on a 0.5 us ramp | supply current while open 0.2 % of normal (fast_hot) | 1 % |
 | `noref` | | restarted 0.66 us after the reference returns (slow_hot, narrow) | 1 us |
 
-Settling is counted to a 10 mV band that must hold for at least 0.5 us before the record ends, so an output that never settles prints no figure and its row fails. The figures come from the same `build/datasheet_new` run. The datasheet gives every row at every corner and range, with the figures the benches print beside them.
+Settling is counted to a 10 mV band that must hold for at least 0.5 us before the record ends, so an output that never settles prints no figure and its row fails. The figures come from the same `build/datasheet_run` run. The datasheet gives every row at every corner and range, with the figures the benches print beside them.
 
 ## Layout
 
@@ -148,7 +152,7 @@ Magic writes each finger as a device of its own, so `make extract` reads a flatt
     make          # builds the netlists, the layout and its extraction, and prints the typical results (the main job)
     make test     # pytest, then signoff run on each configuration in signoff/ (what CI runs)
 
-`make model` compiles the Verilog-A model, which `make` and `make test` also do. `make datasheet` runs every row at the five corners, the model and mode-change benches among them, then the headroom rows and the HD3 amplitude sweep, and writes the generated tables of `doc/datasheet.md` and of this file. It takes about 20 minutes at `JOBS=2` and keeps its runs in `build/datasheet_*`, so a second call only rewrites the tables. `make plots` redraws the curves from those runs, and `make layout-plot` draws the layout picture. `make` installs the Python packages it needs first. `.ci/run` installs the Debian and Python packages, then runs both commands with an empty HOME.
+`make model` compiles the Verilog-A model, which `make` and `make test` also do. `make datasheet` runs every row at the five corners, the model and mode-change benches among them, then the headroom rows and the HD3 amplitude sweep, and writes the generated tables of `doc/datasheet.md` and of this file. It takes about 20 minutes at `JOBS=2` and keeps its runs in `build/datasheet_*`, so a second call only rewrites the tables. `make records` writes the model's records (see above). `make plots` redraws the curves from the datasheet and record runs, and `make layout-plot` draws the layout picture. `make` installs the Python packages it needs first. `.ci/run` installs the Debian and Python packages, then runs both commands with an empty HOME.
 
 ## Sign-off
 

@@ -82,7 +82,7 @@ Every figure in the tables of this section comes from transistors. `ota_core` is
 Each row is judged at the corners listed in the specification's row, so a blank cell is a corner where the row is not judged. The rows of the behavioural model and of the mode-change testbenches come from the same run but are given in their own sections further down. A mismatch row gives the worst of its 60 samples. The margin is the distance to the limit at the worst corner, in the row's unit, and a negative margin is a missed row.
 
 <!-- BEGIN GENERATED corners by scripts/datasheet.py -->
-From `signoff sim -j 2 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 --out build/datasheet_run`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 model modeswitch overdrive noref --out build/datasheet_run`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Margin |
 |---|---|---|---|---|---|---|---|---|
@@ -121,7 +121,7 @@ From `signoff sim -j 2 signoff/adavir.toml ac tran power startup noise stability
 The stretch rows are printed and gate nothing. Both are unmet in this revision.
 
 <!-- BEGIN GENERATED stretch by scripts/datasheet.py -->
-From `signoff sim -j 2 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 --out build/datasheet_run`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 model modeswitch overdrive noref --out build/datasheet_run`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Margin |
 |---|---|---|---|---|---|---|---|---|
@@ -134,7 +134,7 @@ From `signoff sim -j 2 signoff/adavir.toml ac tran power startup noise stability
 Power is the mean supply power over a transient at typical, without the reference current.
 
 <!-- BEGIN GENERATED power by scripts/datasheet.py -->
-From `signoff sim -j 2 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 --out build/datasheet_run`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 model modeswitch overdrive noref --out build/datasheet_run`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Range | Power (mW) | Limit (mW) | Margin (mW) |
 |---|---|---|---|
@@ -147,7 +147,7 @@ From `signoff sim -j 2 signoff/adavir.toml ac tran power startup noise stability
 The output common mode follows the VGS of the replica in the bias cell, so every tail keeps the same VDS over the corners. It sits at 0.66 V at typical, as the specification asks, and moves with the process and temperature at the other corners. The device probes behind these rows need the schematic's device names, so they run on the schematic of `ota_core`, whose operating point the C-only extraction shares.
 
 <!-- BEGIN GENERATED headroom by scripts/datasheet.py -->
-From `signoff sim -j 2 signoff/headroom.toml op --out build/datasheet_headroom`, `ota_core` and `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/headroom.toml op --out build/datasheet_headroom`, `ota_core` and `bias` and `fbbank` from the schematic.
 
 | Output common mode (mV) | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -169,7 +169,7 @@ From `signoff sim -j 2 signoff/headroom.toml op --out build/datasheet_headroom`,
 Bench `hd3` takes an optional parameter `output_peak` (V peak differential, 0.25 V by default, which is the row's 0.5 Vppd) and sets its drive from an AC run for that output at each corner. The sweep below is run at typical and at the corner with the worst `hd3_wide` in the run above. Rows at other amplitudes are judged against the 0.5 Vppd limits by `signoff sim`, so its misses at 0.6 and 0.7 Vppd are expected, because the specification's row holds at 0.5 Vppd only.
 
 <!-- BEGIN GENERATED hd3 by scripts/datasheet.py -->
-From `signoff sim -j 2 signoff/adavir.toml hd3 --corner typical,fast_hot --samples 0 --at wide=1 --at output_peak=0.1,0.15,0.2,0.25,0.3,0.35 --out build/datasheet_hd3`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic. The worst `hd3_wide` corner of the run above is fast_hot.
+From `signoff sim -j 8 signoff/adavir.toml hd3 --corner typical,fast_hot --samples 0 --at wide=1 --at output_peak=0.1,0.15,0.2,0.25,0.3,0.35 --out build/datasheet_hd3`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic. The worst `hd3_wide` corner of the run above is fast_hot.
 
 | Output set (Vppd) | typical (dBc) | fast_hot (dBc) |
 |---|---|---|
@@ -186,7 +186,7 @@ From `signoff sim -j 2 signoff/adavir.toml hd3 --corner typical,fast_hot --sampl
 The area of the drawn `ota_core` is the figure `ota_core.area_um2` that the LVS check of `signoff run signoff/ota_core.toml` writes under "figures" in `build/signoff/ota_core/report.json`. `make test` runs that check, and `make datasheet` takes the figure from the report when one is present. The runs of this datasheet do not include it, so the area is not tied to the runs above. The table below was filled from a copy of the report that the last CI run left.
 
 <!-- BEGIN GENERATED area by scripts/datasheet.py -->
-From the LVS check of `signoff run signoff/ota_core.toml` (`build/signoff_ota_core_copy/report.json`), drawn layout.
+From the LVS check of `signoff run signoff/ota_core.toml` (`build/signoff/ota_core/report.json`), drawn layout.
 
 | Block | Area (µm²) |
 |---|---|
@@ -195,7 +195,7 @@ From the LVS check of `signoff run signoff/ota_core.toml` (`build/signoff_ota_co
 
 ## Curves
 
-The curves are drawn by `scripts/plots.py` (`make plots`) from the same runs as the tables, on the extracted core. The transimpedance and the loop gain come from benches `ac` and `stability` at typical, the noise from bench `noise` at the three 85 C corners, all in `build/datasheet_run`. The two-tone and range-switching records belong to the behavioural model and are left out of this revision.
+The curves are drawn by `scripts/plots.py` (`make plots`) from the same runs as the tables, on the extracted core. The transimpedance and the loop gain come from benches `ac` and `stability` at typical, the noise from bench `noise` at the three 85 C corners, all in `build/datasheet_run`. The two-tone and range-switching pictures come from the typical runs of `make records` in `build/records/`, on the model and on the extracted core.
 
 ![Transimpedance, both ranges, typical](plots/transimpedance.png)
 
@@ -211,7 +211,11 @@ The HD3 curve is drawn from the amplitude sweep above, against the output amplit
 
 ![Mode changes at slow_hot, narrow range](plots/mode_changes.png)
 
-The mode-change records are drawn from the slow_hot runs of benches `modeswitch`, `overdrive` and `noref` in the narrow range, where the settling times in "Mode changes" are longest. This picture was drawn from `signoff sim -j 2 signoff/adavir.toml model modeswitch overdrive noref --out build/datasheet_new` on the extracted core, and `make plots` draws it from the datasheet run.
+The mode-change picture is drawn from the slow_hot runs of benches `modeswitch`, `overdrive` and `noref` in the narrow range of the datasheet run, where the settling times in "Mode changes" are longest.
+
+![Two tones at the wide range, typical, model and extracted core](plots/two_tone.png)
+
+![Range change under a 2 MHz tone, typical, model and extracted core](plots/range_switching.png)
 
 The layout picture is drawn by `make layout-plot` from the GDS that `make layout` writes.
 
@@ -224,7 +228,7 @@ Bench `model` (`python3 -m adavir.modelbench`) fits the parameters at each corne
 In the table below, "transistors" is the extracted `ota_core` with the bias and bank schematics, and "Verilog-A model" is the model with the parameters fitted at the same corner.
 
 <!-- BEGIN GENERATED model by scripts/datasheet.py -->
-From `signoff sim -j 2 signoff/adavir.toml model modeswitch overdrive noref --out build/datasheet_new`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 model modeswitch overdrive noref --out build/datasheet_run`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Figure | Netlist | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Margin |
 |---|---|---|---|---|---|---|---|---|
@@ -237,7 +241,18 @@ The planted fault `tests/faults/bank_polarity.patch` swaps the polarity of the b
 
 ### Two-tone and range-switching records
 
-The model's two-tone and range-switching records are not in this revision of the datasheet. Its distortion fit is still being changed, so no figure of these records is given here.
+`make records` runs these at one corner (typical unless `CORNER` says otherwise) and writes `doc/records.md`, which gives every figure with its run. The model's distortion is fitted at each corner to the third harmonic of the whole output side of `ota_core` (gates held, taps driving the pair, outputs swept differentially), so its HD3 at 5 MHz and 0.5 Vppd lands within 1.4 dB of the transistors' at every corner. The figures below are from `make records` at typical.
+
+| Record | Verilog-A model | Extracted transistors |
+|---|---|---|
+| HD3, 5 MHz, 0.5 Vppd, wide (dBc) | -50.7 | -51.6 |
+| IM3, 4.9 and 5.1 MHz, 0.5 Vppd in total, wide (dBc, lower / upper product) | -54.1 / -54.1 | -54.1 / -54.2 |
+| OIP3, wide (dBV rms differential) | +5.9 | +5.9 |
+| Gain step at a range change under a 2 MHz tone (dB, wide to narrow / narrow to wide) | +11.83 / -11.83 | +11.84 / -11.84 |
+| Output CM excursion at the edge (mV) | 22.3 / 16.0 | 14.7 / 40.9 |
+| Output CM back within 10 mV (us) | 0.010 / 0.001 | 0.007 / 0.220 |
+
+The model's output common mode at a range edge does not follow the transistors'. It has no switch charge and no delay in the summing-node sinks, so it steps straight to its new level, while the transistors' common mode dips by about 18 mV after the narrow-to-wide edge and takes 0.22 us to settle. Use the transistors, or bench `modeswitch`, for common-mode transients at a range change.
 
 ## Mode changes
 
@@ -250,7 +265,7 @@ Three testbenches show that a range change, an overdriven input or a missing ref
 Settling is counted to a 10 mV band that must hold for at least 0.5 us before the record ends, so an output that never settles prints no figure and its row fails. The limits of the settling rows are 1 us, and the supply current with the reference open is held to 1 % of the normal current. The second table gives figures that the testbenches print and no row judges.
 
 <!-- BEGIN GENERATED modes by scripts/datasheet.py -->
-From `signoff sim -j 2 signoff/adavir.toml model modeswitch overdrive noref --out build/datasheet_new`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 model modeswitch overdrive noref --out build/datasheet_run`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Margin |
 |---|---|---|---|---|---|---|---|---|
@@ -292,5 +307,5 @@ Items that are not met or not built stand in `signoff/pending`. The list below i
 <!-- BEGIN GENERATED pending by scripts/datasheet.py -->
 | Item | Reason |
 |---|---|
-| `model_records` | the Verilog-A model's two-tone and range-switching records and the datasheet are not written yet; the model and its bench exist |
+| `stretch_rows` | loop_gain_wide_stretch 21.0 dB at typical against 24 dB; hd3_wide_stretch -45.8 dBc at fast_hot against -50 dBc (make datasheet run, extracted core) |
 <!-- END GENERATED pending -->
