@@ -120,7 +120,7 @@ Before the layout, the same command on the schematic with estimated wire loads (
 | fast_cold | 49.9 | 50.3 | 0.82 |
 | fast_hot | 39.3 | 39.6 | 0.91 |
 
-These figures come from the datasheet's run (`make datasheet`, `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 model modeswitch overdrive noref --out build/datasheet_run`) on the extracted core. The specification holds the difference to 8 % (`model_bandwidth`). The project row `model_bandwidth_window` holds the model's own wide bandwidth to 30 to 55 MHz, and the planted fault `tests/faults/bank_polarity.patch`, which swaps the bank's range polarity, moves it to 2.3 to 4.7 MHz (bench `model` at the five corners on the patched schematic when the fault was planted).
+These figures come from the datasheet's run (`make datasheet`, `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 model modeswitch overdrive noref --out build/datasheet_run`) on the extracted core. The specification holds the difference to 8 % (`model_bandwidth`). The project row `model_bandwidth_window` holds the model's own wide bandwidth to 30 to 55 MHz, and the planted fault `tests/faults/bank_polarity.patch`, which swaps the bank's range polarity, moves it to 2.34 to 4.66 MHz over the five corners (the fault check of `signoff run signoff/adavir.toml` in the `.ci/run` of this revision).
 
 The cross-coupled pair's compression in the model is fitted to the third harmonic of the whole output side of `ota_core` (gates held, taps driving the pair, outputs swept differentially), because the loads and the input devices' drains cancel part of the pair's own compression. `make records` (about 3 minutes, `CORNER=typical` unless given, never part of `make` or `make test`) runs the model's HD3 beside the transistors' at every corner, a two-tone test and a range change under a 2 MHz tone on the model and on the extracted core, and writes `doc/records.md`. At typical the model gives -50.7 dBc HD3 against the transistors' -51.6 dBc (within 1.4 dB at every corner), and IM3 of -54.1 dBc with an OIP3 of +5.9 dBV rms differential, the same as the transistors. The model's output common mode at a range edge steps straight to its new level and does not show the transistors' 0.22 us recovery, so it must not stand in for bench `modeswitch`.
 
@@ -143,7 +143,7 @@ Settling is counted to a 10 mV band that must hold for at least 0.5 us before th
 
 ![ota_core](doc/plots/ota_core_layout.png)
 
-`layout/ota_core.tcl` draws `ota_core` (94 895 µm², the LVS check's area in the last CI run of `signoff run signoff/ota_core.toml`) with the kit's Magic device generators from one table of device sizes. The input pair, the cross-coupled pair, the error pair and the CMFB diodes are common-centroid arrays with a dummy unit at each end of every row, the outputs, gates and taps run in mirrored channels on both sides, and every port is labelled on metal3. `make layout` writes the GDS into `build/layout/` and adds the EXTBlock layer that Magic leaves off the rppd resistors, and `make layout-plot` draws the picture above with KLayout.
+`layout/ota_core.tcl` draws `ota_core` (95 149 µm², the area that `signoff run signoff/ota_core.toml` printed in the `.ci/run` of this revision) with the kit's Magic device generators from one table of device sizes. The input pair, the cross-coupled pair, the error pair and the CMFB diodes are common-centroid arrays with a dummy unit at each end of every row, the outputs, gates and taps run in mirrored channels on both sides, and every port is labelled on metal3. `make layout` writes the GDS into `build/layout/` and adds the EXTBlock layer that Magic leaves off the rppd resistors, and `make layout-plot` draws the picture above with KLayout.
 
 Magic writes each finger as a device of its own, so `make extract` reads a flattened copy of the GDS and `layout/merge_fingers.py` joins the fingers of each device into one instance with `m`, with the junction areas kept. The kit scales the mismatch of an instance by m·W·L, so a merged device keeps the spread of the schematic's single instance. At typical this netlist gives the same bandwidth, cancellation ratio and HD3 as Magic's per-finger one to the last printed digit (`signoff sim signoff/adavir.toml ac xc hd3 --corner typical --samples 0` on both netlists), and it runs a transient many times faster.
 

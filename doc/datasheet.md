@@ -190,7 +190,7 @@ From the LVS check of `signoff run signoff/ota_core.toml` (`build/signoff/ota_co
 
 | Block | Area (µm²) |
 |---|---|
-| ota_core | 94895 |
+| ota_core | 95149 |
 <!-- END GENERATED area -->
 
 ## Curves
@@ -237,7 +237,7 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 | model_bandwidth_window (MHz) | Verilog-A model | 39.8 | 40.7 | 31.9 | 49.9 | 39.3 | 30 to 55 | 1.91 |
 <!-- END GENERATED model -->
 
-The planted fault `tests/faults/bank_polarity.patch` swaps the polarity of the bank's range switches, so a high `wide` pin selects the narrow network. The model fitted from that bank lands at 2.3 to 4.7 MHz over the corners in the wide range, so `model_bandwidth_window` fails. That figure was recorded when the fault was planted, with bench `model` at the five corners on the patched schematic, and was not rerun for this datasheet.
+The planted fault `tests/faults/bank_polarity.patch` swaps the polarity of the bank's range switches, so a high `wide` pin selects the narrow network. The model fitted from that bank lands at 2.34 to 4.66 MHz over the five corners in the wide range, so `model_bandwidth_window` fails. That figure is from the fault check of `signoff run signoff/adavir.toml` in the `.ci/run` of this revision, on the patched schematic of the bank and the extracted core.
 
 ### Two-tone and range-switching records
 
