@@ -45,22 +45,22 @@ C {lab_pin.sym} -120 -500 0 0 {name=l16 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -80 -470 0 1 {name=l17 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -80 -500 0 1 {name=l18 sig_type=std_logic lab=vdd}
 T {pb unit diode, 50 uA} -60 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MP1 l=0.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -530 0 1 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 -500 0 0 {name=l20 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 420 -470 0 1 {name=l21 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 420 -500 0 1 {name=l22 sig_type=std_logic lab=vdd}
-T {one unit into the replica} 440 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -370 0 0 {name=MR l=0.75u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 400 -500 0 0 {name=RT w=1e-6 l=30.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -530 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 -470 0 0 {name=l21 sig_type=std_logic lab=vcm}
+T {8 kOhm from vdd in place of a current source. About half of a supply step reaches vcm, so the loads
+keep most of their VSD and r loses half of its supply term. Across process vcm is squeezed toward
+its centre, 0.65 to 0.72 V at 1.08 V, which the tap ratio's process slope makes up in r.} 440 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -370 0 0 {name=MR l=0.85u w=45.3u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -400 0 1 {name=l23 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 380 -370 0 0 {name=l24 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 420 -340 0 1 {name=l25 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 420 -370 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {replica of M1A at 1/60 of its width and current} 440 -320 0 0 0.2 0.2 {}
+T {replica of M1A, same L, 1/60 of its width, 1/60 of its current at 1.08 V} 440 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -230 0 0 {name=R2 w=1e-6 l=27.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -260 0 0 {name=l27 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 400 -200 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {about 0.35 V, puts the outputs at 0.66 V and the fast_hot tails 58 mV over VDSAT} 430 -240 0 0 0.2 0.2 {}
+T {about 0.35 V at 1.08 V, puts the outputs at 0.68 V at typical} 430 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 -500 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 900 -530 0 0 {name=l29 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 900 -470 0 0 {name=l30 sig_type=std_logic lab=vss}
@@ -72,15 +72,15 @@ C {sg13g2_pr/cap_cpara.sym} 900 -260 0 0 {name=C3 model=cparasitic C=30f spicepr
 C {lab_pin.sym} 900 -290 0 0 {name=l33 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 900 -230 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {SUMMING-NODE SINKS, WIDE RANGE ONLY} -500 0 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 100 0 0 {name=MSA l=2u w=14.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 100 0 0 {name=MSA l=2u w=18.72u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 70 0 1 {name=l101 sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} -520 100 0 0 {name=l102 sig_type=std_logic lab=nbs}
 C {lab_pin.sym} -480 130 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -480 100 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {0.9 unit, 47 uA, lowers the wide-range input CM about 50 mV through Rf} -460 140 0 0 0.2 0.2 {}
-T {no larger: the OTA tail keeps 61 mV over VDSAT at fast_hot} -460 160 0 0 0.2 0.2 {}
+T {1.17 units, 61 uA, lowers the wide-range input CM about 65 mV through Rf} -460 140 0 0 0.2 0.2 {}
+T {no larger: the OTA tail keeps about 50 mV over VDSAT at slow_hot} -460 160 0 0 0.2 0.2 {}
 T {unit L holds the ratio over corners, gds 11 uS against 0.88 mS of Rf} -460 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=MSB l=2u w=14.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=MSB l=2u w=18.72u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 70 0 1 {name=l105 sig_type=std_logic lab=sinkn}
 C {lab_pin.sym} -120 100 0 0 {name=l106 sig_type=std_logic lab=nbs}
 C {lab_pin.sym} -80 130 0 1 {name=l107 sig_type=std_logic lab=vss}

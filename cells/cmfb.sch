@@ -17,20 +17,19 @@ C {opin.sym} -800 -410 0 0 {name=p6 lab=cmo}
 C {opin.sym} -800 -360 0 0 {name=p7 lab=tapp}
 C {opin.sym} -800 -330 0 0 {name=p8 lab=tapn}
 C {ipin.sym} -800 -280 0 0 {name=p9 lab=nb}
-C {sg13g2_pr/rppd.sym} -500 -500 0 0 {name=R1A w=1e-6 l=57.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -500 -500 0 0 {name=R1A w=1e-6 l=34.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 -530 0 0 {name=l1 sig_type=std_logic lab=outp}
-C {lab_pin.sym} -500 -470 0 0 {name=l2 sig_type=std_logic lab=tapp}
-T {15 kOhm rppd, +170 ppm/K} -470 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} -500 -400 0 0 {name=R2A w=0.5e-6 l=368e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -500 -470 0 0 {name=l2 sig_type=std_logic lab=t1a}
+T {9.1 kOhm rppd} -470 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} -500 -400 0 0 {name=R2A w=0.5e-6 l=244.7e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 -430 0 0 {name=l3 sig_type=std_logic lab=tapp}
-C {lab_pin.sym} -500 -370 0 0 {name=l4 sig_type=std_logic lab=mid}
-T {5 kOhm rsil, one straight 0.5u strip. Its +3100 ppm/K lifts k from 0.20 (fast_cold) to 0.29 (slow_hot),
-which holds k gm of M3 while that gm falls with temperature.} -470 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} -500 -300 0 0 {name=R2B w=0.5e-6 l=368e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -500 -330 0 0 {name=l5 sig_type=std_logic lab=mid}
+C {lab_pin.sym} -500 -370 0 0 {name=l4 sig_type=std_logic lab=t2a}
+T {3.4 kOhm rsil, one straight 0.5u strip} -470 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} -500 -300 0 0 {name=R2B w=0.5e-6 l=244.7e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -500 -330 0 0 {name=l5 sig_type=std_logic lab=t2b}
 C {lab_pin.sym} -500 -270 0 0 {name=l6 sig_type=std_logic lab=tapn}
-C {sg13g2_pr/rppd.sym} -500 -200 0 0 {name=R1B w=1e-6 l=57.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -500 -230 0 0 {name=l7 sig_type=std_logic lab=tapn}
+C {sg13g2_pr/rppd.sym} -500 -200 0 0 {name=R1B w=1e-6 l=34.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -500 -230 0 0 {name=l7 sig_type=std_logic lab=t1b}
 C {lab_pin.sym} -500 -170 0 0 {name=l8 sig_type=std_logic lab=outn}
 C {sg13g2_pr/cap_cmim.sym} -200 -500 0 0 {name=C1A model=cap_cmim w=28.9e-6 l=28.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -530 0 0 {name=l9 sig_type=std_logic lab=outp}
@@ -77,27 +76,48 @@ C {lab_pin.sym} 370 -190 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 370 -220 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {8 units, 0.4 mA} 390 -230 0 0 0.2 0.2 {}
 T {TAP LEVEL SHIFT} -500 100 0 0 0.4 0.4 {}
-T {Each tap sits about 33 mV below its output, so the cross-coupled pair keeps that much more VDS
+T {Each tap sits about 66 mV below its output, so the cross-coupled pair keeps that much more VDS
 at the negative output peak. M8C and R3 lower the reference by the same drop, so the outputs stay at vcm.} -500 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=M8A l=2.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=M8A l=2.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 170 0 1 {name=l60 sig_type=std_logic lab=tapp}
 C {lab_pin.sym} -420 200 0 0 {name=l61 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -380 230 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 200 0 1 {name=l63 sig_type=std_logic lab=vss}
-T {1/23 unit, 2.2 uA through R1A, long L for matching} -360 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 200 0 0 {name=M8B l=2.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1/11.5 unit, 4.4 uA through R1A and R4A, long L for matching} -360 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 200 0 0 {name=M8B l=2.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 170 0 1 {name=l64 sig_type=std_logic lab=tapn}
 C {lab_pin.sym} -120 200 0 0 {name=l65 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -80 230 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 200 0 1 {name=l67 sig_type=std_logic lab=vss}
 T {matched to M8A} -60 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=R3 w=1e-6 l=57.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=R3 w=1e-6 l=34.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 170 0 0 {name=l68 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 200 230 0 0 {name=l69 sig_type=std_logic lab=vref}
-T {copy of R1A, so the two drops track} 230 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=M8C l=2.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 200 230 0 0 {name=l69 sig_type=std_logic lab=t3}
+T {copy of R1A and R4A, so the two drops track} 230 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=M8C l=2.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l70 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 480 200 0 0 {name=l71 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 520 230 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 200 0 1 {name=l73 sig_type=std_logic lab=vss}
 T {matched to M8A} 540 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -650 -500 0 0 {name=R4A w=2e-6 l=8.77e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -650 -530 0 0 {name=l74 sig_type=std_logic lab=t1a}
+C {lab_pin.sym} -650 -470 0 0 {name=l75 sig_type=std_logic lab=tapp}
+T {6.0 kOhm rhigh} -800 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -650 -400 0 0 {name=R5A w=1e-6 l=6.64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -650 -430 0 0 {name=l76 sig_type=std_logic lab=t2a}
+C {lab_pin.sym} -650 -370 0 0 {name=l77 sig_type=std_logic lab=mid}
+T {1.7 kOhm rppd} -800 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -650 -300 0 0 {name=R5B w=1e-6 l=6.64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -650 -330 0 0 {name=l78 sig_type=std_logic lab=mid}
+C {lab_pin.sym} -650 -270 0 0 {name=l79 sig_type=std_logic lab=t2b}
+C {sg13g2_pr/rhigh.sym} -650 -200 0 0 {name=R4B w=2e-6 l=8.77e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -650 -230 0 0 {name=l80 sig_type=std_logic lab=tapn}
+C {lab_pin.sym} -650 -170 0 0 {name=l81 sig_type=std_logic lab=t1b}
+C {sg13g2_pr/rhigh.sym} 350 200 0 0 {name=R6 w=2e-6 l=8.77e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 350 170 0 0 {name=l82 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 350 230 0 0 {name=l83 sig_type=std_logic lab=vref}
+T {Each leg of the string mixes three resistor kinds so that k tracks temperature but not process.
+Inner legs are 2/3 rsil (+3100 ppm/K, +-14 %) and 1/3 rppd, outer legs 3/5 rppd (+170 ppm/K, +-10 %)
+and 2/5 rhigh (-2300 ppm/K, +-25 %). k then rises about 2900 ppm/K as before, and falls 5 % from fast
+to slow, which cancels the loads' process term of r that a compressed vcm brings.} -1100 -150 0 0 0.2 0.2 {}

@@ -33,13 +33,13 @@ C {lab_pin.sym} -270 -100 0 0 {name=l10 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -230 -70 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -230 -100 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {120 units of the nb diode, 6 mA, L=2u because its gds sets the CM output resistance} -200 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MFA l=1u w=1920u ng=240 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MFA l=2u w=3840u ng=480 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 -400 0 0 {name=l14 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 220 -370 0 1 {name=l15 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 220 -400 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {fixed share, 2.2 mA (57 %), L=1u for ro, width set by simulation} 260 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MFB l=1u w=1920u ng=240 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fixed share, 2.2 mA (57 %), L=2u halves its gds and its fall with the supply, W/L kept for VDSAT} 260 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MFB l=2u w=3840u ng=480 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -430 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 -400 0 0 {name=l18 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 520 -370 0 1 {name=l19 sig_type=std_logic lab=outn}

@@ -27,18 +27,18 @@ C {lab_pin.sym} -120 -350 0 0 {name=l6 sig_type=std_logic lab=xgn}
 C {lab_pin.sym} -80 -320 0 1 {name=l7 sig_type=std_logic lab=xtail}
 C {lab_pin.sym} -80 -350 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {matched to M3A} -60 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -100 0 0 {name=M4A l=2u w=432u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -100 0 0 {name=M4A l=2u w=408u ng=51 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -130 0 1 {name=l9 sig_type=std_logic lab=xtail}
 C {lab_pin.sym} -420 -100 0 0 {name=l10 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -380 -70 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 -100 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {27 units, 1.35 mA, narrow r 0.79 at typical} -520 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -100 0 0 {name=M4B l=2u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {25.5 units, r centred at 0.79 on its worst point} -520 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -100 0 0 {name=M4B l=2u w=72u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -130 0 1 {name=l13 sig_type=std_logic lab=xtail}
 C {lab_pin.sym} -120 -100 0 0 {name=l14 sig_type=std_logic lab=nbw}
 C {lab_pin.sym} -80 -70 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 -100 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {5 more units for the lower wide-range load, wide r 0.79 at typical with the summing-node sinks on} -60 -40 0 0 0.2 0.2 {}
+T {4.5 more units for the lower wide-range load with the summing-node sinks on} -60 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 -400 0 0 {name=l18 sig_type=std_logic lab=wide}
