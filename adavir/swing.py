@@ -1,0 +1,70 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from adavir import MeasurementError, waveform
+from adavir.post import (HD3_TONE, MINIMUM_POINTS_PER_PERIOD, PERIODS, SAMPLES_PER_PERIOD,
+                         environment)
+from adavir.reader import read
+
+DEVICES = {"input_a": "input", "input_b": "input", "cross_a": "xc", "cross_b": "xc"}
+
+
+def settled_minimum(time, signal, frequency, periods, minimum_points):
+    """Least value over the last whole periods, the window that the hd3 post reads."""
+    stop = time[-1]
+    start = stop - periods / frequency
+    if start < time[0]:
+        raise MeasurementError(
+            f"record spans {time[-1] - time[0]:g} s, shorter than {periods} periods of {frequency:g} Hz")
+    inside = time >= start
+    if np.count_nonzero(inside) < periods * minimum_points:
+        raise MeasurementError(
+            f"only {np.count_nonzero(inside)} time points in the last {periods} periods, "
+            f"at least {periods * minimum_points} needed")
+    edge = np.interp(start, time, signal)
+    return float(min(edge, np.min(signal[inside])))
+
+
+def swing(folder):
+    columns = {name: "real" for name in DEVICES}
+    columns["vod"] = "real"
+    record = read(folder / "swing.txt", "time", columns)
+    settings = (HD3_TONE, PERIODS, MINIMUM_POINTS_PER_PERIOD)
+
+    figures = {}
+    for name in DEVICES:
+        figures[f"{name}_mv"] = 1e3 * settled_minimum(record.scale, record[name], *settings)
+    for pair in ("input", "xc"):
+        figures[f"{pair}_margin_mv"] = min(figures[f"{name}_mv"] for name, owner in DEVICES.items()
+                                           if owner == pair)
+    fundamental = waveform.harmonics(record.scale, record["vod"], HD3_TONE, PERIODS,
+                                     SAMPLES_PER_PERIOD, MINIMUM_POINTS_PER_PERIOD, (1,))[1]
+    figures["vod_vppd"] = 2 * abs(fundamental)
+    return figures
+
+
+def main(arguments):
+    if arguments:
+        raise MeasurementError("usage: python3 -m adavir.swing")
+    figures = swing(Path(environment("SIGNOFF_DIR")))
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run(arguments):
+    try:
+        main(arguments)
+    except MeasurementError as error:
+        print(f"adavir.swing: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run(sys.argv[1:]))

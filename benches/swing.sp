@@ -1,0 +1,49 @@
+* Adavir swing: pair headroom over the settled periods of the hd3 tone
+.include ../build/xschem/ota_core.spice
+.include ../spice/tia_core.spice
+.include ../spice/adavir_tia.spice
+.include include/fixture.sp
+
+.param amplitude=1u
+.param output_peak=0.25
+.csparam output_peak={output_peak}
+
+vdd vdd 0 {vdd}
+vsupply supply 0 {vdd}
+vwide drive 0 {wide*vdd}
+rwide drive wide 1k
+
+xdut vdd 0 iref wide inp inn outp outn adavir_tia
+xmixer inp inn mixer
+xloads outp outn loads
+xref supply iref reference
+
+isig inn inp dc 0 ac 1 sin(0 {amplitude} 5meg)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* drive for exactly output_peak, V peak differential, as bench hd3
+ac lin 1 5meg 5meg
+let gain = mag(v(outp) - v(outn))
+let drive = output_peak / gain
+alterparam amplitude = $&drive
+reset
+
+* The PSP instances report vdss at every accepted time point once it is saved.
+save outp outn xdut.xtia.xcore.x1.tail xdut.xtia.xcore.x2.xtail
+save @n.xdut.xtia.xcore.x1.xm1a.nsg13_lv_nmos[vdss] @n.xdut.xtia.xcore.x1.xm1b.nsg13_lv_nmos[vdss]
+save @n.xdut.xtia.xcore.x2.xm3a.nsg13_lv_nmos[vdss] @n.xdut.xtia.xcore.x2.xm3b.nsg13_lv_nmos[vdss]
+tran 0.5n 2u 0 0.5n
+
+* drain-source voltage less vdss, V
+let input_a = v(outp) - v(xdut.xtia.xcore.x1.tail) - @n.xdut.xtia.xcore.x1.xm1a.nsg13_lv_nmos[vdss]
+let input_b = v(outn) - v(xdut.xtia.xcore.x1.tail) - @n.xdut.xtia.xcore.x1.xm1b.nsg13_lv_nmos[vdss]
+let cross_a = v(outp) - v(xdut.xtia.xcore.x2.xtail) - @n.xdut.xtia.xcore.x2.xm3a.nsg13_lv_nmos[vdss]
+let cross_b = v(outn) - v(xdut.xtia.xcore.x2.xtail) - @n.xdut.xtia.xcore.x2.xm3b.nsg13_lv_nmos[vdss]
+let vod = v(outp) - v(outn)
+wrdata swing.txt input_a input_b cross_a cross_b vod
+.endc
+.end
