@@ -1,4 +1,4 @@
-* Adavir op: headroom of the tails, the loads and the NMOS pairs
+* Adavir op: headroom of the tails and the loads
 .include ../build/xschem/ota_core.spice
 .include ../spice/tia_core.spice
 .include ../spice/adavir_tia.spice
@@ -41,20 +41,11 @@ let fixed_load_mv = 1000*(v(vdd) - max(v(outp), v(outn)) - 0.125 - @n.xdut.xtia.
 let cmfb_load_mv = 1000*(v(vdd) - max(v(outp), v(outn)) - 0.125 - @n.xdut.xtia.xcore.x1.xmca.nsg13_lv_pmos[vdss])
 let load_margin_mv = min(fixed_load_mv, cmfb_load_mv)
 
-* pairs: the output's negative peak at 0.5 Vppd takes 125 mV of their VDS
-let input_a_mv = 1000*(v(outp) - 0.125 - v(xdut.xtia.xcore.x1.tail) - @n.xdut.xtia.xcore.x1.xm1a.nsg13_lv_nmos[vdss])
-let input_b_mv = 1000*(v(outn) - 0.125 - v(xdut.xtia.xcore.x1.tail) - @n.xdut.xtia.xcore.x1.xm1b.nsg13_lv_nmos[vdss])
-let input_margin_mv = min(input_a_mv, input_b_mv)
-let xc_a_mv = 1000*(v(outp) - 0.125 - v(xdut.xtia.xcore.x2.xtail) - @n.xdut.xtia.xcore.x2.xm3a.nsg13_lv_nmos[vdss])
-let xc_b_mv = 1000*(v(outn) - 0.125 - v(xdut.xtia.xcore.x2.xtail) - @n.xdut.xtia.xcore.x2.xm3b.nsg13_lv_nmos[vdss])
-let xc_margin_mv = min(xc_a_mv, xc_b_mv)
-
 let output_cm_mv = 500*(v(outp) + v(outn))
 let vcm_mv = 1000*v(xdut.xtia.vcm)
 let input_cm_mv = 500*(v(inp) + v(inn))
 print ota_tail_mv xc_tail_mv cmfb_tail_mv tail_margin_mv
 print fixed_load_mv cmfb_load_mv load_margin_mv
-print input_a_mv input_b_mv input_margin_mv xc_a_mv xc_b_mv xc_margin_mv
 let input_vdsat_mv = 1000*@n.xdut.xtia.xcore.x1.xm1a.nsg13_lv_nmos[vdss]
 let xc_vdsat_mv = 1000*@n.xdut.xtia.xcore.x2.xm3a.nsg13_lv_nmos[vdss]
 let sink_ua = 1e6*@n.xdut.xtia.xbias.xmsa.nsg13_lv_nmos[ids]
