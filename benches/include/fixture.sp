@@ -2,9 +2,9 @@
 
 * MIXER MODEL
 * 250 Ohm a side to a common node that floats (differential 500 Ohm, common mode open).
-.subckt mixer inp inn noisy=1
-rmixp inp common 250 noisy={noisy}
-rmixn inn common 250 noisy={noisy}
+.subckt mixer inp inn noisy=1 ohm=250
+rmixp inp common {ohm} noisy={noisy}
+rmixn inn common {ohm} noisy={noisy}
 cmixp inp 0 20p
 cmixn inn 0 20p
 .ends mixer
