@@ -17,19 +17,20 @@ CELLS := $(SCHEMATICS:cells/%.sch=%)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlist layout extract model layout-plot plots datasheet test clean
+.PHONY: all setup netlist layout extract model layout-plot plots datasheet skew test clean
 
 # TYPICAL RESULTS
 all: setup netlist layout extract model
 	$(PYTHON) scripts/typical_table.py -j $(JOBS) $(CONFIGS)
 
 # DATASHEET
-# Every row at the five corners with its own samples, the model and mode-change benches among
-# them, the headroom rows on the schematic, and bench hd3 over output amplitude at typical and
-# at fast_hot, the worst hd3_wide corner. The first run takes about 20 minutes at two jobs.
+# Every row at the five corners with its own samples and points, the model and mode-change
+# benches among them, the headroom rows and the conductance budget on the schematic, and bench
+# hd3 over output amplitude at typical and at fast_hot, the worst hd3_wide corner.
 # A missed row still gives a datasheet, which prints it as missed, so only a run that left no
 # values stops the build. The area comes from the report of make test, when there is one.
-DATASHEET_BENCHES := ac tran power startup noise stability xc loop hd3 model modeswitch overdrive noref
+DATASHEET_BENCHES := ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref
+HEADROOM_BENCHES := op swing budget
 HD3_CORNERS := typical,fast_hot
 HD3_PEAKS := 0.1,0.15,0.2,0.25,0.3,0.35
 DATASHEET_INPUTS := $(NETLISTS) build/layout/ota_core.spice build/model/adavir_tia.osdi \
@@ -38,23 +39,36 @@ ifneq ($(wildcard build/signoff/ota_core/report.json),)
 AREA_REPORT := --report build/signoff/ota_core/report.json
 endif
 
+# The commit is taken before the run, so a tree changed during it still names the right one.
 define simulate
+	@mkdir -p $(dir $(2)) && git describe --always --dirty > $(2).commit
 	signoff sim $(1) --out $(2) > $(2).log 2>&1 || echo "signoff sim missed a row or failed a run, see $(2).log" >&2
 	@test -s $(2)/spec/values.csv || { cat $(2).log >&2; exit 1; }
+	@mv $(2).commit $(2)/commit.txt
 	@echo 'signoff sim $(1) --out $(2)' > $(2)/command.txt
 endef
 
 datasheet: setup build/datasheet_run/command.txt build/datasheet_headroom/command.txt build/datasheet_hd3/command.txt
-	$(PYTHON) scripts/datasheet.py $(AREA_REPORT) doc/datasheet.md README.md
+	$(PYTHON) scripts/datasheet.py $(AREA_REPORT) doc/datasheet.md
 
 build/datasheet_run/command.txt: $(DATASHEET_INPUTS) signoff/adavir.toml signoff/adavir.limits.toml
 	$(call simulate,-j $(JOBS) signoff/adavir.toml $(DATASHEET_BENCHES),build/datasheet_run)
 
 build/datasheet_headroom/command.txt: $(DATASHEET_INPUTS) signoff/headroom.toml
-	$(call simulate,-j $(JOBS) signoff/headroom.toml op,build/datasheet_headroom)
+	$(call simulate,-j $(JOBS) signoff/headroom.toml $(HEADROOM_BENCHES),build/datasheet_headroom)
 
 build/datasheet_hd3/command.txt: $(DATASHEET_INPUTS) signoff/adavir.toml
 	$(call simulate,-j $(JOBS) signoff/adavir.toml hd3 --corner $(HD3_CORNERS) --samples 0 --at wide=1 --at output_peak=$(HD3_PEAKS),build/datasheet_hd3)
+
+# SKEW CORNERS
+# sf and fs at both supplies and both temperature ends, with benches xc and loop on the extracted
+# core. The configuration stays out of signoff/, because CI runs every configuration there and
+# keeps the five locked corners. It writes the skew table of doc/datasheet.md and nothing else.
+skew: setup netlist layout extract build/skew/command.txt
+	$(PYTHON) scripts/datasheet.py --skew build/skew --only skew doc/datasheet.md
+
+build/skew/command.txt: $(DATASHEET_INPUTS) sweeps/skew.toml
+	$(call simulate,-j $(JOBS) sweeps/skew.toml xc loop,build/skew)
 
 # PLOTS
 # Redraws doc/plots from the datasheet runs.

@@ -7,8 +7,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 RANGES = {"1": "wide", "0": "narrow"}
+RANGE_ORDER = {"1": 0, "": 0, "0": 1}
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ASSIGNED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
@@ -17,6 +17,7 @@ BEGIN = re.compile(r"<!-- BEGIN GENERATED (\w+) by scripts/datasheet\.py -->")
 END = "<!-- END GENERATED {} -->"
 
 AREA = "ota_core.area_um2"
+OUTPUT_CM = "output_cm_mv"
 
 # Benches with a section of their own, and the printed figures that no row judges
 MODE_BENCHES = ("modeswitch", "overdrive", "noref")
@@ -30,6 +31,9 @@ MODE_RECORDS = (
     ("noref", "open_level_mv", "output common mode while open (mV)"),
 )
 
+# Sections that make datasheet leaves as they are, because make skew writes them
+OWN_TARGETS = ("skew",)
+
 
 class DatasheetError(Exception):
     pass
@@ -37,24 +41,31 @@ class DatasheetError(Exception):
 
 # RUN FOLDERS
 class Run:
-    """One `signoff sim ... --out FOLDER`: its command, configuration rows and values."""
+    """One `signoff sim ... --out FOLDER`: its command, commit, configuration and values."""
 
     def __init__(self, folder):
         self.folder = Path(folder)
-        command_file = self.folder / "command.txt"
-        if not command_file.is_file():
-            raise DatasheetError(f"{command_file} is missing; the run was not made by make datasheet")
-        self.command = command_file.read_text().strip()
+        self.command = self.stamp("command.txt")
+        self.commit = self.stamp("commit.txt")
         configs = [token for token in self.command.split() if token.endswith(".toml")]
         if len(configs) != 1:
-            raise DatasheetError(f"{command_file} names no single configuration")
+            raise DatasheetError(f"{self.folder / 'command.txt'} names no single configuration")
         self.config = Path(configs[0])
-        self.rows = spec_rows(self.config)
-        self.values = read_values(self.folder / "spec" / "values.csv")
+        self.rows, self.corners = read_config(self.config)
+        self.values = read_values(self.folder / "spec" / "values.csv", self.corners)
         self.netlist = describe_netlist(self.config)
 
+    def stamp(self, name):
+        path = self.folder / name
+        if not path.is_file():
+            raise DatasheetError(f"{path} is missing; the run was not made by make")
+        text = path.read_text().strip()
+        if not text:
+            raise DatasheetError(f"{path} is empty")
+        return text
+
     def printed(self, bench, where):
-        """Every 'name = number' that a run's deck, post script or command bench printed."""
+        """Every 'name = number' that a run's deck, post script or command bench printed, in order."""
         path = self.folder / "spec" / bench / where
         figures = {}
         for log in LOGS:
@@ -63,6 +74,27 @@ class Run:
                     match = PRINTED.match(line)
                     if match:
                         figures[match.group(1)] = float(match.group(2))
+        if not figures:
+            raise DatasheetError(f"{path} holds no printed figure")
+        return figures
+
+    def post_figures(self, bench, where):
+        """Every figure a post script printed, in order; a line it could not have meant fails."""
+        path = self.folder / "spec" / bench / where / "post.log"
+        if not path.is_file():
+            raise DatasheetError(f"{path} is missing")
+        figures = {}
+        for line in path.read_text().splitlines():
+            match = ASSIGNED.match(line)
+            if not match:
+                continue
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise DatasheetError(f"{path}: {match.group(1)} is '{match.group(2)}', not a number") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}: {match.group(1)} is not finite")
+            figures[match.group(1)] = value
         if not figures:
             raise DatasheetError(f"{path} holds no printed figure")
         return figures
@@ -96,15 +128,23 @@ def load_toml(path):
         raise DatasheetError(f"{path}: {error}") from error
 
 
-def spec_rows(config):
+def read_config(config):
+    """Rows and corners of a configuration and the file it includes."""
     data = load_toml(config)
-    rows = []
-    if "include" in data:
-        rows += load_toml(data["include"]).get("spec", [])
-    rows += data.get("spec", [])
+    parts = [load_toml(data["include"])] if "include" in data else []
+    parts.append(data)
+    rows = [row for part in parts for row in part.get("spec", [])]
+    corners = {}
+    for part in parts:
+        for corner in part.get("corner", []):
+            if "name" not in corner or "vdd" not in corner or "temp" not in corner:
+                raise DatasheetError(f"{config}: a corner lacks its name, vdd or temp")
+            corners[corner["name"]] = corner
     if not rows:
         raise DatasheetError(f"{config} has no [[spec]] row")
-    return rows
+    if not corners:
+        raise DatasheetError(f"{config} has no [[corner]]")
+    return rows, corners
 
 
 def describe_netlist(config):
@@ -120,7 +160,7 @@ def describe_netlist(config):
     return ", ".join(parts)
 
 
-def read_values(path):
+def read_values(path, corners):
     try:
         with open(path, newline="") as handle:
             reader = csv.DictReader(handle)
@@ -137,7 +177,7 @@ def read_values(path):
             raise DatasheetError(f"{path}:{number}: value '{record['value']}' is not a number") from None
         if not math.isfinite(value):
             raise DatasheetError(f"{path}:{number}: value is not finite")
-        corner, settings, sample = parse_where(record["where"], f"{path}:{number}")
+        corner, settings, sample = parse_where(record["where"], f"{path}:{number}", corners)
         values.append({"row": record["row"], "where": record["where"], "corner": corner, "settings": settings,
                        "sample": sample, "value": value, "unit": record["unit"]})
     if not values:
@@ -145,10 +185,10 @@ def read_values(path):
     return values
 
 
-def parse_where(where, origin):
+def parse_where(where, origin, corners):
     tokens = (where or "").split()
-    if not tokens or tokens[0] not in CORNERS:
-        raise DatasheetError(f"{origin}: '{where}' does not start with a corner")
+    if not tokens or tokens[0] not in corners:
+        raise DatasheetError(f"{origin}: '{where}' does not start with a corner of the configuration")
     settings, sample = {}, None
     index = 1
     while index < len(tokens):
@@ -160,9 +200,18 @@ def parse_where(where, origin):
         name, equals, setting = token.partition("=")
         if not equals or not name or not setting:
             raise DatasheetError(f"{origin}: cannot read '{token}' in '{where}'")
+        try:
+            float(setting)
+        except ValueError:
+            raise DatasheetError(f"{origin}: {name} is '{setting}', not a number") from None
         settings[name] = setting
         index += 1
     return tokens[0], settings, sample
+
+
+def run_folder(where):
+    """The folder that signoff sim gives the run at where."""
+    return where.replace("=", "_").replace(" ", "_")
 
 
 # LIMITS AND MARGINS
@@ -210,15 +259,29 @@ def range_key(settings):
     return key
 
 
-def range_label(settings, names=None):
-    key = range_key(settings)
-    names = names or RANGES
-    words = [names[key]] if names.get(key) else []
-    for name, setting in settings.items():
-        if name == "temp":
-            words.append(f"{setting} C")
-        elif name != "wide":
-            words.append(f"{name}={setting}")
+def setting_text(name, setting):
+    if name == "vdd":
+        return f"{float(setting):g} V"
+    if name == "temp":
+        return f"{float(setting):g} C"
+    return f"{name}={setting}"
+
+
+def ordered(settings):
+    """Supply, temperature, then any other setting but the range."""
+    first = [(name, settings[name]) for name in ("vdd", "temp") if name in settings]
+    return first + [(name, setting) for name, setting in settings.items() if name not in ("vdd", "temp", "wide")]
+
+
+def point_text(run, entry):
+    """Corner, supply and temperature of a value, with any other setting and its sample."""
+    corner = run.corners[entry["corner"]]
+    settings = entry["settings"]
+    words = [entry["corner"], setting_text("vdd", settings.get("vdd", corner["vdd"])),
+             setting_text("temp", settings.get("temp", corner["temp"]))]
+    words += [setting_text(name, setting) for name, setting in ordered(settings) if name not in ("vdd", "temp")]
+    if entry["sample"] is not None:
+        words.append(f"sample {entry['sample']}")
     return ", ".join(words)
 
 
@@ -227,32 +290,71 @@ def worst(row, values):
     return min(values, key=lambda value: margin(row, value))
 
 
-def row_lines(row, values, names=None):
-    """Table lines of one row: one a range, each corner's worst value and the row's margin."""
+def worst_entry(row, entries):
+    return min(entries, key=lambda entry: margin(row, entry["value"]))
+
+
+def expected_points(row):
+    """Points a row asks for at each corner and range: every combination of its at lists."""
+    count = 1
+    for name, setting in row.get("at", {}).items():
+        if name != "wide" and isinstance(setting, list):
+            count *= len(setting)
+    return count
+
+
+def point_key(entry):
+    return tuple(sorted((name, float(setting)) for name, setting in entry["settings"].items()))
+
+
+def row_lines(run, row, names=None):
+    """Table lines of one row, one a range: each corner's worst value, the worst point and its margin.
+
+    Settings that are the same at every point of a range go into its label, and the others are
+    named beside each corner's worst value.
+    """
     ranges = {}
-    for entry in values:
+    for entry in run.values:
         if entry["row"] == row["name"]:
-            label = range_label(entry["settings"], names)
-            ranges.setdefault((range_key(entry["settings"]) != "0", label), {}) \
-                .setdefault(entry["corner"], []).append(entry["value"])
+            ranges.setdefault(range_key(entry["settings"]), []).append(entry)
     notes = [row["unit"]] if row.get("unit") else []
     if row.get("samples"):
         notes.append(f"worst of {row['samples']} samples")
     name = row["name"] + (f" ({', '.join(notes)})" if notes else "")
-    expected = row.get("corners", CORNERS)
+    expected = row.get("corners", list(run.corners))
+    points = expected_points(row)
     lines = []
-    for (_, label), corners in sorted(ranges.items(), key=lambda item: not item[0][0]):
+    for key, entries in sorted(ranges.items(), key=lambda item: RANGE_ORDER[item[0]]):
+        fixed = {}
+        for setting in sorted({setting for entry in entries for setting in entry["settings"]} - {"wide"}):
+            found = {entry["settings"].get(setting) for entry in entries}
+            if len(found) == 1 and None not in found:
+                fixed[setting] = found.pop()
+        label = point_label({"settings": dict(fixed, **({"wide": key} if key else {}))}, names)
+
+        complete = True
         cells = []
-        for corner in CORNERS:
-            if corner in corners:
-                cells.append(number(worst(row, corners[corner])))
-            else:
+        for corner in run.corners:
+            here = [entry for entry in entries if entry["corner"] == corner]
+            if not here:
                 cells.append("**no figure**" if corner in expected else "")
-        least = min(margin(row, worst(row, found)) for found in corners.values())
-        verdict = margin_text(least)
-        if any(corner not in corners for corner in expected):
-            verdict = "**incomplete**"
-        lines.append(f"| {name} | {label} | " + " | ".join(cells) + f" | {limit_text(row)} | {verdict} |")
+                complete = complete and corner not in expected
+                continue
+            chosen = worst_entry(row, here)
+            cell = number(chosen["value"])
+            seen = {point_key(entry) for entry in here}
+            varying = [setting_text(setting, value) for setting, value in ordered(chosen["settings"])
+                       if setting not in fixed]
+            if varying:
+                cell += f" ({', '.join(varying)})"
+            if len(seen) < points:
+                cell += f" **{len(seen)} of {points} points**"
+                complete = False
+            cells.append(cell)
+        chosen = worst_entry(row, entries)
+        verdict = margin_text(margin(row, chosen["value"])) if complete else "**incomplete**"
+        lines.append(f"| {name} | {label} | " + " | ".join(cells)
+                     + f" | {limit_text(row)} | {point_text(run, chosen)} | {verdict} |")
     return lines
 
 
@@ -261,16 +363,24 @@ def margin_text(value):
     return f"**{'-' + text} (missed)**" if value < 0 else text
 
 
-HEADER = ("| Row | Range | " + " | ".join(CORNERS) + " | Limit | Margin |\n"
-          "|---|---|" + "---|" * len(CORNERS) + "---|---|")
+def header(run, first="Row", second="Range"):
+    return (f"| {first} | {second} | " + " | ".join(run.corners) + " | Limit | Worst point | Margin |\n"
+            "|---|---|" + "---|" * len(run.corners) + "---|---|---|")
 
 
 def bench_of(row):
     return row.get("figure", "").partition(".")[0]
 
 
-def select(run, stretch=False, benches=None):
-    """The run's rows of the given benches, or of every bench without a section of its own."""
+def over_supply(row):
+    return "vdd" in row.get("at", {})
+
+
+def select(run, stretch=False, benches=None, supply=None):
+    """The run's rows of the given benches, or of every bench without a section of its own.
+
+    supply picks the rows whose at sets vdd (True), the others (False), or both (None).
+    """
     chosen = []
     for row in run.rows:
         if bool(row.get("stretch")) != stretch:
@@ -279,40 +389,19 @@ def select(run, stretch=False, benches=None):
             continue
         if benches is not None and bench_of(row) not in benches:
             continue
+        if supply is not None and over_supply(row) != supply:
+            continue
         chosen.append(row)
     return chosen
 
 
 def corner_table(run, rows):
-    lines = [HEADER]
+    lines = [header(run)]
     for row in rows:
-        lines += row_lines(row, run.values)
+        lines += row_lines(run, row)
     if len(lines) == 1:
         raise DatasheetError(f"{run.folder}: no row of {run.config} has a value")
     return "\n".join(lines) + missing_note(run, rows)
-
-
-# SECTIONS
-def source(run):
-    return f"From `{run.command}`, {run.netlist}."
-
-
-def section_corners(runs):
-    run = runs["run"]
-    return source(run) + "\n\n" + corner_table(run, select(run))
-
-
-def section_stretch(runs):
-    run = runs["run"]
-    return source(run) + "\n\n" + corner_table(run, select(run, stretch=True))
-
-
-def record_cells(run, bench, where, name):
-    cells = []
-    for corner in CORNERS:
-        value = run.record(bench, corner + where, name)
-        cells.append("**no figure**" if value is None else number(value))
-    return cells
 
 
 def missing_note(run, rows):
@@ -322,18 +411,70 @@ def missing_note(run, rows):
     return "\n\nNo value in this run: " + ", ".join(f"`{name}`" for name in missing) + "."
 
 
+def supply_order(run, entry):
+    """Corner, then supply, then temperature."""
+    corner = run.corners[entry["corner"]]
+    settings = entry["settings"]
+    return (list(run.corners).index(entry["corner"]), float(settings.get("vdd", corner["vdd"])),
+            float(settings.get("temp", corner["temp"])))
+
+
+def bench_points(run, bench):
+    """Nominal points at which a run simulated a bench, in corner order, with their where."""
+    points = {}
+    for entry in run.values:
+        row = next((row for row in run.rows if row["name"] == entry["row"]), None)
+        if row is not None and bench_of(row) == bench and entry["sample"] is None:
+            points.setdefault(entry["where"], entry)
+    return sorted(points.values(), key=lambda entry: (RANGE_ORDER[range_key(entry["settings"])],)
+                  + supply_order(run, entry))
+
+
+# SECTIONS
+def source(run):
+    commit = run.commit
+    if commit.endswith("-dirty"):
+        commit = commit.removesuffix("-dirty") + " with uncommitted changes"
+    return f"From `{run.command}` at commit {commit}, {run.netlist}."
+
+
+def section_corners(runs):
+    run = runs["run"]
+    return source(run) + "\n\n" + corner_table(run, select(run, supply=False))
+
+
+def section_range(runs):
+    run = runs["run"]
+    rows = select(run, supply=True)
+    if not rows:
+        raise DatasheetError(f"{run.config} has no row whose at sets vdd")
+    return source(run) + "\n\n" + corner_table(run, rows)
+
+
+def section_stretch(runs):
+    run = runs["run"]
+    return source(run) + "\n\n" + corner_table(run, select(run, stretch=True))
+
+
+def record_cells(run, bench, where, name):
+    cells = []
+    for corner in run.corners:
+        value = run.record(bench, corner + where, name)
+        cells.append("**no figure**" if value is None else number(value))
+    return cells
+
+
 def section_model(runs):
     run = runs["model"]
     rows = select(run, benches=("model",))
     if not rows:
         raise DatasheetError(f"{run.config} has no row of bench model")
-    lines = ["| Figure | Netlist | " + " | ".join(CORNERS) + " | Limit | Margin |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|---|",
+    lines = [header(run, "Figure", "Netlist"),
              "| wide bandwidth (MHz) | transistors | "
-             + " | ".join(record_cells(run, "model", "", "bw_transistors_mhz")) + " |  |  |"]
+             + " | ".join(record_cells(run, "model", "", "bw_transistors_mhz")) + " |  |  |  |"]
     for row in rows:
         netlist = MODEL_NETLISTS.get(row["figure"], "Verilog-A model")
-        lines += row_lines(row, run.values, {"": netlist})
+        lines += row_lines(run, row, {"": netlist})
     return source(run) + "\n\n" + "\n".join(lines) + missing_note(run, rows)
 
 
@@ -342,12 +483,12 @@ def section_modes(runs):
     rows = select(run, benches=MODE_BENCHES)
     if not rows:
         raise DatasheetError(f"{run.config} has no row of benches {', '.join(MODE_BENCHES)}")
-    lines = [HEADER]
+    lines = [header(run)]
     for row in rows:
-        lines += row_lines(row, run.values, SWITCH_NAMES if bench_of(row) == "modeswitch" else None)
+        lines += row_lines(run, row, SWITCH_NAMES if bench_of(row) == "modeswitch" else None)
 
-    records = ["| Record | Bench | Range | " + " | ".join(CORNERS) + " |",
-               "|---|---|---|" + "---|" * len(CORNERS)]
+    records = ["| Record | Bench | Range | " + " | ".join(run.corners) + " |",
+               "|---|---|---|" + "---|" * len(run.corners)]
     for bench, name, text in MODE_RECORDS:
         names = SWITCH_NAMES if bench == "modeswitch" else RANGES
         for key in RANGES:
@@ -374,19 +515,58 @@ def section_power(runs):
     return "\n".join(lines)
 
 
+def point_label(entry, names=None):
+    """Range, then any supply, temperature or other setting of a point."""
+    settings = entry["settings"]
+    key = range_key(settings)
+    words = [(names or RANGES)[key]] if (names or RANGES).get(key) else []
+    return ", ".join(words + [setting_text(name, setting) for name, setting in ordered(settings)])
+
+
 def section_headroom(runs):
     run = runs["headroom"]
-    lines = [source(run), "", "| Output common mode (mV) | " + " | ".join(CORNERS) + " |",
-             "|---|" + "---|" * len(CORNERS)]
-    for key, label in RANGES.items():
-        cells = []
-        for corner in CORNERS:
-            figures = run.printed("op", f"{corner}_wide_{key}")
-            if "output_cm_mv" not in figures:
-                raise DatasheetError(f"{run.folder}: bench op printed no output_cm_mv at {corner}")
-            cells.append(number(figures["output_cm_mv"]))
-        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    points = bench_points(run, "op")
+    if not points:
+        raise DatasheetError(f"{run.folder}: no value of bench op")
+    table = {}
+    for entry in points:
+        figures = run.printed("op", run_folder(entry["where"]))
+        if OUTPUT_CM not in figures:
+            raise DatasheetError(f"{run.folder}: bench op printed no {OUTPUT_CM} at {entry['where']}")
+        table.setdefault(point_label(entry), {})[entry["corner"]] = figures[OUTPUT_CM]
+    lines = [source(run), "", "| Output common mode (mV) | " + " | ".join(run.corners) + " |",
+             "|---|" + "---|" * len(run.corners)]
+    for label, corners in table.items():
+        lines.append(f"| {label} | "
+                     + " | ".join(number(corners[corner]) if corner in corners else "" for corner in run.corners)
+                     + " |")
     return "\n".join(lines) + "\n\n" + corner_table(run, select(run))
+
+
+def section_budget(runs):
+    run = runs["headroom"]
+    points = bench_points(run, "budget")
+    if not points:
+        raise DatasheetError(f"{run.folder}: no value of bench budget")
+    printed = [(entry, run.post_figures("budget", run_folder(entry["where"]))) for entry in points]
+    names = []
+    for _, figures in printed:
+        names += [name for name in figures if name not in names]
+
+    parts = [source(run)]
+    for key in RANGE_ORDER:
+        here = [(entry, figures) for entry, figures in printed if range_key(entry["settings"]) == key]
+        if not here:
+            continue
+        title = f"Corner, {RANGES[key]} range" if key else "Corner"
+        lines = [f"| {title} | Supply | Temperature | " + " | ".join(names) + " |",
+                 "|---|---|---|" + "---|" * len(names)]
+        for entry, figures in here:
+            corner, supply, temperature = point_text(run, entry).split(", ")[:3]
+            cells = [number(figures[name]) if name in figures else "**no figure**" for name in names]
+            lines.append(f"| {corner} | {supply} | {temperature} | " + " | ".join(cells) + " |")
+        parts.append("\n".join(lines))
+    return "\n\n".join(parts)
 
 
 def section_hd3(runs):
@@ -405,23 +585,75 @@ def section_hd3(runs):
             continue
         if "output_peak" not in entry["settings"]:
             raise DatasheetError(f"{sweep.folder}: run {entry['where']} has no output_peak")
-        figures = sweep.printed("hd3", entry["where"].replace("=", "_").replace(" ", "_"))
+        figures = sweep.printed("hd3", run_folder(entry["where"]))
         if "vod_vppd" not in figures:
             raise DatasheetError(f"{sweep.folder}: run {entry['where']} printed no vod_vppd")
         peak = float(entry["settings"]["output_peak"])
         table.setdefault(peak, {})[entry["corner"]] = (figures["vod_vppd"], entry["value"])
-    corners = [corner for corner in CORNERS if any(corner in found for found in table.values())]
+    corners = [corner for corner in sweep.corners if any(corner in found for found in table.values())]
     if worst_corner not in corners or "typical" not in corners:
         raise DatasheetError(f"{sweep.folder} lacks typical or {worst_corner}, the worst hd3_wide corner")
 
-    lines = [f"From `{sweep.command}`, {sweep.netlist}. The worst `hd3_wide` corner of the run above "
-             f"is {worst_corner}.", "",
+    lines = [source(sweep) + f" The worst `hd3_wide` corner of the run above is {worst_corner}.", "",
              "| Output set (Vppd) | " + " | ".join(f"{corner} (dBc)" for corner in corners) + " |",
              "|---|" + "---|" * len(corners)]
     for peak in sorted(table):
         cells = [number(table[peak][corner][1]) if corner in table[peak] else "" for corner in corners]
         lines.append(f"| {2 * peak:g} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
+
+
+def section_skew(runs):
+    run = runs["skew"]
+    rows = select(run)
+    columns = []
+    for row in rows:
+        keys = sorted({range_key(entry["settings"]) for entry in run.values if entry["row"] == row["name"]},
+                      key=RANGE_ORDER.get)
+        columns += [(row, key) for key in keys]
+    if not columns:
+        raise DatasheetError(f"{run.folder}: no row of {run.config} has a value")
+
+    points = {}
+    for entry in run.values:
+        if entry["sample"] is not None:
+            continue
+        settings = {name: setting for name, setting in entry["settings"].items() if name != "wide"}
+        point = points.setdefault((entry["corner"], point_key({"settings": settings})),
+                                  {"entry": entry, "values": {}})
+        point["values"][(entry["row"], range_key(entry["settings"]))] = entry["value"]
+
+    names = []
+    for row, key in columns:
+        words = [RANGES[key]] if key else []
+        if row.get("unit"):
+            words.append(row["unit"])
+        names.append(row["name"] + (f" ({', '.join(words)})" if words else ""))
+    lines = ["| Corner | Supply | Temperature | " + " | ".join(names) + " | Missed |",
+             "|---|---|---|" + "---|" * len(names) + "---|"]
+    missed_points = empty_points = 0
+    for (corner, _), point in sorted(points.items(), key=lambda item: supply_order(run, item[1]["entry"])):
+        cells, missed = [], []
+        for (row, range_), name in zip(columns, names):
+            value = point["values"].get((row["name"], range_))
+            if value is None:
+                cells.append("**no figure**")
+                missed.append(f"{name}, no figure")
+                continue
+            cells.append(number(value))
+            if margin(row, value) < 0:
+                missed.append(name)
+        empty_points += "**no figure**" in cells
+        missed_points += len(missed) > cells.count("**no figure**")
+        supply, temperature = point_text(run, point["entry"]).split(", ")[1:3]
+        lines.append(f"| {corner} | {supply} | {temperature} | " + " | ".join(cells)
+                     + f" | {'; '.join(missed) if missed else 'none'} |")
+    limits = ", ".join(f"{row['name']} {limit_text(row)}" for row in rows)
+    summary = f"{missed_points} of {len(points)} points miss a row ({limits})"
+    if empty_points:
+        summary += f", and {empty_points} {'lacks' if empty_points == 1 else 'lack'} a figure"
+    summary += "."
+    return source(run) + "\n\n" + "\n".join(lines) + "\n\n" + summary
 
 
 def section_area(report):
@@ -459,7 +691,7 @@ def section_pending(pending):
 
 
 # WRITING
-def fill(text, sections, origin):
+def fill(text, sections, chosen, origin):
     output, position = [], 0
     for match in BEGIN.finditer(text):
         name = match.group(1)
@@ -468,6 +700,8 @@ def fill(text, sections, origin):
             raise DatasheetError(f"{origin}: section {name} has no end marker")
         if name not in sections:
             raise DatasheetError(f"{origin}: unknown section {name}")
+        if name not in chosen:
+            continue
         output += [text[position:match.end()], "\n", sections[name](), "\n"]
         position = end
     output.append(text[position:])
@@ -479,15 +713,19 @@ def main(arguments=None):
     parser.add_argument("--run", type=Path, default=Path("build/datasheet_run"))
     parser.add_argument("--headroom", type=Path, default=Path("build/datasheet_headroom"))
     parser.add_argument("--hd3", type=Path, default=Path("build/datasheet_hd3"))
+    parser.add_argument("--skew", type=Path, default=Path("build/skew"))
     parser.add_argument("--model-run", type=Path, default=None, help="run of bench model, if not in --run")
     parser.add_argument("--modes-run", type=Path, default=None,
                         help="run of the mode-change benches, if not in --run")
     parser.add_argument("--report", type=Path, default=None, help="report.json of signoff run on ota_core")
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
+    parser.add_argument("--only", action="append", default=None,
+                        help="write this section alone (repeatable); without it every section but "
+                             + ", ".join(OWN_TARGETS))
     parser.add_argument("files", nargs="+", type=Path)
     args = parser.parse_args(arguments)
 
-    folders = {"run": args.run, "headroom": args.headroom, "hd3": args.hd3,
+    folders = {"run": args.run, "headroom": args.headroom, "hd3": args.hd3, "skew": args.skew,
                "model": args.model_run or args.run, "modes": args.modes_run or args.run}
     runs = {}
 
@@ -500,22 +738,32 @@ def main(arguments=None):
 
     sections = {
         "corners": lambda: section_corners(use("run")),
+        "range": lambda: section_range(use("run")),
         "stretch": lambda: section_stretch(use("run")),
         "power": lambda: section_power(use("run")),
         "headroom": lambda: section_headroom(use("headroom")),
+        "budget": lambda: section_budget(use("headroom")),
         "hd3": lambda: section_hd3(use("run", "hd3")),
+        "skew": lambda: section_skew(use("skew")),
         "model": lambda: section_model(use("model")),
         "modes": lambda: section_modes(use("modes")),
         "area": lambda: section_area(args.report),
         "pending": lambda: section_pending(args.pending),
     }
     try:
+        unknown = sorted(set(args.only or ()) - set(sections))
+        if unknown:
+            raise DatasheetError(f"no section named {', '.join(unknown)}")
+        chosen = set(args.only) if args.only else set(sections) - set(OWN_TARGETS)
         written = {}
         for path in args.files:
             text = path.read_text()
-            if not BEGIN.search(text):
-                raise DatasheetError(f"{path} has no generated section")
-            written[path] = fill(text, sections, path)
+            found = {match.group(1) for match in BEGIN.finditer(text)}
+            if not found & chosen:
+                raise DatasheetError(f"{path} has no generated section among {', '.join(sorted(chosen))}")
+            if args.only and set(args.only) - found:
+                raise DatasheetError(f"{path} has no section {', '.join(sorted(set(args.only) - found))}")
+            written[path] = fill(text, sections, chosen, path)
         for path, text in written.items():
             path.write_text(text)
             print(f"wrote {path}")

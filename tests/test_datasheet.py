@@ -7,31 +7,43 @@ from conftest import CASES
 from scripts import datasheet
 
 TABLE = """\
-| Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Margin |
-|---|---|---|---|---|---|---|---|---|
-| gain (dB) | wide | 21.0 | 20.5 | 18.5 | 22.0 | 19.0 | at least 18 | 0.500 |
-| bandwidth (MHz) | wide | 40.0 | 41.0 | 32.0 | 54.0 | 39.0 | 30 to 55 | 1.00 |
-| ratio (worst of 3 samples) | wide |  |  |  | 0.780 |  | at most 0.8 | 0.0200 |
-| ratio (worst of 3 samples) | narrow |  |  |  | 0.790 |  | at most 0.8 | 0.0100 |
-| noise (pA/rtHz) | narrow, 85 C | 7.00 |  | 7.50 |  | 6.50 | at most 14 | 6.50 |"""
+| Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
+|---|---|---|---|---|---|---|---|---|---|
+| gain (dB) | wide | 21.0 | 20.5 | 18.5 | 22.0 | 19.0 | at least 18 | slow_hot, 1.08 V, 85 C | 0.500 |
+| bandwidth (MHz) | wide | 40.0 | 41.0 | 32.0 | 54.0 | 39.0 | 30 to 55 | fast_cold, 1.32 V, -40 C | 1.00 |
+| ratio (worst of 3 samples) | wide |  |  |  | 0.780 |  | at most 0.8 | fast_cold, 1.32 V, -40 C, sample 2 | 0.0200 |
+| ratio (worst of 3 samples) | narrow |  |  |  | 0.790 |  | at most 0.8 | fast_cold, 1.32 V, -40 C, sample 1 | 0.0100 |
+| noise (pA/rtHz) | narrow, 85 C | 7.00 |  | 7.50 |  | 6.50 | at most 14 | slow_hot, 1.08 V, 85 C | 6.50 |"""
+
+RANGE_TABLE = """\
+| Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
+|---|---|---|---|---|---|---|---|---|---|
+| ratio_range | wide | 0.790 (1.32 V) | 0.810 (1.32 V) | 0.770 (1.08 V) | 0.740 (1.08 V) | 0.730 (1.32 V) \
+| at most 0.8 | slow_cold, 1.32 V, -40 C | **-0.0100 (missed)** |
+| ratio_range | narrow | 0.770 (1.32 V) | 0.790 (1.32 V) | 0.740 (1.08 V) | 0.710 (1.08 V) \
+| 0.690 (1.08 V) **1 of 2 points** | at most 0.8 | slow_cold, 1.32 V, -40 C | **incomplete** |
+| ratio_range_27c | wide, 27 C |  | 0.795 (1.32 V) |  | 0.750 (1.08 V) |  | at most 0.8 | slow_cold, 1.32 V, 27 C \
+| 0.00500 |"""
 
 
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 
 MODEL_TABLE = """\
-| Figure | Netlist | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Margin |
-|---|---|---|---|---|---|---|---|---|
-| wide bandwidth (MHz) | transistors | 40.3 | 41.4 | 31.3 | 50.4 | 39.4 |  |  |
-| agreement (%) | model against transistors | 0.800 | 1.00 | 0.900 | 0.800 | 0.900 | at most 8 | 7.00 |
-| window (MHz) | Verilog-A model | 40.0 | 41.0 | 31.0 | 50.0 | 39.0 | 30 to 55 | 1.00 |"""
+| Figure | Netlist | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
+|---|---|---|---|---|---|---|---|---|---|
+| wide bandwidth (MHz) | transistors | 40.3 | 41.4 | 31.3 | 50.4 | 39.4 |  |  |  |
+| agreement (%) | model against transistors | 0.800 | 1.00 | 0.900 | 0.800 | 0.900 | at most 8 \
+| slow_cold, 1.08 V, -40 C | 7.00 |
+| window (MHz) | Verilog-A model | 40.0 | 41.0 | 31.0 | 50.0 | 39.0 | 30 to 55 | slow_hot, 1.08 V, 85 C | 1.00 |"""
 
 MODE_TABLE = """\
-| Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Margin |
-|---|---|---|---|---|---|---|---|---|
-| switch_gain (%) | wide to narrow | 0 | 5.00 | -2.00 | -6.00 | -12.0 | within ±25 | 13.0 |
-| switch_gain (%) | narrow to wide | 2.00 | 12.0 | 11.0 | -8.00 | -10.0 | within ±25 | 13.0 |
-| restart (us) | wide | 0.500 | 0.400 | 0.600 | 0.400 | 0.500 | at most 1 | 0.400 |
-| restart (us) | narrow | 0.600 | 0.500 | 1.20 | 0.400 | 0.600 | at most 1 | **-0.200 (missed)** |"""
+| Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
+|---|---|---|---|---|---|---|---|---|---|
+| switch_gain (%) | wide to narrow | 0 | 5.00 | -2.00 | -6.00 | -12.0 | within ±25 | fast_hot, 1.32 V, 85 C | 13.0 |
+| switch_gain (%) | narrow to wide | 2.00 | 12.0 | 11.0 | -8.00 | -10.0 | within ±25 | slow_cold, 1.08 V, -40 C | 13.0 |
+| restart (us) | wide | 0.500 | 0.400 | 0.600 | 0.400 | 0.500 | at most 1 | slow_hot, 1.08 V, 85 C | 0.400 |
+| restart (us) | narrow | 0.600 | 0.500 | 1.20 | 0.400 | 0.600 | at most 1 | slow_hot, 1.08 V, 85 C \
+| **-0.200 (missed)** |"""
 
 
 def make_run(folder, values="datasheet_values.csv", command=True, config="datasheet_config.toml"):
@@ -39,6 +51,7 @@ def make_run(folder, values="datasheet_values.csv", command=True, config="datash
     shutil.copy(CASES / values, folder / "spec" / "values.csv")
     if command:
         (folder / "command.txt").write_text(f"signoff sim -j 2 {CASES / config} ac loop --out {folder}\n")
+        (folder / "commit.txt").write_text("1a2b3c4\n")
     return folder
 
 
@@ -62,13 +75,45 @@ def make_mode_run(folder):
 
 def test_known_table(tmp_path):
     run = datasheet.Run(make_run(tmp_path / "run"))
-    assert datasheet.corner_table(run, datasheet.select(run)) == TABLE
+    assert datasheet.corner_table(run, datasheet.select(run, supply=False)) == TABLE
+
+
+def test_range_table_names_worst_points(tmp_path):
+    run = datasheet.Run(make_run(tmp_path / "run"))
+    assert datasheet.corner_table(run, datasheet.select(run, supply=True)) == RANGE_TABLE
+
+
+def test_range_table_in_both_orders(tmp_path):
+    forward = datasheet.Run(make_run(tmp_path / "forward"))
+    folder = make_run(tmp_path / "backward")
+    values = folder / "spec" / "values.csv"
+    header, *lines = values.read_text().splitlines(keepends=True)
+    values.write_text(header + "".join(reversed(lines)))
+    backward = datasheet.Run(folder)
+    for supply in (True, False):
+        assert datasheet.corner_table(backward, datasheet.select(backward, supply=supply)) \
+            == datasheet.corner_table(forward, datasheet.select(forward, supply=supply))
+
+
+def test_range_section_names_its_run(tmp_path):
+    run = datasheet.Run(make_run(tmp_path / "run"))
+    text = datasheet.section_range({"run": run})
+    assert text.startswith("From `signoff sim -j 2 ")
+    assert " at commit 1a2b3c4, " in text.split("\n")[0]
+    assert text.endswith(RANGE_TABLE)
+
+
+def test_dirty_commit_is_named(tmp_path):
+    folder = make_run(tmp_path / "run")
+    (folder / "commit.txt").write_text("1a2b3c4-dirty\n")
+    assert " at commit 1a2b3c4 with uncommitted changes, " in datasheet.source(datasheet.Run(folder))
 
 
 def test_stretch_row_is_missed(tmp_path):
     run = datasheet.Run(make_run(tmp_path / "run"))
     table = datasheet.corner_table(run, datasheet.select(run, stretch=True))
-    assert "| gain_stretch (dB) | wide | 21.0 |  |  |  |  | at least 24 | **-3.00 (missed)** |" in table
+    assert "| gain_stretch (dB) | wide | 21.0 |  |  |  |  | at least 24 | typical, 1.2 V, 27 C " \
+           "| **-3.00 (missed)** |" in table
 
 
 def test_margin_signs():
@@ -96,7 +141,8 @@ def test_missing_corner_is_shown(tmp_path):
                               if not line.startswith("gain,slow_hot")))
     run = datasheet.Run(folder)
     table = datasheet.corner_table(run, datasheet.select(run))
-    assert "| gain (dB) | wide | 21.0 | 20.5 | **no figure** | 22.0 | 19.0 | at least 18 | **incomplete** |" in table
+    assert "| gain (dB) | wide | 21.0 | 20.5 | **no figure** | 22.0 | 19.0 | at least 18 " \
+           "| fast_hot, 1.32 V, 85 C | **incomplete** |" in table
 
 
 def test_page_is_filled(tmp_path):
@@ -121,6 +167,17 @@ def test_missing_values_fail(tmp_path):
 def test_missing_command_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="command.txt"):
         datasheet.Run(make_run(tmp_path / "run", command=False))
+
+
+@pytest.mark.parametrize("text", [None, "\n"])
+def test_missing_or_empty_commit_fails(tmp_path, text):
+    folder = make_run(tmp_path / "run")
+    if text is None:
+        (folder / "commit.txt").unlink()
+    else:
+        (folder / "commit.txt").write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="commit.txt"):
+        datasheet.Run(folder)
 
 
 def test_garbled_values_fail(tmp_path):
@@ -196,9 +253,9 @@ def test_missing_model_corner_is_shown(tmp_path):
                               if not line.startswith("agreement,slow_hot")))
     shutil.rmtree(folder / "spec" / "model" / "slow_hot")
     text = datasheet.section_model({"model": datasheet.Run(folder)})
-    assert "| wide bandwidth (MHz) | transistors | 40.3 | 41.4 | **no figure** | 50.4 | 39.4 |  |  |" in text
+    assert "| wide bandwidth (MHz) | transistors | 40.3 | 41.4 | **no figure** | 50.4 | 39.4 |  |  |  |" in text
     assert "| agreement (%) | model against transistors | 0.800 | 1.00 | **no figure** | 0.800 | 0.900 " \
-           "| at most 8 | **incomplete** |" in text
+           "| at most 8 | slow_cold, 1.08 V, -40 C | **incomplete** |" in text
 
 
 def test_run_without_mode_values_says_so(tmp_path):
@@ -268,3 +325,164 @@ def test_area_missing_or_garbled_report_fails(tmp_path):
     (tmp_path / "report.json").write_text('{"figures": {"ota_core.area_um2": 12')
     with pytest.raises(datasheet.DatasheetError, match="report.json"):
         datasheet.section_area(tmp_path / "report.json")
+
+
+# HEADROOM AND CONDUCTANCE BUDGET
+BUDGET_WIDE = """\
+| Corner, wide range | Supply | Temperature | gm_input_ms | gds_fixed_load_us | tap_ratio | r_rebuilt |
+|---|---|---|---|---|---|---|
+| typical | 1.08 V | 27 C | 54.8 | 512 | 0.250 | 0.770 |
+| typical | 1.32 V | 27 C | 55.8 | 412 | 0.250 | 0.810 |
+| slow_hot | 1.08 V | 85 C | 45.9 | 680 | 0.290 | 0.760 |
+| slow_hot | 1.32 V | 85 C | 46.9 | 580 | 0.290 | 0.790 |"""
+
+
+def make_headroom_run(folder):
+    make_run(folder, "datasheet_headroom.csv", config="datasheet_headroom.toml")
+    levels = {("typical", "1"): 662, ("typical", "0"): 670, ("slow_hot", "1"): 691, ("slow_hot", "0"): 700}
+    for (corner, key), level in levels.items():
+        path = folder / "spec" / "op" / f"{corner}_wide_{key}"
+        path.mkdir(parents=True)
+        (path / "run.log").write_text(f"Doing analysis at TEMP = 27.000000\noutput_cm_mv = {level}\n")
+    rebuilt = {}
+    for line in (CASES / "datasheet_headroom.csv").read_text().splitlines()[1:]:
+        row, where, value, *_ = line.split(",")
+        if row == "rebuilt":
+            rebuilt[where] = value
+    for where, value in rebuilt.items():
+        corner = where.split()[0]
+        supply = 1.0 if "vdd=1.32" in where else 0.0
+        gm, load, tap = (54.8, 512, 0.25) if corner == "typical" else (45.9, 680, 0.29)
+        path = folder / "spec" / "budget" / where.replace("=", "_").replace(" ", "_")
+        path.mkdir(parents=True)
+        (path / "post.log").write_text(f"gm_input_ms = {gm + supply}\ngds_fixed_load_us = {load - 100 * supply}\n"
+                                       f"tap_ratio = {tap}\nr_rebuilt = {value}\n")
+    return folder
+
+
+def test_output_common_mode_and_headroom_rows(tmp_path):
+    run = datasheet.Run(make_headroom_run(tmp_path / "run"))
+    text = datasheet.section_headroom({"headroom": run})
+    assert ("| Output common mode (mV) | typical | slow_hot |\n|---|---|---|\n"
+            "| wide | 662 | 691 |\n| narrow | 670 | 700 |") in text
+    assert "| tail (mV) | wide | 104 | 78.0 | at least 50 | slow_hot, 1.08 V, 85 C | 28.0 |" in text
+    assert "| rebuilt | wide | 0.810 (1.32 V) | 0.790 (1.32 V) | at most 0.8 | typical, 1.32 V, 27 C " \
+           "| **-0.0100 (missed)** |" in text
+
+
+def test_budget_point_by_point(tmp_path):
+    run = datasheet.Run(make_headroom_run(tmp_path / "run"))
+    text = datasheet.section_budget({"headroom": run})
+    assert text.startswith("From `signoff sim -j 2 ")
+    assert BUDGET_WIDE in text
+    assert "| typical | 1.32 V | 27 C | 55.8 | 412 | 0.250 | 0.780 |" in text.split("Corner, narrow range")[1]
+    assert text.index("Corner, wide range") < text.index("Corner, narrow range")
+
+
+def test_budget_figure_left_out_is_shown(tmp_path):
+    folder = make_headroom_run(tmp_path / "run")
+    log = folder / "spec" / "budget" / "slow_hot_vdd_1.32_wide_1" / "post.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True)
+                           if not line.startswith("tap_ratio")))
+    text = datasheet.section_budget({"headroom": datasheet.Run(folder)})
+    assert "| slow_hot | 1.32 V | 85 C | 46.9 | 580 | **no figure** | 0.790 |" in text
+
+
+@pytest.mark.parametrize("text, match", [("tap_ratio = high\n", "tap_ratio"), ("tap_ratio = nan\n", "not finite"),
+                                         ("fitting failed\n", "no printed figure"), (None, "post.log")])
+def test_budget_garbled_or_missing_log_fails(tmp_path, text, match):
+    folder = make_headroom_run(tmp_path / "run")
+    log = folder / "spec" / "budget" / "typical_vdd_1.08_wide_0" / "post.log"
+    if text is None:
+        log.unlink()
+    else:
+        log.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=match):
+        datasheet.section_budget({"headroom": datasheet.Run(folder)})
+
+
+def test_run_without_budget_fails(tmp_path):
+    run = datasheet.Run(make_run(tmp_path / "run"))
+    with pytest.raises(datasheet.DatasheetError, match="bench budget"):
+        datasheet.section_budget({"headroom": run})
+    with pytest.raises(datasheet.DatasheetError, match="bench op"):
+        datasheet.section_headroom({"headroom": run})
+
+
+def test_output_common_mode_missing_fails(tmp_path):
+    folder = make_headroom_run(tmp_path / "run")
+    (folder / "spec" / "op" / "slow_hot_wide_0" / "run.log").write_text("vcm_mv = 700\n")
+    with pytest.raises(datasheet.DatasheetError, match="output_cm_mv"):
+        datasheet.section_headroom({"headroom": datasheet.Run(folder)})
+
+
+# SKEW CORNERS
+SKEW_TABLE = """\
+| Corner | Supply | Temperature | ratio (wide) | ratio (narrow) | gain (wide, dB) | Missed |
+|---|---|---|---|---|---|---|
+| sf_wcs | 1.08 V | -40 C | 0.770 | 0.760 | 20.5 | none |
+| sf_wcs | 1.08 V | 85 C | 0.780 | 0.770 | 18.6 | none |
+| sf_wcs | 1.32 V | -40 C | 0.790 | 0.800 | 22.4 | none |
+| sf_wcs | 1.32 V | 85 C | 0.810 | 0.790 | 21.0 | ratio (wide) |
+| fs_bcs | 1.08 V | -40 C | 0.740 | 0.750 | 19.9 | none |
+| fs_bcs | 1.08 V | 85 C | 0.730 | 0.740 | 17.9 | gain (wide, dB) |
+| fs_bcs | 1.32 V | -40 C | 0.760 | 0.750 | **no figure** | gain (wide, dB), no figure |
+| fs_bcs | 1.32 V | 85 C | 0.750 | 0.760 | 19.2 | none |
+
+2 of 8 points miss a row (ratio at most 0.8, gain at least 18), and 1 lacks a figure."""
+
+
+def test_skew_table(tmp_path):
+    run = datasheet.Run(make_run(tmp_path / "skew", "datasheet_skew.csv", config="datasheet_skew.toml"))
+    text = datasheet.section_skew({"skew": run})
+    assert text.startswith("From `signoff sim -j 2 ")
+    assert " at commit 1a2b3c4, " in text
+    assert text.endswith(SKEW_TABLE)
+
+
+def test_skew_table_in_both_orders(tmp_path):
+    forward = datasheet.Run(make_run(tmp_path / "forward", "datasheet_skew.csv", config="datasheet_skew.toml"))
+    folder = make_run(tmp_path / "backward", "datasheet_skew.csv", config="datasheet_skew.toml")
+    values = folder / "spec" / "values.csv"
+    header, *lines = values.read_text().splitlines(keepends=True)
+    values.write_text(header + "".join(reversed(lines)))
+    backward = datasheet.Run(folder)
+    assert datasheet.section_skew({"skew": backward}).split("\n", 1)[1] \
+        == datasheet.section_skew({"skew": forward}).split("\n", 1)[1]
+
+
+def test_skew_corner_unknown_to_the_configuration_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="corner"):
+        datasheet.Run(make_run(tmp_path / "run", "datasheet_skew.csv", config="datasheet_config.toml"))
+
+
+def test_only_skew_leaves_other_sections(tmp_path):
+    make_run(tmp_path / "skew", "datasheet_skew.csv", config="datasheet_skew.toml")
+    page = tmp_path / "page.md"
+    page.write_text("".join(f"<!-- BEGIN GENERATED {name} by scripts/datasheet.py -->\nold {name}\n"
+                            f"<!-- END GENERATED {name} -->\n" for name in ("corners", "skew")))
+    datasheet.main(["--run", str(tmp_path / "missing"), "--skew", str(tmp_path / "skew"), "--only", "skew",
+                    str(page)])
+    text = page.read_text()
+    assert "old corners" in text and "old skew" not in text
+    assert SKEW_TABLE in text
+
+
+def test_default_leaves_skew_alone(tmp_path):
+    make_run(tmp_path / "run")
+    page = tmp_path / "page.md"
+    page.write_text("".join(f"<!-- BEGIN GENERATED {name} by scripts/datasheet.py -->\nold {name}\n"
+                            f"<!-- END GENERATED {name} -->\n" for name in ("corners", "skew")))
+    datasheet.main(["--run", str(tmp_path / "run"), "--skew", str(tmp_path / "missing"), str(page)])
+    text = page.read_text()
+    assert "old skew" in text and "old corners" not in text
+
+
+@pytest.mark.parametrize("only, match", [("skew", "section among skew"), ("skews", "no section named skews")])
+def test_only_without_its_section_fails(tmp_path, only, match):
+    make_run(tmp_path / "skew", "datasheet_skew.csv", config="datasheet_skew.toml")
+    page = tmp_path / "page.md"
+    page.write_text("<!-- BEGIN GENERATED corners by scripts/datasheet.py -->\nold\n<!-- END GENERATED corners -->\n")
+    with pytest.raises(SystemExit, match=match):
+        datasheet.main(["--skew", str(tmp_path / "skew"), "--only", only, str(page)])
+    assert "old" in page.read_text()

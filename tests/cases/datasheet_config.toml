@@ -2,6 +2,36 @@
 kind = "models"
 kit = "ihp-sg13g2"
 
+[[corner]]
+name = "typical"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "slow_cold"
+process = "ss"
+vdd = 1.08
+temp = -40
+
+[[corner]]
+name = "slow_hot"
+process = "ss"
+vdd = 1.08
+temp = 85
+
+[[corner]]
+name = "fast_cold"
+process = "ff"
+vdd = 1.32
+temp = -40
+
+[[corner]]
+name = "fast_hot"
+process = "ff"
+vdd = 1.32
+temp = 85
+
 [[spec]]
 name = "gain"
 figure = "loop.gain_db"
@@ -41,3 +71,16 @@ unit = "dB"
 at = {wide = 1}
 corners = ["typical"]
 stretch = true
+
+[[spec]]
+name = "ratio_range"
+figure = "xc.ratio"
+max = 0.8
+at = {wide = [1, 0], vdd = [1.08, 1.32]}
+
+[[spec]]
+name = "ratio_range_27c"
+figure = "xc.ratio"
+max = 0.8
+at = {wide = 1, vdd = [1.08, 1.32], temp = 27}
+corners = ["slow_cold", "fast_cold"]

@@ -2,6 +2,36 @@
 kind = "models"
 kit = "ihp-sg13g2"
 
+[[corner]]
+name = "typical"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "slow_cold"
+process = "ss"
+vdd = 1.08
+temp = -40
+
+[[corner]]
+name = "slow_hot"
+process = "ss"
+vdd = 1.08
+temp = 85
+
+[[corner]]
+name = "fast_cold"
+process = "ff"
+vdd = 1.32
+temp = -40
+
+[[corner]]
+name = "fast_hot"
+process = "ff"
+vdd = 1.32
+temp = 85
+
 [[spec]]
 name = "agreement"
 figure = "model.bw_error_pct"
