@@ -129,6 +129,14 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 | hd3_wide_stretch (dBc) | wide | -51.6 | -47.1 | -47.5 | -54.4 | -45.8 | at most -50 | **-4.24 (missed)** |
 <!-- END GENERATED stretch -->
 
+### Skew corners
+
+The skew process corners sf and fs are run outside CI by `make skew`, at both supplies and both temperature ends, each with the kit's wcs and with its bcs resistor and capacitor models (corners `sf_wcs`, `sf_bcs`, `fs_wcs`, `fs_bcs` of `sweeps/skew.toml`). The wcs models give the highest cancellation ratio and the bcs models the lowest loop gain, and the typical models fall between them. The table is written by `make skew` alone, and `make datasheet` leaves it as it is.
+
+<!-- BEGIN GENERATED skew by scripts/datasheet.py -->
+Not run yet.
+<!-- END GENERATED skew -->
+
 ### Power
 
 Power is the mean supply power over a transient at typical, without the reference current.
