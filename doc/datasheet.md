@@ -134,7 +134,28 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 The skew process corners sf and fs are run outside CI by `make skew`, at both supplies and both temperature ends, each with the kit's wcs and with its bcs resistor and capacitor models (corners `sf_wcs`, `sf_bcs`, `fs_wcs`, `fs_bcs` of `sweeps/skew.toml`). The wcs models give the highest cancellation ratio and the bcs models the lowest loop gain, and the typical models fall between them. The table is written by `make skew` alone, and `make datasheet` leaves it as it is.
 
 <!-- BEGIN GENERATED skew by scripts/datasheet.py -->
-Not run yet.
+From `signoff sim -j 2 sweeps/skew.toml xc loop --out build/skew` at commit 2fc4e17, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+
+| Corner | Supply | Temperature | cancellation_skew (wide) | cancellation_skew (narrow) | loop_gain_wide_skew (wide, dB) | Missed |
+|---|---|---|---|---|---|---|
+| sf_wcs | 1.08 V | -40 C | 0.774 | 0.758 | 20.7 | none |
+| sf_wcs | 1.08 V | 85 C | 0.787 | 0.775 | 18.6 | none |
+| sf_wcs | 1.32 V | -40 C | 0.833 | 0.821 | 23.9 | cancellation_skew (wide); cancellation_skew (narrow) |
+| sf_wcs | 1.32 V | 85 C | 0.830 | 0.822 | 20.9 | cancellation_skew (wide); cancellation_skew (narrow) |
+| sf_bcs | 1.08 V | -40 C | 0.726 | 0.733 | 20.4 | none |
+| sf_bcs | 1.08 V | 85 C | 0.737 | 0.750 | 18.2 | none |
+| sf_bcs | 1.32 V | -40 C | 0.765 | 0.776 | 22.1 | none |
+| sf_bcs | 1.32 V | 85 C | 0.765 | 0.782 | 19.4 | none |
+| fs_wcs | 1.08 V | -40 C | 0.780 | 0.759 | 20.9 | none |
+| fs_wcs | 1.08 V | 85 C | 0.791 | 0.776 | 18.8 | none |
+| fs_wcs | 1.32 V | -40 C | 0.827 | 0.810 | 23.5 | cancellation_skew (wide); cancellation_skew (narrow) |
+| fs_wcs | 1.32 V | 85 C | 0.826 | 0.814 | 20.7 | cancellation_skew (wide); cancellation_skew (narrow) |
+| fs_bcs | 1.08 V | -40 C | 0.728 | 0.729 | 20.3 | none |
+| fs_bcs | 1.08 V | 85 C | 0.738 | 0.746 | 18.1 | none |
+| fs_bcs | 1.32 V | -40 C | 0.758 | 0.765 | 21.8 | none |
+| fs_bcs | 1.32 V | 85 C | 0.760 | 0.772 | 19.2 | none |
+
+4 of 16 points miss a row (cancellation_skew at most 0.8, loop_gain_wide_skew at least 18).
 <!-- END GENERATED skew -->
 
 ### Power
