@@ -21,7 +21,7 @@ OUTPUT_CM = "output_cm_mv"
 
 # Benches with a section of their own, and the printed figures that no row judges
 MODE_BENCHES = ("modeswitch", "overdrive", "noref")
-OWN_SECTIONS = ("model",) + MODE_BENCHES
+OWN_SECTIONS = ("model", "source") + MODE_BENCHES
 SWITCH_NAMES = {"1": "wide to narrow", "0": "narrow to wide"}
 MODEL_NETLISTS = {"model.bw_error_pct": "model against transistors"}
 MODE_RECORDS = (
@@ -543,17 +543,17 @@ def section_headroom(runs):
     return "\n".join(lines) + "\n\n" + corner_table(run, select(run))
 
 
-def section_budget(runs):
-    run = runs["headroom"]
-    points = bench_points(run, "budget")
+def point_tables(run, bench):
+    """Every figure that a bench's post script printed, a table a range and a line a point."""
+    points = bench_points(run, bench)
     if not points:
-        raise DatasheetError(f"{run.folder}: no value of bench budget")
-    printed = [(entry, run.post_figures("budget", run_folder(entry["where"]))) for entry in points]
+        raise DatasheetError(f"{run.folder}: no value of bench {bench}")
+    printed = [(entry, run.post_figures(bench, run_folder(entry["where"]))) for entry in points]
     names = []
     for _, figures in printed:
         names += [name for name in figures if name not in names]
 
-    parts = [source(run)]
+    tables = []
     for key in RANGE_ORDER:
         here = [(entry, figures) for entry, figures in printed if range_key(entry["settings"]) == key]
         if not here:
@@ -565,8 +565,21 @@ def section_budget(runs):
             corner, supply, temperature = point_text(run, entry).split(", ")[:3]
             cells = [number(figures[name]) if name in figures else "**no figure**" for name in names]
             lines.append(f"| {corner} | {supply} | {temperature} | " + " | ".join(cells) + " |")
-        parts.append("\n".join(lines))
-    return "\n\n".join(parts)
+        tables.append("\n".join(lines))
+    return "\n\n".join(tables)
+
+
+def section_budget(runs):
+    run = runs["headroom"]
+    return source(run) + "\n\n" + point_tables(run, "budget")
+
+
+def section_source(runs):
+    run = runs["run"]
+    rows = select(run, stretch=True, benches=("source",)) + select(run, benches=("source",))
+    if not rows:
+        raise DatasheetError(f"{run.config} has no row of bench source")
+    return source(run) + "\n\n" + corner_table(run, rows) + "\n\n" + point_tables(run, "source")
 
 
 def section_hd3(runs):
@@ -743,6 +756,7 @@ def main(arguments=None):
         "power": lambda: section_power(use("run")),
         "headroom": lambda: section_headroom(use("headroom")),
         "budget": lambda: section_budget(use("headroom")),
+        "source": lambda: section_source(use("run")),
         "hd3": lambda: section_hd3(use("run", "hd3")),
         "skew": lambda: section_skew(use("skew")),
         "model": lambda: section_model(use("model")),

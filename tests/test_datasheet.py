@@ -486,3 +486,19 @@ def test_only_without_its_section_fails(tmp_path, only, match):
     with pytest.raises(SystemExit, match=match):
         datasheet.main(["--skew", str(tmp_path / "skew"), "--only", only, str(page)])
     assert "old" in page.read_text()
+
+
+# NARROW RANGE AGAINST THE MIXER
+def test_source_section(tmp_path):
+    folder = make_run(tmp_path / "run")
+    for supply, change, gain in (("1.08", -6.28, 7.91), ("1.32", -5.33, 9.87)):
+        path = folder / "spec" / "source" / f"typical_vdd_{supply}_wide_0"
+        path.mkdir(parents=True)
+        (path / "post.log").write_text(f"zt_worst_pct = {change}\nloop_gain_db = {gain}\n")
+    run = datasheet.Run(folder)
+    text = datasheet.section_source({"run": run})
+    assert "| source_change (%) | narrow | -6.28 (1.08 V) |  |  |  |  | within ±5 | typical, 1.08 V, 27 C " \
+           "| **-1.28 (missed)** |" in text
+    assert ("| Corner, narrow range | Supply | Temperature | zt_worst_pct | loop_gain_db |\n|---|---|---|---|---|\n"
+            "| typical | 1.08 V | 27 C | -6.28 | 7.91 |\n| typical | 1.32 V | 27 C | -5.33 | 9.87 |") in text
+    assert "source_change" not in datasheet.section_stretch({"run": run})

@@ -84,3 +84,13 @@ figure = "xc.ratio"
 max = 0.8
 at = {wide = 1, vdd = [1.08, 1.32], temp = 27}
 corners = ["slow_cold", "fast_cold"]
+
+[[spec]]
+name = "source_change"
+figure = "source.zt_worst_pct"
+min = -5
+max = 5
+unit = "%"
+stretch = true
+at = {wide = 0, vdd = [1.08, 1.32]}
+corners = ["typical"]
