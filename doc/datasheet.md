@@ -62,8 +62,8 @@ The product top is the SPICE subcircuit `adavir_tia` (`spice/adavir_tia.spice`) 
 
 | Parameter | Condition |
 |---|---|
-| Supply `vdd` | 1.08 V (slow corners), 1.2 V (typical), 1.32 V (fast corners) |
-| Temperature | -40 C and 85 C at the process corners, 27 C at typical |
+| Supply `vdd` | 1.08 to 1.32 V at every process corner |
+| Temperature | -40 to 85 C |
 | Reference current `iref` | 50 µA into `iref`, fed from its own supply with 1 MOhm in parallel, so the figures for power exclude it |
 | `wide` levels | `vdd` for the wide channel, `vss` for the narrow one, driven through 1 kOhm |
 | `wide` edges | static, except in bench `modeswitch`, which toggles the pin once at a tone peak |
@@ -73,13 +73,15 @@ The product top is the SPICE subcircuit `adavir_tia` (`spice/adavir_tia.spice`) 
 
 The five corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, -40 C) and fast_hot (ff, 1.32 V, 85 C). Resistors, capacitors and HBTs take the kit's wcs models at the slow corners and its bcs models at the fast ones. Mismatch rows use 60 fixed-seed samples of the kit's statistical models, untrimmed.
 
+The locked corners pair the slow process with 1.08 V and the fast one with 1.32 V. The project's operating-range rows add the other supply at every corner, and 27 C beside the slow and fast process, because the cancellation ratio peaks between the temperature ends. The hot corners share the cold corners' process, resistor and capacitor models, so their 27 C points would repeat the same runs. The skew corners sf and fs are run outside CI (see "Skew corners").
+
 Range switching while a signal is present, overdrive recovery and the behaviour with the reference current missing are project rows, not rows of the specification, and are given in "Mode changes" below.
 
 ## Results over corners
 
-Every figure in the tables of this section comes from transistors. `ota_core` is its C-only Magic extraction with the fingers of each device merged (`make extract`), and the bias cell and the banks are their xschem schematics. The tables between the `generated` markers are written by `scripts/datasheet.py` (`make datasheet`) from the `spec/values.csv` that `signoff sim` leaves in each run folder, and are never edited by hand.
+Every figure in the tables of this section comes from transistors. `ota_core` is its C-only Magic extraction with the fingers of each device merged (`make extract`), and the bias cell and the banks are their xschem schematics. The tables between the `generated` markers are written by `scripts/datasheet.py` (`make datasheet`, and `make skew` for the skew table) from the `spec/values.csv` and the logs that `signoff sim` leaves in each run folder, and are never edited by hand. Each table names the command and commit of its run. Tables written before this revision name the command alone, and the narrow-range table comes from a run of bench `source` alone until the next `make datasheet`.
 
-Each row is judged at the corners listed in the specification's row, so a blank cell is a corner where the row is not judged. The rows of the behavioural model and of the mode-change testbenches come from the same run but are given in their own sections further down. A mismatch row gives the worst of its 60 samples. The margin is the distance to the limit at the worst corner, in the row's unit, and a negative margin is a missed row.
+Each row is judged at the corners listed in its own entry, so a blank cell is a corner where the row is not judged. The rows of the behavioural model, of bench `source` and of the mode-change testbenches come from the same run but are given in their own sections further down. A mismatch row gives the worst of its 60 samples. Where a row has more than one point at a corner (both supplies, or 27 C as well), the cell gives the worst of them and names it in parentheses. The worst point column names the corner, supply and temperature of the value nearest the limit, and the margin is its distance to the limit in the row's unit. A negative margin is a missed row, and "incomplete" marks a row with a corner or point that left no figure.
 
 <!-- BEGIN GENERATED corners by scripts/datasheet.py -->
 From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 model modeswitch overdrive noref --out build/datasheet_run`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
@@ -116,9 +118,55 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 | cancellation_corners | narrow | 0.793 | 0.762 | 0.778 | 0.759 | 0.767 | at most 0.8 | 0.00699 |
 <!-- END GENERATED corners -->
 
+In this run every binding row is met at every locked corner. The thinnest margins are the wide loop gain at slow_hot and the project's cancellation guard at typical.
+
+Before the layout, the same command on the schematic with estimated wire loads (project commit e0ef42f, with the bank and tap capacitors of that time, Ca 2.36 pF, Cb 2.92 pF and C1 1.16 pF) gave bw_wide 33.1 to 51.1 MHz, bw_narrow 4.26 to 5.92 MHz, a wide loop gain of 18.7 to 21.6 dB, HD3 -45.5 dBc at fast_hot, r from 0.750 to 0.791, 18.4 dB as the least loop gain of 60 samples at slow_hot and 0.757 as the worst r of 60 samples at fast_cold. The drawn wiring (about 1.13 pF on each output) moved the bandwidth, so the capacitors were re-centred on the extraction (`doc/failures.md`).
+
+### Operating range
+
+These project rows hold the specification's limits, and the project's design-centre targets, at both supplies at every corner and at 27 C beside the slow and fast process. Each row names its worst point. The cancellation ratio also has a 60-sample row at its worst nominal point (ss, wcs, 1.32 V, 27 C).
+
+<!-- BEGIN GENERATED range by scripts/datasheet.py -->
+Not filled yet. `make datasheet` has not been run since these rows were added.
+<!-- END GENERATED range -->
+
+### Narrow range against the mixer
+
+The mixer's resistance is not held to 250 Ohm, and the narrow channel's loop gain is too low to hide a change in it. Bench `source` runs the transimpedance at 1 MHz with the mixer model at 250, 200 and 300 Ohm a side in one deck (the model's resistance is a parameter of the `mixer` subcircuit, 250 Ohm by default), and the narrow loop gain by Tian's method at the OTA gates with the mixer at 250 Ohm. It prints the change of |Zt| at 200 and at 300 Ohm against 250 Ohm, the larger of the two with its sign, |Zt| at 250 Ohm and the loop gain.
+
+Holding the change within ±5 % needs about 11 dB of narrow loop gain, which this revision does not reach. Both rows are therefore stretch rows, printed and gating nothing, at both supplies at every corner and at 27 C beside the slow and fast process.
+
+<!-- BEGIN GENERATED source by scripts/datasheet.py -->
+From `signoff sim -j 2 signoff/adavir.toml source --out build/source_run` at commit 18f2dd5, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+
+| Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
+|---|---|---|---|---|---|---|---|---|---|
+| source_sensitivity_narrow (%) | narrow | -6.28 (1.08 V) | -6.09 (1.08 V) | -7.09 (1.08 V) | -5.89 (1.08 V) | -6.92 (1.08 V) | within ±5 | slow_hot, 1.08 V, 85 C | **-2.09 (missed)** |
+| source_sensitivity_narrow_27c (%) | narrow, 27 C |  | -6.41 (1.08 V) |  | -6.21 (1.08 V) |  | within ±5 | slow_cold, 1.08 V, 27 C | **-1.41 (missed)** |
+| loop_gain_narrow (dB) | narrow | 7.91 (1.08 V) | 8.24 (1.08 V) | 6.31 (1.08 V) | 8.71 (1.08 V) | 6.67 (1.08 V) | at least 11 | slow_hot, 1.08 V, 85 C | **-4.69 (missed)** |
+| loop_gain_narrow_27c (dB) | narrow, 27 C |  | 7.62 (1.08 V) |  | 8.08 (1.08 V) |  | at least 11 | slow_cold, 1.08 V, 27 C | **-3.38 (missed)** |
+
+| Corner, narrow range | Supply | Temperature | zt_200_pct | zt_300_pct | zt_worst_pct | zt_kohm | loop_gain_db |
+|---|---|---|---|---|---|---|---|
+| typical | 1.08 V | 27 C | -6.28 | 4.67 | -6.28 | 8.21 | 7.91 |
+| typical | 1.32 V | 27 C | -5.33 | 3.90 | -5.33 | 8.73 | 9.87 |
+| slow_cold | 1.08 V | -40 C | -6.09 | 4.51 | -6.09 | 8.98 | 8.24 |
+| slow_cold | 1.08 V | 27 C | -6.41 | 4.78 | -6.41 | 8.87 | 7.62 |
+| slow_cold | 1.32 V | -40 C | -4.49 | 3.23 | -4.49 | 9.90 | 11.7 |
+| slow_cold | 1.32 V | 27 C | -4.90 | 3.55 | -4.90 | 9.76 | 10.8 |
+| slow_hot | 1.08 V | 85 C | -7.09 | 5.36 | -7.09 | 8.55 | 6.31 |
+| slow_hot | 1.32 V | 85 C | -5.73 | 4.22 | -5.73 | 9.37 | 8.95 |
+| fast_cold | 1.08 V | -40 C | -5.89 | 4.35 | -5.89 | 7.56 | 8.71 |
+| fast_cold | 1.08 V | 27 C | -6.21 | 4.61 | -6.21 | 7.48 | 8.08 |
+| fast_cold | 1.32 V | -40 C | -5.21 | 3.80 | -5.21 | 7.89 | 10.2 |
+| fast_cold | 1.32 V | 27 C | -5.57 | 4.10 | -5.57 | 7.79 | 9.37 |
+| fast_hot | 1.08 V | 85 C | -6.92 | 5.22 | -6.92 | 7.20 | 6.67 |
+| fast_hot | 1.32 V | 85 C | -6.36 | 4.74 | -6.36 | 7.49 | 7.77 |
+<!-- END GENERATED source -->
+
 ### Stretch rows
 
-The stretch rows are printed and gate nothing. Both are unmet in this revision.
+The stretch rows are printed and gate nothing. Both specification stretch rows are unmet in this revision. The narrow-range stretch rows are in the section above.
 
 <!-- BEGIN GENERATED stretch by scripts/datasheet.py -->
 From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 model modeswitch overdrive noref --out build/datasheet_run`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
@@ -128,35 +176,6 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 | loop_gain_wide_stretch (dB) | wide | 21.0 |  |  |  |  | at least 24 | **-3.02 (missed)** |
 | hd3_wide_stretch (dBc) | wide | -51.6 | -47.1 | -47.5 | -54.4 | -45.8 | at most -50 | **-4.24 (missed)** |
 <!-- END GENERATED stretch -->
-
-### Skew corners
-
-The skew process corners sf and fs are run outside CI by `make skew`, at both supplies and both temperature ends, each with the kit's wcs and with its bcs resistor and capacitor models (corners `sf_wcs`, `sf_bcs`, `fs_wcs`, `fs_bcs` of `sweeps/skew.toml`). The wcs models give the highest cancellation ratio and the bcs models the lowest loop gain, and the typical models fall between them. The table is written by `make skew` alone, and `make datasheet` leaves it as it is.
-
-<!-- BEGIN GENERATED skew by scripts/datasheet.py -->
-From `signoff sim -j 2 sweeps/skew.toml xc loop --out build/skew` at commit 2fc4e17, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
-
-| Corner | Supply | Temperature | cancellation_skew (wide) | cancellation_skew (narrow) | loop_gain_wide_skew (wide, dB) | Missed |
-|---|---|---|---|---|---|---|
-| sf_wcs | 1.08 V | -40 C | 0.774 | 0.758 | 20.7 | none |
-| sf_wcs | 1.08 V | 85 C | 0.787 | 0.775 | 18.6 | none |
-| sf_wcs | 1.32 V | -40 C | 0.833 | 0.821 | 23.9 | cancellation_skew (wide); cancellation_skew (narrow) |
-| sf_wcs | 1.32 V | 85 C | 0.830 | 0.822 | 20.9 | cancellation_skew (wide); cancellation_skew (narrow) |
-| sf_bcs | 1.08 V | -40 C | 0.726 | 0.733 | 20.4 | none |
-| sf_bcs | 1.08 V | 85 C | 0.737 | 0.750 | 18.2 | none |
-| sf_bcs | 1.32 V | -40 C | 0.765 | 0.776 | 22.1 | none |
-| sf_bcs | 1.32 V | 85 C | 0.765 | 0.782 | 19.4 | none |
-| fs_wcs | 1.08 V | -40 C | 0.780 | 0.759 | 20.9 | none |
-| fs_wcs | 1.08 V | 85 C | 0.791 | 0.776 | 18.8 | none |
-| fs_wcs | 1.32 V | -40 C | 0.827 | 0.810 | 23.5 | cancellation_skew (wide); cancellation_skew (narrow) |
-| fs_wcs | 1.32 V | 85 C | 0.826 | 0.814 | 20.7 | cancellation_skew (wide); cancellation_skew (narrow) |
-| fs_bcs | 1.08 V | -40 C | 0.728 | 0.729 | 20.3 | none |
-| fs_bcs | 1.08 V | 85 C | 0.738 | 0.746 | 18.1 | none |
-| fs_bcs | 1.32 V | -40 C | 0.758 | 0.765 | 21.8 | none |
-| fs_bcs | 1.32 V | 85 C | 0.760 | 0.772 | 19.2 | none |
-
-4 of 16 points miss a row (cancellation_skew at most 0.8, loop_gain_wide_skew at least 18).
-<!-- END GENERATED skew -->
 
 ### Power
 
@@ -192,6 +211,45 @@ From `signoff sim -j 8 signoff/headroom.toml op --out build/datasheet_headroom`,
 | input_pair_headroom (mV) | wide | 108 | 216 | 103 | 120 | 5.55 | at least 0 | 5.55 |
 | xc_pair_headroom (mV) | wide | 102 | 203 | 97.6 | 113 | 4.76 | at least 0 | 4.76 |
 <!-- END GENERATED headroom -->
+
+### Conductance budget
+
+Bench `budget` of `signoff/headroom.toml` takes the gm and gds of every device at one output from the operating point, with the tap ratio of the sense string, and rebuilds the cancellation ratio from them. The table gives every figure it prints at every point, so each term of r can be followed over supply, temperature and process. Conductances are in mS (`_ms`) or µS (`_us`), the feedback resistance in kOhm, and `r_rebuilt` is the tap ratio times the cross-coupled gm over the summed output conductance. Its row `conductance_budget` is in the table above.
+
+<!-- BEGIN GENERATED budget by scripts/datasheet.py -->
+Not filled yet. Bench `budget` is not in this revision's runs.
+<!-- END GENERATED budget -->
+
+### Skew corners
+
+The skew process corners sf and fs are run outside CI by `make skew`, at both supplies and both temperature ends, each with the kit's wcs and with its bcs resistor and capacitor models (corners `sf_wcs`, `sf_bcs`, `fs_wcs`, `fs_bcs` of `sweeps/skew.toml`). The wcs models give the highest cancellation ratio and the bcs models the lowest loop gain, and the typical models fall between them. The table is written by `make skew` alone, and `make datasheet` leaves it as it is.
+
+In this run both skew corners put r above the 0.8 guard at 1.32 V with the wcs models, in both ranges, as the slow corner does at 1.32 V. The wide loop gain meets 18 dB at every point, with the least margin at 85 C and 1.08 V with the bcs models.
+
+<!-- BEGIN GENERATED skew by scripts/datasheet.py -->
+From `signoff sim -j 2 sweeps/skew.toml xc loop --out build/skew` at commit 2fc4e17, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+
+| Corner | Supply | Temperature | cancellation_skew (wide) | cancellation_skew (narrow) | loop_gain_wide_skew (wide, dB) | Missed |
+|---|---|---|---|---|---|---|
+| sf_wcs | 1.08 V | -40 C | 0.774 | 0.758 | 20.7 | none |
+| sf_wcs | 1.08 V | 85 C | 0.787 | 0.775 | 18.6 | none |
+| sf_wcs | 1.32 V | -40 C | 0.833 | 0.821 | 23.9 | cancellation_skew (wide); cancellation_skew (narrow) |
+| sf_wcs | 1.32 V | 85 C | 0.830 | 0.822 | 20.9 | cancellation_skew (wide); cancellation_skew (narrow) |
+| sf_bcs | 1.08 V | -40 C | 0.726 | 0.733 | 20.4 | none |
+| sf_bcs | 1.08 V | 85 C | 0.737 | 0.750 | 18.2 | none |
+| sf_bcs | 1.32 V | -40 C | 0.765 | 0.776 | 22.1 | none |
+| sf_bcs | 1.32 V | 85 C | 0.765 | 0.782 | 19.4 | none |
+| fs_wcs | 1.08 V | -40 C | 0.780 | 0.759 | 20.9 | none |
+| fs_wcs | 1.08 V | 85 C | 0.791 | 0.776 | 18.8 | none |
+| fs_wcs | 1.32 V | -40 C | 0.827 | 0.810 | 23.5 | cancellation_skew (wide); cancellation_skew (narrow) |
+| fs_wcs | 1.32 V | 85 C | 0.826 | 0.814 | 20.7 | cancellation_skew (wide); cancellation_skew (narrow) |
+| fs_bcs | 1.08 V | -40 C | 0.728 | 0.729 | 20.3 | none |
+| fs_bcs | 1.08 V | 85 C | 0.738 | 0.746 | 18.1 | none |
+| fs_bcs | 1.32 V | -40 C | 0.758 | 0.765 | 21.8 | none |
+| fs_bcs | 1.32 V | 85 C | 0.760 | 0.772 | 19.2 | none |
+
+4 of 16 points miss a row (cancellation_skew at most 0.8, loop_gain_wide_skew at least 18).
+<!-- END GENERATED skew -->
 
 ### Linearity against output amplitude
 
@@ -231,6 +289,8 @@ The curves are drawn by `scripts/plots.py` (`make plots`) from the same runs as 
 ![Loop gain and phase, both ranges, typical](plots/loop_gain.png)
 
 ![Input-referred noise, narrow range, 85 C](plots/noise.png)
+
+The noise is from `.noise` with the mixer, load and reference resistors noiseless, so the figure is the TIA's own. The kit's resistors make thermal noise in `.noise` (checked for rppd in the first cut, and for rsil by a scratch `.noise` run of one segment, 9.08 nV/√Hz against 8.98 nV/√Hz for 4kTR).
 
 ![HD3 against output amplitude, wide range](plots/hd3_amplitude.png)
 
@@ -328,6 +388,22 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 <!-- END GENERATED modes -->
 
 The offset and latch rows stay far below their 50 mV bound because the circuit is symmetric and these runs take the nominal sample. The output common mode while open rises with temperature and process speed, from leakage alone.
+
+## Layout
+
+`layout/ota_core.tcl` draws `ota_core` with the kit's Magic device generators from one table of device sizes. The input pair, the cross-coupled pair, the error pair and the CMFB diodes are common-centroid arrays with a dummy unit at each end of every row, the outputs, gates and taps run in mirrored channels on both sides, and every port is labelled on metal3. `make layout` writes the GDS into `build/layout/` and adds the EXTBlock layer that Magic leaves off the rppd resistors. Its area is in "Area" above.
+
+Magic writes each finger as a device of its own, so `make extract` reads a flattened copy of the GDS and `layout/merge_fingers.py` joins the fingers of each device into one instance with `m`, with the junction areas kept. The kit scales the mismatch of an instance by m·W·L, so a merged device keeps the spread of the schematic's single instance, and every row, the mismatch rows included, is judged on the extraction. At typical this netlist gives the same bandwidth, cancellation ratio and HD3 as Magic's per-finger one to the last printed digit (`signoff sim signoff/adavir.toml ac xc hd3 --corner typical --samples 0` on both netlists), and it runs a transient many times faster.
+
+## Planted faults
+
+Each fault is a patch applied by `signoff run` to a copy of the project, and must turn a passing item into a failing one.
+
+| Patch | Slip | Must fail |
+|---|---|---|
+| `tests/faults/cmfb_sense_side.patch` | `cmo` taken from the sense side of the CMFB error pair, in the schematic and the layout | `startup_common_mode` |
+| `tests/faults/ota_core_input_finger.patch` | one input-pair finger's drain wired to the opposite output in the layout | `lvs` of `signoff/ota_core.toml` |
+| `tests/faults/bank_polarity.patch` | range polarity of the bank swapped | `model_bandwidth_window` |
 
 ## Open items
 
