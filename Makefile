@@ -57,8 +57,8 @@ build/datasheet_run/command.txt: $(DATASHEET_INPUTS) signoff/adavir.toml signoff
 build/datasheet_headroom/command.txt: $(DATASHEET_INPUTS) signoff/headroom.toml
 	$(call simulate,-j $(JOBS) signoff/headroom.toml $(HEADROOM_BENCHES),build/datasheet_headroom)
 
-build/datasheet_hd3/command.txt: $(DATASHEET_INPUTS) signoff/adavir.toml
-	$(call simulate,-j $(JOBS) signoff/adavir.toml hd3 --corner $(HD3_CORNERS) --samples 0 --at wide=1 --at output_peak=$(HD3_PEAKS),build/datasheet_hd3)
+build/datasheet_hd3/command.txt: $(DATASHEET_INPUTS) sweeps/hd3_amplitude.toml signoff/adavir.limits.toml
+	$(call simulate,-j $(JOBS) sweeps/hd3_amplitude.toml hd3 --corner $(HD3_CORNERS) --samples 0 --at wide=1 --at output_peak=$(HD3_PEAKS),build/datasheet_hd3)
 
 # SKEW CORNERS
 # sf and fs at both supplies and both temperature ends, with benches xc and loop on the extracted

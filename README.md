@@ -101,6 +101,6 @@ The limits in `signoff/adavir.limits.toml` are a copy of the locked file and are
 | `tests/` | pytest tests, their input netlists in `tests/cases/` and the planted faults in `tests/faults/` |
 | `layout/` | the Magic script of `ota_core`, its extraction and the GDS fix-ups |
 | `signoff/` | sign-off configurations, locked limits and the open items |
-| `sweeps/` | configurations of the recorded sweeps outside CI (`make skew`) |
+| `sweeps/` | configurations of the sweeps outside CI (`make skew`, the HD3 amplitude sweep of `make datasheet`) |
 | `scripts/` | the typical table, the datasheet's generated tables and the plots |
 | `doc/` | datasheet, records, design review, design failures and plots |
