@@ -407,7 +407,7 @@ Each fault is a patch applied by `signoff run` to a copy of the project, and mus
 
 ## Open items
 
-Items that are not met or not built stand in `signoff/pending`. The list below is copied from it by `scripts/datasheet.py`. The stretch rows above are the only rows printed as unmet, with their figures.
+Items that are not met or not built stand in `signoff/pending`. The list below is copied from it by `scripts/datasheet.py`. The stretch rows, the narrow range against the mixer and the skew corners above are printed as unmet where they miss, with their figures.
 
 <!-- BEGIN GENERATED pending by scripts/datasheet.py -->
 | Item | Reason |
