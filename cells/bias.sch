@@ -27,26 +27,26 @@ C {lab_pin.sym} -520 -350 0 0 {name=l4 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -480 -320 0 1 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -480 -350 0 1 {name=l6 sig_type=std_logic lab=vss}
 T {unit diode, 50 uA, same L and finger as every tail} -460 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -250 0 0 {name=MN1 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -250 0 0 {name=MN1 l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -280 0 1 {name=l7 sig_type=std_logic lab=cas}
 C {lab_pin.sym} -120 -250 0 0 {name=l8 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -80 -220 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 -250 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {one unit into the pb diode} -60 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -370 0 0 {name=MN2 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two units into the pb diode} -60 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -370 0 0 {name=MN2 l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -400 0 1 {name=l11 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -120 -370 0 0 {name=l12 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -80 -340 0 1 {name=l13 sig_type=std_logic lab=cas}
 C {lab_pin.sym} -80 -370 0 1 {name=l14 sig_type=std_logic lab=vss}
 T {holds MN1 at the tails' VDS, so the fixed loads track the OTA tail} -60 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -500 0 0 {name=MP0 l=0.5u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -500 0 0 {name=MP0 l=0.5u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -530 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -120 -500 0 0 {name=l16 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -80 -470 0 1 {name=l17 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -80 -500 0 1 {name=l18 sig_type=std_logic lab=vdd}
-T {pb unit diode, 50 uA} -60 -560 0 0 0.2 0.2 {}
+T {pb diode, 100 uA, charges the long fixed loads' gates within the restart time} -60 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -500 0 0 {name=RT w=1e-6 l=30.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -530 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 -530 0 0 {name=l19 sig_type=std_logic lab=rtop}
 C {lab_pin.sym} 400 -470 0 0 {name=l21 sig_type=std_logic lab=vcm}
 T {8 kOhm from vdd in place of a current source. About half of a supply step reaches vcm, so the loads
 keep most of their VSD and r loses half of its supply term. Across process vcm is squeezed toward
@@ -122,3 +122,9 @@ T {sink lines to the summing nodes} 1140 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 220 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1100 190 0 0 {name=l131 sig_type=std_logic lab=sinkn}
 C {lab_pin.sym} 1100 250 0 0 {name=l132 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -560 0 0 {name=MPS l=0.13u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -590 0 1 {name=l90 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 -560 0 0 {name=l91 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 620 -530 0 1 {name=l92 sig_type=std_logic lab=rtop}
+C {lab_pin.sym} 620 -560 0 1 {name=l93 sig_type=std_logic lab=vdd}
+T {switch, deep triode while pb is biased, opens RT when iref is missing} 640 -540 0 0 0.2 0.2 {}
