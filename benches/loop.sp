@@ -1,19 +1,13 @@
 * Adavir loop: differential loop gain by Tian's method at the OTA gates
-.include ../build/xschem/ota_core.spice
-.include ../spice/tia_core.spice
+.include include/tia_core.sp
 .include include/fixture.sp
 .include include/tian.sp
 
-vdd vdd 0 {vdd}
-vsupply supply 0 {vdd}
-vwide drive 0 {wide*vdd}
-rwide drive wide 1k
+.include include/supply.sp
 
 xdut vdd 0 iref wide inp inn gp gn outp outn tapn tapp tapp tapn cmo cmo tia_core
 xdiff inp inn gp gn tian_diff vinj={diff_v} iinj={diff_i}
-xmixer inp inn mixer
-xloads outp outn loads
-xref supply iref reference
+.include include/fixture_instances.sp
 
 .control
 set num_threads=1

@@ -1,7 +1,5 @@
 * Adavir noise: input-referred differential current noise
-.include ../build/xschem/ota_core.spice
-.include ../spice/tia_core.spice
-.include ../spice/adavir_tia.spice
+.include include/adavir_tia.sp
 .include include/fixture.sp
 
 vdd vdd 0 {vdd}

@@ -1,13 +1,8 @@
 * Adavir noref: reference current open, then restored by its source
-.include ../build/xschem/ota_core.spice
-.include ../spice/tia_core.spice
-.include ../spice/adavir_tia.spice
+.include include/adavir_tia.sp
 .include include/fixture.sp
 
-vdd vdd 0 {vdd}
-vsupply supply 0 {vdd}
-vwide drive 0 {wide*vdd}
-rwide drive wide 1k
+.include include/supply.sp
 
 xdut vdd 0 iref wide inp inn outp outn adavir_tia
 xmixer inp inn mixer

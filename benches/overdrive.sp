@@ -1,22 +1,15 @@
 * Adavir overdrive: 1 us differential pulse at four times full scale
-.include ../build/xschem/ota_core.spice
-.include ../spice/tia_core.spice
-.include ../spice/adavir_tia.spice
+.include include/adavir_tia.sp
 .include include/fixture.sp
 
 * Full scale gives 0.5 Vppd at the nominal transimpedance of the range.
 .param zt_nominal={2000*wide + 8000*(1-wide)}
 .param overdrive={4*0.25/zt_nominal}
 
-vdd vdd 0 {vdd}
-vsupply supply 0 {vdd}
-vwide drive 0 {wide*vdd}
-rwide drive wide 1k
+.include include/supply.sp
 
 xdut vdd 0 iref wide inp inn outp outn adavir_tia
-xmixer inp inn mixer
-xloads outp outn loads
-xref supply iref reference
+.include include/fixture_instances.sp
 
 * 5 ns edges, 1 us between the half-height points
 vsense inn source 0

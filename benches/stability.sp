@@ -1,21 +1,15 @@
 * Adavir stability: differential and common-mode loops by Tian's method
-.include ../build/xschem/ota_core.spice
-.include ../spice/tia_core.spice
+.include include/tia_core.sp
 .include include/fixture.sp
 .include include/tian.sp
 
-vdd vdd 0 {vdd}
-vsupply supply 0 {vdd}
-vwide drive 0 {wide*vdd}
-rwide drive wide 1k
+.include include/supply.sp
 
 * differential break at the OTA gates, common-mode break between cmo and the load gates
 xdut vdd 0 iref wide inp inn gp gn outp outn tapn tapp tapp tapn cmo cmc tia_core
 xdiff inp inn gp gn tian_diff vinj={diff_v} iinj={diff_i}
 xsingle cmo cmc tian_single vinj={single_v} iinj={single_i}
-xmixer inp inn mixer
-xloads outp outn loads
-xref supply iref reference
+.include include/fixture_instances.sp
 
 .control
 set num_threads=1

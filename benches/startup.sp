@@ -1,7 +1,5 @@
 * Adavir startup: supply ramp with a differential kick, no input
-.include ../build/xschem/ota_core.spice
-.include ../spice/tia_core.spice
-.include ../spice/adavir_tia.spice
+.include include/adavir_tia.sp
 .include include/fixture.sp
 
 * The supply, the reference and the range pin ramp together in 1 us.
@@ -11,9 +9,7 @@ vwide drive 0 pwl(0 0 1u {wide*vdd})
 rwide drive wide 1k
 
 xdut vdd 0 iref wide inp inn outp outn adavir_tia
-xmixer inp inn mixer
-xloads outp outn loads
-xref supply iref reference
+.include include/fixture_instances.sp
 
 * 10 uA differential kick during the ramp, so a bistable circuit leaves the symmetric point
 ikick inn inp dc 0 pwl(0 0 0.3u 0 0.301u 10u 0.9u 10u 0.901u 0)

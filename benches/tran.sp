@@ -1,22 +1,15 @@
 * Adavir tran: 1 MHz tone through the whole circuit
-.include ../build/xschem/ota_core.spice
-.include ../spice/tia_core.spice
-.include ../spice/adavir_tia.spice
+.include include/adavir_tia.sp
 .include include/fixture.sp
 
 * 0.2 Vppd at the nominal transimpedance of each range
 .param zt_nominal={2000*wide + 8000*(1-wide)}
 .param amplitude={0.1/zt_nominal}
 
-vdd vdd 0 {vdd}
-vsupply supply 0 {vdd}
-vwide drive 0 {wide*vdd}
-rwide drive wide 1k
+.include include/supply.sp
 
 xdut vdd 0 iref wide inp inn outp outn adavir_tia
-xmixer inp inn mixer
-xloads outp outn loads
-xref supply iref reference
+.include include/fixture_instances.sp
 
 vsense inn source 0
 isig source inp dc 0 sin(0 {amplitude} 1meg)

@@ -6,16 +6,11 @@
 .include include/fixture.sp
 .include include/tian.sp
 
-vdd vdd 0 {vdd}
-vsupply supply 0 {vdd}
-vwide drive 0 {wide*vdd}
-rwide drive wide 1k
+.include include/supply.sp
 
 xdut vdd 0 iref wide inp inn gp gn outp outn xgp xgn tapp tapn cmo cmo tia_core
 xdiff tapn tapp xgp xgn tian_diff vinj={diff_v} iinj={diff_i}
-xmixer inp inn mixer
-xloads outp outn loads
-xref supply iref reference
+.include include/fixture_instances.sp
 
 * main loop open: gates keep their DC point through 1 GH and are AC-grounded by 1 F
 lholdp inp gp 1g

@@ -1,0 +1,3 @@
+* Product top and its levels
+.include tia_core.sp
+.include ../../spice/adavir_tia.spice
