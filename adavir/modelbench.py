@@ -1,21 +1,17 @@
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from adavir import MeasurementError, frequency, model, post, range_setting, tian
+from adavir import MeasurementError, environment, frequency, model, post, range_setting, spice, tian
 from adavir.reader import read
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 SOURCE = ROOT / "model" / "adavir_tia.va"
 OSDI = ROOT / "build" / "model" / "adavir_tia.osdi"
-KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 MODEL_NAME = "adavir_tia_model"
 RANGES = {"wide": 1, "narrow": 0}
 BANDWIDTH_DROP_DB = 3.01
-TIMEOUT = 300                   # s, one ngspice run
 
 # The first operating point only places the bank's DC levels, so the sinks' drop
 # at the gates uses a round resistance there and the bank's own Rf afterwards.
@@ -23,15 +19,7 @@ FIRST_RDC = 1e3                 # Ohm
 
 OP_VALUES = ("outp_v", "outn_v", "gp_v", "gn_v", "tapp_v", "tapn_v", "vcm_v", "iref_v",
              "supply_i", "iref_i")
-ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
 TOKEN = re.compile(r"@[A-Z_]+@")
-
-
-def environment(name, default=None):
-    value = os.environ.get(name, default)
-    if value is None or not str(value).strip():
-        raise MeasurementError(f"{name} is not set")
-    return str(value).strip()
 
 
 # DECKS
@@ -48,34 +36,10 @@ def render(template, folder, tokens):
     return deck
 
 
-def spiceinit(folder):
-    # ngspice reads .spiceinit from its working folder, so each run folder loads the kit's devices
-    kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1"]
-    for name in KIT_OSDI:
-        path = kit / name
-        if not path.is_file():
-            raise MeasurementError(f"{path} is missing")
-        lines.append(f"osdi {path}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def simulate(template, folder, tokens):
     deck = render(template, folder, tokens)
-    spiceinit(folder)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=TIMEOUT)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise MeasurementError(f"{deck}: ngspice did not finish ({error})") from None
-    log = result.stdout + result.stderr
-    (folder / (deck.stem + ".log")).write_text(log)
-    if result.returncode != 0:
-        raise MeasurementError(f"{deck}: ngspice exited with {result.returncode}")
-    errors = [line for line in log.splitlines() if ERROR_LINE.match(line)]
-    if errors:
-        raise MeasurementError(f"{deck}: {errors[0].strip()}")
-    return folder
+    spice.spiceinit(folder)
+    return spice.run(deck)
 
 
 # BLOCKS

@@ -1,12 +1,11 @@
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from adavir import MeasurementError, waveform
+from adavir import MeasurementError, environment, waveform
 from adavir.reader import read
 
 # CONSTANTS
@@ -223,10 +222,7 @@ BENCHES = {function.__name__: function for function in (modeswitch, overdrive, n
 def main(arguments):
     if len(arguments) != 1 or arguments[0] not in BENCHES:
         raise MeasurementError(f"usage: python3 -m adavir.modes BENCH, BENCH one of {', '.join(BENCHES)}")
-    folder = os.environ.get("SIGNOFF_DIR", "").strip()
-    if not folder:
-        raise MeasurementError("SIGNOFF_DIR is not set")
-    folder = Path(folder)
+    folder = Path(environment("SIGNOFF_DIR"))
     if not folder.is_dir():
         raise MeasurementError(f"SIGNOFF_DIR {folder} is not a folder")
     figures = BENCHES[arguments[0]](folder)

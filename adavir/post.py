@@ -1,9 +1,8 @@
 import math
-import os
 import sys
 from pathlib import Path
 
-from adavir import MeasurementError, frequency, range_setting, tian, waveform
+from adavir import MeasurementError, environment, frequency, range_setting, tian, waveform
 from adavir.reader import read
 
 # CONSTANTS
@@ -18,13 +17,6 @@ STARTUP_READ_TIME = 6e-6        # s
 POWER_START = 3e-6              # s
 POWER_STOP = 5e-6               # s
 NOMINAL_ZT = {1: 2000.0, 0: 8000.0}  # Ohm, by SIGNOFF_WIDE
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if value is None or not value.strip():
-        raise MeasurementError(f"{name} is not set")
-    return value.strip()
 
 
 # BENCHES

@@ -7,7 +7,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from adavir import CORNERS  # noqa: E402
 RANGES = {"1": "wide", "0": "narrow"}
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
