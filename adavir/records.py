@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -9,12 +10,11 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from adavir import MeasurementError, modelbench, modes, post
+from adavir import CORNERS, MeasurementError, modelbench, modes, post, spice
 from adavir.reader import read
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/adavir.toml"
-CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 OUTPUT = ROOT / "build" / "records"
 SIGNOFF_TIMEOUT = 1800          # s, one signoff command
 
@@ -29,21 +29,9 @@ FLOOR_DB = -140                 # dBc, products below this are resampling noise
 
 # RANGE SWITCHING
 SWITCH_DECK = ROOT / "benches" / "modeswitch.sp"
+SWITCH_MODEL = "behavioural"    # .param of bench modeswitch, 1 places the model
 SWITCH_FIGURES = ("gain_step_db", "cm_excursion_mv", "cm_settle_us")
 EDGES = {1: "wide to narrow", 0: "narrow to wide"}
-
-# The model deck is the bench's own deck with the transistor levels and the DUT line
-# replaced, so that the stimulus and the fixture stay those of the transistor record.
-SWITCH_SWAPS = (
-    (".include ../build/xschem/ota_core.spice\n", ".include {header}\n.param wide={wide}\n.include {card}\n"),
-    (".include ../spice/tia_core.spice\n", ""),
-    (".include ../spice/adavir_tia.spice\n", ""),
-    (".include include/fixture.sp\n", ".include {root}/benches/include/fixture.sp\n"),
-    ("xdut vdd 0 iref wide inp inn outp outn adavir_tia\n",
-     "ndut vdd 0 iref wide inp inn outp outn " + modelbench.MODEL_NAME + "\n"),
-    (".control\n", ".control\npre_osdi {osdi}\n"),
-)
-
 
 # MEASUREMENTS
 def bins(frequencies, window):
@@ -142,22 +130,12 @@ def run_folder(out, bench, name):
     return folder
 
 
-def ngspice(deck_text, folder, name):
+def ngspice(deck_text, folder, name, osdi=()):
     folder.mkdir(parents=True, exist_ok=True)
-    modelbench.spiceinit(folder)
+    spice.spiceinit(folder, osdi)
     deck = folder / name
     deck.write_text(deck_text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=modelbench.TIMEOUT * 4)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise MeasurementError(f"{deck}: ngspice did not finish ({error})") from None
-    log = result.stdout + result.stderr
-    (folder / (deck.stem + ".log")).write_text(log)
-    errors = [line for line in log.splitlines() if modelbench.ERROR_LINE.match(line)]
-    if result.returncode != 0 or errors:
-        raise MeasurementError(f"{deck}: ngspice failed ({errors[0].strip() if errors else result.returncode})")
-    return folder
+    return spice.run(deck, timeout=spice.TIMEOUT * 4)
 
 
 def two_tone_deck(model_folder, on_model, wide=1):
@@ -184,14 +162,21 @@ def two_tone_deck(model_folder, on_model, wide=1):
 
 
 def switch_deck(model_folder, wide):
+    """Bench modeswitch with its model parameter set, at the corner of model_folder's run."""
     text = SWITCH_DECK.read_text()
-    values = {"header": model_folder / "header.spice", "card": model_folder / "adavir_tia_parameters.spice",
-              "root": ROOT, "osdi": modelbench.osdi_file(), "wide": wide}
-    for old, new in SWITCH_SWAPS:
-        if text.count(old) != 1:
-            raise MeasurementError(f"{SWITCH_DECK.name}: '{old.strip()}' is not there exactly once")
-        text = text.replace(old, new.format(**values))
-    return text
+    default = re.compile(rf"^\.param\s+{SWITCH_MODEL}\s*=\s*0\s*$", re.MULTILINE)
+    choice = re.compile(rf"^\.if\s*\(\s*{SWITCH_MODEL}\b", re.MULTILINE)
+    if not default.search(text) or not choice.search(text):
+        raise MeasurementError(f"{SWITCH_DECK.name} has no .param {SWITCH_MODEL}=0 "
+                               f"with an .if on it that places the model")
+    lines = ["* Adavir modeswitch on the Verilog-A model",
+             f".include {model_folder / 'header.spice'}",
+             f".param wide={wide}",
+             f".include {model_folder / 'adavir_tia_parameters.spice'}",
+             f".include {SWITCH_DECK}",
+             f".param {SWITCH_MODEL}=1",
+             ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def bandwidth_error(model_folder):
@@ -309,7 +294,7 @@ def main(arguments):
         keep(folder / "modeswitch.txt", waves / f"modeswitch_transistors_wide_{wide}.txt")
     for wide in EDGES:
         folder = ngspice(switch_deck(model_folder, wide), OUTPUT / "runs" / f"modeswitch_model_wide_{wide}",
-                         "modeswitch.sp")
+                         "modeswitch.sp", [modelbench.osdi_file()])
         switches[("model", wide)] = switch_figures(folder)
         keep(folder / "modeswitch.txt", waves / f"modeswitch_model_wide_{wide}.txt")
 

@@ -1,7 +1,5 @@
 * Adavir modeswitch: range pin toggled once under a 2 MHz tone
-.include ../build/xschem/ota_core.spice
-.include ../spice/tia_core.spice
-.include ../spice/adavir_tia.spice
+.include include/adavir_tia.sp
 .include include/fixture.sp
 
 * 0.25 Vppd at 8 kOhm, so the wide range sees a quarter of that
@@ -10,15 +8,21 @@
 * The pin leaves the starting range (wide) at a positive peak of the tone.
 .param edge=2.125u
 
+* The records script sets behavioural=1 to run the Verilog-A model in place of the
+* transistors, with its card and osdi loaded from the model bench's run.
+.param behavioural=0
+
 vdd vdd 0 {vdd}
 vsupply supply 0 {vdd}
 vwide drive 0 pwl(0 {wide*vdd} {edge} {wide*vdd} {edge+1n} {(1-wide)*vdd})
 rwide drive wide 1k
 
+.if (behavioural == 1)
+ndut vdd 0 iref wide inp inn outp outn adavir_tia_model
+.else
 xdut vdd 0 iref wide inp inn outp outn adavir_tia
-xmixer inp inn mixer
-xloads outp outn loads
-xref supply iref reference
+.endif
+.include include/fixture_instances.sp
 
 vsense inn source 0
 isig source inp dc 0 sin(0 {amplitude} 2meg)

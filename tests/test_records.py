@@ -1,10 +1,14 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from adavir import MeasurementError, records
+from adavir import MeasurementError, records, spice
 from synthetic import write_wrdata
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 LOW, HIGH = records.TONES
 TONE = 0.125
@@ -120,23 +124,49 @@ def test_switch_record_missing_or_garbled(tmp_path):
 
 
 # DECKS
-def test_switch_deck_swaps_the_dut(tmp_path):
-    for name in ("header.spice", "adavir_tia_parameters.spice"):
-        (tmp_path / name).write_text("")
+def test_switch_deck_sets_the_model_parameter(tmp_path):
     text = records.switch_deck(tmp_path, 0)
-    assert "adavir_tia\n" not in text
-    assert "ndut vdd 0 iref wide inp inn outp outn adavir_tia_model" in text
+    assert f".include {records.SWITCH_DECK}" in text
     assert ".param wide=0" in text
-    assert "pre_osdi" in text
-    assert "../" not in text
+    assert text.index(f".include {records.SWITCH_DECK}") < text.index(".param behavioural=1")
+    assert f".include {tmp_path / 'adavir_tia_parameters.spice'}" in text
 
 
-def test_switch_deck_refuses_an_unknown_bench(tmp_path, monkeypatch):
+def test_bench_modeswitch_takes_the_model_parameter():
+    text = records.SWITCH_DECK.read_text()
+    assert ".param behavioural=0" in text
+    assert "adavir_tia_model" in text
+
+
+@pytest.mark.parametrize("edit", [(".param behavioural=0", ".param model=0"),
+                                  (".if (behavioural == 1)", ".if (1 == 1)")])
+def test_switch_deck_refuses_a_deck_without_the_parameter(tmp_path, monkeypatch, edit):
     deck = tmp_path / "modeswitch.sp"
-    deck.write_text(records.SWITCH_DECK.read_text().replace("xdut", "xtia"))
+    text = records.SWITCH_DECK.read_text()
+    assert edit[0] in text
+    deck.write_text(text.replace(*edit))
     monkeypatch.setattr(records, "SWITCH_DECK", deck)
-    with pytest.raises(MeasurementError, match="xdut"):
+    with pytest.raises(MeasurementError, match="behavioural"):
         records.switch_deck(tmp_path, 1)
+
+
+@pytest.mark.parametrize("wide", [1, 0])
+def test_switch_deck_runs_the_model_branch(tmp_path, monkeypatch, wide):
+    for name in ("header.spice", "adavir_tia_parameters.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setattr(records, "SWITCH_DECK", CASES / "behavioural_switch.sp")
+    deck = tmp_path / "run" / "switch.sp"
+    deck.parent.mkdir()
+    deck.write_text(records.switch_deck(tmp_path, wide))
+    spice.run(deck)
+    assert re.search(r"^v\(out\) = 2\.0+e\+00$", deck.with_suffix(".log").read_text(), re.MULTILINE)
+
+
+def test_transistor_branch_is_the_default(tmp_path):
+    deck = tmp_path / "switch.sp"
+    deck.write_text((CASES / "behavioural_switch.sp").read_text())
+    spice.run(deck)
+    assert re.search(r"^v\(out\) = 1\.0+e\+00$", deck.with_suffix(".log").read_text(), re.MULTILINE)
 
 
 @pytest.mark.parametrize("on_model", [True, False])
