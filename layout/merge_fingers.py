@@ -123,10 +123,12 @@ def merge(lines):
         merged.append(" ".join(words))
     # A resistor body that touches no terminal is a node with capacitors alone, which leaves
     # the operating point singular, so its few attofarads are dropped.
-    wiring = []
-    for index, (first, second, farads) in enumerate(capacitors):
-        if farads > 0 and first in connected and second in connected:
-            wiring.append(f"CW{index} {first} {second} {farads:.6g}")
+    # Magic writes the capacitors in a different order on every run, and the order moves the
+    # last digits of a transient, so they are sorted by their nets.
+    kept_capacitors = sorted((*sorted((first, second)), farads) for first, second, farads in capacitors
+                             if farads > 0 and first in connected and second in connected)
+    wiring = [f"CW{index} {first} {second} {farads:.6g}"
+              for index, (first, second, farads) in enumerate(kept_capacitors)]
     return header + merged + kept + wiring + footer
 
 

@@ -55,8 +55,19 @@ def test_ports_resistors_and_wiring(merged):
     wiring = [line.split() for line in merged if line.startswith("CW")]
     # the floating note is read, the resistor body and the empty capacitor are dropped
     assert [(words[1], words[2], float(words[3])) for words in wiring] == [
-        ("out", "vss", pytest.approx(1.13e-12)), ("in", "out", pytest.approx(97.1e-15))]
+        ("in", "out", pytest.approx(97.1e-15)), ("out", "vss", pytest.approx(1.13e-12))]
     assert merged[-1] == ".ends"
+
+
+def test_capacitor_order_does_not_reach_the_output():
+    lines = CASE.read_text().splitlines(keepends=True)
+    capacitors = [index for index, line in enumerate(lines) if line[:1] in "Cc"]
+    assert len(capacitors) > 1
+    shuffled = list(lines)
+    for index, line in zip(capacitors, reversed([lines[index] for index in capacitors])):
+        shuffled[index] = line
+    assert shuffled != lines
+    assert merge(shuffled) == merge(lines)
 
 
 def test_numbers_with_suffixes():
