@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan was reviewed by reviewers who had no part in writing it. They were given the
-requirements and the plan, worked concrete cases analytically and reported only the faults
-they could show. Nothing was simulated in that review.
+The plan was reviewed before any design work, from the specification, the plan, the locked
+rows and the kit notes alone. Concrete cases were worked by reading and analytic calculation,
+and only faults that a worked case shows are listed. Nothing was simulated in that review.
 
 Each finding below names the case that fails, the fix we took and the run that covers it.
 Runs are named by their bench and by the row of the sign-off configuration that judges them.
-The last row comes from a second review.
+The last row comes from a second review of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -139,9 +139,8 @@ Review of the first transistor cut
 
 The first cut changed the plan (a higher cancellation ratio, a larger drop under the
 common-mode replica, a cascoded bias mirror, a larger CMFB share of the loads and new
-device lengths). A reviewer with no part in the design got the requirements, the plan and
-the list of changes, and worked the cases below analytically. Nothing was simulated in that
-review. The measured figures beside the analytic results come from ``signoff sim`` on the
+device lengths). The cases below were worked analytically from the requirements, the plan
+and the list of changes. Nothing was simulated in that review. The measured figures beside the analytic results come from ``signoff sim`` on the
 schematic.
 
 .. list-table::
@@ -189,9 +188,8 @@ schematic.
 Review of the first cut's measurements
 --------------------------------------
 
-The first cut was run at the five corners with ``signoff sim`` on its schematic, and a
-reviewer with no part in the design worked the failing rows analytically from those figures
-and the netlists. The fixes below were then built and measured. Figures in the last column
+The first cut was run at the five corners with ``signoff sim`` on its schematic, and the
+failing rows were worked analytically from those figures and the netlists. The fixes below were then built and measured. Figures in the last column
 come from ``signoff sim signoff/adavir.toml`` with every row's own corners and samples, on
 the extracted ``ota_core`` with the bias and bank schematics, nominal sample unless a row
 names its 60 samples. The headroom figures come from ``signoff/headroom.toml`` on the
@@ -252,8 +250,9 @@ schematic.
      - ``.ci/run`` runs both README commands from a clean clone with an empty HOME.
    * - F5
      - low
-     - The review text said that people reviewed the plan and worked cases by hand.
-     - The text says that reviewers with no part in the design worked the cases analytically.
+     - The review text made claims about the people who did the review, where it should say
+       what was done.
+     - The text says what each review read, calculated or simulated, and nothing about people.
      - Reading this file.
    * - F6
      - medium
@@ -268,3 +267,133 @@ schematic.
        ``latch_common_mode_mismatch`` on the extraction, whose merged devices keep the kit's
        spread of the schematic's single instances.
 
+
+Review of the signed-off design
+-------------------------------
+
+Project commit 9e063ca was run from a clean clone with an empty HOME (``.ci/run``, three
+configurations SIGNOFF PASS). Its netlists, benches and extraction were then read, and
+``signoff sim`` was run on the extracted core at the locked corners and at points between
+them. The benches were found sound on those reads and runs. The rows named in the last
+column for P1 to P4 are project rows of ``signoff/adavir.toml`` and ``signoff/headroom.toml``.
+Those of benches ``swing`` and ``source`` are being added with the revision and are not in
+this one yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 37 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - high
+     - The cancellation ratio crosses the 0.8 latch guard inside the operating range. Bench
+       ``xc`` on the extraction gives 0.849 (wide) and 0.841 (narrow) at ss, 1.32 V, 27 C, and
+       0.809 at tt, 1.32 V, against 0.795 at worst over the locked corners, which pair the slow
+       process with 1.08 V only. Start-up and overdrive still recover there, but the guard is
+       6 % over, because the loads' VSD grows with the supply and their gds falls.
+     - Judge r at both supplies at every corner and at 27 C for ss and ff, make the loads'
+       conductance flatter against VSD and re-centre r.
+     - ``cancellation_range``, ``cancellation_range_27c`` and the 60-sample
+       ``cancellation_mismatch_worst_point`` (``xc``).
+   * - P2
+     - medium
+     - The cross-coupled pair leaves saturation at fast_hot. ``xc_pair_headroom`` reads
+       +4.76 mV because bench ``op`` subtracts a fixed 125 mV, while the hd3 transient at
+       fast_hot on the schematic reaches −7.0 mV for M3A and M3B over the settled periods. This
+       is the worst HD3 corner (−45.8 dBc).
+     - Read the pair headroom as the transient minimum over the settled hd3 periods, and give
+       the pair at least 20 mV through the tap level shift and the replica drop.
+     - ``input_pair_swing_headroom`` and ``xc_pair_swing_headroom`` of ``signoff/headroom.toml``
+       from the hd3 transient (``swing``), at every corner and both supplies.
+   * - P3
+     - medium
+     - The narrow range's Ra (5.86 kΩ) hides a narrow loop gain of 9.1 dB at typical and
+       6.3 dB at slow_hot. The narrow transimpedance moves −5.7 % and +4.2 % for a mixer of
+       200 and 300 Ω a side, and the narrow ``function`` row spans −7.0 to +11.4 % over the
+       corners. No row showed this.
+     - Print the narrow loop gain at every corner, add a row on the narrow transimpedance at
+       200 and 300 Ω, and re-size Ra once the narrow loop gain rises.
+     - ``loop_gain_narrow`` (printed) and ``source_sensitivity_narrow`` (``source``).
+   * - P4
+     - medium
+     - The wide loop gain has 0.1 dB of margin at ff, 1.08 V, 85 C (18.10 dB), outside the
+       locked corners. Mismatch took slow_hot down by 0.32 dB, so a sample there would fall
+       near 17.8 dB.
+     - Judge the wide loop gain at both supplies at every corner and recover at least 1.5 dB at
+       the worst point.
+     - ``loop_gain_wide_range`` (``loop``).
+   * - P5
+     - low
+     - The replica MR (40 µm / 0.75 µm) is commented as 1/60 of M1A, which has been
+       2720 µm / 0.85 µm since the cancellation fix. Its VGS sits 8.7 to 10.7 mV from M1A's
+       over the corners.
+     - Re-size MR to M1A's length and 1/60 of its width, or correct the comment.
+     - cells/bias.sch, replica MR. Bench ``op`` prints both VGS.
+
+Review of the revision after sign-off
+-------------------------------------
+
+The plan of the revision after sign-off was reviewed before design work, from the
+specification, the plan, the kit notes and the landed build. The cases were worked by reading
+and arithmetic, and nothing was simulated. The mid range's bandwidth and noise, r during range
+changes, the third range's power and the CI time were found sound by the same arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 37 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Q1
+     - high
+     - The negative Miller stage was sized as in its paper. From the typical wide stability run
+       the output node holds about 27 pF, so 4.2 dB more loop gain at 15 MHz for −50 dBc at
+       fast_hot needs about 12 pF of (G − 1)·Cn and 2.7 mW, which takes the power to 12.4 mW.
+       Held to 0.4 mW, the stage adds about 0.9 dB.
+     - Size the stage against the measured output capacitance within the power left under
+       11 mW, compare it with cutting the output node's own capacitance, and take HD3 at
+       fast_hot from the pairs' headroom first.
+     - Not built yet. It belongs to the next step, with the wide loop gain at 15 MHz with and
+       without Cn, ``power``, ``hd3_wide`` and both phase margins at every point.
+   * - Q2
+     - high
+     - The r window was narrower than the process spread. At 1.32 V r is 0.849 (ss), 0.809 (tt)
+       and 0.755 (fast_cold), a ratio of 1.124 against the window's 1.114. Centred at 0.75 at
+       tt, ff at 85 C falls to r = 0.702 and a loop gain of about 17.3 dB. Recovering 19.5 dB
+       there would take 22 % off the output conductance and bw_wide at slow_hot down to about
+       30.6 MHz.
+     - Name each term of r in a conductance budget at every point, cut the process term, centre
+       r on its worst point at 0.78, target 18.5 dB and keep bw_wide at 31 MHz or more with the
+       summing node budgeted in picofarads.
+     - ``cancellation_range`` (``xc``), ``loop_gain_wide_target`` (``loop``),
+       ``bw_wide_target`` (``ac``) and the conductance budget (``budget``, being added).
+   * - Q3
+     - high
+     - Longer PMOS loads. Doubling L at the same W adds 35 to 41 mV of VDSAT against 54 to
+       68 mV of load headroom at the slow corners. Doubling W as well quadruples MCA's gate
+       capacitance on ``cmc`` and adds 18 to 35° of lag at the 35 MHz common-mode crossover,
+       where ``phase_margin_common_mode`` has 19.4° of margin (narrow, fast_hot).
+     - Keep the loads' VSD fixed or find VSD margin at the slow corners first, and show the
+       common-mode phase margin at every point with the chosen loads.
+     - ``load_headroom`` (``op``) and ``phase_margin_common_mode_range`` (``stability``).
+   * - Q4
+     - medium
+     - The narrow ±5 % source-sensitivity target needs about 11 dB of narrow loop gain, and the
+       revision's levers reach about 8.8 dB at ff, 85 C (−5.9 %).
+     - Printed at every point and stated in the datasheet, not a target.
+     - ``loop_gain_narrow`` and ``source_sensitivity_narrow``, both printed (``source``).
+   * - Q5
+     - medium
+     - The locked and project points leave out sf and fs, measured at 18.50 and 18.55 dB
+       (1.08 V, 85 C) against ff's 18.10 dB. The revision changes the PMOS loads and the NMOS
+       pairs separately, which is what sets the skew corners apart.
+     - Run sf and fs at both supplies and both temperature ends as a recorded make target
+       outside CI, because CI keeps at most five corners.
+     - ``make skew``, recorded in the datasheet (being added).
