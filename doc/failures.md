@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first transistor-level cut, with its cause and the fix. Figures marked "scratch" come from ngspice runs of a flat prototype netlist of the same cells, outside the project and not kept, at the typical corner unless a corner is named; figures marked "bench" come from `signoff sim signoff/adavir.toml BENCH --corner CORNER` on the schematic.
+Each entry is a failure met while building Adavir, in the order met, with its cause and the fix. An entry that a later one fixed says so and names it, and one still open gives its latest figure. Figures marked "scratch" come from ngspice runs of a flat prototype netlist of the same cells, outside the project and not kept, at the typical corner unless a corner is named. Figures marked "bench" come from `signoff sim signoff/adavir.toml BENCH --corner CORNER`, on the schematic until the entry "Extracted core against the schematic" and on the extracted core after it, unless an entry says otherwise.
 
 ## Output resistance of the OTA is a quarter of the plan's
 
@@ -8,7 +8,7 @@ The budget needs an OTA output resistance of at least 1.3 kOhm per side. An sg13
 
 - Failing case (scratch): L = 0.5 um inputs with the cross-coupled pair at r = 0.64 gave a wide loop gain of 15.4 dB against 18 dB.
 - Fix: the cross-coupled pair now cancels more of the output conductance, r = 0.77 at typical in both ranges (bench `xc`), and the input devices moved to L = 0.75 um. The wide loop gain is 19.1 dB at typical (bench `loop`).
-- Consequence: r follows the gm of the pair, which rises at cold, so the cancellation ratio and the latch rows at fast_cold and the loop gain at slow_hot are not met yet. See the last entry.
+- Consequence: r followed the gm of the pair, which rises at cold, so the cancellation ratio at fast_cold and the loop gain at slow_hot failed. Fixed by the rsil taps (entry "Cancellation ratio follows temperature"). The README's corner table gives r from 0.755 to 0.795 and a wide loop gain from 18.7 to 21.7 dB on the extraction.
 
 ## Input capacitance limits the wide bandwidth
 
@@ -70,7 +70,7 @@ The smaller, denser pair changed the gate load on the taps. With C1 = 1.02 pF th
 
 The fixed loads at L = 1 um raise the common-mode output resistance, hence the common-mode loop gain and its crossover. Bench `stability` gives 46.3 deg at fast_cold narrow, against 51.4 deg with the same circuit and the fixed loads at L = 0.5 um.
 
-- Not fixed: the row (45 deg) is met at every corner, and the 57 % / 43 % split of the load current was kept. The margin is thin for the extraction.
+- Kept: the row (45 deg) is met at every corner, and the 57 % / 43 % split of the load current was kept. On the extraction the least common-mode margin is 64.4 deg (narrow, fast_hot, README's corner table), so this entry is closed. The loads' length comes back with finding Q3 of the design review.
 
 ## HD3 at fast_hot
 
@@ -108,21 +108,21 @@ Side effects of the sink, all bench runs:
 - The OTA tail loses 79 to 91 uA at its lower VDS, so the supply current rises by only 2 to 14 uA. Power at typical is 9.66 mW wide and 9.33 mW narrow (bench `power`).
 - noise_narrow at 85 C is unchanged within 0.05 % (6.89, 7.11 and 6.67 pA/rtHz at typical, slow_hot and fast_hot). Phase margins and start-up at fast_hot and slow_cold moved by at most 1.9 deg and 0.6 mV (benches `stability` and `startup`, both ranges).
 
-Not fixed: xc_pair_headroom is -32.0 mV at fast_hot in the wide range. The higher density takes it to only -1.1 mV (scratch), because VDSAT rises with VGS. A lower DC level on the cross-coupled gates would fix it. The narrow range, where the sinks are off, prints -30.1 mV for the input pair and -38.0 mV for the cross-coupled pair at fast_hot, and has no linearity row.
+xc_pair_headroom stayed at -32.0 mV at fast_hot in the wide range, and the higher density took it to only -1.1 mV (scratch), because VDSAT rises with VGS. The lower DC level on the cross-coupled gates fixed it later (entry "Cross-coupled pair headroom at fast_hot"). The narrow range, where the sinks are off, has no linearity row and its pair figures are printed only.
 
-## Third harmonic at fast_hot (open)
+## Third harmonic at fast_hot (fixed)
 
-Bench `hd3` gives -36.5 dBc at fast_hot against -42 dBc, and -46.8 to -55.0 dBc at the other corners. The cause is the input pair's VDS at the negative output peak (design review, finding F2), which the cross-coupled pair's density does not cure.
+Bench `hd3` gave -36.5 dBc at fast_hot against -42 dBc, and -46.8 to -55.0 dBc at the other corners. The cause is the input pair's VDS at the negative output peak (design review, finding F2), which the cross-coupled pair's density does not cure.
 
 - Tried (scratch, deck of bench `hd3` with ideal 90 uA sinks on `inp` and `inn`): -43.8 dBc at fast_hot, -46.7 to -54.1 dBc elsewhere.
-- Not fixed in these cells. The range-switched sinks belong in the bias cell.
+- Fixed by the range-switched 47 uA sinks in the bias cell (entry "HD3 at fast_hot") and the tap level shift (entry "Cross-coupled pair headroom at fast_hot"). On the extraction `hd3_wide` is -45.8 dBc at fast_hot and -51.6 dBc at typical (README's corner table). The stretch row's -50 dBc is still not met at fast_hot and stands in `signoff/pending`, and finding P2 of the design review shows the cross-coupled pair at -7.0 mV of headroom in the fast_hot transient.
 
 ## Summing-node sinks raise the wide cancellation ratio
 
 The same ideal 90 uA sinks lower the input common mode by about 100 mV, so the input devices' gds falls. The wide r rises to 0.81 (fast_cold) to 0.86 (typical) and the wide loop gain to 21.6 to 24.4 dB (scratch, decks of benches `xc` and `loop`).
 
 - With M4B cut from 15 to 6 fingers and the sinks in place, r reads 0.751 (fast_cold) to 0.794 (typical), the loop gain 19.0 dB at slow_hot and HD3 -44.2 dBc at fast_hot (scratch).
-- Not applied here, because the sinks are not in this branch. M4B must be cut when they land.
+- Applied once the sinks landed, with M4B cut from 15 to 10 fingers (entry "Summing-node sinks raised the cancellation ratio").
 
 ## Layout of ota_core: DRC and LVS traps
 
@@ -142,7 +142,7 @@ With the layout above in `signoff/adavir.toml`, `signoff sim signoff/adavir.toml
 - Cause, read from `signoff extract signoff/ota_core.toml`: each output carries about 1.03 pF of wiring against the 60 fF that the schematic estimated. Most of it lies between the metal1 columns of the fingers, which is inside the arrays: 334 fF to `vdd` in the PMOS loads, 150 fF to `tail` in the input pair, 104 fF to the input gate and 98 fF to `pb`. The cross-coupled gates `xgp`/`xgn` carry 164 fF each and the taps `tapp`/`tapn` about 95 fF (20 fF estimated in all), which adds about 0.24 pF to the 3.1 pF below each tap. By that estimate, not simulated on its own, the tap ratio at high frequency falls about 8 % below 1/4.
 - Tried: the first cut of the layout had 1.38 pF on each output and gave 31.8 MHz at typical. Narrower metal2 tracks over the rows (1.5 um) and channel lines with `tail` between `outp` and `outn` brought it to 1.03 pF and 33.2 MHz.
 - Not fixed in the layout. The bypass capacitors and Ca of the bank were re-centred on the extraction once the cells were re-sized (entry "Bandwidth with the drawn wiring" below).
-- The cancellation ratio on the extraction (`signoff run signoff/ota_core.toml`, row `cancellation_ratio`) is 0.764 at typical, 0.648 to 0.655 at slow_hot and 0.899 to 0.908 at fast_cold, as on the schematic, so that row fails at fast_cold for the reason given in the entry on the cancellation ratio above. These figures are from the first cut's sizes, drawn before the re-sizing.
+- The cancellation ratio on the extraction (`signoff run signoff/ota_core.toml`, row `cancellation_ratio`) is 0.764 at typical, 0.648 to 0.655 at slow_hot and 0.899 to 0.908 at fast_cold, as on the schematic, so that row failed at fast_cold for the reason given in the entry on the cancellation ratio above. These figures are from the first cut's sizes, drawn before the re-sizing. With today's sizes the row reads 0.795 (wide) and 0.793 (narrow) at typical (`signoff sim signoff/ota_core.toml xc --corner typical --samples 0`).
 
 ## Summing-node sinks raised the cancellation ratio
 
@@ -165,6 +165,17 @@ Magic writes each finger of the drawn core as a device of its own, 2087 PSP inst
 - Magic's own merge (`ext2spice merge conservative`) was tried first and dropped: it gave a shorted dummy the junction area of its whole net and then multiplied it by the dummy's finger count, which put about 25 000 um2 of source junction on the OTA tail (read from the netlist, not simulated).
 - Three traps on the way. Read through the generator cells, Magic put most of each output's drain area on the PMOS devices (890 um2 against 515 um2 read flat), so the GDS is flattened with KLayout first. Without `pre_layout=0` the kit's model adds its own fringe and overlap estimate on top of the extracted wiring, which cut bw_wide at typical from 34.0 MHz to 29.3 MHz. The bodies of the rsil pieces come out as nodes with capacitors alone, which left the operating point singular, so those few attofarads are dropped.
 - Check: at typical the merged netlist gives bw_wide 33.996 MHz, r 0.79441 and HD3 -52.204 dBc, the same figures to the last digit as Magic's per-finger netlist that signoff writes (`signoff sim signoff/adavir.toml ac xc hd3 --corner typical --samples 0`, both netlists).
+
+- Magic lists the wiring capacitors in a different order on every build of the layout, and the order moved the start-up figures in their last digits (`startup_differential` at typical, wide, 3.81e-08 mV against 4e-08 mV, from the same decks on two builds). `layout/merge_fingers.py` now sorts the capacitors by their nets, so two builds give the same netlist. The cancellation ratio at typical did not move (0.795084 wide, 0.793009 narrow, `signoff sim signoff/ota_core.toml xc --corner typical --samples 0`).
+
+## signoff extract as the source of the per-finger netlist
+
+We compared `signoff extract` with the per-finger netlist of `layout/flatten.py` and `layout/extract.tcl`, and kept ours.
+
+- Blocker: both configurations name `build/layout/ota_core.spice` as the extraction to simulate (`extracted`). With that key `signoff extract signoff/ota_core.toml ota_core` copies the project's netlist back, so it cannot be the source of it, and on a clean build it fails with "there is no file build/layout/ota_core.spice". Only a configuration without `extracted` gives Magic's own per-finger netlist.
+- Comparison, made with a scratch copy of `signoff/ota_core.toml` without that key, outside the repository: the port order is the same, and both netlists hold 2049 devices (2036 MOS fingers). After `layout/merge_fingers.py` both give the same 30 merged MOS devices with the same w, l, m, junction areas and perimeters, once the nets are matched (signoff names inner nets as in the schematic, such as `x1_tail`, where Magic writes `a_n12384_354#`).
+- Difference: signoff keeps the nine rsil and rppd body nets that touch no terminal, with 116 fF of capacitance to vss and to their neighbours (`tapp`, `x3_mid`, `vcm` and others) and a 1e15 Ohm resistor from each to ground. `merge_fingers.py` drops those capacitors, so its total is 6590 fF against 6707 fF. The ratio on signoff's netlist was not simulated.
+- Using it needs `extracted` to point elsewhere in the configurations, which are not changed here, so `make extract` keeps Magic through `layout/extract.tcl`.
 
 ## Bandwidth with the drawn wiring
 
