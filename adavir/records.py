@@ -169,9 +169,12 @@ def switch_deck(model_folder, wide):
     if not default.search(text) or not choice.search(text):
         raise MeasurementError(f"{SWITCH_DECK.name} has no .param {SWITCH_MODEL}=0 "
                                f"with an .if on it that places the model")
+    # ngspice expands the subcircuits of both branches before .if drops one, so the cells
+    # of the model run are included for the transistor branch that is left out.
     lines = ["* Adavir modeswitch on the Verilog-A model",
              f".include {model_folder / 'header.spice'}",
              f".param wide={wide}",
+             f".include {model_folder / 'cells.spice'}",
              f".include {model_folder / 'adavir_tia_parameters.spice'}",
              f".include {SWITCH_DECK}",
              f".param {SWITCH_MODEL}=1",

@@ -152,7 +152,7 @@ def test_switch_deck_refuses_a_deck_without_the_parameter(tmp_path, monkeypatch,
 
 @pytest.mark.parametrize("wide", [1, 0])
 def test_switch_deck_runs_the_model_branch(tmp_path, monkeypatch, wide):
-    for name in ("header.spice", "adavir_tia_parameters.spice"):
+    for name in ("header.spice", "cells.spice", "adavir_tia_parameters.spice"):
         (tmp_path / name).write_text("* empty\n")
     monkeypatch.setattr(records, "SWITCH_DECK", CASES / "behavioural_switch.sp")
     deck = tmp_path / "run" / "switch.sp"
