@@ -42,4 +42,4 @@ Bench `modeswitch` at typical: a 2 MHz tone, the range pin toggled once at a ton
 
 Transistors: `signoff sim signoff/adavir.toml modeswitch --corner typical --samples 0 -j 2 --out build/records/runs/modeswitch`. Model: the same deck with `adavir_tia` replaced by the model and its parameters at that corner.
 
-The whole set took 3.1 min.
+The whole set took 2.8 min.
