@@ -57,7 +57,7 @@ C {lab_pin.sym} 380 -370 0 0 {name=l24 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 420 -340 0 1 {name=l25 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 420 -370 0 1 {name=l26 sig_type=std_logic lab=vss}
 T {replica of M1A, same L, 1/60 of its width, 1/60 of its current at 1.08 V} 440 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -230 0 0 {name=R2 w=1e-6 l=27.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -230 0 0 {name=R2 w=1e-6 l=34.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -260 0 0 {name=l27 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 400 -200 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {about 0.35 V at 1.08 V, puts the outputs at 0.68 V at typical} 430 -240 0 0 0.2 0.2 {}

@@ -27,12 +27,12 @@ C {lab_pin.sym} -120 -350 0 0 {name=l6 sig_type=std_logic lab=xgn}
 C {lab_pin.sym} -80 -320 0 1 {name=l7 sig_type=std_logic lab=xtail}
 C {lab_pin.sym} -80 -350 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {matched to M3A} -60 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -100 0 0 {name=M4A l=2u w=408u ng=51 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -100 0 0 {name=M4A l=2u w=416u ng=52 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -130 0 1 {name=l9 sig_type=std_logic lab=xtail}
 C {lab_pin.sym} -420 -100 0 0 {name=l10 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -380 -70 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 -100 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {25.5 units, r centred at 0.79 on its worst point} -520 -40 0 0 0.2 0.2 {}
+T {26 units, r centred at 0.79 on its worst point} -520 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 -100 0 0 {name=M4B l=2u w=72u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -130 0 1 {name=l13 sig_type=std_logic lab=xtail}
 C {lab_pin.sym} -120 -100 0 0 {name=l14 sig_type=std_logic lab=nbw}
