@@ -276,8 +276,6 @@ configurations SIGNOFF PASS). Its netlists, benches and extraction were then rea
 ``signoff sim`` was run on the extracted core at the locked corners and at points between
 them. The benches were found sound on those reads and runs. The rows named in the last
 column for P1 to P4 are project rows of ``signoff/adavir.toml`` and ``signoff/headroom.toml``.
-Those of benches ``swing`` and ``source`` are being added with the revision and are not in
-this one yet.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +371,7 @@ changes, the third range's power and the CI time were found sound by the same ar
        r on its worst point at 0.78, target 18.5 dB and keep bw_wide at 31 MHz or more with the
        summing node budgeted in picofarads.
      - ``cancellation_range`` (``xc``), ``loop_gain_wide_target`` (``loop``),
-       ``bw_wide_target`` (``ac``) and the conductance budget (``budget``, being added).
+       ``bw_wide_target`` (``ac``) and the conductance budget (``budget``).
    * - Q3
      - high
      - Longer PMOS loads. Doubling L at the same W adds 35 to 41 mV of VDSAT against 54 to
@@ -396,4 +394,4 @@ changes, the third range's power and the CI time were found sound by the same ar
        pairs separately, which is what sets the skew corners apart.
      - Run sf and fs at both supplies and both temperature ends as a recorded make target
        outside CI, because CI keeps at most five corners.
-     - ``make skew``, recorded in the datasheet (being added).
+     - ``make skew``, recorded in the datasheet.

@@ -213,3 +213,26 @@ The model's figures are `hd3_model_dbc` and `bw_error_pct` of `signoff sim signo
 
 - Cause: the model switches its parameters through a 30 mV tanh of the range pin, with no charge from the range switches and no delay in the summing-node sinks of the bias cell. The kick and the undershoot come from those, and the model's common-mode loop sees only the step of its settled level.
 - Not fixed. The model is fitted to small-signal and distortion figures in each range, and no row judges it at a range change. Its common-mode figures at the edge must not stand in for the transistors'.
+
+## Cancellation ratio and loop gain over the supply range
+
+The signed-off core was judged at the five locked corners only, which pair the slow process with 1.08 V and the fast one with 1.32 V. Bench `xc` at both supplies and at 27 C (schematic, sweeps run while designing with `signoff sim signoff/adavir.toml xc loop hd3 --schematic --at vdd=1.08,1.32` and `--at temp=27`) gave r from 0.721 to 0.847 (ss, 1.32 V, 27 C) and a wide loop gain down to 18.06 dB (ff, 1.08 V, 85 C). The conductance budget (bench `budget`) names the two terms.
+
+- Supply: the output common mode followed the replica's VGS, so the loads' VSD grew with the supply and their gds fell by 190 to 335 uS from 1.08 to 1.32 V, 4 to 7 % of the output conductance.
+- Process: the tap ratio rose about 6 % from fast to slow, because the rsil inner legs spread ±14 % against the rppd outer legs' ±10 %. Without it, r moved only about 1 % with process at 1.08 V.
+
+The targets were r at most 0.78 and a wide loop gain of at least 18.5 dB at every point. Each attempt below was run on the schematic over the five corners at both supplies and at 27 C for ss and ff.
+
+- Attempt 1, kept: each leg of the sense string mixes resistor kinds. The outer legs take part of their value in rhigh (±25 %, -2300 ppm/K) and the inner ones part in rppd, so k keeps its temperature slope and loses its process slope. r at 1.08 V and 27 C then differed by 0.8 % between ss and ff (7.3 % before), but the supply term stayed: r 0.756 to 0.826.
+- Attempt 2, kept in part: flatten the loads against the supply. The fixed loads at L = 2 um (same W/L) cut the supply term from 6.8 % to 5.9 %. The CMFB loads at L = 1 um as well took the common-mode phase margin down to 56 degrees in the wide range, so they stay at 0.5 um. A resistive divider from vdd into the replica's source carried only a fifth of a supply step to vcm and made vcm more process dependent, so it was dropped. The replica's current source was then replaced by an 8 kOhm rppd from vdd, so about half of a supply step reaches vcm. This halved the supply term (r 0.804 to 0.824 at ss, 27 C) and squeezed vcm to 0.65 to 0.72 V over process at 1.08 V, which gave the loads a new process term of r (5 %). The tap legs were then re-proportioned (inner 2/3 rsil, 1/3 rppd; outer 3/5 rppd, 2/5 rhigh) so that k falls 5 % from fast to slow and cancels it: r 0.770 to 0.804.
+- Attempt 3, kept: win back loop gain and headroom. The summing-node sinks went from 47 to 61 uA and the tap level shift from 33 to 66 mV, which raised the OTA's own gain and gave both pairs their headroom at fast_hot. The cross-coupled tail was re-centred. The tails then kept only 36 mV over VDSAT at slow_hot, 1.08 V, so vcm was raised about 30 mV (R2 from 7.2 to 9.0 kOhm), which lowered r and the loop gain again.
+
+Best figures on the schematic at commit b410168: r from 0.752 to 0.791 (worst at slow_cold, 1.32 V), wide loop gain at least 18.2 dB (slow_hot, 1.08 V), HD3 at most -47.2 dBc (slow_hot, 1.08 V), every pair and tail headroom row met. The r target (0.78) and the loop-gain target (18.5 dB) are missed and stay in `signoff/pending`. An intermediate point of attempt 3 reached 18.52 dB with r at most 0.795, but its tails had 24 mV over VDSAT at slow_hot, against the 50 mV of `tail_headroom`. Further loop gain needs a lower input-device gds (longer L), which the summing-node capacitance budget does not allow at slow_hot's bandwidth.
+
+## Reference open with a resistor from vdd
+
+With the replica fed from vdd by a resistor, current kept flowing through it and the replica when the reference was missing: bench `noref` read 1.36 % of the normal supply current at fast_hot, 1.32 V, against 1 %. Its restart also took 1.06 us at slow_hot, because the pb diode at 50 uA had to charge the four times larger gate area of the longer fixed loads.
+
+- Fix: a PMOS switch gated by pb in series with the resistor opens it when pb rises to vdd, and the pb diode runs at 100 uA. Bench `noref` then gives at most 0.30 % and a restart of at most 0.46 us (schematic, every corner, both supplies).
+
+A further trial of attempt 3 lengthened the input pair to L = 1 um at the same W/L (and the replica with it). r rose about 2 % at every point and the wide loop gain 0.9 dB, but the loop gain that is left once r is re-centred at 0.78 rose only 0.2 dB at slow_hot, 1.08 V, because the output conductance fell less than the pair's gds suggested. It would have added about 7 pF of gate capacitance to each summing node, so it was not kept.
