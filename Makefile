@@ -106,8 +106,8 @@ build/xschem/%.spice: cells/%.sch $(SCHEMATICS) $(SYMBOLS) $(XSCHEMRC)
 	@! grep -n 'IS MISSING' $@ >&2 || { echo "error: $@ lacks a symbol" >&2; exit 1; }
 
 # LAYOUT
-# Magic draws ota_core from the kit's generators. Its GDS lacks EXTBlock on the rppd resistors,
-# which layout/extblock.py adds.
+# Magic draws ota_core from the kit's generators. Its GDS lacks EXTBlock on the rppd and rhigh
+# resistors and nSD on rhigh, which layout/extblock.py adds.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 

@@ -2,11 +2,13 @@
 # Sizes follow cells/ota.sch, cells/xcpair.sch and cells/cmfb.sch. A MOS gives its total width,
 # length and finger count (ng), a resistor its width, length and series pieces, a MIM capacitor
 # its width and length. Nets are drain, gate, source for a MOS and first, second terminal for a
-# resistor or capacitor (a MIM's first terminal is its top plate).
+# resistor or capacitor (a MIM's first terminal is its top plate). A resistor's first terminal
+# leaves on the left, and the order puts the net shared with its series neighbour on one side,
+# so the sense string's inner nets need no strap.
 set devices {
     M0   nmos 1920 2    240 {tail  nb    vss}
-    M4A  nmos 432  2    54  {xtail nb    vss}
-    M4B  nmos 80   2    10  {xtail nbw   vss}
+    M4A  nmos 408  2    51  {xtail nb    vss}
+    M4B  nmos 72   2    9   {xtail nbw   vss}
     M6   nmos 128  2    16  {ctail nb    vss}
     M1A  nmos 2720 0.85 272 {outp  gp    tail}
     M1B  nmos 2720 0.85 272 {outn  gn    tail}
@@ -17,16 +19,21 @@ set devices {
     MI2  nmos 0.5  0.13 1   {wideb wide  vss}
     MT1  nmos 1    0.13 1   {nb    wide  nbw}
     MT3  nmos 1    0.13 1   {nbw   wideb vss}
-    M8A  nmos 1    2.5  1   {tapp  nb    vss}
-    M8B  nmos 1    2.5  1   {tapn  nb    vss}
-    M8C  nmos 1    2.5  1   {vref  nb    vss}
+    M8A  nmos 2    2.5  1   {tapp  nb    vss}
+    M8B  nmos 2    2.5  1   {tapn  nb    vss}
+    M8C  nmos 2    2.5  1   {vref  nb    vss}
     MI1  pmos 1    0.13 1   {wideb wide  vdd}
     MT2  pmos 1    0.13 1   {nbw   wideb nb}
-    R1A  rppd 1    57.8 1   {outp  tapp}
-    R1B  rppd 1    57.8 1   {tapn  outn}
-    R3   rppd 1    57.8 1   {vcm   vref}
-    R2A  rsil 0.5  368  3   {tapp  mid}
-    R2B  rsil 0.5  368  3   {mid   tapn}
+    R1A  rppd  1   34.85 1  {outp  t1a}
+    R1B  rppd  1   34.85 1  {t1b   outn}
+    R3   rppd  1   34.85 1  {vcm   t3}
+    R4A  rhigh 2   8.77  1  {tapp  t1a}
+    R4B  rhigh 2   8.77  1  {t1b   tapn}
+    R6   rhigh 2   8.77  1  {vref  t3}
+    R2A  rsil  0.5 244.7 3  {tapp  t2a}
+    R2B  rsil  0.5 244.7 3  {t2b   tapn}
+    R5A  rppd  1   6.64  1  {mid   t2a}
+    R5B  rppd  1   6.64  1  {t2b   mid}
     C1A  cmim 28.9 28.9 1   {outp  tapp}
     C2A  cmim 18   18   1   {tapp  mid}
     C2B  cmim 18   18   1   {tapn  mid}
@@ -35,8 +42,8 @@ set devices {
     M7B  pmos 96   0.5  24  {cmo   cmo   vdd}
     MCA  pmos 792  0.5  198 {outp  cmc   vdd}
     MCB  pmos 792  0.5  198 {outn  cmc   vdd}
-    MFA  pmos 1920 1    240 {outp  pb    vdd}
-    MFB  pmos 1920 1    240 {outn  pb    vdd}
+    MFA  pmos 3840 2    480 {outp  pb    vdd}
+    MFB  pmos 3840 2    480 {outn  pb    vdd}
 }
 
 # Groups from the bottom of the block to the top. Two MOS devices of equal size in one group
@@ -49,7 +56,9 @@ set groups {
     logicn  {MI2 MT1 MT3 M8A M8B M8C}
     logicp  {MI1 MT2}
     string  {R1A R1B R3}
+    high    {R4A R4B R6}
     inner   {R2A R2B}
+    centre  {R5A R5B}
     bypass  {C1A C2A C2B C1B}
     diodes  {M7A M7B}
     cmload  {MCA MCB}
@@ -158,7 +167,8 @@ proc finger_pitch {l} { return [expr {$l + 0.38}] }
 proc row_height {w} { return [expr {$w + 1.6}] }
 
 proc mos_row {kind name w l units source x0 y0} {
-    # units: list of {device drain gate side}, side = top or bottom for the gate bus
+    # units: list of {device drain gate side}, side = top or bottom for the gate bus, or
+    # {device drain gate side device drain gate side} for a unit whose two fingers differ
     set nf [expr {2 * [llength $units] + 4}]
     set cell [list sg13_lv_$kind $name]
     set params [list w $w l $l nf $nf m 1 topc 1 botc 1 conn_gates 0 guard 0 \
@@ -204,8 +214,7 @@ proc mos_row {kind name w l units source x0 y0} {
     # Gate buses above and below the row
     set gate_nets {top {} bottom {}}
     foreach unit $units {
-        lassign $unit device drain gate side
-        dict set gate_nets $side $gate
+        foreach {device drain gate side} $unit { dict set gate_nets $side $gate }
     }
     dict for {side net} $gate_nets {
         if {$net eq ""} continue
@@ -261,6 +270,21 @@ proc mos_row {kind name w l units source x0 y0} {
             rect m1 [expr {$xs - 0.13}] [expr {$cy + $w / 2.0 - 0.2}] [expr {$xs + 0.13}] $by2
             continue
         }
+        if {[llength [lindex $all $u]] > 4} {
+            # each finger of a mixed unit takes its own gate bus
+            foreach {offset finger_side} [list -1 $side 1 [lindex $all $u 7]] {
+                set xg [expr {$xd + $offset * $dx / 2.0}]
+                if {$finger_side eq "top"} {
+                    rect m1 [expr {$xg - $half}] [expr {$top_pad - 0.08}] [expr {$xg + $half}] [expr {$top_pad + 0.30}]
+                    set vy [expr {$top_pad + 0.15}]
+                } else {
+                    rect m1 [expr {$xg - $half}] [expr {$bottom_pad - 0.30}] [expr {$xg + $half}] [expr {$bottom_pad + 0.08}]
+                    set vy [expr {$bottom_pad - 0.15}]
+                }
+                via 1 [expr {$xg - 0.1}] [expr {$vy - 0.1}] [expr {$xg + 0.1}] [expr {$vy + 0.1}] horz
+            }
+            continue
+        }
         rect m1 $bx1 $by1 $bx2 $by2
         via 1 [expr {$xd - 0.1}] [expr {$vy - 0.1}] [expr {$xd + 0.1}] [expr {$vy + 0.1}] horz
     }
@@ -307,7 +331,6 @@ proc mos_group {group names y0} {
         if {$k2 ne $kind || abs(double($w2) / $n2 - $fw) > 1e-6 || $l2 != $l || [lindex $nets2 2] ne $source} {
             error "group $group: $name differs in kind, finger width, length or source"
         }
-        if {$n2 % 2} { error "$name: finger count $n2 must be even" }
     }
     set gates {}
     foreach name $names {
@@ -318,15 +341,28 @@ proc mos_group {group names y0} {
 
     set matched [expr {[llength $names] == 2 && [lindex [device [lindex $names 0]] 3] == [lindex [device [lindex $names 1]] 3]}]
     if {$matched} {
+        if {$n % 2} { error "group $group: finger count $n of a matched pair must be even" }
         set units_each [expr {$n / 2}]
         set rows [row_count $units_each $l 1]
         set order [pair_rows [lindex $names 0] [lindex $names 1] $units_each $rows]
         centroid $group $order
     } else {
-        set sequence {}
+        # An odd finger count shares its last unit with the next device, which must then
+        # have the same drain.
+        set fingers {}
         foreach name $names {
-            lassign [device $name] k2 w2 l2 n2 nets2
-            for {set i 0} {$i < $n2 / 2} {incr i} { lappend sequence $name }
+            for {set i 0} {$i < [lindex [device $name] 3]} {incr i} { lappend fingers $name }
+        }
+        if {[llength $fingers] % 2} { error "group $group: [llength $fingers] fingers do not pair" }
+        set sequence {}
+        foreach {first second} $fingers {
+            if {$first eq $second} {
+                lappend sequence $first
+            } elseif {[lindex [device $first] 4 0] eq [lindex [device $second] 4 0]} {
+                lappend sequence [list $first $second]
+            } else {
+                error "group $group: $first and $second share a unit but not a drain"
+            }
         }
         set rows [row_count [llength $sequence] $l 0]
         set per_row [expr {([llength $sequence] + $rows - 1) / $rows}]
@@ -349,14 +385,18 @@ proc mos_group {group names y0} {
             set y_row [expr {$y_row + 1.6}]
         }
         set units {}
-        foreach name [lindex $order $r] {
-            lassign [lindex [device $name] 4] drain gate
-            if {$matched} {
-                set side [expr {$name eq [lindex $names 0] ? "top" : "bottom"}]
-            } else {
-                set side [expr {[lsearch $gates $gate] == 0 ? "top" : "bottom"}]
+        foreach entry [lindex $order $r] {
+            set unit {}
+            foreach name $entry {
+                lassign [lindex [device $name] 4] drain gate
+                if {$matched} {
+                    set side [expr {$name eq [lindex $names 0] ? "top" : "bottom"}]
+                } else {
+                    set side [expr {[lsearch $gates $gate] == 0 ? "top" : "bottom"}]
+                }
+                lappend unit $name $drain $gate $side
             }
-            lappend units [list $name $drain $gate $side]
+            lappend units $unit
         }
         set row_w [expr {(2 * [llength $units] + 4) * [finger_pitch $l]}]
         set x0 [expr {-$row_w / 2.0}]
@@ -535,8 +575,8 @@ proc capacitor_group {group names y0} {
 # channels but share no full-width wire get a metal4 strap across the top.
 # The right channel takes the left one's order with p and n exchanged, so that each output,
 # gate and tap line sees the mirror image of its partner's neighbours.
-set line_order {outp tail outn xtail ctail gp vdd gn xgp vss xgn tapp mid tapn sd cmo cmc pb nb nbw vcm vref wide wideb}
-set partner {outp outn outn outp gp gn gn gp xgp xgn xgn xgp tapp tapn tapn tapp}
+set line_order {outp tail outn xtail ctail gp vdd gn xgp vss xgn tapp t1a t1b t2a t2b t3 mid tapn sd cmo cmc pb nb nbw vcm vref wide wideb}
+set partner {outp outn outn outp gp gn gn gp xgp xgn xgn xgp tapp tapn tapn tapp t1a t1b t1b t1a t2a t2b t2b t2a}
 
 proc channels {y_top} {
     set sides {left {} right {}}
@@ -642,7 +682,7 @@ proc build {} {
                     set y [single_group $group $names $y]
                 }
             }
-            rppd - rsil { set y [resistor_group $group $names $y] }
+            rppd - rsil - rhigh { set y [resistor_group $group $names $y] }
             cmim { set y [capacitor_group $group $names $y] }
             default { error "$group: unknown kind $kind" }
         }
