@@ -52,6 +52,7 @@ def test_extracted_devices_drop_the_kit_estimate(merged):
 def test_ports_resistors_and_wiring(merged):
     assert merged[1].split() == [".subckt", "core", "vdd", "vss", "in", "out", "bias"]
     assert "X6 out mid vss rppd l=57.8u w=1u" in merged
+    assert "X7 mid tail vss rhigh l=8.77u w=2u" in merged
     wiring = [line.split() for line in merged if line.startswith("CW")]
     # the floating note is read, the resistor body and the empty capacitor are dropped
     assert [(words[1], words[2], float(words[3])) for words in wiring] == [
