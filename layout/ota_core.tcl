@@ -80,6 +80,9 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Rectangle from x1 to x2 in either order
+proc span {layer x1 x2 y1 y2} { rect $layer [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2 }
+
 proc via {level x1 y1 x2 y2 {dir default}} {
     set cx [snap [expr {($x1 + $x2) / 2.0}]]
     set cy [snap [expr {($y1 + $y2) / 2.0}]]
@@ -439,7 +442,14 @@ proc centroid {group order} {
 }
 
 # SINGLE TRANSISTORS
-# Drain to the left channel, source to the right, gate to the left above the drain.
+# Drain to the left channel, source to the right, gate to the left above the drain. A transistor
+# whose drain is the second net of a pair (tapn) is drawn mirrored, so that the pair's wiring
+# stays symmetric.
+proc second_of_pair {net} {
+    if {![dict exists $::partner $net]} { return 0 }
+    return [expr {[lsearch $::line_order [dict get $::partner $net]] < [lsearch $::line_order $net]}]
+}
+
 proc single_group {group names y0} {
     set kind [lindex [device [lindex $names 0]] 0]
     set y [expr {$y0 + 1.6}]
@@ -454,23 +464,28 @@ proc single_group {group names y0} {
         set cx [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
         set cy [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]
         set dx [finger_pitch $l]
-        set xd [expr {$cx - $dx / 2.0}]
-        set xs [expr {$cx + $dx / 2.0}]
+        set sign [expr {[second_of_pair $drain] ? -1 : 1}]
+        set near [expr {$sign > 0 ? "left" : "right"}]
+        set far [expr {$sign > 0 ? "right" : "left"}]
+        set xd [expr {$cx - $sign * $dx / 2.0}]
+        set xs [expr {$cx + $sign * $dx / 2.0}]
+        set xd_end [expr {$xd - $sign * 2.0}]
+        set xs_end [expr {$xs + $sign * 2.0}]
         via 1 [expr {$xd - 0.1}] [expr {$cy - 0.1}] [expr {$xd + 0.1}] [expr {$cy + 0.1}] vert
         via 1 [expr {$xs - 0.1}] [expr {$cy - 0.1}] [expr {$xs + 0.1}] [expr {$cy + 0.1}] vert
-        rect m2 [expr {$xd - 2.0}] [expr {$cy - 0.15}] [expr {$xd + 0.145}] [expr {$cy + 0.15}]
-        rect m2 [expr {$xs - 0.145}] [expr {$cy - 0.15}] [expr {$xs + 2.0}] [expr {$cy + 0.15}]
-        wire $drain left [expr {$cy - 0.15}] [expr {$cy + 0.15}] [expr {$xd - 2.0}]
-        wire $source right [expr {$cy - 0.15}] [expr {$cy + 0.15}] [expr {$xs + 2.0}]
+        span m2 $xd_end [expr {$xd + $sign * 0.145}] [expr {$cy - 0.15}] [expr {$cy + 0.15}]
+        span m2 [expr {$xs - $sign * 0.145}] $xs_end [expr {$cy - 0.15}] [expr {$cy + 0.15}]
+        wire $drain $near [expr {$cy - 0.15}] [expr {$cy + 0.15}] $xd_end
+        wire $source $far [expr {$cy - 0.15}] [expr {$cy + 0.15}] $xs_end
         set pad [expr {$cy + $w / 2.0 + 0.22}]
         set lower [expr {$cy - $w / 2.0 - 0.22}]
         rect m1 [expr {$cx - 0.13}] [expr {$lower - 0.32}] [expr {$cx + 0.13}] [expr {$lower + 0.08}]
         rect m1 [expr {$cx - 0.13}] [expr {$pad - 0.08}] [expr {$cx + 0.13}] [expr {$pad + 0.45}]
         via 1 [expr {$cx - 0.1}] [expr {$pad + 0.2}] [expr {$cx + 0.1}] [expr {$pad + 0.4}] vert
-        rect m2 [expr {$xd - 2.0}] [expr {$pad + 0.15}] [expr {$cx + 0.145}] [expr {$pad + 0.45}]
-        wire $gate left [expr {$pad + 0.15}] [expr {$pad + 0.45}] [expr {$xd - 2.0}]
-        set x_left [expr {min($x_left, $xd - 2.0)}]
-        set x_right [expr {max($x_right, $xs + 2.0)}]
+        span m2 $xd_end [expr {$cx + $sign * 0.145}] [expr {$pad + 0.15}] [expr {$pad + 0.45}]
+        wire $gate $near [expr {$pad + 0.15}] [expr {$pad + 0.45}] $xd_end
+        set x_left [expr {min($x_left, $xd_end, $xs_end)}]
+        set x_right [expr {max($x_right, $xd_end, $xs_end)}]
         set y [expr {$pad + 1.2}]
     }
     ring $kind [expr {$x_left - 0.6}] $y0 [expr {$x_right + 0.6}] $y
@@ -575,7 +590,7 @@ proc capacitor_group {group names y0} {
 # channels but share no full-width wire get a metal4 strap across the top.
 # The right channel takes the left one's order with p and n exchanged, so that each output,
 # gate and tap line sees the mirror image of its partner's neighbours.
-set line_order {outp tail outn xtail ctail gp vdd gn xgp vss xgn tapp t1a t1b t2a t2b t3 mid tapn sd cmo cmc pb nb nbw vcm vref wide wideb}
+set line_order {outp tail outn xtail ctail gp vdd gn xgp vss xgn tapp t1a t1b t2a t2b mid tapn sd cmo cmc pb nb nbw vcm vref t3 wide wideb}
 set partner {outp outn outn outp gp gn gn gp xgp xgn xgn xgp tapp tapn tapn tapp t1a t1b t1b t1a t2a t2b t2b t2a}
 
 proc channels {y_top} {
