@@ -7,8 +7,8 @@
 # so the sense string's inner nets need no strap.
 set devices {
     M0   nmos 1920 2    240 {tail  nb    vss}
-    M4A  nmos 408  2    51  {xtail nb    vss}
-    M4B  nmos 72   2    9   {xtail nbw   vss}
+    M4A  nmos 416  2    52  {xtail nb    vss}
+    M4B  nmos 72   2    10  {xtail nbw   vss}
     M6   nmos 128  2    16  {ctail nb    vss}
     M1A  nmos 2720 0.85 272 {outp  gp    tail}
     M1B  nmos 2720 0.85 272 {outn  gn    tail}
@@ -49,7 +49,8 @@ set devices {
 # Groups from the bottom of the block to the top. Two MOS devices of equal size in one group
 # are a matched pair (common centroid), other MOS groups are filled in order.
 set groups {
-    tails   {M0 M4A M4B M6}
+    tails   {M0 M4A M6}
+    switched {M4B}
     input   {M1A M1B}
     cross   {M3A M3B}
     error   {M5A M5B}
