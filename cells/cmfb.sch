@@ -17,18 +17,18 @@ C {opin.sym} -800 -410 0 0 {name=p6 lab=cmo}
 C {opin.sym} -800 -360 0 0 {name=p7 lab=tapp}
 C {opin.sym} -800 -330 0 0 {name=p8 lab=tapn}
 C {ipin.sym} -800 -280 0 0 {name=p9 lab=nb}
-C {sg13g2_pr/rppd.sym} -500 -500 0 0 {name=R1A w=1e-6 l=34.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -500 -500 0 0 {name=R1A w=1e-6 l=33.23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 -530 0 0 {name=l1 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -500 -470 0 0 {name=l2 sig_type=std_logic lab=t1a}
-T {9.1 kOhm rppd} -470 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} -500 -400 0 0 {name=R2A w=0.5e-6 l=244.7e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {8.7 kOhm rppd} -470 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} -500 -400 0 0 {name=R2A w=0.5e-6 l=282.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 -430 0 0 {name=l3 sig_type=std_logic lab=tapp}
 C {lab_pin.sym} -500 -370 0 0 {name=l4 sig_type=std_logic lab=t2a}
-T {3.4 kOhm rsil, one straight 0.5u strip} -470 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} -500 -300 0 0 {name=R2B w=0.5e-6 l=244.7e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {4.0 kOhm rsil, one straight 0.5u strip} -470 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} -500 -300 0 0 {name=R2B w=0.5e-6 l=282.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 -330 0 0 {name=l5 sig_type=std_logic lab=t2b}
 C {lab_pin.sym} -500 -270 0 0 {name=l6 sig_type=std_logic lab=tapn}
-C {sg13g2_pr/rppd.sym} -500 -200 0 0 {name=R1B w=1e-6 l=34.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -500 -200 0 0 {name=R1B w=1e-6 l=33.23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 -230 0 0 {name=l7 sig_type=std_logic lab=t1b}
 C {lab_pin.sym} -500 -170 0 0 {name=l8 sig_type=std_logic lab=outn}
 C {sg13g2_pr/cap_cmim.sym} -200 -500 0 0 {name=C1A model=cap_cmim w=28.9e-6 l=28.9e-6 m=1 spiceprefix=X}
@@ -90,7 +90,7 @@ C {lab_pin.sym} -120 200 0 0 {name=l65 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -80 230 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 200 0 1 {name=l67 sig_type=std_logic lab=vss}
 T {matched to M8A} -60 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=R3 w=1e-6 l=34.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=R3 w=1e-6 l=33.23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 170 0 0 {name=l68 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 200 230 0 0 {name=l69 sig_type=std_logic lab=t3}
 T {copy of R1A and R4A, so the two drops track} 230 250 0 0 0.2 0.2 {}
@@ -100,24 +100,25 @@ C {lab_pin.sym} 480 200 0 0 {name=l71 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 520 230 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 200 0 1 {name=l73 sig_type=std_logic lab=vss}
 T {matched to M8A} 540 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -650 -500 0 0 {name=R4A w=2e-6 l=8.77e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -650 -500 0 0 {name=R4A w=2e-6 l=9.39e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -650 -530 0 0 {name=l74 sig_type=std_logic lab=t1a}
 C {lab_pin.sym} -650 -470 0 0 {name=l75 sig_type=std_logic lab=tapp}
-T {6.0 kOhm rhigh} -800 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -650 -400 0 0 {name=R5A w=1e-6 l=6.64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {6.4 kOhm rhigh} -800 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -650 -400 0 0 {name=R5A w=1e-6 l=4.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -650 -430 0 0 {name=l76 sig_type=std_logic lab=t2a}
 C {lab_pin.sym} -650 -370 0 0 {name=l77 sig_type=std_logic lab=mid}
-T {1.7 kOhm rppd} -800 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -650 -300 0 0 {name=R5B w=1e-6 l=6.64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.2 kOhm rppd} -800 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -650 -300 0 0 {name=R5B w=1e-6 l=4.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -650 -330 0 0 {name=l78 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -650 -270 0 0 {name=l79 sig_type=std_logic lab=t2b}
-C {sg13g2_pr/rhigh.sym} -650 -200 0 0 {name=R4B w=2e-6 l=8.77e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -650 -200 0 0 {name=R4B w=2e-6 l=9.39e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -650 -230 0 0 {name=l80 sig_type=std_logic lab=tapn}
 C {lab_pin.sym} -650 -170 0 0 {name=l81 sig_type=std_logic lab=t1b}
-C {sg13g2_pr/rhigh.sym} 350 200 0 0 {name=R6 w=2e-6 l=8.77e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 350 200 0 0 {name=R6 w=2e-6 l=9.39e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 350 170 0 0 {name=l82 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 350 230 0 0 {name=l83 sig_type=std_logic lab=vref}
 T {Each leg of the string mixes three resistor kinds so that k tracks temperature but not process.
-Inner legs are 2/3 rsil (+3100 ppm/K, +-14 %) and 1/3 rppd, outer legs 3/5 rppd (+170 ppm/K, +-10 %)
-and 2/5 rhigh (-2300 ppm/K, +-25 %). k then rises about 2900 ppm/K as before, and falls 5 % from fast
-to slow, which cancels the loads' process term of r that a compressed vcm brings.} -1100 -150 0 0 0.2 0.2 {}
+Inner legs are 3/4 rsil (+3100 ppm/K, +-14 %) and 1/4 rppd, outer legs 4/7 rppd (+170 ppm/K, +-10 %)
+and 3/7 rhigh (-2300 ppm/K, +-25 %). k then rises about 3300 ppm/K, a little more than gm of M3 falls,
+so that r is highest at 85 C where the loop gain is lowest, and falls 5 % from fast to slow, which
+cancels the loads' process term of r that a compressed vcm brings.} -1100 -150 0 0 0.2 0.2 {}

@@ -33,7 +33,7 @@ C {lab_pin.sym} -420 -100 0 0 {name=l10 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -380 -70 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 -100 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {26 units, r centred at 0.79 on its worst point} -520 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -100 0 0 {name=M4B l=2u w=72u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -100 0 0 {name=M4B l=2u w=76u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -130 0 1 {name=l13 sig_type=std_logic lab=xtail}
 C {lab_pin.sym} -120 -100 0 0 {name=l14 sig_type=std_logic lab=nbw}
 C {lab_pin.sym} -80 -70 0 1 {name=l15 sig_type=std_logic lab=vss}

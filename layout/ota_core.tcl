@@ -8,7 +8,7 @@
 set devices {
     M0   nmos 1920 2    240 {tail  nb    vss}
     M4A  nmos 416  2    52  {xtail nb    vss}
-    M4B  nmos 72   2    10  {xtail nbw   vss}
+    M4B  nmos 76   2    10  {xtail nbw   vss}
     M6   nmos 128  2    16  {ctail nb    vss}
     M1A  nmos 2720 0.85 272 {outp  gp    tail}
     M1B  nmos 2720 0.85 272 {outn  gn    tail}
@@ -24,16 +24,16 @@ set devices {
     M8C  nmos 2    2.5  1   {vref  nb    vss}
     MI1  pmos 1    0.13 1   {wideb wide  vdd}
     MT2  pmos 1    0.13 1   {nbw   wideb nb}
-    R1A  rppd  1   34.85 1  {outp  t1a}
-    R1B  rppd  1   34.85 1  {t1b   outn}
-    R3   rppd  1   34.85 1  {vcm   t3}
-    R4A  rhigh 2   8.77  1  {tapp  t1a}
-    R4B  rhigh 2   8.77  1  {t1b   tapn}
-    R6   rhigh 2   8.77  1  {vref  t3}
-    R2A  rsil  0.5 244.7 3  {tapp  t2a}
-    R2B  rsil  0.5 244.7 3  {t2b   tapn}
-    R5A  rppd  1   6.64  1  {mid   t2a}
-    R5B  rppd  1   6.64  1  {t2b   mid}
+    R1A  rppd  1   33.23 1  {outp  t1a}
+    R1B  rppd  1   33.23 1  {t1b   outn}
+    R3   rppd  1   33.23 1  {vcm   t3}
+    R4A  rhigh 2   9.39  1  {tapp  t1a}
+    R4B  rhigh 2   9.39  1  {t1b   tapn}
+    R6   rhigh 2   9.39  1  {vref  t3}
+    R2A  rsil  0.5 282.6 3  {tapp  t2a}
+    R2B  rsil  0.5 282.6 3  {t2b   tapn}
+    R5A  rppd  1   4.6   1  {mid   t2a}
+    R5B  rppd  1   4.6   1  {t2b   mid}
     C1A  cmim 28.9 28.9 1   {outp  tapp}
     C2A  cmim 18   18   1   {tapp  mid}
     C2B  cmim 18   18   1   {tapn  mid}
