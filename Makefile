@@ -26,12 +26,12 @@ all: setup netlist layout extract model
 # DATASHEET
 # Every row at the five corners with its own samples and points, the model and mode-change
 # benches among them, the headroom rows and the conductance budget on the schematic, and bench
-# hd3 over output amplitude at typical and at fast_hot, the worst hd3_wide corner.
+# hd3 over output amplitude at typical and at slow_hot, the worst hd3_wide corner.
 # A missed row still gives a datasheet, which prints it as missed, so only a run that left no
 # values stops the build. The area comes from the report of make test, when there is one.
 DATASHEET_BENCHES := ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref
 HEADROOM_BENCHES := op swing budget
-HD3_CORNERS := typical,fast_hot
+HD3_CORNERS := typical,slow_hot
 HD3_PEAKS := 0.1,0.15,0.2,0.25,0.3,0.35
 DATASHEET_INPUTS := $(NETLISTS) build/layout/ota_core.spice build/model/adavir_tia.osdi \
   $(wildcard benches/*.sp benches/include/*.sp benches/model/*.sp spice/*.spice adavir/*.py)

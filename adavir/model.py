@@ -181,7 +181,10 @@ def fit_ota(gate, output, pair, output_side, loop_sweep, loop):
     ratio = output["v(tapp)"] - output["v(tapn)"]
 
     parameters = fit_pair(*pair)
-    parameters.update(fit_tap_ratio(sweep, ratio))
+    # The tap network has more poles and zeros above the wide bandwidth, which would bend a
+    # fit over the whole sweep where kdc and khf lie close, so the tap is fitted below 100 MHz.
+    tap_band = sweep <= BAND[1]
+    parameters.update(fit_tap_ratio(sweep[tap_band], ratio[tap_band]))
     parameters.update(fit_compression(*output_side, parameters["gxc"], parameters["kdc"]))
     cgd = positive("cgd", -capacitance(sweep, y12, BAND, "gate-drain capacitance"))
 

@@ -25,7 +25,10 @@ CURRENTS = ("i(vgp)", "i(vgn)", "i(vop)", "i(von)")
 # SYNTHETIC OTA RUNS
 def tap_ratio(values):
     corner = 1j * SWEEP / values["ftap"]
-    return (values["kdc"] + corner * values["khf"]) / (1 + corner)
+    ratio = (values["kdc"] + corner * values["khf"]) / (1 + corner)
+    if "fzero" in values:
+        ratio = ratio * (1 + 1j * SWEEP / values["fzero"])
+    return ratio
 
 
 def ota_records(folder, values, swap_gates=False):
@@ -151,6 +154,18 @@ def test_tap_ratio_fit_in_both_orders():
         assert fitted["kdc"] == pytest.approx(low, rel=1e-4)
         assert fitted["khf"] == pytest.approx(high, rel=1e-4)
         assert fitted["ftap"] == pytest.approx(OTA["ftap"], rel=1e-3)
+
+
+def test_tap_fit_ignores_a_zero_above_the_band(tmp_path):
+    # kdc and khf 2 % apart, with a zero far above the band that adds 0.1 % of phase at 100 MHz,
+    # about what the drawn tap network shows
+    values = dict(OTA, kdc=0.249, khf=0.244, fzero=1e11)
+    with pytest.raises(MeasurementError, match="tap corner"):
+        model.fit_tap_ratio(SWEEP, tap_ratio(values))
+    fitted = fit(tmp_path, values)
+    assert fitted["kdc"] == pytest.approx(0.249, rel=1e-3)
+    assert fitted["khf"] == pytest.approx(0.244, rel=0.01)
+    assert fitted["ftap"] == pytest.approx(OTA["ftap"], rel=0.25)
 
 
 def test_common_mode_loop_must_be_negative_feedback(tmp_path):
