@@ -84,38 +84,36 @@ Every figure in the tables of this section comes from transistors. `ota_core` is
 Each row is judged at the corners listed in its own entry, so a blank cell is a corner where the row is not judged. The rows of the behavioural model, of bench `source` and of the mode-change testbenches come from the same run but are given in their own sections further down. A mismatch row gives the worst of its 60 samples. Where a row has more than one point at a corner (both supplies, or 27 C as well), the cell gives the worst of them and names it in parentheses. The worst point column names the corner, supply and temperature of the value nearest the limit, and the margin is its distance to the limit in the row's unit. A negative margin is a missed row, and "incomplete" marks a row with a corner or point that left no figure.
 
 <!-- BEGIN GENERATED corners by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 model modeswitch overdrive noref --out build/datasheet_run`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 30970ab with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
-| Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Margin |
-|---|---|---|---|---|---|---|---|---|
-| bw_wide (MHz) | wide | 40.1 | 41.1 | 32.2 | 50.3 | 39.6 | 30 to 55 | 2.21 |
-| loop_gain_wide (dB) | wide | 21.0 | 20.8 | 18.7 | 21.7 | 19.1 | at least 18 | 0.686 |
-| hd3_wide (dBc) | wide | -51.6 | -47.1 | -47.5 | -54.4 | -45.8 | at most -42 | 3.76 |
-| bw_narrow (MHz) | narrow | 4.83 | 4.82 | 4.18 | 5.93 | 5.24 | 3.7 to 6.8 | 0.475 |
-| noise_narrow (pA/rtHz) | narrow, 85 C | 7.01 |  | 7.32 |  | 6.68 | at most 14 | 6.68 |
-| loop_gain_mismatch (dB, worst of 60 samples) | wide |  | 20.3 | 18.4 |  |  | at least 15 | 3.37 |
-| cancellation_mismatch (worst of 60 samples) | wide |  |  |  | 0.758 |  | at most 0.8 | 0.0424 |
-| cancellation_mismatch (worst of 60 samples) | narrow |  |  |  | 0.762 |  | at most 0.8 | 0.0376 |
-| latch_differential_mismatch (mV, worst of 60 samples) | wide |  |  |  | 3.05 |  | at most 200 | 197 |
-| latch_differential_mismatch (mV, worst of 60 samples) | narrow |  |  |  | 7.21 |  | at most 200 | 193 |
-| latch_common_mode_mismatch (mV, worst of 60 samples) | wide |  |  |  | 14.6 |  | at most 50 | 35.4 |
-| latch_common_mode_mismatch (mV, worst of 60 samples) | narrow |  |  |  | 20.9 |  | at most 50 | 29.1 |
-| power (mW) | wide | 9.72 |  |  |  |  | at most 11 | 1.28 |
-| power (mW) | narrow | 9.45 |  |  |  |  | at most 11 | 1.55 |
-| function_typical (%) | wide | 2.29 |  |  |  |  | within ±15 | 12.7 |
-| function_typical (%) | narrow | 6.03 |  |  |  |  | within ±15 | 8.97 |
-| function (%) | wide | 2.29 | 11.9 | 11.0 | -8.12 | -9.46 | within ±25 | 13.1 |
-| function (%) | narrow | 6.03 | 11.4 | 6.12 | -1.62 | -6.99 | within ±25 | 13.6 |
-| phase_margin_differential (deg) | wide | 96.2 | 96.8 | 101 | 93.8 | 97.0 | at least 45 | 48.8 |
-| phase_margin_differential (deg) | narrow | 118 | 107 | 120 | 118 | 135 | at least 45 | 62.1 |
-| phase_margin_common_mode (deg) | wide | 79.7 | 85.7 | 87.1 | 75.1 | 78.1 | at least 45 | 30.1 |
-| phase_margin_common_mode (deg) | narrow | 68.7 | 76.6 | 75.6 | 64.5 | 64.4 | at least 45 | 19.4 |
-| startup_common_mode (mV) | wide | 3.40 | 2.42 | 6.68 | 11.5 | 8.25 | at most 30 | 18.5 |
-| startup_common_mode (mV) | narrow | 11.5 | 3.83 | 3.15 | 17.8 | 17.9 | at most 30 | 12.1 |
-| startup_differential (mV) | wide | below 0.001 | below 0.001 | below 0.001 | 0 | below 0.001 | at most 50 | 50.0 |
-| startup_differential (mV) | narrow | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | 50.0 |
-| cancellation_corners | wide | 0.795 | 0.777 | 0.789 | 0.755 | 0.757 | at most 0.8 | 0.00492 |
-| cancellation_corners | narrow | 0.793 | 0.762 | 0.778 | 0.759 | 0.767 | at most 0.8 | 0.00699 |
+| Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
+|---|---|---|---|---|---|---|---|---|---|
+| bw_wide (MHz) | wide | 40.6 | 43.2 | 33.3 | 49.5 | 38.4 | 30 to 55 | slow_hot, 1.08 V, 85 C | 3.34 |
+| loop_gain_wide (dB) | wide | 20.3 | 20.4 | 18.6 | 22.4 | 19.8 | at least 18 | slow_hot, 1.08 V, 85 C | 0.574 |
+| hd3_wide (dBc) | wide | -51.0 | -48.5 | -47.9 | -52.6 | -50.6 | at most -42 | slow_hot, 1.08 V, 85 C | 5.87 |
+| bw_narrow (MHz) | narrow | 5.00 | 5.08 | 4.33 | 5.82 | 5.10 | 3.7 to 6.8 | slow_hot, 1.08 V, 85 C | 0.632 |
+| noise_narrow (pA/rtHz) | narrow, 85 C | 6.90 |  | 7.23 |  | 6.54 | at most 14 | slow_hot, 1.08 V, 85 C | 6.77 |
+| loop_gain_mismatch (dB, worst of 60 samples) | wide |  | 20.0 | 18.2 |  |  | at least 15 | slow_hot, 1.08 V, 85 C, sample 47 | 3.19 |
+| cancellation_mismatch (worst of 60 samples) | wide |  |  |  | 0.781 |  | at most 0.8 | fast_cold, 1.32 V, -40 C, sample 5 | 0.0190 |
+| cancellation_mismatch (worst of 60 samples) | narrow |  |  |  | 0.769 |  | at most 0.8 | fast_cold, 1.32 V, -40 C, sample 5 | 0.0309 |
+| latch_differential_mismatch (mV, worst of 60 samples) | wide |  |  |  | 3.45 |  | at most 200 | fast_cold, 1.32 V, -40 C, sample 38 | 197 |
+| latch_differential_mismatch (mV, worst of 60 samples) | narrow |  |  |  | 9.15 |  | at most 200 | fast_cold, 1.32 V, -40 C, sample 38 | 191 |
+| latch_common_mode_mismatch (mV, worst of 60 samples) | wide |  |  |  | 12.8 |  | at most 50 | fast_cold, 1.32 V, -40 C, sample 52 | 37.2 |
+| latch_common_mode_mismatch (mV, worst of 60 samples) | narrow |  |  |  | 19.8 |  | at most 50 | fast_cold, 1.32 V, -40 C, sample 52 | 30.2 |
+| power (mW) | wide | 10.0 |  |  |  |  | at most 11 | typical, 1.2 V, 27 C | 1.00 |
+| power (mW) | narrow | 9.72 |  |  |  |  | at most 11 | typical, 1.2 V, 27 C | 1.28 |
+| function_typical (%) | wide | 1.41 |  |  |  |  | within ±15 | typical, 1.2 V, 27 C | 13.6 |
+| function_typical (%) | narrow | 1.89 |  |  |  |  | within ±15 | typical, 1.2 V, 27 C | 13.1 |
+| function (%) | wide | 1.41 | 12.1 | 11.0 | -7.60 | -8.71 | within ±25 | slow_cold, 1.08 V, -40 C | 12.9 |
+| function (%) | narrow | 1.89 | 9.53 | 4.50 | -1.73 | -6.76 | within ±25 | slow_cold, 1.08 V, -40 C | 15.5 |
+| phase_margin_differential (deg) | wide | 93.3 | 91.2 | 96.1 | 91.2 | 94.8 | at least 45 | slow_cold, 1.08 V, -40 C | 46.2 |
+| phase_margin_differential (deg) | narrow | 121 | 107 | 121 | 121 | 138 | at least 45 | slow_cold, 1.08 V, -40 C | 61.6 |
+| phase_margin_common_mode (deg) | wide | 80.8 | 86.7 | 87.5 | 76.4 | 75.9 | at least 45 | fast_hot, 1.32 V, 85 C | 30.9 |
+| phase_margin_common_mode (deg) | narrow | 69.1 | 76.8 | 74.4 | 65.2 | 62.5 | at least 45 | fast_hot, 1.32 V, 85 C | 17.5 |
+| startup_common_mode (mV) | wide | 6.92 | 11.6 | 5.56 | 9.62 | 2.79 | at most 30 | slow_cold, 1.08 V, -40 C | 18.4 |
+| startup_common_mode (mV) | narrow | 15.4 | 17.1 | 14.9 | 16.5 | 13.8 | at most 30 | slow_cold, 1.08 V, -40 C | 12.9 |
+| startup_differential (mV) | wide | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | fast_cold, 1.32 V, -40 C | 50.0 |
+| startup_differential (mV) | narrow | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | typical, 1.2 V, 27 C | 50.0 |
 <!-- END GENERATED corners -->
 
 In this run every binding row is met at every locked corner. The thinnest margins are the wide loop gain at slow_hot and the project's cancellation guard at typical.
@@ -127,7 +125,45 @@ Before the layout, the same command on the schematic with estimated wire loads (
 These project rows hold the specification's limits, and the project's design-centre targets, at both supplies at every corner and at 27 C beside the slow and fast process. Each row names its worst point. The cancellation ratio also has a 60-sample row at its worst nominal point (ss, wcs, 1.32 V, 27 C).
 
 <!-- BEGIN GENERATED range by scripts/datasheet.py -->
-Not filled yet. `make datasheet` has not been run since these rows were added.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 30970ab with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+
+| Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
+|---|---|---|---|---|---|---|---|---|---|
+| cancellation_range | wide | 0.782 (1.32 V) | 0.776 (1.32 V) | 0.794 (1.32 V) | 0.776 (1.32 V) | 0.780 (1.32 V) | at most 0.8 | slow_hot, 1.32 V, 85 C | 0.00639 |
+| cancellation_range | narrow | 0.766 (1.32 V) | 0.753 (1.32 V) | 0.774 (1.32 V) | 0.764 (1.32 V) | 0.774 (1.32 V) | at most 0.8 | fast_hot, 1.32 V, 85 C | 0.0256 |
+| cancellation_range_27c | wide, 27 C |  | 0.792 (1.32 V) |  | 0.785 (1.32 V) |  | at most 0.8 | slow_cold, 1.32 V, 27 C | 0.00846 |
+| cancellation_range_27c | narrow, 27 C |  | 0.770 (1.32 V) |  | 0.777 (1.32 V) |  | at most 0.8 | fast_cold, 1.32 V, 27 C | 0.0231 |
+| cancellation_target | wide | 0.782 (1.32 V) | 0.776 (1.32 V) | 0.794 (1.32 V) | 0.776 (1.32 V) | 0.780 (1.32 V) | at most 0.78 | slow_hot, 1.32 V, 85 C | **-0.0136 (missed)** |
+| cancellation_target | narrow | 0.766 (1.32 V) | 0.753 (1.32 V) | 0.774 (1.32 V) | 0.764 (1.32 V) | 0.774 (1.32 V) | at most 0.78 | fast_hot, 1.32 V, 85 C | 0.00556 |
+| cancellation_target_27c | wide, 27 C |  | 0.792 (1.32 V) |  | 0.785 (1.32 V) |  | at most 0.78 | slow_cold, 1.32 V, 27 C | **-0.0115 (missed)** |
+| cancellation_target_27c | narrow, 27 C |  | 0.770 (1.32 V) |  | 0.777 (1.32 V) |  | at most 0.78 | fast_cold, 1.32 V, 27 C | 0.00309 |
+| loop_gain_wide_range (dB) | wide | 19.8 (1.08 V) | 20.4 (1.08 V) | 18.6 (1.08 V) | 21.4 (1.08 V) | 19.1 (1.08 V) | at least 18 | slow_hot, 1.08 V, 85 C | 0.574 |
+| loop_gain_wide_range_27c (dB) | wide, 27 C |  | 19.6 (1.08 V) |  | 20.4 (1.08 V) |  | at least 18 | slow_cold, 1.08 V, 27 C | 1.63 |
+| loop_gain_wide_target (dB) | wide | 19.8 (1.08 V) | 20.4 (1.08 V) | 18.6 (1.08 V) | 21.4 (1.08 V) | 19.1 (1.08 V) | at least 18.5 | slow_hot, 1.08 V, 85 C | 0.0736 |
+| bw_wide_range (MHz) | wide | 40.3 (1.08 V) | 44.2 (1.32 V) | 33.3 (1.08 V) | 49.5 (1.32 V) | 38.1 (1.08 V) | 30 to 55 | slow_hot, 1.08 V, 85 C | 3.34 |
+| bw_wide_range_27c (MHz) | wide, 27 C |  | 37.8 (1.08 V) |  | 43.4 (1.32 V) |  | 30 to 55 | slow_cold, 1.08 V, 27 C | 7.82 |
+| bw_wide_target (MHz) | wide | 40.3 (1.08 V) | 43.2 (1.08 V) | 33.3 (1.08 V) | 48.8 (1.08 V) | 38.1 (1.08 V) | at least 31 | slow_hot, 1.08 V, 85 C | 2.34 |
+| bw_narrow_range (MHz) | narrow | 4.97 (1.32 V) | 4.98 (1.32 V) | 4.25 (1.32 V) | 5.90 (1.08 V) | 5.10 (1.32 V) | 3.7 to 6.8 | slow_hot, 1.32 V, 85 C | 0.548 |
+| bw_narrow_range_27c (MHz) | narrow, 27 C |  | 4.60 (1.32 V) |  | 5.49 (1.08 V) |  | 3.7 to 6.8 | slow_cold, 1.32 V, 27 C | 0.898 |
+| hd3_wide_range (dBc) | wide | -49.5 (1.08 V) | -48.5 (1.08 V) | -47.9 (1.08 V) | -50.8 (1.08 V) | -47.8 (1.08 V) | at most -42 | fast_hot, 1.08 V, 85 C | 5.82 |
+| hd3_wide_range_27c (dBc) | wide, 27 C |  | -48.0 (1.08 V) |  | -50.3 (1.08 V) |  | at most -42 | slow_cold, 1.08 V, 27 C | 6.04 |
+| phase_margin_differential_range (deg) | wide | 93.2 (1.32 V) | 90.2 (1.32 V) | 95.4 (1.32 V) | 91.2 (1.32 V) | 94.8 (1.32 V) | at least 45 | slow_cold, 1.32 V, -40 C | 45.2 |
+| phase_margin_differential_range (deg) | narrow | 121 (1.32 V) | 107 (1.08 V) | 120 (1.32 V) | 121 (1.32 V) | 138 (1.32 V) | at least 45 | slow_cold, 1.08 V, -40 C | 61.6 |
+| phase_margin_common_mode_range (deg) | wide | 78.8 (1.32 V) | 81.1 (1.32 V) | 81.2 (1.32 V) | 76.4 (1.32 V) | 75.9 (1.32 V) | at least 45 | fast_hot, 1.32 V, 85 C | 30.9 |
+| phase_margin_common_mode_range (deg) | narrow | 67.3 (1.32 V) | 71.7 (1.32 V) | 69.4 (1.32 V) | 65.2 (1.32 V) | 62.5 (1.32 V) | at least 45 | fast_hot, 1.32 V, 85 C | 17.5 |
+| phase_margin_differential_range_27c (deg) | wide, 27 C |  | 92.7 (1.32 V) |  | 92.7 (1.32 V) |  | at least 45 | slow_cold, 1.32 V, 27 C | 47.7 |
+| phase_margin_differential_range_27c (deg) | narrow, 27 C |  | 114 (1.08 V) |  | 129 (1.32 V) |  | at least 45 | slow_cold, 1.08 V, 27 C | 68.5 |
+| phase_margin_common_mode_range_27c (deg) | wide, 27 C |  | 81.2 (1.32 V) |  | 76.0 (1.32 V) |  | at least 45 | fast_cold, 1.32 V, 27 C | 31.0 |
+| phase_margin_common_mode_range_27c (deg) | narrow, 27 C |  | 70.5 (1.32 V) |  | 63.6 (1.32 V) |  | at least 45 | fast_cold, 1.32 V, 27 C | 18.6 |
+| cancellation_mismatch_worst_point (worst of 60 samples) | wide, 1.32 V |  |  | 0.797 |  |  | at most 0.8 | slow_hot, 1.32 V, 85 C, sample 48 | 0.00255 |
+| startup_common_mode_range (mV) | wide | 8.24 (1.08 V) | 11.6 (1.08 V) | 5.56 (1.08 V) | 12.0 (1.08 V) | 5.30 (1.08 V) | at most 30 | fast_cold, 1.08 V, -40 C | 18.0 |
+| startup_common_mode_range (mV) | narrow | 16.4 (1.08 V) | 17.1 (1.08 V) | 14.9 (1.08 V) | 18.6 (1.08 V) | 15.8 (1.08 V) | at most 30 | fast_cold, 1.08 V, -40 C | 11.4 |
+| startup_common_mode_range_27c (mV) | wide, 27 C |  | 8.12 (1.08 V) |  | 8.11 (1.08 V) |  | at most 30 | slow_cold, 1.08 V, 27 C | 21.9 |
+| startup_common_mode_range_27c (mV) | narrow, 27 C |  | 15.7 (1.08 V) |  | 16.7 (1.08 V) |  | at most 30 | fast_cold, 1.08 V, 27 C | 13.3 |
+| startup_differential_range (mV) | wide | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.08 V) | below 0.001 (1.32 V) | below 0.001 (1.08 V) | at most 50 | typical, 1.32 V, 27 C | 50.0 |
+| startup_differential_range (mV) | narrow | below 0.001 (1.08 V) | below 0.001 (1.08 V) | below 0.001 (1.32 V) | below 0.001 (1.08 V) | below 0.001 (1.08 V) | at most 50 | fast_cold, 1.08 V, -40 C | 50.0 |
+| startup_differential_range_27c (mV) | wide, 27 C |  | below 0.001 (1.32 V) |  | below 0.001 (1.08 V) |  | at most 50 | fast_cold, 1.08 V, 27 C | 50.0 |
+| startup_differential_range_27c (mV) | narrow, 27 C |  | below 0.001 (1.08 V) |  | below 0.001 (1.32 V) |  | at most 50 | slow_cold, 1.08 V, 27 C | 50.0 |
 <!-- END GENERATED range -->
 
 ### Narrow range against the mixer
@@ -137,31 +173,31 @@ The mixer's resistance is not held to 250 Ohm, and the narrow channel's loop gai
 Holding the change within ±5 % needs about 11 dB of narrow loop gain, which this revision does not reach. Both rows are therefore stretch rows, printed and gating nothing, at both supplies at every corner and at 27 C beside the slow and fast process.
 
 <!-- BEGIN GENERATED source by scripts/datasheet.py -->
-From `signoff sim -j 2 signoff/adavir.toml source --out build/source_run` at commit 18f2dd5, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 30970ab with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
-| source_sensitivity_narrow (%) | narrow | -6.28 (1.08 V) | -6.09 (1.08 V) | -7.09 (1.08 V) | -5.89 (1.08 V) | -6.92 (1.08 V) | within ±5 | slow_hot, 1.08 V, 85 C | **-2.09 (missed)** |
-| source_sensitivity_narrow_27c (%) | narrow, 27 C |  | -6.41 (1.08 V) |  | -6.21 (1.08 V) |  | within ±5 | slow_cold, 1.08 V, 27 C | **-1.41 (missed)** |
-| loop_gain_narrow (dB) | narrow | 7.91 (1.08 V) | 8.24 (1.08 V) | 6.31 (1.08 V) | 8.71 (1.08 V) | 6.67 (1.08 V) | at least 11 | slow_hot, 1.08 V, 85 C | **-4.69 (missed)** |
-| loop_gain_narrow_27c (dB) | narrow, 27 C |  | 7.62 (1.08 V) |  | 8.08 (1.08 V) |  | at least 11 | slow_cold, 1.08 V, 27 C | **-3.38 (missed)** |
+| source_sensitivity_narrow (%) | narrow | -6.56 (1.08 V) | -6.38 (1.08 V) | -7.32 (1.08 V) | -5.62 (1.08 V) | -6.65 (1.08 V) | within ±5 | slow_hot, 1.08 V, 85 C | **-2.32 (missed)** |
+| source_sensitivity_narrow_27c (%) | narrow, 27 C |  | -6.79 (1.08 V) |  | -6.02 (1.08 V) |  | within ±5 | slow_cold, 1.08 V, 27 C | **-1.79 (missed)** |
+| loop_gain_narrow (dB) | narrow | 7.36 (1.08 V) | 7.67 (1.08 V) | 5.88 (1.08 V) | 9.28 (1.08 V) | 7.19 (1.08 V) | at least 11 | slow_hot, 1.08 V, 85 C | **-5.12 (missed)** |
+| loop_gain_narrow_27c (dB) | narrow, 27 C |  | 6.89 (1.08 V) |  | 8.43 (1.08 V) |  | at least 11 | slow_cold, 1.08 V, 27 C | **-4.11 (missed)** |
 
 | Corner, narrow range | Supply | Temperature | zt_200_pct | zt_300_pct | zt_worst_pct | zt_kohm | loop_gain_db |
 |---|---|---|---|---|---|---|---|
-| typical | 1.08 V | 27 C | -6.28 | 4.67 | -6.28 | 8.21 | 7.91 |
-| typical | 1.32 V | 27 C | -5.33 | 3.90 | -5.33 | 8.73 | 9.87 |
-| slow_cold | 1.08 V | -40 C | -6.09 | 4.51 | -6.09 | 8.98 | 8.24 |
-| slow_cold | 1.08 V | 27 C | -6.41 | 4.78 | -6.41 | 8.87 | 7.62 |
-| slow_cold | 1.32 V | -40 C | -4.49 | 3.23 | -4.49 | 9.90 | 11.7 |
-| slow_cold | 1.32 V | 27 C | -4.90 | 3.55 | -4.90 | 9.76 | 10.8 |
-| slow_hot | 1.08 V | 85 C | -7.09 | 5.36 | -7.09 | 8.55 | 6.31 |
-| slow_hot | 1.32 V | 85 C | -5.73 | 4.22 | -5.73 | 9.37 | 8.95 |
-| fast_cold | 1.08 V | -40 C | -5.89 | 4.35 | -5.89 | 7.56 | 8.71 |
-| fast_cold | 1.08 V | 27 C | -6.21 | 4.61 | -6.21 | 7.48 | 8.08 |
-| fast_cold | 1.32 V | -40 C | -5.21 | 3.80 | -5.21 | 7.89 | 10.2 |
-| fast_cold | 1.32 V | 27 C | -5.57 | 4.10 | -5.57 | 7.79 | 9.37 |
-| fast_hot | 1.08 V | 85 C | -6.92 | 5.22 | -6.92 | 7.20 | 6.67 |
-| fast_hot | 1.32 V | 85 C | -6.36 | 4.74 | -6.36 | 7.49 | 7.77 |
+| typical | 1.08 V | 27 C | -6.56 | 4.91 | -6.56 | 8.06 | 7.36 |
+| typical | 1.32 V | 27 C | -6.17 | 4.58 | -6.17 | 8.27 | 8.12 |
+| slow_cold | 1.08 V | -40 C | -6.38 | 4.75 | -6.38 | 8.81 | 7.67 |
+| slow_cold | 1.08 V | 27 C | -6.79 | 5.10 | -6.79 | 8.65 | 6.89 |
+| slow_cold | 1.32 V | -40 C | -5.83 | 4.29 | -5.83 | 9.14 | 8.78 |
+| slow_cold | 1.32 V | 27 C | -6.31 | 4.69 | -6.31 | 8.93 | 7.81 |
+| slow_hot | 1.08 V | 85 C | -7.32 | 5.55 | -7.32 | 8.42 | 5.88 |
+| slow_hot | 1.32 V | 85 C | -6.89 | 5.19 | -6.89 | 8.68 | 6.69 |
+| fast_cold | 1.08 V | -40 C | -5.62 | 4.13 | -5.62 | 7.70 | 9.28 |
+| fast_cold | 1.08 V | 27 C | -6.02 | 4.46 | -6.02 | 7.57 | 8.43 |
+| fast_cold | 1.32 V | -40 C | -5.22 | 3.81 | -5.22 | 7.89 | 10.1 |
+| fast_cold | 1.32 V | 27 C | -5.69 | 4.19 | -5.69 | 7.74 | 9.11 |
+| fast_hot | 1.08 V | 85 C | -6.65 | 4.99 | -6.65 | 7.34 | 7.19 |
+| fast_hot | 1.32 V | 85 C | -6.34 | 4.73 | -6.34 | 7.50 | 7.78 |
 <!-- END GENERATED source -->
 
 ### Stretch rows
@@ -169,12 +205,12 @@ From `signoff sim -j 2 signoff/adavir.toml source --out build/source_run` at com
 The stretch rows are printed and gate nothing. Both specification stretch rows are unmet in this revision. The narrow-range stretch rows are in the section above.
 
 <!-- BEGIN GENERATED stretch by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 model modeswitch overdrive noref --out build/datasheet_run`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 30970ab with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
-| Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Margin |
-|---|---|---|---|---|---|---|---|---|
-| loop_gain_wide_stretch (dB) | wide | 21.0 |  |  |  |  | at least 24 | **-3.02 (missed)** |
-| hd3_wide_stretch (dBc) | wide | -51.6 | -47.1 | -47.5 | -54.4 | -45.8 | at most -50 | **-4.24 (missed)** |
+| Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
+|---|---|---|---|---|---|---|---|---|---|
+| loop_gain_wide_stretch (dB) | wide | 20.3 |  |  |  |  | at least 24 | typical, 1.2 V, 27 C | **-3.70 (missed)** |
+| hd3_wide_stretch (dBc) | wide | -51.0 | -48.5 | -47.9 | -52.6 | -50.6 | at most -50 | slow_hot, 1.08 V, 85 C | **-2.13 (missed)** |
 <!-- END GENERATED stretch -->
 
 ### Power
@@ -182,12 +218,12 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 Power is the mean supply power over a transient at typical, without the reference current.
 
 <!-- BEGIN GENERATED power by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 model modeswitch overdrive noref --out build/datasheet_run`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 30970ab with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Range | Power (mW) | Limit (mW) | Margin (mW) |
 |---|---|---|---|
-| wide | 9.72 | at most 11 | 1.28 |
-| narrow | 9.45 | at most 11 | 1.55 |
+| wide | 10.0 | at most 11 | 1.00 |
+| narrow | 9.72 | at most 11 | 1.28 |
 <!-- END GENERATED power -->
 
 ### Output common mode and headroom
@@ -195,21 +231,29 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 The output common mode follows the VGS of the replica in the bias cell, so every tail keeps the same VDS over the corners. It sits at 0.66 V at typical, as the specification asks, and moves with the process and temperature at the other corners. The device probes behind these rows need the schematic's device names, so they run on the schematic of `ota_core`, whose operating point the C-only extraction shares.
 
 <!-- BEGIN GENERATED headroom by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/headroom.toml op --out build/datasheet_headroom`, `ota_core` and `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit 30970ab with uncommitted changes, `ota_core` and `bias` and `fbbank` from the schematic.
 
 | Output common mode (mV) | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| wide | 662 | 737 | 691 | 633 | 578 |
-| narrow | 670 | 743 | 700 | 639 | 587 |
+| wide, 1.08 V | 700 | 729 | 696 | 705 | 670 |
+| wide, 1.32 V | 833 | 856 | 829 | 836 | 805 |
+| narrow, 1.08 V | 708 | 734 | 705 | 711 | 681 |
+| narrow, 1.32 V | 841 | 862 | 839 | 842 | 816 |
 
-| Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Margin |
-|---|---|---|---|---|---|---|---|---|
-| tail_headroom (mV) | wide | 104 | 135 | 78.2 | 126 | 58.0 | at least 50 | 7.97 |
-| tail_headroom (mV) | narrow | 119 | 149 | 94.7 | 140 | 76.1 | at least 50 | 26.1 |
-| load_headroom (mV) | wide | 236 | 67.9 | 63.7 | 411 | 419 | at least 0 | 63.7 |
-| load_headroom (mV) | narrow | 228 | 61.6 | 53.9 | 405 | 409 | at least 0 | 53.9 |
-| input_pair_headroom (mV) | wide | 108 | 216 | 103 | 120 | 5.55 | at least 0 | 5.55 |
-| xc_pair_headroom (mV) | wide | 102 | 203 | 97.6 | 113 | 4.76 | at least 0 | 4.76 |
+| Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
+|---|---|---|---|---|---|---|---|---|---|
+| tail_headroom (mV) | wide | 109 (1.08 V) | 92.0 (1.08 V) | 51.7 (1.08 V) | 166 (1.08 V) | 122 (1.08 V) | at least 50 | slow_hot, 1.08 V, 85 C | 1.70 |
+| tail_headroom (mV) | narrow | 116 (1.08 V) | 94.6 (1.08 V) | 60.7 (1.08 V) | 170 (1.08 V) | 137 (1.08 V) | at least 50 | slow_hot, 1.08 V, 85 C | 10.7 |
+| load_headroom (mV) | wide | 75.2 (1.08 V) | 73.4 (1.08 V) | 55.9 (1.08 V) | 97.3 (1.08 V) | 84.3 (1.08 V) | at least 0 | slow_hot, 1.08 V, 85 C | 55.9 |
+| load_headroom (mV) | narrow | 67.0 (1.08 V) | 67.9 (1.08 V) | 46.6 (1.08 V) | 90.8 (1.08 V) | 73.8 (1.08 V) | at least 0 | slow_hot, 1.08 V, 85 C | 46.6 |
+| input_pair_swing_headroom (mV) | wide | 130 (1.08 V) | 237 (1.08 V) | 123 (1.08 V) | 145 (1.08 V) | 32.0 (1.08 V) | at least 20 | fast_hot, 1.08 V, 85 C | 12.0 |
+| input_pair_swing_headroom_27c (mV) | wide, 27 C |  | 178 (1.08 V) |  | 85.8 (1.08 V) |  | at least 20 | fast_cold, 1.08 V, 27 C | 65.8 |
+| xc_pair_swing_headroom (mV) | wide | 124 (1.08 V) | 233 (1.08 V) | 117 (1.08 V) | 135 (1.08 V) | 21.7 (1.08 V) | at least 20 | fast_hot, 1.08 V, 85 C | 1.65 |
+| xc_pair_swing_headroom_27c (mV) | wide, 27 C |  | 173 (1.08 V) |  | 76.0 (1.08 V) |  | at least 20 | fast_cold, 1.08 V, 27 C | 56.0 |
+| conductance_budget | wide | 0.773 (1.32 V) | 0.766 (1.32 V) | 0.786 (1.32 V) | 0.765 (1.32 V) | 0.772 (1.32 V) | at most 0.8 | slow_hot, 1.32 V, 85 C | 0.0138 |
+| conductance_budget | narrow | 0.757 (1.32 V) | 0.742 (1.32 V) | 0.766 (1.32 V) | 0.753 (1.32 V) | 0.766 (1.32 V) | at most 0.8 | slow_hot, 1.32 V, 85 C | 0.0335 |
+| conductance_budget_27c | wide, 27 C |  | 0.783 (1.32 V) |  | 0.775 (1.32 V) |  | at most 0.8 | slow_cold, 1.32 V, 27 C | 0.0173 |
+| conductance_budget_27c | narrow, 27 C |  | 0.761 (1.32 V) |  | 0.767 (1.32 V) |  | at most 0.8 | fast_cold, 1.32 V, 27 C | 0.0328 |
 <!-- END GENERATED headroom -->
 
 ### Conductance budget
@@ -217,7 +261,41 @@ From `signoff sim -j 8 signoff/headroom.toml op --out build/datasheet_headroom`,
 Bench `budget` of `signoff/headroom.toml` takes the gm and gds of every device at one output from the operating point, with the tap ratio of the sense string, and rebuilds the cancellation ratio from them. The table gives every figure it prints at every point, so each term of r can be followed over supply, temperature and process. Conductances are in mS (`_ms`) or µS (`_us`), the feedback resistance in kOhm, and `r_rebuilt` is the tap ratio times the cross-coupled gm over the summed output conductance. Its row `conductance_budget` is in the table above.
 
 <!-- BEGIN GENERATED budget by scripts/datasheet.py -->
-Not filled yet. Bench `budget` is not in this revision's runs.
+From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit 30970ab with uncommitted changes, `ota_core` and `bias` and `fbbank` from the schematic.
+
+| Corner, wide range | Supply | Temperature | gm_input_ms | gds_input_us | gds_fixed_load_us | gds_cmfb_load_us | gm_cross_ms | gds_cross_us | gds_input_tail_us | gds_cross_tail_us | feedback_kohm | g_feedback_us | g_sense_us | g_load_us | g_out_us | tap_ratio | r_rebuilt |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 1.08 V | 27 C | 54.7 | 2321 | 193 | 303 | 12.9 | 561 | 2017 | 445 | 1.13 | 722 | 80.5 | 50.0 | 4230 | 0.248 | 0.755 |
+| typical | 1.32 V | 27 C | 56.3 | 2425 | 140 | 245 | 13.2 | 584 | 1757 | 385 | 1.13 | 726 | 80.5 | 50.0 | 4251 | 0.248 | 0.773 |
+| slow_cold | 1.08 V | -40 C | 65.3 | 2222 | 246 | 346 | 15.3 | 537 | 2394 | 528 | 1.25 | 669 | 77.9 | 50.0 | 4146 | 0.201 | 0.741 |
+| slow_cold | 1.08 V | 27 C | 53.4 | 2178 | 199 | 306 | 12.6 | 524 | 2111 | 472 | 1.25 | 665 | 72.4 | 50.0 | 3995 | 0.242 | 0.762 |
+| slow_cold | 1.32 V | -40 C | 67.5 | 2327 | 174 | 278 | 15.8 | 560 | 2103 | 462 | 1.23 | 676 | 77.9 | 50.0 | 4142 | 0.201 | 0.766 |
+| slow_cold | 1.32 V | 27 C | 55.0 | 2279 | 142 | 246 | 12.9 | 546 | 1803 | 397 | 1.24 | 671 | 72.4 | 50.0 | 4006 | 0.243 | 0.783 |
+| slow_hot | 1.08 V | 85 C | 45.4 | 2134 | 170 | 277 | 10.7 | 511 | 1985 | 457 | 1.26 | 661 | 68.0 | 50.0 | 3871 | 0.278 | 0.769 |
+| slow_hot | 1.32 V | 85 C | 46.7 | 2231 | 121 | 221 | 11.0 | 532 | 1596 | 352 | 1.25 | 666 | 68.0 | 50.0 | 3889 | 0.278 | 0.786 |
+| fast_cold | 1.08 V | -40 C | 69.0 | 2535 | 235 | 341 | 16.2 | 618 | 2274 | 497 | 1.01 | 792 | 97.1 | 50.0 | 4668 | 0.215 | 0.745 |
+| fast_cold | 1.08 V | 27 C | 56.3 | 2455 | 187 | 300 | 13.3 | 596 | 1957 | 429 | 1.02 | 788 | 90.6 | 50.0 | 4466 | 0.256 | 0.759 |
+| fast_cold | 1.32 V | -40 C | 71.2 | 2648 | 172 | 280 | 16.7 | 644 | 2019 | 441 | 1.01 | 795 | 97.1 | 50.0 | 4687 | 0.215 | 0.765 |
+| fast_cold | 1.32 V | 27 C | 57.9 | 2563 | 138 | 245 | 13.6 | 621 | 1720 | 376 | 1.02 | 790 | 90.6 | 50.0 | 4497 | 0.256 | 0.775 |
+| fast_hot | 1.08 V | 85 C | 47.8 | 2392 | 158 | 270 | 11.3 | 579 | 1744 | 384 | 1.03 | 782 | 85.3 | 50.0 | 4317 | 0.289 | 0.758 |
+| fast_hot | 1.32 V | 85 C | 49.1 | 2494 | 117 | 220 | 11.6 | 602 | 1510 | 331 | 1.02 | 784 | 85.3 | 50.0 | 4352 | 0.290 | 0.772 |
+
+| Corner, narrow range | Supply | Temperature | gm_input_ms | gds_input_us | gds_fixed_load_us | gds_cmfb_load_us | gm_cross_ms | gds_cross_us | gds_input_tail_us | gds_cross_tail_us | feedback_kohm | g_feedback_us | g_sense_us | g_load_us | g_out_us | tap_ratio | r_rebuilt |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 1.08 V | 27 C | 55.6 | 2573 | 199 | 288 | 11.5 | 508 | 1844 | 435 | 5.86 | 164 | 80.5 | 50.0 | 3862 | 0.248 | 0.740 |
+| typical | 1.32 V | 27 C | 57.1 | 2684 | 143 | 232 | 11.9 | 530 | 1631 | 379 | 5.86 | 164 | 80.5 | 50.0 | 3884 | 0.248 | 0.757 |
+| slow_cold | 1.08 V | -40 C | 66.5 | 2500 | 251 | 330 | 13.7 | 482 | 2184 | 519 | 6.38 | 151 | 77.9 | 50.0 | 3842 | 0.201 | 0.717 |
+| slow_cold | 1.08 V | 27 C | 54.4 | 2439 | 205 | 293 | 11.2 | 474 | 1884 | 456 | 6.44 | 149 | 72.4 | 50.0 | 3683 | 0.242 | 0.740 |
+| slow_cold | 1.32 V | -40 C | 68.5 | 2611 | 176 | 264 | 14.1 | 504 | 1943 | 456 | 6.38 | 151 | 77.9 | 50.0 | 3834 | 0.201 | 0.742 |
+| slow_cold | 1.32 V | 27 C | 55.9 | 2545 | 145 | 233 | 11.6 | 495 | 1658 | 390 | 6.44 | 149 | 72.4 | 50.0 | 3690 | 0.243 | 0.761 |
+| slow_hot | 1.08 V | 85 C | 46.2 | 2383 | 177 | 266 | 9.59 | 466 | 1680 | 425 | 6.51 | 148 | 68.0 | 50.0 | 3558 | 0.278 | 0.749 |
+| slow_hot | 1.32 V | 85 C | 47.4 | 2485 | 124 | 210 | 9.85 | 486 | 1459 | 344 | 6.51 | 148 | 68.0 | 50.0 | 3571 | 0.278 | 0.766 |
+| fast_cold | 1.08 V | -40 C | 69.9 | 2795 | 241 | 323 | 14.5 | 555 | 2120 | 490 | 5.23 | 182 | 97.1 | 50.0 | 4244 | 0.215 | 0.734 |
+| fast_cold | 1.08 V | 27 C | 57.1 | 2694 | 193 | 284 | 11.9 | 539 | 1813 | 420 | 5.28 | 181 | 90.6 | 50.0 | 4032 | 0.256 | 0.752 |
+| fast_cold | 1.32 V | -40 C | 72.1 | 2918 | 175 | 265 | 14.9 | 580 | 1895 | 435 | 5.23 | 182 | 97.1 | 50.0 | 4267 | 0.215 | 0.753 |
+| fast_cold | 1.32 V | 27 C | 58.6 | 2809 | 141 | 231 | 12.2 | 562 | 1610 | 370 | 5.28 | 181 | 90.6 | 50.0 | 4065 | 0.256 | 0.767 |
+| fast_hot | 1.08 V | 85 C | 48.5 | 2627 | 164 | 257 | 10.1 | 527 | 1599 | 373 | 5.33 | 179 | 85.3 | 50.0 | 3889 | 0.289 | 0.753 |
+| fast_hot | 1.32 V | 85 C | 49.7 | 2731 | 120 | 207 | 10.4 | 549 | 1409 | 324 | 5.33 | 179 | 85.3 | 50.0 | 3922 | 0.290 | 0.766 |
 <!-- END GENERATED budget -->
 
 ### Skew corners
@@ -227,28 +305,28 @@ The skew process corners sf and fs are run outside CI by `make skew`, at both su
 In this run both skew corners put r above the 0.8 guard at 1.32 V with the wcs models, in both ranges, as the slow corner does at 1.32 V. The wide loop gain meets 18 dB at every point, with the least margin at 85 C and 1.08 V with the bcs models.
 
 <!-- BEGIN GENERATED skew by scripts/datasheet.py -->
-From `signoff sim -j 2 sweeps/skew.toml xc loop --out build/skew` at commit 2fc4e17, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 sweeps/skew.toml xc loop --out build/skew` at commit 30970ab with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Corner | Supply | Temperature | cancellation_skew (wide) | cancellation_skew (narrow) | loop_gain_wide_skew (wide, dB) | Missed |
 |---|---|---|---|---|---|---|
-| sf_wcs | 1.08 V | -40 C | 0.774 | 0.758 | 20.7 | none |
-| sf_wcs | 1.08 V | 85 C | 0.787 | 0.775 | 18.6 | none |
-| sf_wcs | 1.32 V | -40 C | 0.833 | 0.821 | 23.9 | cancellation_skew (wide); cancellation_skew (narrow) |
-| sf_wcs | 1.32 V | 85 C | 0.830 | 0.822 | 20.9 | cancellation_skew (wide); cancellation_skew (narrow) |
-| sf_bcs | 1.08 V | -40 C | 0.726 | 0.733 | 20.4 | none |
-| sf_bcs | 1.08 V | 85 C | 0.737 | 0.750 | 18.2 | none |
-| sf_bcs | 1.32 V | -40 C | 0.765 | 0.776 | 22.1 | none |
-| sf_bcs | 1.32 V | 85 C | 0.765 | 0.782 | 19.4 | none |
-| fs_wcs | 1.08 V | -40 C | 0.780 | 0.759 | 20.9 | none |
-| fs_wcs | 1.08 V | 85 C | 0.791 | 0.776 | 18.8 | none |
-| fs_wcs | 1.32 V | -40 C | 0.827 | 0.810 | 23.5 | cancellation_skew (wide); cancellation_skew (narrow) |
-| fs_wcs | 1.32 V | 85 C | 0.826 | 0.814 | 20.7 | cancellation_skew (wide); cancellation_skew (narrow) |
-| fs_bcs | 1.08 V | -40 C | 0.728 | 0.729 | 20.3 | none |
-| fs_bcs | 1.08 V | 85 C | 0.738 | 0.746 | 18.1 | none |
-| fs_bcs | 1.32 V | -40 C | 0.758 | 0.765 | 21.8 | none |
-| fs_bcs | 1.32 V | 85 C | 0.760 | 0.772 | 19.2 | none |
+| sf_wcs | 1.08 V | -40 C | 0.743 | 0.718 | 20.1 | none |
+| sf_wcs | 1.08 V | 85 C | 0.771 | 0.750 | 18.4 | none |
+| sf_wcs | 1.32 V | -40 C | 0.768 | 0.742 | 21.3 | none |
+| sf_wcs | 1.32 V | 85 C | 0.788 | 0.766 | 19.2 | none |
+| sf_bcs | 1.08 V | -40 C | 0.761 | 0.758 | 21.7 | none |
+| sf_bcs | 1.08 V | 85 C | 0.769 | 0.771 | 19.3 | none |
+| sf_bcs | 1.32 V | -40 C | 0.786 | 0.783 | 22.9 | none |
+| sf_bcs | 1.32 V | 85 C | 0.786 | 0.788 | 20.1 | none |
+| fs_wcs | 1.08 V | -40 C | 0.741 | 0.711 | 20.0 | none |
+| fs_wcs | 1.08 V | 85 C | 0.769 | 0.744 | 18.3 | none |
+| fs_wcs | 1.32 V | -40 C | 0.761 | 0.730 | 21.0 | none |
+| fs_wcs | 1.32 V | 85 C | 0.783 | 0.757 | 19.0 | none |
+| fs_bcs | 1.08 V | -40 C | 0.760 | 0.751 | 21.6 | none |
+| fs_bcs | 1.08 V | 85 C | 0.769 | 0.765 | 19.2 | none |
+| fs_bcs | 1.32 V | -40 C | 0.781 | 0.772 | 22.6 | none |
+| fs_bcs | 1.32 V | 85 C | 0.782 | 0.779 | 19.9 | none |
 
-4 of 16 points miss a row (cancellation_skew at most 0.8, loop_gain_wide_skew at least 18).
+0 of 16 points miss a row (cancellation_skew at most 0.8, loop_gain_wide_skew at least 18).
 <!-- END GENERATED skew -->
 
 ### Linearity against output amplitude
@@ -256,16 +334,16 @@ From `signoff sim -j 2 sweeps/skew.toml xc loop --out build/skew` at commit 2fc4
 Bench `hd3` takes an optional parameter `output_peak` (V peak differential, 0.25 V by default, which is the row's 0.5 Vppd) and sets its drive from an AC run for that output at each corner. The sweep below is run at typical and at the corner with the worst `hd3_wide` in the run above. Rows at other amplitudes are judged against the 0.5 Vppd limits by `signoff sim`, so its misses at 0.6 and 0.7 Vppd are expected, because the specification's row holds at 0.5 Vppd only.
 
 <!-- BEGIN GENERATED hd3 by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml hd3 --corner typical,fast_hot --samples 0 --at wide=1 --at output_peak=0.1,0.15,0.2,0.25,0.3,0.35 --out build/datasheet_hd3`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic. The worst `hd3_wide` corner of the run above is fast_hot.
+From `signoff sim -j 8 sweeps/hd3_amplitude.toml hd3 --corner typical,slow_hot --samples 0 --at wide=1 --at output_peak=0.1,0.15,0.2,0.25,0.3,0.35 --out build/datasheet_hd3` at commit 30970ab with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic. The worst `hd3_wide` corner of the run above is slow_hot.
 
-| Output set (Vppd) | typical (dBc) | fast_hot (dBc) |
+| Output set (Vppd) | typical (dBc) | slow_hot (dBc) |
 |---|---|---|
-| 0.2 | -67.4 | -66.5 |
-| 0.3 | -60.4 | -58.5 |
-| 0.4 | -55.4 | -51.9 |
-| 0.5 | -51.6 | -45.8 |
-| 0.6 | -48.5 | -39.9 |
-| 0.7 | -45.7 | -34.7 |
+| 0.2 | -66.9 | -64.3 |
+| 0.3 | -59.8 | -57.2 |
+| 0.4 | -54.9 | -52.0 |
+| 0.5 | -51.0 | -47.9 |
+| 0.6 | -47.9 | -44.3 |
+| 0.7 | -45.2 | -41.2 |
 <!-- END GENERATED hd3 -->
 
 ### Area
@@ -277,7 +355,7 @@ From the LVS check of `signoff run signoff/ota_core.toml` (`build/signoff/ota_co
 
 | Block | Area (µm²) |
 |---|---|
-| ota_core | 95149 |
+| ota_core | 138883 |
 <!-- END GENERATED area -->
 
 ## Curves
@@ -317,13 +395,13 @@ Bench `model` (`python3 -m adavir.modelbench`) fits the parameters at each corne
 In the table below, "transistors" is the extracted `ota_core` with the bias and bank schematics, and "Verilog-A model" is the model with the parameters fitted at the same corner.
 
 <!-- BEGIN GENERATED model by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 model modeswitch overdrive noref --out build/datasheet_run`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 30970ab with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
-| Figure | Netlist | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Margin |
-|---|---|---|---|---|---|---|---|---|
-| wide bandwidth (MHz) | transistors | 40.1 | 41.1 | 32.2 | 50.3 | 39.6 |  |  |
-| model_bandwidth (%) | model against transistors | 0.767 | 1.03 | 0.932 | 0.823 | 0.914 | at most 8 | 6.97 |
-| model_bandwidth_window (MHz) | Verilog-A model | 39.8 | 40.7 | 31.9 | 49.9 | 39.3 | 30 to 55 | 1.91 |
+| Figure | Netlist | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
+|---|---|---|---|---|---|---|---|---|---|
+| wide bandwidth (MHz) | transistors | 40.6 | 43.2 | 33.3 | 49.5 | 38.4 |  |  |  |
+| model_bandwidth (%) | model against transistors | 0.868 | 1.60 | 1.18 | 0.796 | 0.834 | at most 8 | slow_cold, 1.08 V, -40 C | 6.40 |
+| model_bandwidth_window (MHz) | Verilog-A model | 40.3 | 42.5 | 33.0 | 49.1 | 38.1 | 30 to 55 | slow_hot, 1.08 V, 85 C | 2.95 |
 <!-- END GENERATED model -->
 
 The planted fault `tests/faults/bank_polarity.patch` swaps the polarity of the bank's range switches, so a high `wide` pin selects the narrow network. The model fitted from that bank lands at 2.34 to 4.66 MHz over the five corners in the wide range, so `model_bandwidth_window` fails. That figure is from the fault check of `signoff run signoff/adavir.toml` in the `.ci/run` of this revision, on the patched schematic of the bank and the extracted core.
@@ -354,37 +432,37 @@ Three testbenches show that a range change, an overdriven input or a missing ref
 Settling is counted to a 10 mV band that must hold for at least 0.5 us before the record ends, so an output that never settles prints no figure and its row fails. The limits of the settling rows are 1 us, and the supply current with the reference open is held to 1 % of the normal current. The second table gives figures that the testbenches print and no row judges.
 
 <!-- BEGIN GENERATED modes by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop hd3 model modeswitch overdrive noref --out build/datasheet_run`, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 30970ab with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
-| Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Margin |
-|---|---|---|---|---|---|---|---|---|
-| range_switch_offset (mV) | wide to narrow | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | 50.0 |
-| range_switch_offset (mV) | narrow to wide | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | 50.0 |
-| range_switch_gain (%) | wide to narrow | -0.0848 | 4.92 | -1.78 | -5.56 | -11.8 | within ±25 | 13.2 |
-| range_switch_gain (%) | narrow to wide | 2.31 | 12.2 | 11.0 | -8.09 | -9.54 | within ±25 | 12.8 |
-| range_switch_common_mode (us) | wide to narrow | 0.00693 | 0.00656 | 0.00895 | 0.00518 | 0.00722 | at most 1 | 0.991 |
-| range_switch_common_mode (us) | narrow to wide | 0.220 | 0.202 | 0.255 | 0.184 | 0.235 | at most 1 | 0.745 |
-| overdrive_recovery (us) | wide | 0.0508 | 0.147 | 0.124 | 0.0417 | 0.0519 | at most 1 | 0.853 |
-| overdrive_recovery (us) | narrow | 0.115 | 0.149 | 0.151 | 0.0955 | 0.0989 | at most 1 | 0.849 |
-| overdrive_latch (mV) | wide | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | 50.0 |
-| overdrive_latch (mV) | narrow | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | 50.0 |
-| noref_supply (%) | wide | 0.0100 | below 0.001 | 0.0252 | 0.00672 | 0.191 | at most 1 | 0.809 |
-| noref_supply (%) | narrow | 0.0102 | below 0.001 | 0.0259 | 0.00652 | 0.196 | at most 1 | 0.804 |
-| noref_outputs (mV) | wide | 0.409 | 0.391 | 0.398 | 0.419 | 0.353 | at most 10 | 9.58 |
-| noref_outputs (mV) | narrow | 0.459 | 0.455 | 0.458 | 0.456 | 0.389 | at most 10 | 9.54 |
-| noref_restart (us) | wide | 0.486 | 0.428 | 0.584 | 0.371 | 0.519 | at most 1 | 0.416 |
-| noref_restart (us) | narrow | 0.557 | 0.515 | 0.660 | 0.444 | 0.583 | at most 1 | 0.340 |
+| Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
+|---|---|---|---|---|---|---|---|---|---|
+| range_switch_offset (mV) | wide to narrow | below 0.001 | 0.00131 | 0.00200 | below 0.001 | below 0.001 | at most 50 | slow_hot, 1.08 V, 85 C | 50.0 |
+| range_switch_offset (mV) | narrow to wide | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | typical, 1.2 V, 27 C | 50.0 |
+| range_switch_gain (%) | wide to narrow | -3.64 | 3.83 | -2.76 | -5.83 | -11.7 | within ±25 | fast_hot, 1.32 V, 85 C | 13.3 |
+| range_switch_gain (%) | narrow to wide | 1.45 | 12.4 | 11.1 | -7.57 | -8.80 | within ±25 | slow_cold, 1.08 V, -40 C | 12.6 |
+| range_switch_common_mode (us) | wide to narrow | 0.00851 | 0.00797 | 0.0114 | 0.00605 | 0.00877 | at most 1 | slow_hot, 1.08 V, 85 C | 0.989 |
+| range_switch_common_mode (us) | narrow to wide | 0.0344 | 0.0381 | 0.0448 | 0.0259 | 0.0336 | at most 1 | slow_hot, 1.08 V, 85 C | 0.955 |
+| overdrive_recovery (us) | wide | 0.0298 | 0.112 | 0.0275 | 0.0361 | 0.0472 | at most 1 | slow_cold, 1.08 V, -40 C | 0.888 |
+| overdrive_recovery (us) | narrow | 0.115 | 0.134 | 0.140 | 0.0974 | 0.103 | at most 1 | slow_hot, 1.08 V, 85 C | 0.860 |
+| overdrive_latch (mV) | wide | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | fast_hot, 1.32 V, 85 C | 50.0 |
+| overdrive_latch (mV) | narrow | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | slow_hot, 1.08 V, 85 C | 50.0 |
+| noref_supply (%) | wide | 0.0137 | below 0.001 | 0.0307 | 0.00914 | 0.279 | at most 1 | fast_hot, 1.32 V, 85 C | 0.721 |
+| noref_supply (%) | narrow | 0.0140 | below 0.001 | 0.0315 | 0.00884 | 0.287 | at most 1 | fast_hot, 1.32 V, 85 C | 0.713 |
+| noref_outputs (mV) | wide | 0.356 | 0.341 | 0.347 | 0.365 | 0.313 | at most 10 | fast_cold, 1.32 V, -40 C | 9.63 |
+| noref_outputs (mV) | narrow | 0.406 | 0.405 | 0.406 | 0.402 | 0.349 | at most 10 | slow_hot, 1.08 V, 85 C | 9.59 |
+| noref_restart (us) | wide | 0.413 | 0.341 | 0.480 | 0.337 | 0.478 | at most 1 | slow_hot, 1.08 V, 85 C | 0.520 |
+| noref_restart (us) | narrow | 0.372 | 0.368 | 0.451 | 0.301 | 0.447 | at most 1 | slow_hot, 1.08 V, 85 C | 0.549 |
 
 | Record | Bench | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| tone gain after the edge against before (dB) | modeswitch | wide to narrow | 11.8 | 11.5 | 11.0 | 12.3 | 11.8 |
-| tone gain after the edge against before (dB) | modeswitch | narrow to wide | -11.8 | -11.5 | -11.0 | -12.3 | -11.8 |
-| largest common-mode excursion after the edge (mV) | modeswitch | wide to narrow | 14.7 | 13.2 | 15.8 | 15.2 | 15.6 |
-| largest common-mode excursion after the edge (mV) | modeswitch | narrow to wide | 40.9 | 34.4 | 37.7 | 42.0 | 39.8 |
-| peak differential swing during the pulse (mV) | overdrive | wide | 714 | 786 | 687 | 702 | 575 |
-| peak differential swing during the pulse (mV) | overdrive | narrow | 571 | 626 | 537 | 576 | 426 |
-| output common mode while open (mV) | noref | wide | 6.62 | 0.230 | 13.1 | 5.44 | 37.3 |
-| output common mode while open (mV) | noref | narrow | 6.54 | 0.224 | 13.1 | 4.94 | 37.2 |
+| tone gain after the edge against before (dB) | modeswitch | wide to narrow | 11.6 | 11.4 | 10.9 | 12.2 | 11.8 |
+| tone gain after the edge against before (dB) | modeswitch | narrow to wide | -11.6 | -11.4 | -10.9 | -12.2 | -11.8 |
+| largest common-mode excursion after the edge (mV) | modeswitch | wide to narrow | 17.6 | 12.8 | 17.6 | 15.6 | 20.3 |
+| largest common-mode excursion after the edge (mV) | modeswitch | narrow to wide | 48.7 | 43.4 | 45.3 | 50.1 | 46.7 |
+| peak differential swing during the pulse (mV) | overdrive | wide | 722 | 810 | 707 | 735 | 627 |
+| peak differential swing during the pulse (mV) | overdrive | narrow | 572 | 635 | 538 | 601 | 463 |
+| output common mode while open (mV) | noref | wide | 8.92 | 0.271 | 15.9 | 6.59 | 64.7 |
+| output common mode while open (mV) | noref | narrow | 8.81 | 0.264 | 15.9 | 5.97 | 64.5 |
 <!-- END GENERATED modes -->
 
 The offset and latch rows stay far below their 50 mV bound because the circuit is symmetric and these runs take the nominal sample. The output common mode while open rises with temperature and process speed, from leakage alone.
