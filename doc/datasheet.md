@@ -305,7 +305,7 @@ The skew process corners sf and fs are run outside CI by `make skew`, at both su
 In this run both skew corners put r above the 0.8 guard at 1.32 V with the wcs models, in both ranges, as the slow corner does at 1.32 V. The wide loop gain meets 18 dB at every point, with the least margin at 85 C and 1.08 V with the bcs models.
 
 <!-- BEGIN GENERATED skew by scripts/datasheet.py -->
-From `signoff sim -j 8 sweeps/skew.toml xc loop --out build/skew` at commit 30970ab with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 sweeps/skew.toml xc loop --out build/skew` at commit 83c7620, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Corner | Supply | Temperature | cancellation_skew (wide) | cancellation_skew (narrow) | loop_gain_wide_skew (wide, dB) | Missed |
 |---|---|---|---|---|---|---|
