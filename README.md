@@ -19,8 +19,8 @@ Adavir is a fully differential baseband transimpedance amplifier for one I or Q 
           │          │         NMOS error pair, cmo diode     │
           │          └───┬────────────────────────────────┬──┘
           └── 250 Ω ── inn ─── (mirror image) ─────────────┴──── outn ── 1 pF, 20 kΩ
-                 bias: iref 50 µA → nb (tails, sinks), pb (fixed loads), vcm = replica VGS + 0.35 V
-                 wide range only: 47 µA sink on each summing node
+                 bias: iref 50 µA → nb (tails, sinks), pb (fixed loads), vcm from a replica fed from vdd
+                 wide range only: 61 µA sink on each summing node
 ```
 
 | Level | Kind | Contents |
@@ -35,7 +35,7 @@ Adavir is a fully differential baseband transimpedance amplifier for one I or Q 
 | Pin | Direction | Function |
 |---|---|---|
 | `inp`, `inn` | input, current | summing nodes toward the mixer |
-| `outp`, `outn` | output | differential output, common mode 0.66 V at typical |
+| `outp`, `outn` | output | differential output, common mode 0.77 V at typical (0.70 to 0.83 V from 1.08 to 1.32 V) |
 | `wide` | input, CMOS | 1 selects the wide channel |
 | `iref` | input, current | 50 µA reference into the bias cell |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
@@ -44,21 +44,21 @@ The product top is the SPICE subcircuit `adavir_tia` with the port order `vdd vs
 
 ## Results at typical
 
-`ota_core` is drawn in Magic and every figure below comes from its C-only extraction, with the bias cell and the two banks still on their schematics, at tt, 1.2 V and 27 C, nominal sample. `make` prints these rows (`signoff sim` on each configuration at the typical corner). The figures are the typical column of the datasheet's run (`make datasheet`), which was made before the operating-range rows were added. The power excludes the 50 µA reference current, which the testbench feeds from its own supply.
+`ota_core` is drawn in Magic and every figure below comes from its C-only extraction, with the bias cell and the two banks still on their schematics, at tt, 1.2 V and 27 C, nominal sample. `make` prints these rows (`signoff sim` on each configuration at the typical corner). The figures are the typical column of the datasheet's run (`make datasheet` at commit 30970ab), and the cancellation ratio is the typical figure of `signoff run signoff/ota_core.toml` at the same commit. The power excludes the 50 µA reference current, which the testbench feeds from its own supply.
 
 | Row | Bench | Wide | Narrow | Limit |
 |---|---|---|---|---|
-| bw_wide, bw_narrow | ac | 40.1 MHz | 4.83 MHz | 30 to 55 MHz, 3.7 to 6.8 MHz |
-| loop_gain_wide | loop | 21.0 dB | | at least 18 dB |
-| hd3_wide | hd3 | -51.6 dBc | | -42 dBc or better |
-| noise_narrow (85 C) | noise | | 7.0 pA/√Hz | at most 14 pA/√Hz |
-| function_typical | tran | +2.3 % | +6.0 % | within ±15 % |
-| power | power | 9.72 mW | 9.45 mW | at most 11 mW |
-| phase_margin_differential | stability | 96 deg | 118 deg | at least 45 deg |
-| phase_margin_common_mode | stability | 80 deg | 69 deg | at least 45 deg |
-| startup_common_mode | startup | 3.4 mV | 11.5 mV | at most 30 mV |
+| bw_wide, bw_narrow | ac | 40.6 MHz | 5.00 MHz | 30 to 55 MHz, 3.7 to 6.8 MHz |
+| loop_gain_wide | loop | 20.3 dB | | at least 18 dB |
+| hd3_wide | hd3 | -51.0 dBc | | -42 dBc or better |
+| noise_narrow (85 C) | noise | | 6.9 pA/√Hz | at most 14 pA/√Hz |
+| function_typical | tran | +1.4 % | +1.9 % | within ±15 % |
+| power | power | 10.00 mW | 9.72 mW | at most 11 mW |
+| phase_margin_differential | stability | 93 deg | 121 deg | at least 45 deg |
+| phase_margin_common_mode | stability | 81 deg | 69 deg | at least 45 deg |
+| startup_common_mode | startup | 6.9 mV | 15.4 mV | at most 30 mV |
 | startup_differential | startup | below 0.001 mV | below 0.001 mV | at most 50 mV |
-| cancellation_corners (project) | xc | 0.795 | 0.793 | at most 0.8 |
+| cancellation_ratio (project, `ota_core`) | xc | 0.774 | 0.760 | at most 0.8 |
 
 The [datasheet](doc/datasheet.md) gives the operating conditions, every row at every corner and over the operating range with its worst point, the headroom and conductance budget, the skew corners, the behavioural model, the mode changes, the curves and the open items.
 

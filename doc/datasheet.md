@@ -2,7 +2,7 @@
 
 Adavir is a fully differential baseband transimpedance amplifier for one I or Q path of a current-mode passive-mixer receiver. It is built in IHP SG13G2 with sg13_lv devices and runs from 1.08 to 1.32 V over -40 to 85 C. The mixer's output current enters the two summing nodes, and the amplifier turns it into a differential output voltage through its own feedback network. The `wide` pin selects a wide channel (2 kOhm differential, 40 MHz) or a narrow one (8 kOhm, 5 MHz).
 
-A one-stage OTA with an NMOS input pair and PMOS loads holds the summing nodes at a virtual ground. A cross-coupled NMOS pair at the OTA outputs cancels about three quarters of the loaded output conductance, which sets the loop gain that a one-stage amplifier can reach against its own feedback resistors. Its gates are driven from taps at a quarter of the swing on the common-mode sense string, to keep its third harmonic low. The tap ratio tracks temperature (rsil inner segments, rppd outer ones), so the cancellation ratio stays between 0.75 and 0.8 over the corners. A continuous-time CMFB loop with a resistive sense string and a differential error pair drives part of the PMOS loads. A bias cell mirrors the reference current to every tail and sets the output common mode from a replica.
+A one-stage OTA with an NMOS input pair and PMOS loads holds the summing nodes at a virtual ground. A cross-coupled NMOS pair at the OTA outputs cancels about three quarters of the loaded output conductance, which sets the loop gain that a one-stage amplifier can reach against its own feedback resistors. Its gates are driven from taps at a quarter of the swing on the common-mode sense string, to keep its third harmonic low. Each leg of the sense string mixes rsil, rppd and rhigh, so the tap ratio tracks temperature but not process, and the cancellation ratio stays between 0.73 and 0.80 at every supply, temperature and corner. A continuous-time CMFB loop with a resistive sense string and a differential error pair drives part of the PMOS loads. A bias cell mirrors the reference current to every tail and sets the output common mode from a replica fed by a resistor from vdd, so about half of a supply step reaches the output common mode and the loads keep most of their VSD.
 
 ## Symbol and pins
 
@@ -44,8 +44,8 @@ The product top is the SPICE subcircuit `adavir_tia` (`spice/adavir_tia.spice`) 
           │          │         NMOS error pair, cmo diode     │
           │          └───┬────────────────────────────────┬──┘
           └── 250 Ω ── inn ─── (mirror image) ─────────────┴──── outn ── 1 pF, 20 kΩ
-                 bias: iref 50 µA → nb (tails, sinks), pb (fixed loads), vcm = replica VGS + drop
-                 wide range only: 47 µA sink on each summing node
+                 bias: iref 50 µA → nb (tails, sinks), pb (fixed loads), vcm from a replica fed from vdd
+                 wide range only: 61 µA sink on each summing node
 ```
 
 | Block | Cell | Contents |
@@ -122,7 +122,9 @@ Before the layout, the same command on the schematic with estimated wire loads (
 
 ### Operating range
 
-These project rows hold the specification's limits, and the project's design-centre targets, at both supplies at every corner and at 27 C beside the slow and fast process. Each row names its worst point. The cancellation ratio also has a 60-sample row at its worst nominal point (ss, wcs, 1.32 V, 27 C).
+These project rows hold the specification's limits, and the project's design-centre targets, at both supplies at every corner and at 27 C beside the slow and fast process. Each row names its worst point. The cancellation ratio also has a 60-sample row at its worst nominal point (slow_hot's models at 1.32 V), where the worst of 60 samples is 0.797.
+
+The summing nodes hold about 38 pF each (20 pF of the mixer model and the input pair's gate), which sets the feedback factor above 5 MHz and the wide bandwidth at slow_hot. This revision did not resize the input pair, so that budget is unchanged but for the drains of the larger summing-node sinks (18.7 um against 14.4 um of width). The loop gain was won back from the OTA's own gain instead (larger sinks and tap level shift, fixed loads at L = 2 um), and the cancellation ratio was held by the vdd-referenced common mode and by the tap legs' mix of resistor kinds. `doc/failures.md` records each attempt.
 
 <!-- BEGIN GENERATED range by scripts/datasheet.py -->
 From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 30970ab with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
@@ -170,7 +172,7 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 
 The mixer's resistance is not held to 250 Ohm, and the narrow channel's loop gain is too low to hide a change in it. Bench `source` runs the transimpedance at 1 MHz with the mixer model at 250, 200 and 300 Ohm a side in one deck (the model's resistance is a parameter of the `mixer` subcircuit, 250 Ohm by default), and the narrow loop gain by Tian's method at the OTA gates with the mixer at 250 Ohm. It prints the change of |Zt| at 200 and at 300 Ohm against 250 Ohm, the larger of the two with its sign, |Zt| at 250 Ohm and the loop gain.
 
-Holding the change within ±5 % needs about 11 dB of narrow loop gain, which this revision does not reach. Both rows are therefore stretch rows, printed and gating nothing, at both supplies at every corner and at 27 C beside the slow and fast process.
+Holding the change within ±5 % needs about 11 dB of narrow loop gain, which this revision does not reach. Both rows are therefore stretch rows, printed and gating nothing, at both supplies at every corner and at 27 C beside the slow and fast process. The revision that holds the wide range over the supply took the narrow loop gain at slow_hot and 1.08 V from 6.3 to 5.9 dB. Ra was not re-sized, because the narrow transimpedance moved toward its nominal value (+1.9 % of 8 kOhm at typical, from +6.0 %, bench `tran`).
 
 <!-- BEGIN GENERATED source by scripts/datasheet.py -->
 From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 30970ab with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
@@ -228,7 +230,7 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 
 ### Output common mode and headroom
 
-The output common mode follows the VGS of the replica in the bias cell, so every tail keeps the same VDS over the corners. It sits at 0.66 V at typical, as the specification asks, and moves with the process and temperature at the other corners. The device probes behind these rows need the schematic's device names, so they run on the schematic of `ota_core`, whose operating point the C-only extraction shares.
+The output common mode follows the VGS of a replica of the input device, fed by an 8 kOhm resistor from vdd through a switch that opens without a reference. Over process and temperature it follows the NMOS threshold, squeezed toward its centre, so every tail keeps its VDS. About half of a supply step reaches it, so the PMOS loads keep most of their VSD and their conductance, and with it the cancellation ratio, moves less with the supply. At typical it sits at 0.70 V at 1.08 V and 0.83 V at 1.32 V (0.767 V at 1.2 V, wide, from `signoff sim signoff/headroom.toml op --corner typical --at vdd=1.2 --samples 0`), above the 0.66 V that the specification names. The tails' headroom at slow_hot and 1.08 V sets its floor, and the supply tracking lifts it at the higher supplies, so this stands in `signoff/pending` as a figure not met. The device probes behind these rows need the schematic's device names, so they run on the schematic of `ota_core`, whose operating point the C-only extraction shares.
 
 <!-- BEGIN GENERATED headroom by scripts/datasheet.py -->
 From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit 30970ab with uncommitted changes, `ota_core` and `bias` and `fbbank` from the schematic.
@@ -302,7 +304,7 @@ From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datashe
 
 The skew process corners sf and fs are run outside CI by `make skew`, at both supplies and both temperature ends, each with the kit's wcs and with its bcs resistor and capacitor models (corners `sf_wcs`, `sf_bcs`, `fs_wcs`, `fs_bcs` of `sweeps/skew.toml`). The wcs models give the highest cancellation ratio and the bcs models the lowest loop gain, and the typical models fall between them. The table is written by `make skew` alone, and `make datasheet` leaves it as it is.
 
-In this run both skew corners put r above the 0.8 guard at 1.32 V with the wcs models, in both ranges, as the slow corner does at 1.32 V. The wide loop gain meets 18 dB at every point, with the least margin at 85 C and 1.08 V with the bcs models.
+In this run every skew point keeps r at most 0.788 and a wide loop gain of at least 18.3 dB (fs with the wcs models, 1.08 V, 85 C).
 
 <!-- BEGIN GENERATED skew by scripts/datasheet.py -->
 From `signoff sim -j 8 sweeps/skew.toml xc loop --out build/skew` at commit 83c7620, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
@@ -348,7 +350,7 @@ From `signoff sim -j 8 sweeps/hd3_amplitude.toml hd3 --corner typical,slow_hot -
 
 ### Area
 
-The area of the drawn `ota_core` is the figure `ota_core.area_um2` that the LVS check of `signoff run signoff/ota_core.toml` writes under "figures" in `build/signoff/ota_core/report.json`. `make test` runs that check, and `make datasheet` takes the figure from the report when one is present. The runs of this datasheet do not include it, so the area is not tied to the runs above. The table below was filled from a copy of the report that the last CI run left.
+The area of the drawn `ota_core` is the figure `ota_core.area_um2` that the LVS check of `signoff run signoff/ota_core.toml` writes under "figures" in `build/signoff/ota_core/report.json`. `make test` runs that check, and `make datasheet` takes the figure from the report when one is present. The runs of this datasheet do not include it, so the area is not tied to the runs above. The table below was filled from the report of `signoff run -j 3 signoff/ota_core.toml` at commit b70c6dd, whose layout the datasheet runs use. The longer fixed loads (L = 2 um) take the area from 95149 to 138883 µm².
 
 <!-- BEGIN GENERATED area by scripts/datasheet.py -->
 From the LVS check of `signoff run signoff/ota_core.toml` (`build/signoff/ota_core/report.json`), drawn layout.
@@ -408,18 +410,18 @@ The planted fault `tests/faults/bank_polarity.patch` swaps the polarity of the b
 
 ### Two-tone and range-switching records
 
-`make records` runs these at one corner (typical unless `CORNER` says otherwise) and writes `doc/records.md`, which gives every figure with its run. The model's distortion is fitted at each corner to the third harmonic of the whole output side of `ota_core` (gates held, taps driving the pair, outputs swept differentially), so its HD3 at 5 MHz and 0.5 Vppd lands within 1.4 dB of the transistors' at every corner. The figures below are from `make records` at typical.
+`make records` runs these at one corner (typical unless `CORNER` says otherwise) and writes `doc/records.md`, which gives every figure with its run. The model's distortion is fitted at each corner to the third harmonic of the whole output side of `ota_core` (gates held, taps driving the pair, outputs swept differentially), so its HD3 at 5 MHz and 0.5 Vppd lands within 1.3 dB of the transistors' at every corner. The figures below are from `make records` at typical, at commit 30970ab plus the datasheet edits.
 
 | Record | Verilog-A model | Extracted transistors |
 |---|---|---|
-| HD3, 5 MHz, 0.5 Vppd, wide (dBc) | -50.7 | -51.6 |
-| IM3, 4.9 and 5.1 MHz, 0.5 Vppd in total, wide (dBc, lower / upper product) | -54.1 / -54.1 | -54.1 / -54.2 |
-| OIP3, wide (dBV rms differential) | +5.9 | +5.9 |
-| Gain step at a range change under a 2 MHz tone (dB, wide to narrow / narrow to wide) | +11.83 / -11.83 | +11.84 / -11.84 |
-| Output CM excursion at the edge (mV) | 22.3 / 16.0 | 14.7 / 40.9 |
-| Output CM back within 10 mV (us) | 0.010 / 0.001 | 0.007 / 0.220 |
+| HD3, 5 MHz, 0.5 Vppd, wide (dBc) | -50.1 | -51.0 |
+| IM3, 4.9 and 5.1 MHz, 0.5 Vppd in total, wide (dBc, lower / upper product) | -53.5 / -53.5 | -53.6 / -53.6 |
+| OIP3, wide (dBV rms differential) | +5.6 | +5.7 |
+| Gain step at a range change under a 2 MHz tone (dB, wide to narrow / narrow to wide) | +11.58 / -11.58 | +11.59 / -11.60 |
+| Output CM excursion at the edge (mV) | 26.0 / 17.3 | 17.6 / 48.7 |
+| Output CM back within 10 mV (us) | 0.015 / 0.001 | 0.009 / 0.034 |
 
-The model's output common mode at a range edge does not follow the transistors'. It has no switch charge and no delay in the summing-node sinks, so it steps straight to its new level, while the transistors' common mode dips by about 18 mV after the narrow-to-wide edge and takes 0.22 us to settle. Use the transistors, or bench `modeswitch`, for common-mode transients at a range change.
+The model's output common mode at a range edge does not follow the transistors'. It has no switch charge and no delay in the summing-node sinks, so it steps straight to its new level, while the transistors' common mode moves 48.7 mV at the narrow-to-wide edge and takes 0.034 us to come back within 10 mV. Use the transistors, or bench `modeswitch`, for common-mode transients at a range change.
 
 ## Mode changes
 
@@ -469,7 +471,7 @@ The offset and latch rows stay far below their 50 mV bound because the circuit i
 
 ## Layout
 
-`layout/ota_core.tcl` draws `ota_core` with the kit's Magic device generators from one table of device sizes. The input pair, the cross-coupled pair, the error pair and the CMFB diodes are common-centroid arrays with a dummy unit at each end of every row, the outputs, gates and taps run in mirrored channels on both sides, and every port is labelled on metal3. `make layout` writes the GDS into `build/layout/` and adds the EXTBlock layer that Magic leaves off the rppd resistors. Its area is in "Area" above.
+`layout/ota_core.tcl` draws `ota_core` with the kit's Magic device generators from one table of device sizes. The input pair, the cross-coupled pair, the error pair and the CMFB diodes are common-centroid arrays with a dummy unit at each end of every row, the outputs, gates and taps run in mirrored channels on both sides, and every port is labelled on metal3. `make layout` writes the GDS into `build/layout/` and adds the EXTBlock layer that Magic leaves off the rppd and rhigh resistors, and the nSD layer that Magic leaves off rhigh (without it the extraction reads rhigh back as rppd, and the kit's DRC wants nSD on the same box as pSD). Its area is in "Area" above.
 
 Magic writes each finger as a device of its own, so `make extract` reads a flattened copy of the GDS and `layout/merge_fingers.py` joins the fingers of each device into one instance with `m`, with the junction areas kept. The kit scales the mismatch of an instance by m·W·L, so a merged device keeps the spread of the schematic's single instance, and every row, the mismatch rows included, is judged on the extraction. At typical this netlist gives the same bandwidth, cancellation ratio and HD3 as Magic's per-finger one to the last printed digit (`signoff sim signoff/adavir.toml ac xc hd3 --corner typical --samples 0` on both netlists), and it runs a transient many times faster.
 

@@ -209,7 +209,7 @@ The model's figures are `hd3_model_dbc` and `bw_error_pct` of `signoff sim signo
 
 ## Model's common mode at a range change
 
-`make records` at typical runs bench `modeswitch` on the transistors and the same deck on the model. The gain steps agree within 0.01 dB, but the common mode does not. At the narrow-to-wide edge the transistors' output common mode jumps 32 mV at the edge, swings 16 mV below its final value about 80 ns later and settles within 10 mV after 0.22 us (excursion 40.9 mV). The model moves straight to its new level (excursion 16.0 mV, settled after 1 ns). At the wide-to-narrow edge the excursions are 14.7 mV and 22.3 mV.
+`make records` at typical runs bench `modeswitch` on the transistors and the same deck on the model. The gain steps agree within 0.01 dB, but the common mode does not. At the narrow-to-wide edge the transistors' output common mode jumps 32 mV at the edge, swings 16 mV below its final value about 80 ns later and settles within 10 mV after 0.22 us (excursion 40.9 mV). The model moves straight to its new level (excursion 16.0 mV, settled after 1 ns). At the wide-to-narrow edge the excursions are 14.7 mV and 22.3 mV. After the revision that holds the supply range, the same records give 48.7 mV and 0.034 us for the transistors against 17.3 mV and 0.001 us for the model at the narrow-to-wide edge, and 17.6 mV against 26.0 mV at the wide-to-narrow edge (`doc/records.md`). The waveform shape described above was read on the signed-off design and was not read again.
 
 - Cause: the model switches its parameters through a 30 mV tanh of the range pin, with no charge from the range switches and no delay in the summing-node sinks of the bias cell. The kick and the undershoot come from those, and the model's common-mode loop sees only the step of its settled level.
 - Not fixed. The model is fitted to small-signal and distortion figures in each range, and no row judges it at a range change. Its common-mode figures at the edge must not stand in for the transistors'.
@@ -227,7 +227,11 @@ The targets were r at most 0.78 and a wide loop gain of at least 18.5 dB at ever
 - Attempt 2, kept in part: flatten the loads against the supply. The fixed loads at L = 2 um (same W/L) cut the supply term from 6.8 % to 5.9 %. The CMFB loads at L = 1 um as well took the common-mode phase margin down to 56 degrees in the wide range, so they stay at 0.5 um. A resistive divider from vdd into the replica's source carried only a fifth of a supply step to vcm and made vcm more process dependent, so it was dropped. The replica's current source was then replaced by an 8 kOhm rppd from vdd, so about half of a supply step reaches vcm. This halved the supply term (r 0.804 to 0.824 at ss, 27 C) and squeezed vcm to 0.65 to 0.72 V over process at 1.08 V, which gave the loads a new process term of r (5 %). The tap legs were then re-proportioned (inner 2/3 rsil, 1/3 rppd; outer 3/5 rppd, 2/5 rhigh) so that k falls 5 % from fast to slow and cancels it: r 0.770 to 0.804.
 - Attempt 3, kept: win back loop gain and headroom. The summing-node sinks went from 47 to 61 uA and the tap level shift from 33 to 66 mV, which raised the OTA's own gain and gave both pairs their headroom at fast_hot. The cross-coupled tail was re-centred. The tails then kept only 36 mV over VDSAT at slow_hot, 1.08 V, so vcm was raised about 30 mV (R2 from 7.2 to 9.0 kOhm), which lowered r and the loop gain again.
 
-Best figures on the schematic at commit b410168: r from 0.752 to 0.791 (worst at slow_cold, 1.32 V), wide loop gain at least 18.2 dB (slow_hot, 1.08 V), HD3 at most -47.2 dBc (slow_hot, 1.08 V), every pair and tail headroom row met. The r target (0.78) and the loop-gain target (18.5 dB) are missed and stay in `signoff/pending`. An intermediate point of attempt 3 reached 18.52 dB with r at most 0.795, but its tails had 24 mV over VDSAT at slow_hot, against the 50 mV of `tail_headroom`. Further loop gain needs a lower input-device gds (longer L), which the summing-node capacitance budget does not allow at slow_hot's bandwidth.
+Figures on the schematic after attempt 3 (commit b410168): r from 0.752 to 0.791 (worst at slow_cold, 1.32 V), wide loop gain at least 18.2 dB (slow_hot, 1.08 V), HD3 at most -47.2 dBc (slow_hot, 1.08 V), every pair and tail headroom row met. An intermediate point of attempt 3 reached 18.52 dB with r at most 0.795, but its tails had 24 mV over VDSAT at slow_hot, against the 50 mV of `tail_headroom`.
+
+- Attempt 4, kept: the loop gain is lowest at 85 C and 1.08 V, while r peaked at -40 C and 1.32 V. The tap legs were given a steeper temperature slope (inner 3/4 rsil, outer 3/7 rhigh, still flat over process), so r now peaks at 85 C, and the wide-range tail branch was trimmed to 76 um.
+
+Best figures, on the extracted core (`make datasheet` at commit 30970ab): r from 0.728 to 0.794 (worst at slow_hot, 1.32 V, wide), 0.797 as the worst of 60 samples there, a wide loop gain of at least 18.57 dB (slow_hot, 1.08 V), HD3 at most -47.9 dBc (slow_hot), bw_wide 33.3 to 49.5 MHz, both phase margins at least 62 degrees, and every headroom row met on the schematic. The loop-gain target (18.5 dB) is met. The r target (0.78) is missed and stays in `signoff/pending`: what is left of the supply term (r rises 2 to 3 % from 1.08 to 1.32 V at the slow process) would have to come off the loop gain at slow_hot, 1.08 V, which has 0.07 dB over its target. Further loop gain needs a lower input-device gds (longer L), which did not pay (below).
 
 ## Reference open with a resistor from vdd
 
@@ -236,3 +240,13 @@ With the replica fed from vdd by a resistor, current kept flowing through it and
 - Fix: a PMOS switch gated by pb in series with the resistor opens it when pb rises to vdd, and the pb diode runs at 100 uA. Bench `noref` then gives at most 0.30 % and a restart of at most 0.46 us (schematic, every corner, both supplies).
 
 A further trial of attempt 3 lengthened the input pair to L = 1 um at the same W/L (and the replica with it). r rose about 2 % at every point and the wide loop gain 0.9 dB, but the loop gain that is left once r is re-centred at 0.78 rose only 0.2 dB at slow_hot, 1.08 V, because the output conductance fell less than the pair's gds suggested. It would have added about 7 pF of gate capacitance to each summing node, so it was not kept.
+
+## Output common mode above 0.66 V
+
+The larger summing-node sinks and tap level shift took VDS from the tails, which then kept 24 mV over VDSAT at slow_hot, 1.08 V (bench `op`, schematic), against the 50 mV of `tail_headroom`. R2 in the bias cell went from 7.2 to 9.0 kOhm, which raised vcm about 30 mV there and gave the tails 52 mV. With the vdd-referenced half of vcm the outputs now sit at 0.77 V at typical and 1.2 V, against the 0.66 V that the specification's description of the OTA names. Not fixed: the tails' headroom at the slow corners sets the floor, so the figure stands in `signoff/pending`.
+
+## Tap-ratio fit of the model
+
+With the tap legs' new mix, kdc and khf of the sense string lie within 2 % of each other at typical, slow_hot and fast_cold, and bench `model` stopped there with a negative tap corner time constant. The fit ran over the whole 100 kHz to 1 GHz sweep, and above 100 MHz the drawn tap network has further poles and zeros that outweighed the small step between kdc and khf.
+
+- Fix: the tap ratio is fitted below 100 MHz, the top of the band in which the model's capacitances are fitted. The model then tracks the extracted wide bandwidth within 1.6 % at every corner (`make datasheet` at commit 30970ab).
