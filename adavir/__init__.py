@@ -1,4 +1,7 @@
+import math
 import os
+import sys
+from pathlib import Path
 
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 
@@ -24,3 +27,27 @@ def range_setting(text):
     if value not in (0.0, 1.0):
         raise MeasurementError(f"SIGNOFF_WIDE is '{text}', expected 1 or 0")
     return int(value)
+
+
+def print_figures(figures):
+    """Print each figure as signoff reads it; a figure that is not finite fails them all."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run_measurement(program, measure, arguments=()):
+    """Measure the run folder that signoff names and print the figures; the exit status."""
+    try:
+        if arguments:
+            raise MeasurementError(f"usage: python3 -m {program}")
+        folder = Path(environment("SIGNOFF_DIR"))
+        if not folder.is_dir():
+            raise MeasurementError(f"SIGNOFF_DIR {folder} is not a folder")
+        print_figures(measure(folder))
+    except MeasurementError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,9 +1,6 @@
-import math
 import sys
-from pathlib import Path
 
-from adavir import MeasurementError
-from adavir.post import environment
+from adavir import MeasurementError, run_measurement
 from adavir.reader import read
 
 CONDUCTANCES = ("gm_input", "gds_input", "gds_fixed_load", "gds_cmfb_load", "gm_cross", "gds_cross",
@@ -84,25 +81,8 @@ def budget(folder):
     }
 
 
-def main(arguments):
-    if arguments:
-        raise MeasurementError("usage: python3 -m adavir.budget")
-    folder = Path(environment("SIGNOFF_DIR"))
-    figures = budget(folder)
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasurementError(f"{name} is not finite")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
 def run(arguments):
-    try:
-        main(arguments)
-    except MeasurementError as error:
-        print(f"adavir.budget: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_measurement("adavir.budget", budget, arguments)
 
 
 if __name__ == "__main__":

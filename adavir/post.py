@@ -2,7 +2,7 @@ import math
 import sys
 from pathlib import Path
 
-from adavir import MeasurementError, environment, frequency, range_setting, tian, waveform
+from adavir import MeasurementError, environment, frequency, print_figures, range_setting, tian, waveform
 from adavir.reader import read
 
 # CONSTANTS
@@ -104,12 +104,7 @@ def main(arguments):
     folder = Path(environment("SIGNOFF_DIR"))
     if not folder.is_dir():
         raise MeasurementError(f"SIGNOFF_DIR {folder} is not a folder")
-    figures = BENCHES[arguments[0]](folder)
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasurementError(f"{name} is not finite")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(BENCHES[arguments[0]](folder))
 
 
 def run(arguments):

@@ -1,9 +1,8 @@
 import math
-import os
 import sys
 from pathlib import Path
 
-from adavir import MeasurementError, frequency, tian
+from adavir import MeasurementError, frequency, run_measurement, tian
 from adavir.reader import read
 
 SPOT_FREQUENCY = 1e6           # Hz
@@ -38,28 +37,9 @@ def source(folder):
     return figures
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", "").strip()
-    if not folder:
-        raise MeasurementError("SIGNOFF_DIR is not set")
-    if not Path(folder).is_dir():
-        raise MeasurementError(f"SIGNOFF_DIR {folder} is not a folder")
-    figures = source(folder)
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasurementError(f"{name} is not finite")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
-def run():
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"adavir.source: {error}", file=sys.stderr)
-        return 1
-    return 0
+def run(arguments=()):
+    return run_measurement("adavir.source", source, arguments)
 
 
 if __name__ == "__main__":
-    sys.exit(run())
+    sys.exit(run(sys.argv[1:]))

@@ -1,12 +1,9 @@
-import math
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from adavir import MeasurementError, waveform
-from adavir.post import (HD3_TONE, MINIMUM_POINTS_PER_PERIOD, PERIODS, SAMPLES_PER_PERIOD,
-                         environment)
+from adavir import MeasurementError, run_measurement, waveform
+from adavir.post import HD3_TONE, MINIMUM_POINTS_PER_PERIOD, PERIODS, SAMPLES_PER_PERIOD
 from adavir.reader import read
 
 DEVICES = {"input_a": "input", "input_b": "input", "cross_a": "xc", "cross_b": "xc"}
@@ -46,24 +43,8 @@ def swing(folder):
     return figures
 
 
-def main(arguments):
-    if arguments:
-        raise MeasurementError("usage: python3 -m adavir.swing")
-    figures = swing(Path(environment("SIGNOFF_DIR")))
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasurementError(f"{name} is not finite")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
 def run(arguments):
-    try:
-        main(arguments)
-    except MeasurementError as error:
-        print(f"adavir.swing: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_measurement("adavir.swing", swing, arguments)
 
 
 if __name__ == "__main__":
