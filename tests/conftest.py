@@ -23,20 +23,28 @@ def simulate(deck, folder, subfolders=()):
     return folder
 
 
-def post(bench, folder, **environment):
-    """Run the post script as signoff does and return (exit code, figures, stderr)."""
+def post(bench, folder, module="adavir.post", **environment):
+    """Run a post script as signoff does and return (exit code, figures, stderr).
+
+    bench is the post's argument, or None for a module that takes none."""
     env = {"PATH": "/usr/local/bin:/usr/bin:/bin", "OMP_NUM_THREADS": "1",
            "SIGNOFF_DIR": str(folder), "SIGNOFF_WIDE": "1", "SIGNOFF_VDD": "1.2",
            "SIGNOFF_TEMP": "27", "SIGNOFF_CORNER": "typical"}
     env.update(environment)
     env = {key: value for key, value in env.items() if value is not None}
-    result = subprocess.run([sys.executable, "-m", "adavir.post", bench], cwd=ROOT, env=env,
+    command = [sys.executable, "-m", module] + ([bench] if bench is not None else [])
+    result = subprocess.run(command, cwd=ROOT, env=env,
                             capture_output=True, text=True, timeout=120)
+    return result.returncode, printed_figures(result.stdout), result.stderr
+
+
+def printed_figures(text):
+    """The figures of a post's output, 'name = value' a line."""
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         name, _, value = line.partition(" = ")
         figures[name.strip()] = float(value)
-    return result.returncode, figures, result.stderr
+    return figures
 
 
 @pytest.fixture(scope="session")

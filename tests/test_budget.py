@@ -1,12 +1,10 @@
 import shutil
-import subprocess
-import sys
 
 import pytest
 
 from adavir import MeasurementError
 from adavir.budget import feedback_resistance, output_budget, rebuilt_ratio
-from conftest import CASES, ROOT
+from conftest import CASES, post
 from synthetic import write_wrdata
 
 VALUES = {"gm_input": 50e-3, "gds_input": 2000e-6, "gds_fixed_load": 200e-6, "gds_cmfb_load": 300e-6,
@@ -16,14 +14,7 @@ VALUES = {"gm_input": 50e-3, "gds_input": 2000e-6, "gds_fixed_load": 200e-6, "gd
 
 
 def budget_post(folder):
-    env = {"PATH": "/usr/local/bin:/usr/bin:/bin", "OMP_NUM_THREADS": "1", "SIGNOFF_DIR": str(folder)}
-    result = subprocess.run([sys.executable, "-m", "adavir.budget"], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name.strip()] = float(value)
-    return result.returncode, figures, result.stderr
+    return post(None, folder, module="adavir.budget")
 
 
 def make_budget(folder, values, tap=0.25 + 0.01j, rows=1):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from adavir import post as post_module
-from conftest import post
+from conftest import post, printed_figures
 from synthetic import write_tian, write_wrdata
 
 RANDOM = np.random.default_rng(11)
@@ -117,11 +117,7 @@ def run_inline(bench, folder, monkeypatch, capsys, wide="1"):
     monkeypatch.setenv("SIGNOFF_WIDE", wide)
     code = post_module.run([bench])
     output = capsys.readouterr()
-    figures = {}
-    for line in output.out.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return code, figures, output.err
+    return code, printed_figures(output.out), output.err
 
 
 @pytest.mark.parametrize("bench", MAKERS)

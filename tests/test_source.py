@@ -6,7 +6,7 @@ import pytest
 
 from adavir import MeasurementError
 from adavir import source as source_module
-from conftest import CASES, simulate
+from conftest import CASES, simulate, printed_figures
 from synthetic import write_tian, write_wrdata
 
 SWEEP = np.logspace(5, 7, 41)
@@ -27,11 +27,7 @@ def run_inline(folder, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     code = source_module.run()
     output = capsys.readouterr()
-    figures = {}
-    for line in output.out.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return code, figures, output.err
+    return code, printed_figures(output.out), output.err
 
 
 # KNOWN ANSWERS

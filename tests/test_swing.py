@@ -1,13 +1,11 @@
 import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from adavir import MeasurementError
 from adavir.swing import settled_minimum
-from conftest import CASES, ROOT
+from conftest import CASES, post
 from synthetic import write_wrdata
 
 RANDOM = np.random.default_rng(5)
@@ -27,14 +25,7 @@ def dip(time, centre, depth, width=5e-9):
 
 
 def swing_post(folder):
-    env = {"PATH": "/usr/local/bin:/usr/bin:/bin", "OMP_NUM_THREADS": "1", "SIGNOFF_DIR": str(folder)}
-    result = subprocess.run([sys.executable, "-m", "adavir.swing"], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name.strip()] = float(value)
-    return result.returncode, figures, result.stderr
+    return post(None, folder, module="adavir.swing")
 
 
 def make_swing(folder, minima):
