@@ -216,8 +216,9 @@ schematic.
        loads moved to L = 1 µm and the input devices to L = 0.85 µm.
      - ``loop_gain_wide`` (18.7 to 21.7 dB), ``loop_gain_mismatch`` (18.4 dB worst of 60 at
        slow_hot), ``cancellation_mismatch`` (0.762 worst of 60 at fast_cold) and the project
-       row ``cancellation_corners``, which prints r at every corner in both ranges (0.755 to
-       0.795), all from benches ``loop`` and ``xc``.
+       row that printed r at every corner in both ranges (0.755 to 0.795), all from benches
+       ``loop`` and ``xc`` at the time of the fix. That row is now ``cancellation_range``, at
+       both supplies.
    * - F2
      - high
      - HD3 at fast_hot, −37.9 dBc. Rf holds the summing nodes at the output common mode, so

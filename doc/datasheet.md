@@ -84,7 +84,7 @@ Every figure in the tables of this section comes from transistors. `ota_core` is
 Each row is judged at the corners listed in its own entry, so a blank cell is a corner where the row is not judged. The rows of the behavioural model, of bench `source` and of the mode-change testbenches come from the same run but are given in their own sections further down. A mismatch row gives the worst of its 60 samples. Where a row has more than one point at a corner (both supplies, or 27 C as well), the cell gives the worst of them and names it in parentheses. The worst point column names the corner, supply and temperature of the value nearest the limit, and the margin is its distance to the limit in the row's unit. A negative margin is a missed row, and "incomplete" marks a row with a corner or point that left no figure.
 
 <!-- BEGIN GENERATED corners by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 30970ab with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2373d3b, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -127,7 +127,7 @@ These project rows hold the specification's limits, and the project's design-cen
 The summing nodes hold about 38 pF each (20 pF of the mixer model and the input pair's gate), which sets the feedback factor above 5 MHz and the wide bandwidth at slow_hot. This revision did not resize the input pair, so that budget is unchanged but for the drains of the larger summing-node sinks (18.7 um against 14.4 um of width). The loop gain was won back from the OTA's own gain instead (larger sinks and tap level shift, fixed loads at L = 2 um), and the cancellation ratio was held by the vdd-referenced common mode and by the tap legs' mix of resistor kinds. `doc/failures.md` records each attempt.
 
 <!-- BEGIN GENERATED range by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 30970ab with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2373d3b, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -175,7 +175,7 @@ The mixer's resistance is not held to 250 Ohm, and the narrow channel's loop gai
 Holding the change within ±5 % needs about 11 dB of narrow loop gain, which this revision does not reach. Both rows are therefore stretch rows, printed and gating nothing, at both supplies at every corner and at 27 C beside the slow and fast process. The revision that holds the wide range over the supply took the narrow loop gain at slow_hot and 1.08 V from 6.3 to 5.9 dB. Ra was not re-sized, because the narrow transimpedance moved toward its nominal value (+1.9 % of 8 kOhm at typical, from +6.0 %, bench `tran`).
 
 <!-- BEGIN GENERATED source by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 30970ab with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2373d3b, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -207,7 +207,7 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 The stretch rows are printed and gate nothing. Both specification stretch rows are unmet in this revision. The narrow-range stretch rows are in the section above.
 
 <!-- BEGIN GENERATED stretch by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 30970ab with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2373d3b, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -220,7 +220,7 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 Power is the mean supply power over a transient at typical, without the reference current.
 
 <!-- BEGIN GENERATED power by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 30970ab with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2373d3b, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Range | Power (mW) | Limit (mW) | Margin (mW) |
 |---|---|---|---|
@@ -233,7 +233,7 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 The output common mode follows the VGS of a replica of the input device, fed by an 8 kOhm resistor from vdd through a switch that opens without a reference. Over process and temperature it follows the NMOS threshold, squeezed toward its centre, so every tail keeps its VDS. About half of a supply step reaches it, so the PMOS loads keep most of their VSD and their conductance, and with it the cancellation ratio, moves less with the supply. At typical it sits at 0.70 V at 1.08 V and 0.83 V at 1.32 V (0.767 V at 1.2 V, wide, from `signoff sim signoff/headroom.toml op --corner typical --at vdd=1.2 --samples 0`), above the 0.66 V that the specification names. The tails' headroom at slow_hot and 1.08 V sets its floor, and the supply tracking lifts it at the higher supplies, so this stands in `signoff/pending` as a figure not met. The device probes behind these rows need the schematic's device names, so they run on the schematic of `ota_core`, whose operating point the C-only extraction shares.
 
 <!-- BEGIN GENERATED headroom by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit 30970ab with uncommitted changes, `ota_core` and `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit 2373d3b, `ota_core` and `bias` and `fbbank` from the schematic.
 
 | Output common mode (mV) | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -263,7 +263,7 @@ From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datashe
 Bench `budget` of `signoff/headroom.toml` takes the gm and gds of every device at one output from the operating point, with the tap ratio of the sense string, and rebuilds the cancellation ratio from them. The table gives every figure it prints at every point, so each term of r can be followed over supply, temperature and process. Conductances are in mS (`_ms`) or µS (`_us`), the feedback resistance in kOhm, and `r_rebuilt` is the tap ratio times the cross-coupled gm over the summed output conductance. Its row `conductance_budget` is in the table above.
 
 <!-- BEGIN GENERATED budget by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit 30970ab with uncommitted changes, `ota_core` and `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit 2373d3b, `ota_core` and `bias` and `fbbank` from the schematic.
 
 | Corner, wide range | Supply | Temperature | gm_input_ms | gds_input_us | gds_fixed_load_us | gds_cmfb_load_us | gm_cross_ms | gds_cross_us | gds_input_tail_us | gds_cross_tail_us | feedback_kohm | g_feedback_us | g_sense_us | g_load_us | g_out_us | tap_ratio | r_rebuilt |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -336,7 +336,7 @@ From `signoff sim -j 8 sweeps/skew.toml xc loop --out build/skew` at commit 83c7
 Bench `hd3` takes an optional parameter `output_peak` (V peak differential, 0.25 V by default, which is the row's 0.5 Vppd) and sets its drive from an AC run for that output at each corner. The sweep below is run at typical and at the corner with the worst `hd3_wide` in the run above. Rows at other amplitudes are judged against the 0.5 Vppd limits by `signoff sim`, so its misses at 0.6 and 0.7 Vppd are expected, because the specification's row holds at 0.5 Vppd only.
 
 <!-- BEGIN GENERATED hd3 by scripts/datasheet.py -->
-From `signoff sim -j 8 sweeps/hd3_amplitude.toml hd3 --corner typical,slow_hot --samples 0 --at wide=1 --at output_peak=0.1,0.15,0.2,0.25,0.3,0.35 --out build/datasheet_hd3` at commit 30970ab with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic. The worst `hd3_wide` corner of the run above is slow_hot.
+From `signoff sim -j 8 sweeps/hd3_amplitude.toml hd3 --corner typical,slow_hot --samples 0 --at wide=1 --at output_peak=0.1,0.15,0.2,0.25,0.3,0.35 --out build/datasheet_hd3` at commit 2373d3b, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic. The worst `hd3_wide` corner of the run above is slow_hot.
 
 | Output set (Vppd) | typical (dBc) | slow_hot (dBc) |
 |---|---|---|
@@ -397,7 +397,7 @@ Bench `model` (`python3 -m adavir.modelbench`) fits the parameters at each corne
 In the table below, "transistors" is the extracted `ota_core` with the bias and bank schematics, and "Verilog-A model" is the model with the parameters fitted at the same corner.
 
 <!-- BEGIN GENERATED model by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 30970ab with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2373d3b, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Figure | Netlist | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -434,7 +434,7 @@ Three testbenches show that a range change, an overdriven input or a missing ref
 Settling is counted to a 10 mV band that must hold for at least 0.5 us before the record ends, so an output that never settles prints no figure and its row fails. The limits of the settling rows are 1 us, and the supply current with the reference open is held to 1 % of the normal current. The second table gives figures that the testbenches print and no row judges.
 
 <!-- BEGIN GENERATED modes by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 30970ab with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2373d3b, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -492,5 +492,10 @@ Items that are not met or not built stand in `signoff/pending`. The list below i
 <!-- BEGIN GENERATED pending by scripts/datasheet.py -->
 | Item | Reason |
 |---|---|
-| `stretch_rows` | loop_gain_wide_stretch 21.0 dB at typical against 24 dB; hd3_wide_stretch -45.8 dBc at fast_hot against -50 dBc (make datasheet run, extracted core) |
+| `adavir:spec:cancellation_target` | r is 0.794 at worst (slow_hot, 1.32 V, wide) against the 0.78 centre; the specification's 0.8 holds at every point and over 60 samples there (0.797). Three attempts in doc/failures.md ("Cancellation ratio and loop gain over the supply range"): the half of the supply term that the vdd-referenced vcm leaves cannot be centred lower without the loop gain at slow_hot, 1.08 V falling below 18.5 dB (make datasheet run, extracted core) |
+| `adavir:spec:cancellation_target_27c` | r is 0.792 at slow_cold's models, 27 C, 1.32 V, wide, against 0.78; same cause and attempts as cancellation_target |
+| `stretch_rows` | loop_gain_wide_stretch 20.3 dB at typical against 24 dB; hd3_wide_stretch -47.9 dBc at slow_hot against -50 dBc (make datasheet run, extracted core) |
+| `narrow_source_rows` | loop_gain_narrow 5.9 dB at slow_hot, 1.08 V against the 11 dB that would hold the narrow transimpedance within 5 % of its 250 Ohm value; source_sensitivity_narrow -7.3 % at the same point for a 200 Ohm mixer (make datasheet run, extracted core) |
+| `output_common_mode` | the outputs sit at 0.70 V (1.08 V), 0.77 V (1.2 V) and 0.83 V (1.32 V) at typical against the 0.66 V that the specification's description of the OTA names; the tails' headroom at slow_hot, 1.08 V sets the floor and the vdd-referenced half of vcm lifts it with the supply (make datasheet run, bench op on the schematic) |
+| `later_extensions` | the specification's third range and negative Miller capacitance at the OTA output are not built |
 <!-- END GENERATED pending -->

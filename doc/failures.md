@@ -231,7 +231,7 @@ Figures on the schematic after attempt 3 (commit b410168): r from 0.752 to 0.791
 
 - Attempt 4, kept: the loop gain is lowest at 85 C and 1.08 V, while r peaked at -40 C and 1.32 V. The tap legs were given a steeper temperature slope (inner 3/4 rsil, outer 3/7 rhigh, still flat over process), so r now peaks at 85 C, and the wide-range tail branch was trimmed to 76 um.
 
-Best figures, on the extracted core (`make datasheet` at commit 30970ab): r from 0.728 to 0.794 (worst at slow_hot, 1.32 V, wide), 0.797 as the worst of 60 samples there, a wide loop gain of at least 18.57 dB (slow_hot, 1.08 V), HD3 at most -47.9 dBc (slow_hot), bw_wide 33.3 to 49.5 MHz, both phase margins at least 62 degrees, and every headroom row met on the schematic. The loop-gain target (18.5 dB) is met. The r target (0.78) is missed and stays in `signoff/pending`: what is left of the supply term (r rises 2 to 3 % from 1.08 to 1.32 V at the slow process) would have to come off the loop gain at slow_hot, 1.08 V, which has 0.07 dB over its target. Further loop gain needs a lower input-device gds (longer L), which did not pay (below).
+Best figures, on the extracted core (`make datasheet` at commit 2373d3b): r from 0.728 to 0.794 (worst at slow_hot, 1.32 V, wide), 0.797 as the worst of 60 samples there, a wide loop gain of at least 18.57 dB (slow_hot, 1.08 V), HD3 at most -47.9 dBc (slow_hot), bw_wide 33.3 to 49.5 MHz, both phase margins at least 62 degrees, and every headroom row met on the schematic. The loop-gain target (18.5 dB) is met. The r target (0.78) is missed and stays in `signoff/pending`: what is left of the supply term (r rises 2 to 3 % from 1.08 to 1.32 V at the slow process) would have to come off the loop gain at slow_hot, 1.08 V, which has 0.07 dB over its target. Further loop gain needs a lower input-device gds (longer L), which did not pay (below).
 
 ## Reference open with a resistor from vdd
 
@@ -249,4 +249,4 @@ The larger summing-node sinks and tap level shift took VDS from the tails, which
 
 With the tap legs' new mix, kdc and khf of the sense string lie within 2 % of each other at typical, slow_hot and fast_cold, and bench `model` stopped there with a negative tap corner time constant. The fit ran over the whole 100 kHz to 1 GHz sweep, and above 100 MHz the drawn tap network has further poles and zeros that outweighed the small step between kdc and khf.
 
-- Fix: the tap ratio is fitted below 100 MHz, the top of the band in which the model's capacitances are fitted. The model then tracks the extracted wide bandwidth within 1.6 % at every corner (`make datasheet` at commit 30970ab).
+- Fix: the tap ratio is fitted below 100 MHz, the top of the band in which the model's capacitances are fitted. The model then tracks the extracted wide bandwidth within 1.6 % at every corner (`make datasheet` at commit 2373d3b).
