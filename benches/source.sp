@@ -1,15 +1,11 @@
 * Adavir source: transimpedance against the mixer's resistance, and loop gain at 250 Ohm
-.include ../build/xschem/ota_core.spice
-.include ../spice/tia_core.spice
+.include include/tia_core.sp
 .include include/fixture.sp
 .include include/tian.sp
 
 .param mixer_ohm=250 signal=1
 
-vdd vdd 0 {vdd}
-vsupply supply 0 {vdd}
-vwide drive 0 {wide*vdd}
-rwide drive wide 1k
+.include include/supply.sp
 
 * The probe at the OTA gates stays in every run, transparent while its injections are zero.
 xdut vdd 0 iref wide inp inn gp gn outp outn tapn tapp tapp tapn cmo cmo tia_core

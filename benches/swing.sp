@@ -1,22 +1,15 @@
 * Adavir swing: pair headroom over the settled periods of the hd3 tone
-.include ../build/xschem/ota_core.spice
-.include ../spice/tia_core.spice
-.include ../spice/adavir_tia.spice
+.include include/adavir_tia.sp
 .include include/fixture.sp
 
 .param amplitude=1u
 .param output_peak=0.25
 .csparam output_peak={output_peak}
 
-vdd vdd 0 {vdd}
-vsupply supply 0 {vdd}
-vwide drive 0 {wide*vdd}
-rwide drive wide 1k
+.include include/supply.sp
 
 xdut vdd 0 iref wide inp inn outp outn adavir_tia
-xmixer inp inn mixer
-xloads outp outn loads
-xref supply iref reference
+.include include/fixture_instances.sp
 
 isig inn inp dc 0 ac 1 sin(0 {amplitude} 5meg)
 
