@@ -41,7 +41,30 @@ def run(config, jobs):
         if not line.startswith("row "):
             print(line)
     print()
-    return result.returncode
+    missed, failed = outcome(result.returncode, result.stdout)
+    if missed:
+        print(f"note: missed at typical in {config}: {', '.join(missed)}; "
+              "make test judges them against signoff/pending\n")
+    return failed
+
+
+def outcome(returncode, stdout):
+    """Rows missed at typical, and whether the run itself failed.
+
+    A missed row is reported and left to signoff run, which holds it against signoff/pending.
+    A non-zero exit that no missed row explains, or a row that was not measured, is a failure.
+    """
+    missed, unmeasured = [], []
+    for line in stdout.splitlines():
+        if not line.startswith("row "):
+            continue
+        name, _, verdict = line[len("row "):].partition(", ")
+        if verdict.startswith("missed"):
+            missed.append(name)
+        elif not verdict.startswith("met"):
+            unmeasured.append(name)
+    failed = bool(unmeasured) or (returncode != 0 and not missed)
+    return missed, failed
 
 
 def main():
@@ -50,9 +73,9 @@ def main():
     parser.add_argument("-j", dest="jobs", type=int, default=2)
     args = parser.parse_args()
 
-    failed = [config for config in args.configs if run(config, args.jobs) != 0]
+    failed = [config for config in args.configs if run(config, args.jobs)]
     if failed:
-        sys.exit(f"error: signoff sim found a row missed or a run failed in {', '.join(failed)}")
+        sys.exit(f"error: a run failed or a row was not measured in {', '.join(failed)}")
 
 
 if __name__ == "__main__":
