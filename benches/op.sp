@@ -43,5 +43,10 @@ let input_vdsat_mv = 1000*@n.xdut.xtia.xcore.x1.xm1a.nsg13_lv_nmos[vdss]
 let xc_vdsat_mv = 1000*@n.xdut.xtia.xcore.x2.xm3a.nsg13_lv_nmos[vdss]
 let sink_ua = 1e6*@n.xdut.xtia.xbias.xmsa.nsg13_lv_nmos[ids]
 print sink_ua input_vdsat_mv xc_vdsat_mv output_cm_mv input_cm_mv vcm_mv
+
+* replica against the input device it copies
+let input_vgs_mv = 1000*(v(inp) - v(xdut.xtia.xcore.x1.tail))
+let replica_vgs_mv = 1000*(v(xdut.xtia.vcm) - v(xdut.xtia.xbias.rs))
+print input_vgs_mv replica_vgs_mv
 .endc
 .end

@@ -330,8 +330,11 @@ column for P1 to P4 are project rows of ``signoff/adavir.toml`` and ``signoff/he
      - The replica MR (40 µm / 0.75 µm) is commented as 1/60 of M1A, which has been
        2720 µm / 0.85 µm since the cancellation fix. Its VGS sits 8.7 to 10.7 mV from M1A's
        over the corners.
-     - Re-size MR to M1A's length and 1/60 of its width, or correct the comment.
-     - cells/bias.sch, replica MR. Bench ``op`` prints both VGS.
+     - MR re-sized to M1A's length and 1/60 of its width (45.3 µm / 0.85 µm).
+     - cells/bias.sch, replica MR. Bench ``op`` prints both VGS (``input_vgs_mv``,
+       ``replica_vgs_mv``). On the schematic at typical, slow_cold and fast_hot they lie
+       0.2 to 11 mV apart at 1.08 V. At 1.32 V the replica carries more current by design,
+       because it is fed by a resistor from vdd, and they lie 8 to 23 mV apart.
 
 Review of the revision after sign-off
 -------------------------------------
