@@ -406,7 +406,7 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 | model_bandwidth_window (MHz) | Verilog-A model | 40.3 | 42.5 | 33.0 | 49.1 | 38.1 | 30 to 55 | slow_hot, 1.08 V, 85 C | 2.95 |
 <!-- END GENERATED model -->
 
-The planted fault `tests/faults/bank_polarity.patch` swaps the polarity of the bank's range switches, so a high `wide` pin selects the narrow network. The model fitted from that bank lands at 2.34 to 4.66 MHz over the five corners in the wide range, so `model_bandwidth_window` fails. That figure is from the fault check of `signoff run signoff/adavir.toml` in the `.ci/run` of this revision, on the patched schematic of the bank and the extracted core.
+The planted fault `tests/faults/bank_polarity.patch` swaps the polarity of the bank's range switches, so a high `wide` pin selects the narrow network. The model fitted from that bank lands at 1.75 to 4.27 MHz over the five corners in the wide range, so `model_bandwidth_window` fails. That figure is from the fault check of `signoff run signoff/adavir.toml` in a `.ci/run` on a clean clone at commit fa2284a, on the patched schematic of the bank and the extracted core. In the same run the CMFB fault took the output common mode 277 to 508 mV away from its reference after start-up, so `startup_common_mode` fails.
 
 ### Two-tone and range-switching records
 
