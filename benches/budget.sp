@@ -34,8 +34,9 @@ let gds_cross_tail = @n.xdut.xtia.xcore.x2.xm4a.nsg13_lv_nmos[gds]
 
 * Resistors at the corner and their bias, Ohm. r_dc of the kit's resistor model equals
 * the small-signal resistance that an ac run sees, and r_ac does not (it drops the heads).
-let sense_outer = @n.xdut.xtia.xcore.x3.xr1a.nr1[r_dc]
-let sense_inner = @n.xdut.xtia.xcore.x3.xr2a.nr1[r_dc]
+* each leg of the sense string is two resistors in series (rppd and rhigh outside, rsil and rppd inside)
+let sense_outer = @n.xdut.xtia.xcore.x3.xr1a.nr1[r_dc] + @n.xdut.xtia.xcore.x3.xr4a.nr1[r_dc]
+let sense_inner = @n.xdut.xtia.xcore.x3.xr2a.nr1[r_dc] + @n.xdut.xtia.xcore.x3.xr5a.nr1[r_dc]
 let feedback_a = @n.xdut.xtia.xbankp.xra.nr1[r_dc]
 let feedback_b = @n.xdut.xtia.xbankp.xrb.nr1[r_dc]
 let switch_n = @n.xdut.xtia.xbankp.xm1.nsg13_lv_nmos[gds]

@@ -115,7 +115,7 @@ xc_pair_headroom stayed at -32.0 mV at fast_hot in the wide range, and the highe
 Bench `hd3` gave -36.5 dBc at fast_hot against -42 dBc, and -46.8 to -55.0 dBc at the other corners. The cause is the input pair's VDS at the negative output peak (design review, finding F2), which the cross-coupled pair's density does not cure.
 
 - Tried (scratch, deck of bench `hd3` with ideal 90 uA sinks on `inp` and `inn`): -43.8 dBc at fast_hot, -46.7 to -54.1 dBc elsewhere.
-- Fixed by the range-switched 47 uA sinks in the bias cell (entry "HD3 at fast_hot") and the tap level shift (entry "Cross-coupled pair headroom at fast_hot"). On the extraction `hd3_wide` is -45.8 dBc at fast_hot and -51.6 dBc at typical (README's corner table). The stretch row's -50 dBc is still not met at fast_hot and stands in `signoff/pending`, and finding P2 of the design review shows the cross-coupled pair at -7.0 mV of headroom in the fast_hot transient.
+- Fixed by the range-switched 47 uA sinks in the bias cell (entry "HD3 at fast_hot") and the tap level shift (entry "Cross-coupled pair headroom at fast_hot"). On the extraction `hd3_wide` is -45.8 dBc at fast_hot and -51.6 dBc at typical (README's corner table). The stretch row's -50 dBc is still not met at fast_hot and stands in `signoff/pending`, and finding P2 of the design review shows the cross-coupled pair at -7.0 mV of headroom in the fast_hot transient. After the operating-range revision (entry "Cancellation ratio and loop gain over the supply range"), the larger sinks and tap level shift give the pairs at least 21.7 mV over the settled hd3 periods at fast_hot (bench `swing`), and HD3 there is -50.6 dBc. The stretch row is now missed at slow_hot (-47.9 dBc, `make datasheet` at commit 2373d3b).
 
 ## Summing-node sinks raise the wide cancellation ratio
 
@@ -182,6 +182,7 @@ We compared `signoff extract` with the per-finger netlist of `layout/flatten.py`
 The drawn core puts about 1.13 pF of wiring on each output and 0.26 pF on each tap and cross-coupled gate line, where the schematic had estimated 60 fF and 40 fF. On the extraction bw_wide fell to 27.2 MHz at slow_hot against 30 MHz (schematic 33.1 MHz) and bw_narrow to 3.73 MHz against 3.7 MHz (bench `ac`, extracted core).
 
 - Fix: C1A and C1B went from 1.16 pF to 1.25 pF for the extra tap load, Ca from 2.36 pF to 1.94 pF and Cb from 2.92 pF to 2.77 pF. Bench `ac` on the extraction then gives 32.2 to 50.3 MHz wide and 4.18 to 5.93 MHz narrow.
+- The redraw for the operating-range revision put about 1.70 pF of wiring on each output, because the longer fixed loads need 20 rows. The capacitors were not re-centred again: bench `ac` on the new extraction gives 33.3 to 49.5 MHz wide and 4.25 to 5.90 MHz narrow over every corner, supply and 27 C point (`make datasheet` at commit 2373d3b), inside the windows and above the 31 MHz target.
 
 ## Device probes on the extraction
 
