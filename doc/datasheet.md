@@ -260,7 +260,7 @@ From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datashe
 
 ### Conductance budget
 
-Bench `budget` of `signoff/headroom.toml` takes the gm and gds of every device at one output from the operating point, with the tap ratio of the sense string, and rebuilds the cancellation ratio from them. The table gives every figure it prints at every point, so each term of r can be followed over supply, temperature and process. Conductances are in mS (`_ms`) or µS (`_us`), the feedback resistance in kOhm, and `r_rebuilt` is the tap ratio times the cross-coupled gm over the summed output conductance. Its row `conductance_budget` is in the table above. On the schematic, `r_rebuilt` lies within 0.18 % of the ratio that bench `xc` measures by Tian's method at every corner, supply and 27 C point in both ranges (`signoff sim signoff/adavir.toml xc --schematic` against `signoff sim signoff/headroom.toml budget`, each at the five corners with `--samples 0`, commit 8504935 with the sense-string fix of bench `budget`). The extracted core's r, in the operating-range table above, is 0.1 to 0.3 % higher.
+Bench `budget` of `signoff/headroom.toml` takes the gm and gds of every device at one output from the operating point, with the tap ratio of the sense string, and rebuilds the cancellation ratio from them. The table gives every figure it prints at every point, so each term of r can be followed over supply, temperature and process. Conductances are in mS (`_ms`) or µS (`_us`), the feedback resistance in kOhm, and `r_rebuilt` is the tap ratio times the cross-coupled gm over the summed output conductance. Its row `conductance_budget` is in the table above. On the schematic, `r_rebuilt` lies within 0.18 % of the ratio that bench `xc` measures by Tian's method at every corner, supply and 27 C point in both ranges (`signoff sim signoff/adavir.toml xc --schematic` against `signoff sim signoff/headroom.toml budget`, each at the five corners with `--samples 0`, commit 8504935 with the sense-string fix of bench `budget`). The extracted core's r, in the operating-range table above, is 0.24 to 0.50 % higher than the schematic's at the same points.
 
 <!-- BEGIN GENERATED budget by scripts/datasheet.py -->
 From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit 2373d3b, `ota_core` and `bias` and `fbbank` from the schematic.
