@@ -44,7 +44,7 @@ The product top is the SPICE subcircuit `adavir_tia` with the port order `vdd vs
 
 ## Results at typical
 
-`ota_core` is drawn in Magic and every figure below comes from its C-only extraction, with the bias cell and the two banks still on their schematics, at tt, 1.2 V and 27 C, nominal sample. `make` prints these rows (`signoff sim` on each configuration at the typical corner). The figures are the typical column of the datasheet's run (`make datasheet` at commit 2373d3b), and the cancellation ratio is the typical figure of `signoff run signoff/ota_core.toml` at commit b70c6dd, whose core is the same. The power excludes the 50 µA reference current, which the testbench feeds from its own supply.
+`ota_core` is drawn in Magic and every figure below comes from its C-only extraction, with the bias cell and the two banks still on their schematics, at tt, 1.2 V and 27 C, nominal sample. `make` prints these rows (`signoff sim` on each configuration at the typical corner). The figures are the typical column of the datasheet's run (`make datasheet` at commit 2ee860f), and the cancellation ratio is the typical figure of `signoff run signoff/ota_core.toml` at commit b70c6dd, whose core is the same. The power excludes the 50 µA reference current, which the testbench feeds from its own supply.
 
 | Row | Bench | Wide | Narrow | Limit |
 |---|---|---|---|---|

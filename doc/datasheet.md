@@ -84,7 +84,7 @@ Every figure in the tables of this section comes from transistors. `ota_core` is
 Each row is judged at the corners listed in its own entry, so a blank cell is a corner where the row is not judged. The rows of the behavioural model, of bench `source` and of the mode-change testbenches come from the same run but are given in their own sections further down. A mismatch row gives the worst of its 60 samples. Where a row has more than one point at a corner (both supplies, or 27 C as well), the cell gives the worst of them and names it in parentheses. The worst point column names the corner, supply and temperature of the value nearest the limit, and the margin is its distance to the limit in the row's unit. A negative margin is a missed row, and "incomplete" marks a row with a corner or point that left no figure.
 
 <!-- BEGIN GENERATED corners by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2373d3b, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2ee860f, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -127,7 +127,7 @@ These project rows hold the specification's limits, and the project's design-cen
 The summing nodes hold about 38 pF each (20 pF of the mixer model and the input pair's gate), which sets the feedback factor above 5 MHz and the wide bandwidth at slow_hot. This revision did not resize the input pair, so that budget is unchanged but for the drains of the larger summing-node sinks (18.7 um against 14.4 um of width). The loop gain was won back from the OTA's own gain instead (larger sinks and tap level shift, fixed loads at L = 2 um), and the cancellation ratio was held by the vdd-referenced common mode and by the tap legs' mix of resistor kinds. `doc/failures.md` records each attempt.
 
 <!-- BEGIN GENERATED range by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2373d3b, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2ee860f, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -175,7 +175,7 @@ The mixer's resistance is not held to 250 Ohm, and the narrow channel's loop gai
 Holding the change within ±5 % needs about 11 dB of narrow loop gain, which this revision does not reach. Both rows are therefore stretch rows, printed and gating nothing, at both supplies at every corner and at 27 C beside the slow and fast process. The revision that holds the wide range over the supply took the narrow loop gain at slow_hot and 1.08 V from 6.3 to 5.9 dB. Ra was not re-sized, because the narrow transimpedance moved toward its nominal value (+1.9 % of 8 kOhm at typical, from +6.0 %, bench `tran`).
 
 <!-- BEGIN GENERATED source by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2373d3b, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2ee860f, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -207,7 +207,7 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 The stretch rows are printed and gate nothing. Both specification stretch rows are unmet in this revision. The narrow-range stretch rows are in the section above.
 
 <!-- BEGIN GENERATED stretch by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2373d3b, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2ee860f, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -220,7 +220,7 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 Power is the mean supply power over a transient at typical, without the reference current.
 
 <!-- BEGIN GENERATED power by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2373d3b, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2ee860f, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Range | Power (mW) | Limit (mW) | Margin (mW) |
 |---|---|---|---|
@@ -233,7 +233,7 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 The output common mode follows the VGS of a replica of the input device, fed by an 8 kOhm resistor from vdd through a switch that opens without a reference. Over process and temperature it follows the NMOS threshold, squeezed toward its centre, so every tail keeps its VDS. About half of a supply step reaches it, so the PMOS loads keep most of their VSD and their conductance, and with it the cancellation ratio, moves less with the supply. At typical it sits at 0.70 V at 1.08 V and 0.83 V at 1.32 V (0.767 V at 1.2 V, wide, from `signoff sim signoff/headroom.toml op --corner typical --at vdd=1.2 --samples 0`), above the 0.66 V that the specification names. The tails' headroom at slow_hot and 1.08 V sets its floor, and the supply tracking lifts it at the higher supplies, so this stands in `signoff/pending` as a figure not met. The device probes behind these rows need the schematic's device names, so they run on the schematic of `ota_core`, whose operating point the C-only extraction shares.
 
 <!-- BEGIN GENERATED headroom by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit 2373d3b, `ota_core` and `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit 2ee860f, `ota_core` and `bias` and `fbbank` from the schematic.
 
 | Output common mode (mV) | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -252,10 +252,10 @@ From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datashe
 | input_pair_swing_headroom_27c (mV) | wide, 27 C |  | 178 (1.08 V) |  | 85.8 (1.08 V) |  | at least 20 | fast_cold, 1.08 V, 27 C | 65.8 |
 | xc_pair_swing_headroom (mV) | wide | 124 (1.08 V) | 233 (1.08 V) | 117 (1.08 V) | 135 (1.08 V) | 21.7 (1.08 V) | at least 20 | fast_hot, 1.08 V, 85 C | 1.65 |
 | xc_pair_swing_headroom_27c (mV) | wide, 27 C |  | 173 (1.08 V) |  | 76.0 (1.08 V) |  | at least 20 | fast_cold, 1.08 V, 27 C | 56.0 |
-| conductance_budget | wide | 0.773 (1.32 V) | 0.766 (1.32 V) | 0.786 (1.32 V) | 0.765 (1.32 V) | 0.772 (1.32 V) | at most 0.8 | slow_hot, 1.32 V, 85 C | 0.0138 |
-| conductance_budget | narrow | 0.757 (1.32 V) | 0.742 (1.32 V) | 0.766 (1.32 V) | 0.753 (1.32 V) | 0.766 (1.32 V) | at most 0.8 | slow_hot, 1.32 V, 85 C | 0.0335 |
-| conductance_budget_27c | wide, 27 C |  | 0.783 (1.32 V) |  | 0.775 (1.32 V) |  | at most 0.8 | slow_cold, 1.32 V, 27 C | 0.0173 |
-| conductance_budget_27c | narrow, 27 C |  | 0.761 (1.32 V) |  | 0.767 (1.32 V) |  | at most 0.8 | fast_cold, 1.32 V, 27 C | 0.0328 |
+| conductance_budget | wide | 0.779 (1.32 V) | 0.773 (1.32 V) | 0.791 (1.32 V) | 0.772 (1.32 V) | 0.776 (1.32 V) | at most 0.8 | slow_hot, 1.32 V, 85 C | 0.00861 |
+| conductance_budget | narrow | 0.763 (1.32 V) | 0.750 (1.32 V) | 0.772 (1.32 V) | 0.760 (1.32 V) | 0.771 (1.32 V) | at most 0.8 | slow_hot, 1.32 V, 85 C | 0.0281 |
+| conductance_budget_27c | wide, 27 C |  | 0.789 (1.32 V) |  | 0.781 (1.32 V) |  | at most 0.8 | slow_cold, 1.32 V, 27 C | 0.0114 |
+| conductance_budget_27c | narrow, 27 C |  | 0.767 (1.32 V) |  | 0.773 (1.32 V) |  | at most 0.8 | fast_cold, 1.32 V, 27 C | 0.0266 |
 <!-- END GENERATED headroom -->
 
 ### Conductance budget
@@ -263,41 +263,41 @@ From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datashe
 Bench `budget` of `signoff/headroom.toml` takes the gm and gds of every device at one output from the operating point, with the tap ratio of the sense string, and rebuilds the cancellation ratio from them. The table gives every figure it prints at every point, so each term of r can be followed over supply, temperature and process. Conductances are in mS (`_ms`) or µS (`_us`), the feedback resistance in kOhm, and `r_rebuilt` is the tap ratio times the cross-coupled gm over the summed output conductance. Its row `conductance_budget` is in the table above. On the schematic, `r_rebuilt` lies within 0.18 % of the ratio that bench `xc` measures by Tian's method at every corner, supply and 27 C point in both ranges (`signoff sim signoff/adavir.toml xc --schematic` against `signoff sim signoff/headroom.toml budget`, each at the five corners with `--samples 0`, commit 8504935 with the sense-string fix of bench `budget`). The extracted core's r, in the operating-range table above, is 0.24 to 0.50 % higher than the schematic's at the same points.
 
 <!-- BEGIN GENERATED budget by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit 2373d3b, `ota_core` and `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit 2ee860f, `ota_core` and `bias` and `fbbank` from the schematic.
 
 | Corner, wide range | Supply | Temperature | gm_input_ms | gds_input_us | gds_fixed_load_us | gds_cmfb_load_us | gm_cross_ms | gds_cross_us | gds_input_tail_us | gds_cross_tail_us | feedback_kohm | g_feedback_us | g_sense_us | g_load_us | g_out_us | tap_ratio | r_rebuilt |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 1.08 V | 27 C | 54.7 | 2321 | 193 | 303 | 12.9 | 561 | 2017 | 445 | 1.13 | 722 | 80.5 | 50.0 | 4230 | 0.248 | 0.755 |
-| typical | 1.32 V | 27 C | 56.3 | 2425 | 140 | 245 | 13.2 | 584 | 1757 | 385 | 1.13 | 726 | 80.5 | 50.0 | 4251 | 0.248 | 0.773 |
-| slow_cold | 1.08 V | -40 C | 65.3 | 2222 | 246 | 346 | 15.3 | 537 | 2394 | 528 | 1.25 | 669 | 77.9 | 50.0 | 4146 | 0.201 | 0.741 |
-| slow_cold | 1.08 V | 27 C | 53.4 | 2178 | 199 | 306 | 12.6 | 524 | 2111 | 472 | 1.25 | 665 | 72.4 | 50.0 | 3995 | 0.242 | 0.762 |
-| slow_cold | 1.32 V | -40 C | 67.5 | 2327 | 174 | 278 | 15.8 | 560 | 2103 | 462 | 1.23 | 676 | 77.9 | 50.0 | 4142 | 0.201 | 0.766 |
-| slow_cold | 1.32 V | 27 C | 55.0 | 2279 | 142 | 246 | 12.9 | 546 | 1803 | 397 | 1.24 | 671 | 72.4 | 50.0 | 4006 | 0.243 | 0.783 |
-| slow_hot | 1.08 V | 85 C | 45.4 | 2134 | 170 | 277 | 10.7 | 511 | 1985 | 457 | 1.26 | 661 | 68.0 | 50.0 | 3871 | 0.278 | 0.769 |
-| slow_hot | 1.32 V | 85 C | 46.7 | 2231 | 121 | 221 | 11.0 | 532 | 1596 | 352 | 1.25 | 666 | 68.0 | 50.0 | 3889 | 0.278 | 0.786 |
-| fast_cold | 1.08 V | -40 C | 69.0 | 2535 | 235 | 341 | 16.2 | 618 | 2274 | 497 | 1.01 | 792 | 97.1 | 50.0 | 4668 | 0.215 | 0.745 |
-| fast_cold | 1.08 V | 27 C | 56.3 | 2455 | 187 | 300 | 13.3 | 596 | 1957 | 429 | 1.02 | 788 | 90.6 | 50.0 | 4466 | 0.256 | 0.759 |
-| fast_cold | 1.32 V | -40 C | 71.2 | 2648 | 172 | 280 | 16.7 | 644 | 2019 | 441 | 1.01 | 795 | 97.1 | 50.0 | 4687 | 0.215 | 0.765 |
-| fast_cold | 1.32 V | 27 C | 57.9 | 2563 | 138 | 245 | 13.6 | 621 | 1720 | 376 | 1.02 | 790 | 90.6 | 50.0 | 4497 | 0.256 | 0.775 |
-| fast_hot | 1.08 V | 85 C | 47.8 | 2392 | 158 | 270 | 11.3 | 579 | 1744 | 384 | 1.03 | 782 | 85.3 | 50.0 | 4317 | 0.289 | 0.758 |
-| fast_hot | 1.32 V | 85 C | 49.1 | 2494 | 117 | 220 | 11.6 | 602 | 1510 | 331 | 1.02 | 784 | 85.3 | 50.0 | 4352 | 0.290 | 0.772 |
+| typical | 1.08 V | 27 C | 54.7 | 2321 | 193 | 303 | 12.9 | 561 | 2017 | 445 | 1.13 | 722 | 49.0 | 50.0 | 4199 | 0.248 | 0.761 |
+| typical | 1.32 V | 27 C | 56.3 | 2425 | 140 | 245 | 13.2 | 584 | 1757 | 385 | 1.13 | 726 | 49.0 | 50.0 | 4220 | 0.248 | 0.779 |
+| slow_cold | 1.08 V | -40 C | 65.3 | 2222 | 246 | 346 | 15.3 | 537 | 2394 | 528 | 1.25 | 669 | 41.7 | 50.0 | 4110 | 0.201 | 0.747 |
+| slow_cold | 1.08 V | 27 C | 53.4 | 2178 | 199 | 306 | 12.6 | 524 | 2111 | 472 | 1.25 | 665 | 42.4 | 50.0 | 3965 | 0.242 | 0.768 |
+| slow_cold | 1.32 V | -40 C | 67.5 | 2327 | 174 | 278 | 15.8 | 560 | 2103 | 462 | 1.23 | 676 | 41.7 | 50.0 | 4105 | 0.201 | 0.773 |
+| slow_cold | 1.32 V | 27 C | 55.0 | 2279 | 142 | 246 | 12.9 | 546 | 1803 | 397 | 1.24 | 671 | 42.4 | 50.0 | 3976 | 0.243 | 0.789 |
+| slow_hot | 1.08 V | 85 C | 45.4 | 2134 | 170 | 277 | 10.7 | 511 | 1985 | 457 | 1.26 | 661 | 42.7 | 50.0 | 3845 | 0.278 | 0.774 |
+| slow_hot | 1.32 V | 85 C | 46.7 | 2231 | 121 | 221 | 11.0 | 532 | 1596 | 352 | 1.25 | 666 | 42.7 | 50.0 | 3864 | 0.278 | 0.791 |
+| fast_cold | 1.08 V | -40 C | 69.0 | 2535 | 235 | 341 | 16.2 | 618 | 2274 | 497 | 1.01 | 792 | 57.7 | 50.0 | 4629 | 0.215 | 0.751 |
+| fast_cold | 1.08 V | 27 C | 56.3 | 2455 | 187 | 300 | 13.3 | 596 | 1957 | 429 | 1.02 | 788 | 58.0 | 50.0 | 4434 | 0.256 | 0.765 |
+| fast_cold | 1.32 V | -40 C | 71.2 | 2648 | 172 | 280 | 16.7 | 644 | 2019 | 441 | 1.01 | 795 | 57.7 | 50.0 | 4648 | 0.215 | 0.772 |
+| fast_cold | 1.32 V | 27 C | 57.9 | 2563 | 138 | 245 | 13.6 | 621 | 1720 | 376 | 1.02 | 790 | 58.0 | 50.0 | 4464 | 0.256 | 0.781 |
+| fast_hot | 1.08 V | 85 C | 47.8 | 2392 | 158 | 270 | 11.3 | 579 | 1744 | 384 | 1.03 | 782 | 57.8 | 50.0 | 4289 | 0.289 | 0.763 |
+| fast_hot | 1.32 V | 85 C | 49.1 | 2494 | 117 | 220 | 11.6 | 602 | 1510 | 331 | 1.02 | 784 | 57.8 | 50.0 | 4325 | 0.290 | 0.776 |
 
 | Corner, narrow range | Supply | Temperature | gm_input_ms | gds_input_us | gds_fixed_load_us | gds_cmfb_load_us | gm_cross_ms | gds_cross_us | gds_input_tail_us | gds_cross_tail_us | feedback_kohm | g_feedback_us | g_sense_us | g_load_us | g_out_us | tap_ratio | r_rebuilt |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 1.08 V | 27 C | 55.6 | 2573 | 199 | 288 | 11.5 | 508 | 1844 | 435 | 5.86 | 164 | 80.5 | 50.0 | 3862 | 0.248 | 0.740 |
-| typical | 1.32 V | 27 C | 57.1 | 2684 | 143 | 232 | 11.9 | 530 | 1631 | 379 | 5.86 | 164 | 80.5 | 50.0 | 3884 | 0.248 | 0.757 |
-| slow_cold | 1.08 V | -40 C | 66.5 | 2500 | 251 | 330 | 13.7 | 482 | 2184 | 519 | 6.38 | 151 | 77.9 | 50.0 | 3842 | 0.201 | 0.717 |
-| slow_cold | 1.08 V | 27 C | 54.4 | 2439 | 205 | 293 | 11.2 | 474 | 1884 | 456 | 6.44 | 149 | 72.4 | 50.0 | 3683 | 0.242 | 0.740 |
-| slow_cold | 1.32 V | -40 C | 68.5 | 2611 | 176 | 264 | 14.1 | 504 | 1943 | 456 | 6.38 | 151 | 77.9 | 50.0 | 3834 | 0.201 | 0.742 |
-| slow_cold | 1.32 V | 27 C | 55.9 | 2545 | 145 | 233 | 11.6 | 495 | 1658 | 390 | 6.44 | 149 | 72.4 | 50.0 | 3690 | 0.243 | 0.761 |
-| slow_hot | 1.08 V | 85 C | 46.2 | 2383 | 177 | 266 | 9.59 | 466 | 1680 | 425 | 6.51 | 148 | 68.0 | 50.0 | 3558 | 0.278 | 0.749 |
-| slow_hot | 1.32 V | 85 C | 47.4 | 2485 | 124 | 210 | 9.85 | 486 | 1459 | 344 | 6.51 | 148 | 68.0 | 50.0 | 3571 | 0.278 | 0.766 |
-| fast_cold | 1.08 V | -40 C | 69.9 | 2795 | 241 | 323 | 14.5 | 555 | 2120 | 490 | 5.23 | 182 | 97.1 | 50.0 | 4244 | 0.215 | 0.734 |
-| fast_cold | 1.08 V | 27 C | 57.1 | 2694 | 193 | 284 | 11.9 | 539 | 1813 | 420 | 5.28 | 181 | 90.6 | 50.0 | 4032 | 0.256 | 0.752 |
-| fast_cold | 1.32 V | -40 C | 72.1 | 2918 | 175 | 265 | 14.9 | 580 | 1895 | 435 | 5.23 | 182 | 97.1 | 50.0 | 4267 | 0.215 | 0.753 |
-| fast_cold | 1.32 V | 27 C | 58.6 | 2809 | 141 | 231 | 12.2 | 562 | 1610 | 370 | 5.28 | 181 | 90.6 | 50.0 | 4065 | 0.256 | 0.767 |
-| fast_hot | 1.08 V | 85 C | 48.5 | 2627 | 164 | 257 | 10.1 | 527 | 1599 | 373 | 5.33 | 179 | 85.3 | 50.0 | 3889 | 0.289 | 0.753 |
-| fast_hot | 1.32 V | 85 C | 49.7 | 2731 | 120 | 207 | 10.4 | 549 | 1409 | 324 | 5.33 | 179 | 85.3 | 50.0 | 3922 | 0.290 | 0.766 |
+| typical | 1.08 V | 27 C | 55.6 | 2573 | 199 | 288 | 11.5 | 508 | 1844 | 435 | 5.86 | 164 | 49.0 | 50.0 | 3830 | 0.248 | 0.746 |
+| typical | 1.32 V | 27 C | 57.1 | 2684 | 143 | 232 | 11.9 | 530 | 1631 | 379 | 5.86 | 164 | 49.0 | 50.0 | 3852 | 0.248 | 0.763 |
+| slow_cold | 1.08 V | -40 C | 66.5 | 2500 | 251 | 330 | 13.7 | 482 | 2184 | 519 | 6.38 | 151 | 41.7 | 50.0 | 3806 | 0.201 | 0.724 |
+| slow_cold | 1.08 V | 27 C | 54.4 | 2439 | 205 | 293 | 11.2 | 474 | 1884 | 456 | 6.44 | 149 | 42.4 | 50.0 | 3653 | 0.242 | 0.747 |
+| slow_cold | 1.32 V | -40 C | 68.5 | 2611 | 176 | 264 | 14.1 | 504 | 1943 | 456 | 6.38 | 151 | 41.7 | 50.0 | 3798 | 0.201 | 0.750 |
+| slow_cold | 1.32 V | 27 C | 55.9 | 2545 | 145 | 233 | 11.6 | 495 | 1658 | 390 | 6.44 | 149 | 42.4 | 50.0 | 3661 | 0.243 | 0.767 |
+| slow_hot | 1.08 V | 85 C | 46.2 | 2383 | 177 | 266 | 9.59 | 466 | 1680 | 425 | 6.51 | 148 | 42.7 | 50.0 | 3532 | 0.278 | 0.754 |
+| slow_hot | 1.32 V | 85 C | 47.4 | 2485 | 124 | 210 | 9.85 | 486 | 1459 | 344 | 6.51 | 148 | 42.7 | 50.0 | 3546 | 0.278 | 0.772 |
+| fast_cold | 1.08 V | -40 C | 69.9 | 2795 | 241 | 323 | 14.5 | 555 | 2120 | 490 | 5.23 | 182 | 57.7 | 50.0 | 4204 | 0.215 | 0.741 |
+| fast_cold | 1.08 V | 27 C | 57.1 | 2694 | 193 | 284 | 11.9 | 539 | 1813 | 420 | 5.28 | 181 | 58.0 | 50.0 | 3999 | 0.256 | 0.759 |
+| fast_cold | 1.32 V | -40 C | 72.1 | 2918 | 175 | 265 | 14.9 | 580 | 1895 | 435 | 5.23 | 182 | 57.7 | 50.0 | 4228 | 0.215 | 0.760 |
+| fast_cold | 1.32 V | 27 C | 58.6 | 2809 | 141 | 231 | 12.2 | 562 | 1610 | 370 | 5.28 | 181 | 58.0 | 50.0 | 4033 | 0.256 | 0.773 |
+| fast_hot | 1.08 V | 85 C | 48.5 | 2627 | 164 | 257 | 10.1 | 527 | 1599 | 373 | 5.33 | 179 | 57.8 | 50.0 | 3862 | 0.289 | 0.758 |
+| fast_hot | 1.32 V | 85 C | 49.7 | 2731 | 120 | 207 | 10.4 | 549 | 1409 | 324 | 5.33 | 179 | 57.8 | 50.0 | 3894 | 0.290 | 0.771 |
 <!-- END GENERATED budget -->
 
 ### Skew corners
@@ -336,7 +336,7 @@ From `signoff sim -j 8 sweeps/skew.toml xc loop --out build/skew` at commit 83c7
 Bench `hd3` takes an optional parameter `output_peak` (V peak differential, 0.25 V by default, which is the row's 0.5 Vppd) and sets its drive from an AC run for that output at each corner. The sweep below is run at typical and at the corner with the worst `hd3_wide` in the run above. Rows at other amplitudes are judged against the 0.5 Vppd limits by `signoff sim`, so its misses at 0.6 and 0.7 Vppd are expected, because the specification's row holds at 0.5 Vppd only.
 
 <!-- BEGIN GENERATED hd3 by scripts/datasheet.py -->
-From `signoff sim -j 8 sweeps/hd3_amplitude.toml hd3 --corner typical,slow_hot --samples 0 --at wide=1 --at output_peak=0.1,0.15,0.2,0.25,0.3,0.35 --out build/datasheet_hd3` at commit 2373d3b, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic. The worst `hd3_wide` corner of the run above is slow_hot.
+From `signoff sim -j 8 sweeps/hd3_amplitude.toml hd3 --corner typical,slow_hot --samples 0 --at wide=1 --at output_peak=0.1,0.15,0.2,0.25,0.3,0.35 --out build/datasheet_hd3` at commit 2ee860f, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic. The worst `hd3_wide` corner of the run above is slow_hot.
 
 | Output set (Vppd) | typical (dBc) | slow_hot (dBc) |
 |---|---|---|
@@ -397,7 +397,7 @@ Bench `model` (`python3 -m adavir.modelbench`) fits the parameters at each corne
 In the table below, "transistors" is the extracted `ota_core` with the bias and bank schematics, and "Verilog-A model" is the model with the parameters fitted at the same corner.
 
 <!-- BEGIN GENERATED model by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2373d3b, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2ee860f, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Figure | Netlist | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -434,7 +434,7 @@ Three testbenches show that a range change, an overdriven input or a missing ref
 Settling is counted to a 10 mV band that must hold for at least 0.5 us before the record ends, so an output that never settles prints no figure and its row fails. The limits of the settling rows are 1 us, and the supply current with the reference open is held to 1 % of the normal current. The second table gives figures that the testbenches print and no row judges.
 
 <!-- BEGIN GENERATED modes by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2373d3b, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2ee860f, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
