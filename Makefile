@@ -17,7 +17,7 @@ CELLS := $(SCHEMATICS:cells/%.sch=%)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlist layout extract model layout-plot plots datasheet skew test clean
+.PHONY: all setup netlist layout extract model layout-plot plots datasheet crossings test clean
 
 # TYPICAL RESULTS
 all: setup netlist layout extract model
@@ -29,7 +29,7 @@ all: setup netlist layout extract model
 # hd3 over output amplitude at typical and at slow_hot, the worst hd3_wide corner.
 # A missed row still gives a datasheet, which prints it as missed, so only a run that left no
 # values stops the build. The area comes from the report of make test, when there is one.
-DATASHEET_BENCHES := ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref
+DATASHEET_BENCHES := ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref
 HEADROOM_BENCHES := op swing budget
 HD3_CORNERS := typical,slow_hot
 HD3_PEAKS := 0.1,0.15,0.2,0.25,0.3,0.35
@@ -60,15 +60,19 @@ build/datasheet_headroom/command.txt: $(DATASHEET_INPUTS) signoff/headroom.toml
 build/datasheet_hd3/command.txt: $(DATASHEET_INPUTS) sweeps/hd3_amplitude.toml signoff/adavir.limits.toml
 	$(call simulate,-j $(JOBS) sweeps/hd3_amplitude.toml hd3 --corner $(HD3_CORNERS) --samples 0 --at wide=1 --at output_peak=$(HD3_PEAKS),build/datasheet_hd3)
 
-# SKEW CORNERS
-# sf and fs at both supplies and both temperature ends, with benches xc and loop on the extracted
-# core. The configuration stays out of signoff/, because CI runs every configuration there and
-# keeps the five locked corners. It writes the skew table of doc/datasheet.md and nothing else.
-skew: setup netlist layout extract build/skew/command.txt
-	$(PYTHON) scripts/datasheet.py --skew build/skew --only skew doc/datasheet.md
+# PROCESS AND SHEET CROSSINGS
+# ss with the bcs passives, ff with the wcs ones, sf and fs with both, at both supplies and at -40,
+# 27 and 85 C, then each sheet resistance alone at its 3-sigma value at 27 C, with benches xc, loop,
+# ac and hd3 on the extracted core. The configuration stays out of signoff/, because CI runs every
+# configuration there and keeps the five locked corners. It writes the crossings table of
+# doc/datasheet.md and nothing else.
+CROSSINGS_BENCHES := xc loop ac hd3
 
-build/skew/command.txt: $(DATASHEET_INPUTS) sweeps/skew.toml
-	$(call simulate,-j $(JOBS) sweeps/skew.toml xc loop,build/skew)
+crossings: setup netlist layout extract build/crossings/command.txt
+	$(PYTHON) scripts/datasheet.py --crossings build/crossings --only crossings doc/datasheet.md
+
+build/crossings/command.txt: $(DATASHEET_INPUTS) sweeps/crossings.toml
+	$(call simulate,-j $(JOBS) sweeps/crossings.toml $(CROSSINGS_BENCHES),build/crossings)
 
 # PLOTS
 # Redraws doc/plots from the datasheet runs.

@@ -3,8 +3,9 @@ import sys
 from adavir import MeasurementError, run_measurement
 from adavir.reader import read
 
-CONDUCTANCES = ("gm_input", "gds_input", "gds_fixed_load", "gds_cmfb_load", "gm_cross", "gds_cross",
-                "gds_input_tail", "gds_cross_tail", "switch_n", "switch_p")
+CONDUCTANCES = ("gm_input", "gds_input", "gm_cascode", "gmb_cascode", "gds_cascode", "gds_fixed_load",
+                "gds_cmfb_load", "gm_cross", "gds_cross", "gds_input_tail", "gds_cross_tail", "switch_n",
+                "switch_p")
 RESISTANCES = ("sense_outer", "sense_inner", "feedback_a", "feedback_b", "mixer", "load")
 
 
@@ -15,10 +16,16 @@ def feedback_resistance(resistor_a, resistor_b, switch):
     return 1 / (1 / resistor_a + branch_b)
 
 
+def cascode_stack(gds_input, gm_cascode, gmb_cascode, gds_cascode):
+    """Conductance into the cascode's drain with the input device's gate held."""
+    return gds_cascode * gds_input / (gm_cascode + gmb_cascode + gds_cascode + gds_input)
+
+
 def output_budget(values):
     """Conductances at one output, S, in differential mode with the main loop open.
 
-    The input device's gate is held, so only its gds loads the output. The feedback leg runs
+    The input device's gate is held, so the NMOS side loads the output with the cascoded
+    stack's conductance. The feedback leg runs
     through the bank and the mixer's half to the mixer's floating common point, and the sense
     string's half runs to its mid point, both virtual grounds in differential mode.
     """
@@ -36,7 +43,9 @@ def output_budget(values):
         "g_sense": 1 / (values["sense_outer"] + values["sense_inner"]),
         "g_load": 1 / values["load"],
     }
-    budget["g_out"] = (values["gds_input"] + values["gds_fixed_load"] + values["gds_cmfb_load"]
+    budget["g_stack"] = cascode_stack(values["gds_input"], values["gm_cascode"], values["gmb_cascode"],
+                                      values["gds_cascode"])
+    budget["g_out"] = (budget["g_stack"] + values["gds_fixed_load"] + values["gds_cmfb_load"]
                        + values["gds_cross"] + budget["g_feedback"] + budget["g_sense"]
                        + budget["g_load"])
     budget["feedback"] = feedback
@@ -60,11 +69,14 @@ def budget(folder):
 
     output = output_budget(values)
     micro = {name: values[name] * 1e6 for name in
-             ("gds_input", "gds_fixed_load", "gds_cmfb_load", "gds_cross", "gds_input_tail",
-              "gds_cross_tail")}
+             ("gds_input", "gds_cascode", "gds_fixed_load", "gds_cmfb_load", "gds_cross",
+              "gds_input_tail", "gds_cross_tail")}
     return {
         "gm_input_ms": values["gm_input"] * 1e3,
         "gds_input_us": micro["gds_input"],
+        "gm_cascode_ms": values["gm_cascode"] * 1e3,
+        "gds_cascode_us": micro["gds_cascode"],
+        "g_stack_us": output["g_stack"] * 1e6,
         "gds_fixed_load_us": micro["gds_fixed_load"],
         "gds_cmfb_load_us": micro["gds_cmfb_load"],
         "gm_cross_ms": values["gm_cross"] * 1e3,

@@ -6,7 +6,8 @@ from adavir import MeasurementError, run_measurement, waveform
 from adavir.post import HD3_TONE, MINIMUM_POINTS_PER_PERIOD, PERIODS, SAMPLES_PER_PERIOD
 from adavir.reader import read
 
-DEVICES = {"input_a": "input", "input_b": "input", "cross_a": "xc", "cross_b": "xc"}
+DEVICES = {"input_a": "input", "input_b": "input", "cascode_a": "cascode", "cascode_b": "cascode",
+           "cross_a": "xc", "cross_b": "xc"}
 
 
 def settled_minimum(time, signal, frequency, periods, minimum_points):
@@ -34,7 +35,7 @@ def swing(folder):
     figures = {}
     for name in DEVICES:
         figures[f"{name}_mv"] = 1e3 * settled_minimum(record.scale, record[name], *settings)
-    for pair in ("input", "xc"):
+    for pair in ("input", "cascode", "xc"):
         figures[f"{pair}_margin_mv"] = min(figures[f"{name}_mv"] for name, owner in DEVICES.items()
                                            if owner == pair)
     fundamental = waveform.harmonics(record.scale, record["vod"], HD3_TONE, PERIODS,

@@ -26,17 +26,20 @@ alterparam amplitude = $&drive
 reset
 
 * The PSP instances report vdss at every accepted time point once it is saved.
-save outp outn xdut.xtia.xcore.x1.tail xdut.xtia.xcore.x2.xtail
+save outp outn xdut.xtia.tail xdut.xtia.xcore.x1.cp xdut.xtia.xcore.x1.cn xdut.xtia.xcore.x2.xtail
 save @n.xdut.xtia.xcore.x1.xm1a.nsg13_lv_nmos[vdss] @n.xdut.xtia.xcore.x1.xm1b.nsg13_lv_nmos[vdss]
+save @n.xdut.xtia.xcore.x1.xm2a.nsg13_lv_nmos[vdss] @n.xdut.xtia.xcore.x1.xm2b.nsg13_lv_nmos[vdss]
 save @n.xdut.xtia.xcore.x2.xm3a.nsg13_lv_nmos[vdss] @n.xdut.xtia.xcore.x2.xm3b.nsg13_lv_nmos[vdss]
 tran 0.5n 2u 0 0.5n
 
 * drain-source voltage less vdss, V
-let input_a = v(outp) - v(xdut.xtia.xcore.x1.tail) - @n.xdut.xtia.xcore.x1.xm1a.nsg13_lv_nmos[vdss]
-let input_b = v(outn) - v(xdut.xtia.xcore.x1.tail) - @n.xdut.xtia.xcore.x1.xm1b.nsg13_lv_nmos[vdss]
+let input_a = v(xdut.xtia.xcore.x1.cp) - v(xdut.xtia.tail) - @n.xdut.xtia.xcore.x1.xm1a.nsg13_lv_nmos[vdss]
+let input_b = v(xdut.xtia.xcore.x1.cn) - v(xdut.xtia.tail) - @n.xdut.xtia.xcore.x1.xm1b.nsg13_lv_nmos[vdss]
+let cascode_a = v(outp) - v(xdut.xtia.xcore.x1.cp) - @n.xdut.xtia.xcore.x1.xm2a.nsg13_lv_nmos[vdss]
+let cascode_b = v(outn) - v(xdut.xtia.xcore.x1.cn) - @n.xdut.xtia.xcore.x1.xm2b.nsg13_lv_nmos[vdss]
 let cross_a = v(outp) - v(xdut.xtia.xcore.x2.xtail) - @n.xdut.xtia.xcore.x2.xm3a.nsg13_lv_nmos[vdss]
 let cross_b = v(outn) - v(xdut.xtia.xcore.x2.xtail) - @n.xdut.xtia.xcore.x2.xm3b.nsg13_lv_nmos[vdss]
 let vod = v(outp) - v(outn)
-wrdata swing.txt input_a input_b cross_a cross_b vod
+wrdata swing.txt input_a input_b cascode_a cascode_b cross_a cross_b vod
 .endc
 .end

@@ -20,6 +20,7 @@ L 4 -100 60 -80 60 {}
 L 4 80 -40 100 -40 {}
 L 4 80 0 100 0 {}
 L 4 80 20 100 20 {}
+L 4 80 60 100 60 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
 B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=outp dir=in}
@@ -29,6 +30,7 @@ B 5 97.5 -42.5 102.5 -37.5 {name=cmo dir=out}
 B 5 97.5 -2.5 102.5 2.5 {name=tapp dir=out}
 B 5 97.5 17.5 102.5 22.5 {name=tapn dir=out}
 B 5 -102.5 57.5 -97.5 62.5 {name=nb dir=in}
+B 5 97.5 57.5 102.5 62.5 {name=np dir=in}
 T {vdd} 5 -77 0 0 0.2 0.2 {}
 T {vss} 5 65 0 0 0.2 0.2 {}
 T {outp} -75 -47 0 0 0.2 0.2 {}
@@ -38,5 +40,6 @@ T {cmo} 75 -47 0 1 0.2 0.2 {}
 T {tapp} 75 -7 0 1 0.2 0.2 {}
 T {tapn} 75 13 0 1 0.2 0.2 {}
 T {nb} -75 53 0 0 0.2 0.2 {}
+T {np} 75 53 0 1 0.2 0.2 {}
 T {@symname} -20 -5 0 0 0.25 0.25 {}
 T {@name} 85 -100 0 0 0.2 0.2 {}

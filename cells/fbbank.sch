@@ -43,39 +43,39 @@ C {ipin.sym} -400 -140 0 0 {name=p3 lab=wide}
 C {iopin.sym} -400 -110 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -80 0 0 {name=p5 lab=vss}
 T {NARROW RANGE RESISTOR} -40 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Ra w=2e-6 l=45.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Ra w=2e-6 l=36.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -60 0 0 {name=l1 sig_type=std_logic lab=out}
 C {lab_pin.sym} 0 60 0 0 {name=l2 sig_type=std_logic lab=sum}
-T {5.86k, tuned for 8k differential at a narrow loop gain near 2} -40 90 0 0 0.2 0.2 {}
+T {4.75k, 8k differential at the narrow loop gain of the cascoded OTA} -40 90 0 0 0.2 0.2 {}
 T {2u wide for accuracy, l set by simulation at 0.66 V} -40 110 0 0 0.2 0.2 {}
 T {WIDE RANGE LEG} 320 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 360 0 0 0 {name=Rb w=2e-6 l=10.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 -60 0 0 {name=l3 sig_type=std_logic lab=out}
 C {lab_pin.sym} 360 60 0 0 {name=l4 sig_type=std_logic lab=rb_switch}
-T {Ra || (Rb + 18 ohm switch) = 1.13k, tuned for 2k differential} 320 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 220 0 0 {name=M1 l=0.13u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Ra || (Rb + switch) = 1.07k, 2k differential} 320 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 220 0 0 {name=M1 l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 160 0 1 {name=l5 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 320 220 0 0 {name=l6 sig_type=std_logic lab=wide}
 C {lab_pin.sym} 360 280 0 1 {name=l7 sig_type=std_logic lab=rb_switch}
 C {lab_pin.sym} 440 220 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {wide switch, 18 ohm typical, 129 ohm slow_cold} 510 210 0 0 0.2 0.2 {}
+T {wide switch, twice the old width for the summing node near 0.55 V at slow_cold} 510 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 380 0 0 {name=M2 l=0.13u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 320 0 1 {name=l9 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 320 380 0 0 {name=l10 sig_type=std_logic lab=narrow}
 C {lab_pin.sym} 360 440 0 1 {name=l11 sig_type=std_logic lab=rb_switch}
 C {lab_pin.sym} 440 380 0 1 {name=l12 sig_type=std_logic lab=sum}
-T {4x M1, well on sum removes body effect} 510 370 0 0 0.2 0.2 {}
+T {2x M1, well on sum removes body effect} 510 370 0 0 0.2 0.2 {}
 T {WIDE RANGE CAPACITOR} 720 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 760 0 0 0 {name=Ca model=cap_cmim w=36.0e-6 l=36.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 0 0 0 {name=Ca model=cap_cmim w=49.0e-6 l=49.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 760 -60 0 0 {name=l13 sig_type=std_logic lab=out}
 C {lab_pin.sym} 760 60 0 0 {name=l14 sig_type=std_logic lab=sum}
-T {1.94 pF, centres bw_wide between 32 and 50 MHz with the extracted core} 720 90 0 0 0.2 0.2 {}
+T {3.6 pF, centres bw_wide in its window at the higher loop gain} 720 90 0 0 0.2 0.2 {}
 T {bottom plate on sum} 720 110 0 0 0.2 0.2 {}
 T {NARROW RANGE LEG} 1080 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=Cb model=cap_cmim w=43.0e-6 l=43.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=Cb model=cap_cmim w=42.9e-6 l=42.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1120 -60 0 0 {name=l15 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1120 60 0 0 {name=l16 sig_type=std_logic lab=cb_switch}
-T {Ca + Cb = 4.7 pF, centres bw_narrow between 4.2 and 5.9 MHz with the extracted core} 1080 90 0 0 0.2 0.2 {}
+T {Ca + Cb = 6.4 pF, centres bw_narrow in its window} 1080 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 220 0 0 {name=M3 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 160 0 1 {name=l17 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1080 220 0 0 {name=l18 sig_type=std_logic lab=narrow}
@@ -121,7 +121,7 @@ C {sg13g2_pr/cap_cpara.sym} 720 800 0 0 {name=C4 model=cparasitic C=5f spicepref
 C {lab_pin.sym} 720 770 0 0 {name=l41 sig_type=std_logic lab=cb_switch}
 C {lab_pin.sym} 720 830 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {Cb to switch wire} 700 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 800 0 0 {name=C5 model=cparasitic C=25f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 960 800 0 0 {name=C5 model=cparasitic C=46f spiceprefix=X}
 C {lab_pin.sym} 960 770 0 0 {name=l43 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 960 830 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {Ca bottom plate, Metal5 7 aF/um2} 940 850 0 0 0.2 0.2 {}

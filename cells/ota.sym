@@ -20,6 +20,8 @@ L 4 -100 40 -80 40 {}
 L 4 -100 60 -80 60 {}
 L 4 80 -40 100 -40 {}
 L 4 80 -20 100 -20 {}
+L 4 80 20 100 20 {}
+L 4 80 40 100 40 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
 B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=gp dir=in}
@@ -29,6 +31,8 @@ B 5 97.5 -22.5 102.5 -17.5 {name=outn dir=inout}
 B 5 -102.5 17.5 -97.5 22.5 {name=nb dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=pb dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=cmc dir=in}
+B 5 97.5 17.5 102.5 22.5 {name=vcas dir=in}
+B 5 97.5 37.5 102.5 42.5 {name=tail dir=out}
 T {vdd} 5 -77 0 0 0.2 0.2 {}
 T {vss} 5 65 0 0 0.2 0.2 {}
 T {gp} -75 -47 0 0 0.2 0.2 {}
@@ -38,5 +42,7 @@ T {outn} 75 -27 0 1 0.2 0.2 {}
 T {nb} -75 13 0 0 0.2 0.2 {}
 T {pb} -75 33 0 0 0.2 0.2 {}
 T {cmc} -75 53 0 0 0.2 0.2 {}
+T {vcas} 75 13 0 1 0.2 0.2 {}
+T {tail} 75 33 0 1 0.2 0.2 {}
 T {@symname} -20 -5 0 0 0.25 0.25 {}
 T {@name} 85 -100 0 0 0.2 0.2 {}

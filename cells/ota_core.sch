@@ -6,7 +6,9 @@ S {}
 E {}
 T {OTA CORE} -400 -420 0 0 0.4 0.4 {}
 T {Every loop-break pair is brought out (gp/gn, xgp/xgn against tapn/tapp, cmc against cmo),
-so the level above can place Tian's probe; the top level joins each pair.} -400 360 0 0 0.25 0.25 {}
+so the level above can place Tian's probe. The top level joins each pair.
+vcas comes from the stack replica in the bias cell, tail goes back to its servo, and np carries
+the bias cell's PTAT current to the tap level shift.} -400 360 0 0 0.25 0.25 {}
 C {iopin.sym} -700 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -700 -320 0 0 {name=p3 lab=gp}
@@ -23,6 +25,9 @@ C {ipin.sym} -700 60 0 0 {name=p13 lab=xgn}
 C {opin.sym} -700 110 0 0 {name=p14 lab=tapp}
 C {opin.sym} -700 140 0 0 {name=p15 lab=tapn}
 C {ipin.sym} -700 190 0 0 {name=p16 lab=wide}
+C {ipin.sym} -700 240 0 0 {name=p17 lab=vcas}
+C {opin.sym} -700 270 0 0 {name=p18 lab=tail}
+C {ipin.sym} -700 300 0 0 {name=p19 lab=np}
 C {ota.sym} -300 -200 0 0 {name=x1}
 C {lab_pin.sym} -300 -300 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -300 -100 0 0 {name=l2 sig_type=std_logic lab=vss}
@@ -33,6 +38,8 @@ C {lab_pin.sym} -200 -220 0 1 {name=l6 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -400 -180 0 0 {name=l7 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -400 -160 0 0 {name=l8 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -400 -140 0 0 {name=l9 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} -200 -180 0 1 {name=l27 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} -200 -160 0 1 {name=l28 sig_type=std_logic lab=tail}
 C {xcpair.sym} 100 -200 0 0 {name=x2}
 C {lab_pin.sym} 100 -300 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 -100 0 0 {name=l11 sig_type=std_logic lab=vss}
@@ -52,3 +59,4 @@ C {lab_pin.sym} 200 110 0 1 {name=l23 sig_type=std_logic lab=cmo}
 C {lab_pin.sym} 200 150 0 1 {name=l24 sig_type=std_logic lab=tapp}
 C {lab_pin.sym} 200 170 0 1 {name=l25 sig_type=std_logic lab=tapn}
 C {lab_pin.sym} 0 210 0 0 {name=l26 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 200 210 0 1 {name=l29 sig_type=std_logic lab=np}

@@ -4,41 +4,41 @@ K {}
 V {}
 S {}
 E {}
+C {iopin.sym} -900 -900 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -900 -870 0 0 {name=p2 lab=vss}
+C {iopin.sym} -900 -840 0 0 {name=p3 lab=outp}
+C {iopin.sym} -900 -810 0 0 {name=p4 lab=outn}
+C {ipin.sym} -900 -780 0 0 {name=p5 lab=xgp}
+C {ipin.sym} -900 -750 0 0 {name=p6 lab=xgn}
+C {ipin.sym} -900 -720 0 0 {name=p7 lab=nb}
+C {ipin.sym} -900 -690 0 0 {name=p8 lab=wide}
 T {CROSS-COUPLED PAIR} -400 -520 0 0 0.4 0.4 {}
-T {TAIL, SECOND BRANCH FOR THE WIDE RANGE} -400 -200 0 0 0.4 0.4 {}
-T {GATE SWITCH} 300 -520 0 0 0.4 0.4 {}
-C {iopin.sym} -700 -500 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -700 -470 0 0 {name=p2 lab=vss}
-C {iopin.sym} -700 -420 0 0 {name=p3 lab=outp}
-C {iopin.sym} -700 -390 0 0 {name=p4 lab=outn}
-C {ipin.sym} -700 -340 0 0 {name=p5 lab=xgp}
-C {ipin.sym} -700 -310 0 0 {name=p6 lab=xgn}
-C {ipin.sym} -700 -260 0 0 {name=p7 lab=nb}
-C {ipin.sym} -700 -230 0 0 {name=p8 lab=wide}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -350 0 0 {name=M3A l=0.75u w=480u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -350 0 0 {name=M3A l=0.75u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -380 0 1 {name=l1 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -420 -350 0 0 {name=l2 sig_type=std_logic lab=xgp}
 C {lab_pin.sym} -380 -320 0 1 {name=l3 sig_type=std_logic lab=xtail}
 C {lab_pin.sym} -380 -350 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {0.86 mA wide at 1.4x the replica density for a wider linear range, gate from the outn-side tap} -520 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -350 0 0 {name=M3B l=0.75u w=480u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {a quarter of the old width, near the old density, gate from the outn-side tap} -360 -405 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -350 0 0 {name=M3B l=0.75u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -380 0 1 {name=l5 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -120 -350 0 0 {name=l6 sig_type=std_logic lab=xgn}
 C {lab_pin.sym} -80 -320 0 1 {name=l7 sig_type=std_logic lab=xtail}
 C {lab_pin.sym} -80 -350 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {matched to M3A} -60 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -100 0 0 {name=M4A l=2u w=416u ng=52 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matched to M3A} -60 -405 0 0 0.2 0.2 {}
+T {TAIL, SECOND BRANCH FOR THE WIDE RANGE} -400 -200 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -100 0 0 {name=M4A l=1u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -130 0 1 {name=l9 sig_type=std_logic lab=xtail}
 C {lab_pin.sym} -420 -100 0 0 {name=l10 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -380 -70 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 -100 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {26 units, r centred at 0.79 on its worst point} -520 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -100 0 0 {name=M4B l=2u w=76u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3 units, sets r in the narrow range} -360 -155 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -100 0 0 {name=M4B l=1u w=152u ng=19 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -130 0 1 {name=l13 sig_type=std_logic lab=xtail}
 C {lab_pin.sym} -120 -100 0 0 {name=l14 sig_type=std_logic lab=nbw}
 C {lab_pin.sym} -80 -70 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 -100 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {4.5 more units for the lower wide-range load with the summing-node sinks on} -60 -40 0 0 0.2 0.2 {}
+T {4.75 more units for the lower wide-range load} -60 -155 0 0 0.2 0.2 {}
+T {GATE SWITCH} 300 -520 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 -400 0 0 {name=l18 sig_type=std_logic lab=wide}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 320 -330 0 1 {name=l21 sig_type=std_logic lab=wideb}
 C {lab_pin.sym} 280 -300 0 0 {name=l22 sig_type=std_logic lab=wide}
 C {lab_pin.sym} 320 -270 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 -300 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {local complement of wide} 360 -350 0 0 0.2 0.2 {}
+T {local complement of wide} 340 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=MT1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l25 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 580 -400 0 0 {name=l26 sig_type=std_logic lab=wide}
@@ -60,10 +60,10 @@ C {lab_pin.sym} 620 -330 0 1 {name=l29 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 580 -300 0 0 {name=l30 sig_type=std_logic lab=wideb}
 C {lab_pin.sym} 620 -270 0 1 {name=l31 sig_type=std_logic lab=nbw}
 C {lab_pin.sym} 620 -300 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {passes the bias line, carries only gate charge} 660 -350 0 0 0.2 0.2 {}
+T {passes the bias line, carries only gate charge} 640 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -180 0 0 {name=MT3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -210 0 1 {name=l33 sig_type=std_logic lab=nbw}
 C {lab_pin.sym} 580 -180 0 0 {name=l34 sig_type=std_logic lab=wideb}
 C {lab_pin.sym} 620 -150 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -180 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {holds M4B off in the narrow range} 660 -200 0 0 0.2 0.2 {}
+T {holds M4B off in the narrow range} 640 -235 0 0 0.2 0.2 {}

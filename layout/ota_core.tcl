@@ -6,58 +6,58 @@
 # leaves on the left, and the order puts the net shared with its series neighbour on one side,
 # so the sense string's inner nets need no strap.
 set devices {
-    M0   nmos 1920 2    240 {tail  nb    vss}
-    M4A  nmos 416  2    52  {xtail nb    vss}
-    M4B  nmos 76   2    10  {xtail nbw   vss}
-    M6   nmos 128  2    16  {ctail nb    vss}
-    M1A  nmos 2720 0.85 272 {outp  gp    tail}
-    M1B  nmos 2720 0.85 272 {outn  gn    tail}
-    M3A  nmos 480  0.75 48  {outp  xgp   xtail}
-    M3B  nmos 480  0.75 48  {outn  xgn   xtail}
-    M5A  nmos 160  0.75 16  {sd    mid   ctail}
-    M5B  nmos 160  0.75 16  {cmo   vref  ctail}
+    M0   nmos 3840 1    480 {tail  nb    vss}
+    M4A  nmos 96   1    12  {xtail nb    vss}
+    M4B  nmos 152  1    19  {xtail nbw   vss}
+    M6   nmos 256  1    32  {ctail nb    vss}
+    M1A  nmos 2720 0.85 272 {cp    gp    tail}
+    M1B  nmos 2720 0.85 272 {cn    gn    tail}
+    M2A  nmos 2720 0.35 272 {outp  vcas  cp}
+    M2B  nmos 2720 0.35 272 {outn  vcas  cn}
+    M3A  nmos 120  0.75 12  {outp  xgp   xtail}
+    M3B  nmos 120  0.75 12  {outn  xgn   xtail}
+    M5A  nmos 320  0.75 32  {sd    mid   ctail}
+    M5B  nmos 320  0.75 32  {cmo   vref  ctail}
     MI2  nmos 0.5  0.13 1   {wideb wide  vss}
     MT1  nmos 1    0.13 1   {nb    wide  nbw}
     MT3  nmos 1    0.13 1   {nbw   wideb vss}
-    M8A  nmos 2    2.5  1   {tapp  nb    vss}
-    M8B  nmos 2    2.5  1   {tapn  nb    vss}
-    M8C  nmos 2    2.5  1   {vref  nb    vss}
+    M8A  nmos 2.1  1    1   {tapp  np    vss}
+    M8B  nmos 2.1  1    1   {tapn  np    vss}
+    M8C  nmos 2.1  1    1   {vref  np    vss}
     MI1  pmos 1    0.13 1   {wideb wide  vdd}
     MT2  pmos 1    0.13 1   {nbw   wideb nb}
-    R1A  rppd  1   33.23 1  {outp  t1a}
-    R1B  rppd  1   33.23 1  {t1b   outn}
-    R3   rppd  1   33.23 1  {vcm   t3}
-    R4A  rhigh 2   9.39  1  {tapp  t1a}
-    R4B  rhigh 2   9.39  1  {t1b   tapn}
-    R6   rhigh 2   9.39  1  {vref  t3}
+    R1A  rppd  1   58    1  {tapp  outp}
+    R1B  rppd  1   58    1  {outn  tapn}
+    R3   rppd  1   58    1  {vcm   vref}
     R2A  rsil  0.5 282.6 3  {tapp  t2a}
     R2B  rsil  0.5 282.6 3  {t2b   tapn}
     R5A  rppd  1   4.6   1  {mid   t2a}
     R5B  rppd  1   4.6   1  {t2b   mid}
-    C1A  cmim 28.9 28.9 1   {outp  tapp}
+    C1A  cmim 15.2 15.2 1   {outp  tapp}
     C2A  cmim 18   18   1   {tapp  mid}
     C2B  cmim 18   18   1   {tapn  mid}
-    C1B  cmim 28.9 28.9 1   {outn  tapn}
+    C1B  cmim 15.2 15.2 1   {outn  tapn}
     M7A  pmos 96   0.5  24  {sd    sd    vdd}
     M7B  pmos 96   0.5  24  {cmo   cmo   vdd}
-    MCA  pmos 792  0.5  198 {outp  cmc   vdd}
-    MCB  pmos 792  0.5  198 {outn  cmc   vdd}
-    MFA  pmos 3840 2    480 {outp  pb    vdd}
-    MFB  pmos 3840 2    480 {outn  pb    vdd}
+    MCA  pmos 1188 0.75 297 {outp  cmc   vdd}
+    MCB  pmos 1188 0.75 297 {outn  cmc   vdd}
+    MFA  pmos 3480 1.5  435 {outp  pb    vdd}
+    MFB  pmos 3480 1.5  435 {outn  pb    vdd}
 }
 
 # Groups from the bottom of the block to the top. Two MOS devices of equal size in one group
-# are a matched pair (common centroid), other MOS groups are filled in order.
+# are a matched pair (common centroid), other MOS groups are filled in order. A second pair
+# whose sources are the first pair's drains is its cascode, drawn in a row of its own above
+# each row of the first.
 set groups {
     tails   {M0 M4A M6}
     switched {M4B}
-    input   {M1A M1B}
+    input   {M1A M1B M2A M2B}
     cross   {M3A M3B}
     error   {M5A M5B}
     logicn  {MI2 MT1 MT3 M8A M8B M8C}
     logicp  {MI1 MT2}
     string  {R1A R1B R3}
-    high    {R4A R4B R6}
     inner   {R2A R2B}
     centre  {R5A R5B}
     bypass  {C1A C2A C2B C1B}
@@ -66,9 +66,11 @@ set groups {
     fixload {MFA MFB}
 }
 
-set ports {vdd vss gp gn outp outn nb pb vcm cmc cmo xgp xgn tapp tapn wide}
+set ports {vdd vss gp gn outp outn nb pb vcm cmc cmo xgp xgn tapp tapn wide vcas tail np}
 set row_width 150.0                 ;# widest MOS row (um)
 set track_height 1.5                ;# metal2 over a row, kept narrow against the gate coupling
+set island_gap 0.9                  ;# between the facing columns of two islands in a row (um)
+set spine_pitch 12.0                ;# metal3 spines of a group's inner nets (um)
 set wide_lines {vdd 3 vss 3 tail 2.5 outp 2.5 outn 2.5 xtail 1.5}
 set line_width 1.0
 set line_space 0.6
@@ -163,46 +165,123 @@ proc ring {kind x1 y1 x2 y2} {
 }
 
 # MOS ROWS
-# Each row is one generator call with every finger's gate on its own. Two fingers around a shared
-# drain make a unit, and the columns between units are the common source. A dummy unit at each
-# end of a row is tied wholly to the source net.
+# A row is one or more islands of diffusion, each one generator call with every finger's gate on
+# its own. An island lists its columns and fingers in turn, starting and ending with a column.
+# A column is a net, a finger is {device gate side} with side top or bottom for its gate bus.
+# Two dummy fingers at each end of a row are tied wholly to the column beside them.
 proc finger_pitch {l} { return [expr {$l + 0.38}] }
 
 proc row_height {w} { return [expr {$w + 1.6}] }
 
-proc mos_row {kind name w l units source x0 y0} {
-    # units: list of {device drain gate side}, side = top or bottom for the gate bus, or
-    # {device drain gate side device drain gate side} for a unit whose two fingers differ
-    set nf [expr {2 * [llength $units] + 4}]
-    set cell [list sg13_lv_$kind $name]
-    set params [list w $w l $l nf $nf m 1 topc 1 botc 1 conn_gates 0 guard 0 \
-        viasrc 0 viadrn 0 viagate 0 doports 0 full_metal 1]
-    set bbox [place $cell $params $x0 $y0]
-    set cx [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
-    set cy [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]
+proc finger_count {island} { return [expr {([llength $island] - 1) / 2}] }
+
+set dummy {dummy {} top}
+set finger_at {}                    ;# finger centres of each device
+set local_nets {}
+set local_tracks {}
+
+# Islands of a row of fingers. Two fingers share a column where they share a net, and a new
+# island starts where they cannot. An island whose first device has an odd run starts on the
+# drain, so that the run closes on the source.
+proc islands {fingers} {
+    set result {}
+    set island {}
+    for {set i 0} {$i < [llength $fingers]} {incr i} {
+        set finger [lindex $fingers $i]
+        lassign [lindex [device [lindex $finger 0]] 4] drain gate source
+        set next ""
+        if {$island ne ""} {
+            set column [lindex $island end]
+            if {$column eq $source} {
+                set next $drain
+            } elseif {$column eq $drain} {
+                set next $source
+            } else {
+                lappend result $island
+                set island {}
+            }
+        }
+        if {$island eq ""} {
+            set run 1
+            while {[lindex $fingers [expr {$i + $run}] 0] eq [lindex $finger 0]} { incr run }
+            set island [list [expr {$run % 2 ? $drain : $source}]]
+            set next [expr {$run % 2 ? $source : $drain}]
+        }
+        lappend island $finger $next
+    }
+    lappend result $island
+    return $result
+}
+
+# Dummies at both ends of a row
+proc add_dummies {islands} {
+    set first [lindex $islands 0]
+    set first [concat [list [lindex $first 0] $::dummy [lindex $first 0] $::dummy] $first]
+    set last [lindex [lreplace $islands 0 0 $first] end]
+    set last [concat $last [list $::dummy [lindex $last end] $::dummy [lindex $last end]]]
+    return [lreplace [lreplace $islands 0 0 $first] end end $last]
+}
+
+# First column of each island, the islands side by side and centred on x = 0
+proc pack {islands dx} {
+    set total [expr {-$::island_gap}]
+    foreach island $islands { set total [expr {$total + [finger_count $island] * $dx + $::island_gap}] }
+    set x [expr {-$total / 2.0}]
+    set lefts {}
+    foreach island $islands {
+        lappend lefts [snap $x]
+        set x [expr {$x + [finger_count $island] * $dx + $::island_gap}]
+    }
+    return $lefts
+}
+
+proc mos_row {kind name w l islands lefts y0} {
     set dx [finger_pitch $l]
-    set xl [expr {$cx - $nf / 2.0 * $dx}]
-    set xr [expr {$cx + $nf / 2.0 * $dx}]
+    set params [list w $w l $l m 1 topc 1 botc 1 conn_gates 0 guard 0 \
+        viasrc 0 viadrn 0 viagate 0 doports 0 full_metal 1]
+    for {set k 0} {$k < [llength $islands]} {incr k} {
+        set nf [finger_count [lindex $islands $k]]
+        set xl [lindex $lefts $k]
+        set bbox [place [list sg13_lv_$kind ${name}_$k] [concat $params nf $nf] $xl $y0]
+        # the generator's diffusion reaches past the outer columns, so the cell moves back by that much
+        set margin [expr {([lindex $bbox 2] - [lindex $bbox 0] - $nf * $dx) / 2.0}]
+        select cell ${name}_$k
+        move to [snap [expr {$xl - $margin}]] [snap $y0]
+        select clear
+    }
+    set cy [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]
+    set xl [lindex $lefts 0]
+    set xr [expr {[lindex $lefts end] + [finger_count [lindex $islands end]] * $dx}]
     set top_pad [expr {$cy + $w / 2.0 + 0.22}]
     set bottom_pad [expr {$cy - $w / 2.0 - 0.22}]
 
-    # Tracks over the diffusion: drains of the bottom-gated device, source, drains of the top-gated one
-    set track_nets {}
-    foreach unit $units {
-        lassign $unit device drain gate side
-        if {$side eq "bottom" && $drain ni $track_nets} { lappend track_nets $drain }
+    # Tracks over the diffusion, the bottom-gated devices' nets below the top-gated ones', drains outermost
+    set lower {}
+    set upper {}
+    set gate_nets {}
+    foreach island $islands xi $lefts {
+        for {set f 0} {$f < [finger_count $island]} {incr f} {
+            lassign [lindex $island [expr {2 * $f + 1}]] device gate side
+            if {$device eq "dummy"} continue
+            lassign [lindex [device $device] 4] drain - source
+            if {$side eq "bottom"} { lappend lower $drain $source } else { lappend upper $source $drain }
+            if {[dict exists $gate_nets $side] && [dict get $gate_nets $side] ne $gate} {
+                error "row $name: two gate nets on the $side side"
+            }
+            dict set gate_nets $side $gate
+            dict lappend ::finger_at $device [list [expr {$xi + ($f + 0.5) * $dx}] $cy]
+        }
     }
-    lappend track_nets $source
-    foreach unit $units {
-        lassign $unit device drain gate side
-        if {$drain ni $track_nets} { lappend track_nets $drain }
+    set track_nets {}
+    foreach net [concat $lower $upper] {
+        if {$net ni $track_nets} { lappend track_nets $net }
     }
     set count [llength $track_nets]
     set low [expr {$cy - $w / 2.0 + 0.12}]
     set span [expr {$w - 0.24}]
     set slot [expr {$span / $count}]
     set height [expr {min($slot - 0.3, $::track_height)}]
-    if {$height < 0.4} { error "row $name: [llength $track_nets] tracks do not fit in w = $w" }
+    if {$height < 0.4} { error "row $name: $count tracks do not fit in w = $w" }
     set track_y {}
     for {set i 0} {$i < $count} {incr i} {
         set y1 [expr {$low + ($i + 0.5) * $slot - $height / 2.0}]
@@ -211,17 +290,16 @@ proc mos_row {kind name w l units source x0 y0} {
     dict for {net span} $track_y {
         lassign $span y1 y2
         rect m2 [expr {$xl - 0.3}] $y1 [expr {$xr + 0.3}] $y2
+        if {$net in $::local_nets} {
+            lappend ::local_tracks [list $net [expr {$xl - 0.3}] [expr {$xr + 0.3}] $y1 $y2]
+            continue
+        }
         wire $net left $y1 $y2 [expr {$xl - 0.3}]
         wire $net right $y1 $y2 [expr {$xr + 0.3}]
     }
 
     # Gate buses above and below the row
-    set gate_nets {top {} bottom {}}
-    foreach unit $units {
-        foreach {device drain gate side} $unit { dict set gate_nets $side $gate }
-    }
     dict for {side net} $gate_nets {
-        if {$net eq ""} continue
         if {$side eq "top"} {
             set y1 $top_pad
             set y2 [expr {$top_pad + 0.4}]
@@ -236,61 +314,58 @@ proc mos_row {kind name w l units source x0 y0} {
 
     # Gate contacts grown away from the diffusion to the metal1 minimum area
     set half [expr {$l / 2.0 - 0.02}]
-    for {set f 0} {$f < $nf} {incr f} {
-        set xg [expr {$xl + ($f + 0.5) * $dx}]
-        rect m1 [expr {$xg - $half}] [expr {$top_pad - 0.08}] [expr {$xg + $half}] [expr {$top_pad + 0.22}]
-        rect m1 [expr {$xg - $half}] [expr {$bottom_pad - 0.22}] [expr {$xg + $half}] [expr {$bottom_pad + 0.08}]
+    foreach island $islands xi $lefts {
+        for {set f 0} {$f < [finger_count $island]} {incr f} {
+            set xg [expr {$xi + ($f + 0.5) * $dx}]
+            rect m1 [expr {$xg - $half}] [expr {$top_pad - 0.08}] [expr {$xg + $half}] [expr {$top_pad + 0.22}]
+            rect m1 [expr {$xg - $half}] [expr {$bottom_pad - 0.22}] [expr {$xg + $half}] [expr {$bottom_pad + 0.08}]
+        }
     }
 
-    # Source columns
-    for {set col 0} {$col <= $nf} {incr col 2} {
-        set x [expr {$xl + $col * $dx}]
-        lassign [dict get $track_y $source] y1 y2
-        via 1 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}] vert
+    # Columns to their tracks
+    foreach island $islands xi $lefts {
+        for {set c 0} {$c <= [finger_count $island]} {incr c} {
+            set net [lindex $island [expr {2 * $c}]]
+            set x [expr {$xi + $c * $dx}]
+            lassign [dict get $track_y $net] y1 y2
+            via 1 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}] vert
+        }
     }
 
-    # Units with the dummies at both ends
-    set all [concat [list [list dummy $source "" top]] $units [list [list dummy $source "" top]]]
-    for {set u 0} {$u < [llength $all]} {incr u} {
-        lassign [lindex $all $u] device drain gate side
-        set xd [expr {$xl + (2 * $u + 1) * $dx}]
-        lassign [dict get $track_y $drain] y1 y2
-        via 1 [expr {$xd - 0.1}] [expr {$y1 + 0.05}] [expr {$xd + 0.1}] [expr {$y2 - 0.05}] vert
-        set bx1 [expr {$xd - $dx / 2.0 - $half}]
-        set bx2 [expr {$xd + $dx / 2.0 + $half}]
-        if {$side eq "top"} {
-            set by1 [expr {$top_pad - 0.08}]
-            set by2 [expr {$top_pad + 0.30}]
-            set vy [expr {$top_pad + 0.15}]
-        } else {
-            set by1 [expr {$bottom_pad - 0.30}]
-            set by2 [expr {$bottom_pad + 0.08}]
-            set vy [expr {$bottom_pad - 0.15}]
-        }
-        if {$device eq "dummy"} {
-            # gate to the outer source column
-            set xs [expr {$u == 0 ? $xl : $xr}]
-            rect m1 [expr {min($bx1, $xs - 0.13)}] $by1 [expr {max($bx2, $xs + 0.13)}] $by2
-            rect m1 [expr {$xs - 0.13}] [expr {$cy + $w / 2.0 - 0.2}] [expr {$xs + 0.13}] $by2
-            continue
-        }
-        if {[llength [lindex $all $u]] > 4} {
-            # each finger of a mixed unit takes its own gate bus
-            foreach {offset finger_side} [list -1 $side 1 [lindex $all $u 7]] {
-                set xg [expr {$xd + $offset * $dx / 2.0}]
-                if {$finger_side eq "top"} {
-                    rect m1 [expr {$xg - $half}] [expr {$top_pad - 0.08}] [expr {$xg + $half}] [expr {$top_pad + 0.30}]
-                    set vy [expr {$top_pad + 0.15}]
-                } else {
-                    rect m1 [expr {$xg - $half}] [expr {$bottom_pad - 0.30}] [expr {$xg + $half}] [expr {$bottom_pad + 0.08}]
-                    set vy [expr {$bottom_pad - 0.15}]
-                }
-                via 1 [expr {$xg - 0.1}] [expr {$vy - 0.1}] [expr {$xg + 0.1}] [expr {$vy + 0.1}] horz
+    # Gates in runs of one net and side, each run under a metal1 bar with a via for every two fingers
+    foreach island $islands xi $lefts {
+        set nf [finger_count $island]
+        for {set f 0} {$f < $nf} {incr f} {
+            set finger [lindex $island [expr {2 * $f + 1}]]
+            set end $f
+            while {$end + 1 < $nf && [lrange [lindex $island [expr {2 * $end + 3}]] 1 2] eq [lrange $finger 1 2]} {
+                incr end
             }
-            continue
+            set x1 [expr {$xi + ($f + 0.5) * $dx - $half}]
+            set x2 [expr {$xi + ($end + 0.5) * $dx + $half}]
+            if {[lindex $finger 2] eq "top"} {
+                set by1 [expr {$top_pad - 0.08}]
+                set by2 [expr {$top_pad + 0.30}]
+                set vy [expr {$top_pad + 0.15}]
+            } else {
+                set by1 [expr {$bottom_pad - 0.30}]
+                set by2 [expr {$bottom_pad + 0.08}]
+                set vy [expr {$bottom_pad - 0.15}]
+            }
+            if {[lindex $finger 0] eq "dummy"} {
+                # gate to the outer column of the island
+                set xs [expr {$f == 0 ? $xi : $xi + $nf * $dx}]
+                rect m1 [expr {min($x1, $xs - 0.13)}] $by1 [expr {max($x2, $xs + 0.13)}] $by2
+                rect m1 [expr {$xs - 0.13}] [expr {$cy + $w / 2.0 - 0.2}] [expr {$xs + 0.13}] $by2
+            } else {
+                rect m1 $x1 $by1 $x2 $by2
+                for {set g $f} {$g <= $end} {incr g 2} {
+                    set xv [expr {$xi + ($g < $end ? $g + 1 : $g + 0.5) * $dx}]
+                    via 1 [expr {$xv - 0.1}] [expr {$vy - 0.1}] [expr {$xv + 0.1}] [expr {$vy + 0.1}] horz
+                }
+            }
+            set f $end
         }
-        rect m1 $bx1 $by1 $bx2 $by2
-        via 1 [expr {$xd - 0.1}] [expr {$vy - 0.1}] [expr {$xd + 0.1}] [expr {$vy + 0.1}] horz
     }
     return [list $xl [expr {$bottom_pad - 0.4}] $xr [expr {$top_pad + 0.4}]]
 }
@@ -326,120 +401,263 @@ proc row_count {n l matched} {
     return $fallback
 }
 
+# Cascode islands over a row of the pair below. Each run of one device's fingers below gets its
+# cascode's share of fingers in an island centred over it, shares counted on from row to row so
+# that the totals come out exact. An odd island turns its drain towards the middle of the row,
+# which leaves a source at both ends of the row for the dummies.
+proc cascode_islands {islands lefts dx dx_cascode cascode_of} {
+    set runs {}
+    foreach island $islands xi $lefts {
+        set previous ""
+        for {set f 0} {$f < [finger_count $island]} {incr f} {
+            lassign [lindex $island [expr {2 * $f + 1}]] device gate side
+            if {$device eq "dummy"} { set previous ""; continue }
+            set x [expr {$xi + ($f + 0.5) * $dx}]
+            if {$device eq $previous} {
+                lset runs end 1 [expr {[lindex $runs end 1] + 1}]
+                lset runs end 3 $x
+            } else {
+                lappend runs [list $device 1 $x $x $side]
+            }
+            set previous $device
+        }
+    }
+    set result {}
+    set centres {}
+    foreach run $runs {
+        lassign $run device count x1 x2 side
+        set cascode [dict get $cascode_of $device]
+        lassign [device $device] - - - total
+        lassign [device $cascode] - - - share
+        dict incr ::stacked $device $count
+        set fingers [expr {round([dict get $::stacked $device] * double($share) / $total) - [dict get $::stacked $cascode]}]
+        dict incr ::stacked $cascode $fingers
+        if {$fingers == 0} continue
+        lassign [lindex [device $cascode] 4] drain gate source
+        set island [list $source]
+        for {set f 0} {$f < $fingers} {incr f} {
+            lappend island [list $cascode $gate $side] [expr {$f % 2 ? $source : $drain}]
+        }
+        set centre [expr {($x1 + $x2) / 2.0}]
+        if {$centre > 0} { set island [lreverse $island] }
+        lappend result $island
+        lappend centres $centre
+    }
+    set result [add_dummies $result]
+    set lefts {}
+    set reach -1e9
+    foreach island $result centre $centres {
+        set left [expr {$centre - [finger_count $island] * $dx_cascode / 2.0}]
+        if {[lindex $island 1 0] eq "dummy"} { set left [expr {$left - $dx_cascode}] }
+        if {[lindex $island end-1 0] eq "dummy"} { set left [expr {$left + $dx_cascode}] }
+        if {$left < $reach + $::island_gap} { error "cascode islands overlap at x = $centre" }
+        set reach [expr {$left + [finger_count $island] * $dx_cascode}]
+        lappend lefts [snap $left]
+    }
+    return [list $result $lefts]
+}
+
+proc finger {name side} { return [list $name [lindex [device $name] 4 1] $side] }
+
 proc mos_group {group names y0} {
-    lassign [device [lindex $names 0]] kind w l n nets
+    set drains [lmap name $names { lindex [device $name] 4 0 }]
+    set base {}
+    set cascodes {}
+    foreach name $names {
+        if {[lindex [device $name] 4 2] in $drains} { lappend cascodes $name } else { lappend base $name }
+    }
+    lassign [device [lindex $base 0]] kind w l n nets
     set source [lindex $nets 2]
     set fw [expr {double($w) / $n}]
-    foreach name $names {
+    foreach name $base {
         lassign [device $name] k2 w2 l2 n2 nets2
         if {$k2 ne $kind || abs(double($w2) / $n2 - $fw) > 1e-6 || $l2 != $l || [lindex $nets2 2] ne $source} {
             error "group $group: $name differs in kind, finger width, length or source"
         }
     }
     set gates {}
-    foreach name $names {
-        set gate [lindex [lindex [device $name] 4] 1]
+    foreach name $base {
+        set gate [lindex [device $name] 4 1]
         if {$gate ni $gates} { lappend gates $gate }
     }
     if {[llength $gates] > 2} { error "group $group: more than two gate nets" }
+    set matched [expr {[llength $base] == 2 && [lindex [device [lindex $base 0]] 3] == [lindex [device [lindex $base 1]] 3]}]
+    set pairs {}
+    if {$matched} { lappend pairs $base }
 
-    set matched [expr {[llength $names] == 2 && [lindex [device [lindex $names 0]] 3] == [lindex [device [lindex $names 1]] 3]}]
-    if {$matched} {
-        if {$n % 2} { error "group $group: finger count $n of a matched pair must be even" }
-        set units_each [expr {$n / 2}]
-        set rows [row_count $units_each $l 1]
-        set order [pair_rows [lindex $names 0] [lindex $names 1] $units_each $rows]
-        centroid $group $order
-    } else {
-        # An odd finger count shares its last unit with the next device, which must then
-        # have the same drain.
-        set fingers {}
-        foreach name $names {
-            for {set i 0} {$i < [lindex [device $name] 3]} {incr i} { lappend fingers $name }
-        }
-        if {[llength $fingers] % 2} { error "group $group: [llength $fingers] fingers do not pair" }
-        set sequence {}
-        foreach {first second} $fingers {
-            if {$first eq $second} {
-                lappend sequence $first
-            } elseif {[lindex [device $first] 4 0] eq [lindex [device $second] 4 0]} {
-                lappend sequence [list $first $second]
-            } else {
-                error "group $group: $first and $second share a unit but not a drain"
+    # cascode pair over the matched pair
+    set cascode_of {}
+    if {[llength $cascodes]} {
+        if {!$matched || [llength $cascodes] != 2} { error "group $group: a cascode pair needs a matched pair below it" }
+        lassign [device [lindex $cascodes 0]] - w_cascode l_cascode n_cascode
+        foreach name $cascodes {
+            lassign [device $name] k2 w2 l2 n2 nets2
+            if {$k2 ne $kind || $w2 != $w_cascode || $l2 != $l_cascode || $n2 != $n_cascode} {
+                error "group $group: cascode $name differs from its partner"
             }
+            dict set cascode_of [lindex $base [lsearch $drains [lindex $nets2 2]]] $name
         }
-        set rows [row_count [llength $sequence] $l 0]
-        set per_row [expr {([llength $sequence] + $rows - 1) / $rows}]
-        set order {}
+        lappend pairs [lmap name $base { dict get $cascode_of $name }]
+        set fw_cascode [expr {double($w_cascode) / $n_cascode}]
+        set ::stacked {}
+        foreach name $names { dict set ::stacked $name 0 }
+    }
+
+    # inner nets, neither ports nor used outside the group
+    set outside {}
+    foreach {name - - - - nets} $::devices {
+        if {$name ni $names} { lappend outside {*}$nets }
+    }
+    foreach name $names {
+        foreach net [lindex [device $name] 4] {
+            if {$net ni $::ports && $net ni $outside && $net ni $::local_nets} { lappend ::local_nets $net }
+        }
+    }
+    set ::local_tracks {}
+
+    # Fingers of each row
+    set finger_rows {}
+    if {$matched} {
+        lassign $base a b
+        set rows [row_count [expr {$n / 2 + $n % 2}] $l 1]
+        foreach units [pair_rows $a $b [expr {$n / 2}] $rows] {
+            set fingers {}
+            foreach name $units {
+                set side [expr {$name eq $a ? "top" : "bottom"}]
+                lappend fingers [finger $name $side] [finger $name $side]
+            }
+            lappend finger_rows $fingers
+        }
+        # An odd finger count leaves one finger of each device over. The two stand back to back in
+        # the middle of the last row, each closing its island on its drain.
+        if {$n % 2} {
+            set fingers [lindex $finger_rows end]
+            set first [lindex $fingers 0 0]
+            set second [expr {$first eq $a ? $b : $a}]
+            set fingers [linsert $fingers [expr {[llength $fingers] / 4 * 2}] \
+                [finger $first [expr {$first eq $a ? "top" : "bottom"}]] \
+                [finger $second [expr {$second eq $a ? "top" : "bottom"}]]]
+            lset finger_rows end $fingers
+        }
+    } else {
+        set fingers {}
+        foreach name $base {
+            set side [expr {[lsearch $gates [lindex [device $name] 4 1]] == 0 ? "top" : "bottom"}]
+            lappend fingers {*}[lrepeat [lindex [device $name] 3] [finger $name $side]]
+        }
+        set units [expr {([llength $fingers] + 1) / 2}]
+        set rows [row_count $units $l 0]
+        set per_row [expr {2 * (($units + $rows - 1) / $rows)}]
         for {set r 0} {$r < $rows} {incr r} {
-            lappend order [lrange $sequence [expr {$r * $per_row}] [expr {($r + 1) * $per_row - 1}]]
+            lappend finger_rows [lrange $fingers [expr {$r * $per_row}] [expr {($r + 1) * $per_row - 1}]]
         }
     }
 
     # PMOS rows get a well tie strip every few rows, because the latch-up rule (LU.a) wants
-    # every p+ diffusion within 20 um of an n tie.
+    # every p+ diffusion within 20 um of an n tie. Cascode islands stand too far from the ring
+    # for the substrate rule (LU.b), so their rows get substrate strips the same way.
     set pitch [row_height $fw]
-    set tie_every [expr {$kind eq "pmos" ? max(1, int(18.0 / $pitch)) : 0}]
+    set block [expr {[llength $cascodes] ? $pitch + [row_height $fw_cascode] : $pitch}]
+    set tie_every [expr {$kind eq "pmos" || [llength $cascodes] ? max(1, int(18.0 / $block)) : 0}]
     set strips {}
     set y_row [expr {$y0 + 1.4}]
     set extent {}
-    for {set r 0} {$r < [llength $order]} {incr r} {
+    set dx [finger_pitch $l]
+    for {set r 0} {$r < [llength $finger_rows]} {incr r} {
         if {$tie_every && $r > 0 && $r % $tie_every == 0} {
             lappend strips [expr {$y_row + 0.4}]
             set y_row [expr {$y_row + 1.6}]
         }
-        set units {}
-        foreach entry [lindex $order $r] {
-            set unit {}
-            foreach name $entry {
-                lassign [lindex [device $name] 4] drain gate
-                if {$matched} {
-                    set side [expr {$name eq [lindex $names 0] ? "top" : "bottom"}]
-                } else {
-                    set side [expr {[lsearch $gates $gate] == 0 ? "top" : "bottom"}]
-                }
-                lappend unit $name $drain $gate $side
-            }
-            lappend units $unit
-        }
-        set row_w [expr {(2 * [llength $units] + 4) * [finger_pitch $l]}]
-        set x0 [expr {-$row_w / 2.0}]
-        set box [mos_row $kind ${group}_$r $fw $l $units $source $x0 $y_row]
+        set islands [add_dummies [islands [lindex $finger_rows $r]]]
+        set lefts [pack $islands $dx]
+        set boxes [list [mos_row $kind ${group}_$r $fw $l $islands $lefts $y_row]]
         set y_row [expr {$y_row + $pitch}]
-        if {$extent eq ""} { set extent $box } else {
-            set extent [list [expr {min([lindex $extent 0], [lindex $box 0])}] [lindex $extent 1] \
-                [expr {max([lindex $extent 2], [lindex $box 2])}] [lindex $box 3]]
+        if {[llength $cascodes]} {
+            lassign [cascode_islands $islands $lefts $dx [finger_pitch $l_cascode] $cascode_of] islands lefts
+            lappend boxes [mos_row $kind ${group}_${r}_cascode $fw_cascode $l_cascode $islands $lefts $y_row]
+            set y_row [expr {$y_row + [row_height $fw_cascode]}]
+        }
+        foreach box $boxes {
+            if {$extent eq ""} { set extent $box } else {
+                set extent [list [expr {min([lindex $extent 0], [lindex $box 0])}] [lindex $extent 1] \
+                    [expr {max([lindex $extent 2], [lindex $box 2])}] [lindex $box 3]]
+            }
         }
     }
     lassign $extent x1 y1 x2 y2
     set x1 [expr {$x1 - 1.0}]
     set x2 [expr {$x2 + 1.0}]
     ring $kind $x1 [expr {$y1 - 0.8}] $x2 [expr {$y2 + 0.8}]
+    set tie [expr {$kind eq "pmos" ? "n" : "p"}]
     foreach y $strips {
-        rect nsc [expr {$x1 + 0.6}] [expr {$y - 0.08}] [expr {$x2 - 0.6}] [expr {$y + 0.08}]
-        rect nsd [expr {$x1 + 0.53}] [expr {$y - 0.15}] [expr {$x2 - 0.53}] [expr {$y + 0.15}]
+        rect ${tie}sc [expr {$x1 + 0.6}] [expr {$y - 0.08}] [expr {$x2 - 0.6}] [expr {$y + 0.08}]
+        rect ${tie}sd [expr {$x1 + 0.53}] [expr {$y - 0.15}] [expr {$x2 - 0.53}] [expr {$y + 0.15}]
         rect m1 $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
     }
+    if {[llength $::local_tracks]} { spines }
+
+    foreach name $names {
+        set drawn [llength [dict get $::finger_at $name]]
+        if {$drawn != [lindex [device $name] 3]} { error "group $group: $name has $drawn fingers drawn" }
+    }
+    foreach pair $pairs { centroid $group $pair [llength $finger_rows] }
     return [expr {$y2 + 0.8}]
 }
 
-# Centroid offset of each device in a pair, printed in units of finger pitch and rows
-proc centroid {group order} {
-    set sums {}
-    for {set r 0} {$r < [llength $order]} {incr r} {
-        set row [lindex $order $r]
-        set mid [expr {([llength $row] - 1) / 2.0}]
-        for {set i 0} {$i < [llength $row]} {incr i} {
-            set name [lindex $row $i]
-            dict lappend sums $name [list [expr {$i - $mid}] [expr {$r - ([llength $order] - 1) / 2.0}]]
+# Centroid of each device in a pair, from the pair's common centre
+proc centroid {group pair rows} {
+    set centres {}
+    foreach name $pair {
+        set sx 0.0
+        set sy 0.0
+        set points [dict get $::finger_at $name]
+        foreach point $points {
+            set sx [expr {$sx + [lindex $point 0]}]
+            set sy [expr {$sy + [lindex $point 1]}]
         }
+        lappend centres [list [expr {$sx / [llength $points]}] [expr {$sy / [llength $points]}]]
     }
-    dict for {name points} $sums {
-        set sx 0; set sy 0
-        foreach p $points { set sx [expr {$sx + [lindex $p 0]}]; set sy [expr {$sy + [lindex $p 1]}] }
-        puts [format "centroid %s %s: x %+.4f units, y %+.4f rows, %d rows" $group $name \
-            [expr {$sx / [llength $points]}] [expr {$sy / [llength $points]}] [llength $order]]
+    set mx [expr {([lindex $centres 0 0] + [lindex $centres 1 0]) / 2.0}]
+    set my [expr {([lindex $centres 0 1] + [lindex $centres 1 1]) / 2.0}]
+    foreach name $pair centre $centres {
+        puts [format "centroid %s %s: x %+.3f um, y %+.3f um, %d rows" $group $name \
+            [expr {[lindex $centre 0] - $mx}] [expr {[lindex $centre 1] - $my}] $rows]
     }
+}
+
+# Nets that stay inside a group, the cascode nodes, rise in metal3 spines through its rows
+# instead of running out to the channels. The spines stand in mirrored pairs, each net facing
+# its partner.
+proc spines {} {
+    set nets {}
+    set reach 1e9
+    foreach track $::local_tracks {
+        lassign $track net x1 x2
+        if {$net ni $nets} { lappend nets $net }
+        set reach [expr {min($reach, -$x1, $x2)}]
+    }
+    set reach [expr {$reach - 1.0}]
+    set count [expr {max(1, round($reach / $::spine_pitch))}]
+    set step [expr {$reach / $count}]
+    for {set i 0} {$i < $count} {incr i} {
+        set net [lindex $nets [expr {$i % [llength $nets]}]]
+        set mirror [expr {[dict exists $::partner $net] ? [dict get $::partner $net] : $net}]
+        spine $net [snap [expr {-$reach + ($i + 0.5) * $step}]]
+        spine $mirror [snap [expr {$reach - ($i + 0.5) * $step}]]
+    }
+}
+
+proc spine {net x} {
+    set low 1e9
+    set high -1e9
+    foreach track $::local_tracks {
+        lassign $track name x1 x2 y1 y2
+        if {$name ne $net} continue
+        via 2 [expr {$x - 0.4}] [expr {$y1 + 0.05}] [expr {$x + 0.4}] [expr {$y2 - 0.05}]
+        set low [expr {min($low, $y1)}]
+        set high [expr {max($high, $y2)}]
+    }
+    rect m3 [expr {$x - 0.5}] $low [expr {$x + 0.5}] $high
 }
 
 # SINGLE TRANSISTORS
@@ -591,8 +809,8 @@ proc capacitor_group {group names y0} {
 # channels but share no full-width wire get a metal4 strap across the top.
 # The right channel takes the left one's order with p and n exchanged, so that each output,
 # gate and tap line sees the mirror image of its partner's neighbours.
-set line_order {outp tail outn xtail ctail gp vdd gn xgp vss xgn tapp t1a t1b t2a t2b mid tapn sd cmo cmc pb nb nbw vcm vref t3 wide wideb}
-set partner {outp outn outn outp gp gn gn gp xgp xgn xgn xgp tapp tapn tapn tapp t1a t1b t1b t1a t2a t2b t2b t2a}
+set line_order {outp tail outn vcas xtail ctail gp vdd gn xgp vss xgn tapp t2a t2b mid tapn sd cmo cmc pb nb np nbw vcm vref wide wideb}
+set partner {outp outn outn outp cp cn cn cp gp gn gn gp xgp xgn xgn xgp tapp tapn tapn tapp t2a t2b t2b t2a}
 
 proc channels {y_top} {
     set sides {left {} right {}}

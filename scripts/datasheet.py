@@ -1,5 +1,6 @@
 import argparse
 import csv
+import itertools
 import json
 import math
 import re
@@ -31,8 +32,8 @@ MODE_RECORDS = (
     ("noref", "open_level_mv", "output common mode while open (mV)"),
 )
 
-# Sections that make datasheet leaves as they are, because make skew writes them
-OWN_TARGETS = ("skew",)
+# Sections that make datasheet leaves as they are, because make crossings writes them
+OWN_TARGETS = ("crossings",)
 
 
 class DatasheetError(Exception):
@@ -616,57 +617,116 @@ def section_hd3(runs):
     return "\n".join(lines)
 
 
-def section_skew(runs):
-    run = runs["skew"]
-    rows = select(run)
-    columns = []
-    for row in rows:
-        keys = sorted({range_key(entry["settings"]) for entry in run.values if entry["row"] == row["name"]},
-                      key=RANGE_ORDER.get)
-        columns += [(row, key) for key in keys]
-    if not columns:
+def asked_points(run, row):
+    """Every point a row asks for, without a value: each of its corners at each combination of its at."""
+    at = row.get("at", {})
+    names = sorted(at)
+    choices = [at[name] if isinstance(at[name], list) else [at[name]] for name in names]
+    points = []
+    for corner in row.get("corners", list(run.corners)):
+        if corner not in run.corners:
+            raise DatasheetError(f"{run.config}: row {row['name']} names corner {corner}, which it does not define")
+        for combination in itertools.product(*choices):
+            points.append({"row": row["name"], "corner": corner, "sample": None, "value": None,
+                           "settings": {name: str(value) for name, value in zip(names, combination)}})
+    return points
+
+
+def place_key(entry):
+    """Corner, supply, temperature and any other setting but the range."""
+    settings = {name: setting for name, setting in entry["settings"].items() if name != "wide"}
+    return entry["corner"], point_key({"settings": settings})
+
+
+def figure_label(row):
+    return row["figure"] + (f" ({row['unit']})" if row.get("unit") else "")
+
+
+def bound_cells(rows, entries, missing):
+    """The worst entry of some rows with its limit and margin; blanks when no row is given."""
+    if not rows:
+        return None, ["", ""]
+    names = {row["name"]: row for row in rows}
+    here = [entry for entry in entries if entry["row"] in names]
+    if not here:
+        return None, [limit_text(rows[0]), "**no figure**"]
+    chosen = min(here, key=lambda entry: margin(names[entry["row"]], entry["value"]))
+    row = names[chosen["row"]]
+    if any(point["row"] in names for point in missing):
+        return chosen, [limit_text(row), "**incomplete**"]
+    return chosen, [limit_text(row), margin_text(margin(row, chosen["value"]))]
+
+
+def section_crossings(runs):
+    run = runs["crossings"]
+    rows = {row["name"]: row for row in run.rows}
+    values = [entry for entry in run.values if entry["row"] in rows]
+    if not values:
         raise DatasheetError(f"{run.folder}: no row of {run.config} has a value")
 
-    points = {}
-    for entry in run.values:
-        if entry["sample"] is not None:
-            continue
-        settings = {name: setting for name, setting in entry["settings"].items() if name != "wide"}
-        point = points.setdefault((entry["corner"], point_key({"settings": settings})),
-                                  {"entry": entry, "values": {}})
-        point["values"][(entry["row"], range_key(entry["settings"]))] = entry["value"]
+    # POINTS WITHOUT A FIGURE
+    found = {(entry["row"], entry["corner"], point_key(entry)) for entry in values}
+    absent = [point for row in rows.values() for point in asked_points(run, row)
+              if (row["name"], point["corner"], point_key(point)) not in found]
 
-    names = []
-    for row, key in columns:
-        words = [RANGES[key]] if key else []
-        if row.get("unit"):
-            words.append(row["unit"])
-        names.append(row["name"] + (f" ({', '.join(words)})" if words else ""))
-    lines = ["| Corner | Supply | Temperature | " + " | ".join(names) + " | Missed |",
-             "|---|---|---|" + "---|" * len(names) + "---|"]
-    missed_points = empty_points = 0
-    for (corner, _), point in sorted(points.items(), key=lambda item: supply_order(run, item[1]["entry"])):
-        cells, missed = [], []
-        for (row, range_), name in zip(columns, names):
-            value = point["values"].get((row["name"], range_))
-            if value is None:
-                cells.append("**no figure**")
-                missed.append(f"{name}, no figure")
-                continue
-            cells.append(number(value))
-            if margin(row, value) < 0:
-                missed.append(name)
-        empty_points += "**no figure**" in cells
-        missed_points += len(missed) > cells.count("**no figure**")
-        supply, temperature = point_text(run, point["entry"]).split(", ")[1:3]
-        lines.append(f"| {corner} | {supply} | {temperature} | " + " | ".join(cells)
-                     + f" | {'; '.join(missed) if missed else 'none'} |")
-    limits = ", ".join(f"{row['name']} {limit_text(row)}" for row in rows)
-    summary = f"{missed_points} of {len(points)} points miss a row ({limits})"
-    if empty_points:
-        summary += f", and {empty_points} {'lacks' if empty_points == 1 else 'lack'} a figure"
-    summary += "."
-    return source(run) + "\n\n" + "\n".join(lines) + "\n\n" + summary
+    # WORST POINT PER FIGURE
+    # A figure's plain rows are its limits and its stretch rows its targets.
+    groups = {}
+    for row in rows.values():
+        keys = {range_key(entry["settings"]) for entry in asked_points(run, row) + values
+                if entry["row"] == row["name"]}
+        for key in sorted(keys, key=RANGE_ORDER.get):
+            groups.setdefault((row["figure"], key), []).append(row)
+    worst_lines = ["| Figure | Range | Worst | Corner | Supply | Temperature | Limit | Margin | Target "
+                   "| Margin to target |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for (figure, key), members in groups.items():
+        names = {row["name"] for row in members}
+        entries = [entry for entry in values if entry["row"] in names and range_key(entry["settings"]) == key]
+        missing = [point for point in absent if point["row"] in names and range_key(point["settings"]) == key]
+        limit, limit_cells = bound_cells([row for row in members if not row.get("stretch")], entries, missing)
+        target, target_cells = bound_cells([row for row in members if row.get("stretch")], entries, missing)
+        chosen = limit or target
+        if chosen is None:
+            where = ["**no figure**", "", "", ""]
+        else:
+            where = [number(chosen["value"])] + point_text(run, chosen).split(", ")[:3]
+        worst_lines.append(f"| {figure_label(members[0])} | {RANGES.get(key, '')} | " + " | ".join(where)
+                           + " | " + " | ".join(limit_cells + target_cells) + " |")
+
+    # EVERY MISS
+    order = list(rows)
+    misses = [entry for entry in values if margin(rows[entry["row"]], entry["value"]) < 0] + absent
+    misses.sort(key=lambda entry: supply_order(run, entry)
+                + (order.index(entry["row"]), RANGE_ORDER[range_key(entry["settings"])]))
+    miss_lines = ["| Row | Range | Corner | Supply | Temperature | Value | Bound | Margin |",
+                  "|---|---|---|---|---|---|---|---|"]
+    for entry in misses:
+        row = rows[entry["row"]]
+        corner, supply, temperature = point_text(run, entry).split(", ")[:3]
+        bound = ("target " if row.get("stretch") else "limit ") + limit_text(row)
+        if entry["value"] is None:
+            cells = ["**no figure**", bound, ""]
+        else:
+            cells = [number(entry["value"]), bound, margin_text(margin(row, entry["value"]))]
+        miss_lines.append(f"| {row['name']} | {RANGES.get(range_key(entry['settings']), '')} | {corner} "
+                          f"| {supply} | {temperature} | " + " | ".join(cells) + " |")
+
+    # SUMMARY
+    points = {place_key(entry) for entry in values + absent}
+    limit_points = {place_key(entry) for entry in misses
+                    if entry["value"] is not None and not rows[entry["row"]].get("stretch")}
+    target_points = {place_key(entry) for entry in misses
+                     if entry["value"] is not None and rows[entry["row"]].get("stretch")}
+    empty = {place_key(entry) for entry in absent}
+    parts = [f"{len(limit_points)} of {len(points)} points miss a limit",
+             f"{len(target_points)} {'misses' if len(target_points) == 1 else 'miss'} a target"]
+    if empty:
+        parts.append(f"{len(empty)} {'lacks' if len(empty) == 1 else 'lack'} a figure")
+    summary = ", ".join(parts[:-1]) + " and " + parts[-1] + "."
+    text = source(run) + "\n\n" + "\n".join(worst_lines) + "\n\n" + summary
+    if misses:
+        text += "\n\n" + "\n".join(miss_lines)
+    return text
 
 
 def section_area(report):
@@ -726,7 +786,7 @@ def main(arguments=None):
     parser.add_argument("--run", type=Path, default=Path("build/datasheet_run"))
     parser.add_argument("--headroom", type=Path, default=Path("build/datasheet_headroom"))
     parser.add_argument("--hd3", type=Path, default=Path("build/datasheet_hd3"))
-    parser.add_argument("--skew", type=Path, default=Path("build/skew"))
+    parser.add_argument("--crossings", type=Path, default=Path("build/crossings"))
     parser.add_argument("--model-run", type=Path, default=None, help="run of bench model, if not in --run")
     parser.add_argument("--modes-run", type=Path, default=None,
                         help="run of the mode-change benches, if not in --run")
@@ -738,7 +798,7 @@ def main(arguments=None):
     parser.add_argument("files", nargs="+", type=Path)
     args = parser.parse_args(arguments)
 
-    folders = {"run": args.run, "headroom": args.headroom, "hd3": args.hd3, "skew": args.skew,
+    folders = {"run": args.run, "headroom": args.headroom, "hd3": args.hd3, "crossings": args.crossings,
                "model": args.model_run or args.run, "modes": args.modes_run or args.run}
     runs = {}
 
@@ -758,7 +818,7 @@ def main(arguments=None):
         "budget": lambda: section_budget(use("headroom")),
         "source": lambda: section_source(use("run")),
         "hd3": lambda: section_hd3(use("run", "hd3")),
-        "skew": lambda: section_skew(use("skew")),
+        "crossings": lambda: section_crossings(use("crossings")),
         "model": lambda: section_model(use("model")),
         "modes": lambda: section_modes(use("modes")),
         "area": lambda: section_area(args.report),

@@ -416,75 +416,197 @@ def test_output_common_mode_missing_fails(tmp_path):
         datasheet.section_headroom({"headroom": datasheet.Run(folder)})
 
 
-# SKEW CORNERS
-SKEW_TABLE = """\
-| Corner | Supply | Temperature | ratio (wide) | ratio (narrow) | gain (wide, dB) | Missed |
-|---|---|---|---|---|---|---|
-| sf_wcs | 1.08 V | -40 C | 0.770 | 0.760 | 20.5 | none |
-| sf_wcs | 1.08 V | 85 C | 0.780 | 0.770 | 18.6 | none |
-| sf_wcs | 1.32 V | -40 C | 0.790 | 0.800 | 22.4 | none |
-| sf_wcs | 1.32 V | 85 C | 0.810 | 0.790 | 21.0 | ratio (wide) |
-| fs_bcs | 1.08 V | -40 C | 0.740 | 0.750 | 19.9 | none |
-| fs_bcs | 1.08 V | 85 C | 0.730 | 0.740 | 17.9 | gain (wide, dB) |
-| fs_bcs | 1.32 V | -40 C | 0.760 | 0.750 | **no figure** | gain (wide, dB), no figure |
-| fs_bcs | 1.32 V | 85 C | 0.750 | 0.760 | 19.2 | none |
+# PROCESS AND SHEET CROSSINGS
+CROSSINGS_WORST = """\
+| Figure | Range | Worst | Corner | Supply | Temperature | Limit | Margin | Target | Margin to target |
+|---|---|---|---|---|---|---|---|---|---|
+| xc.ratio | wide | 0.810 | fs_wcs | 1.32 V | 85 C | at most 0.8 | **-0.0100 (missed)** | at most 0.75 \
+| **-0.0600 (missed)** |
+| xc.ratio | narrow | 0.795 | rsil_high | 1.32 V | 27 C | at most 0.8 | 0.00500 | at most 0.75 | **-0.0400 (missed)** |
+| loop.gain_db (dB) | wide | 17.9 | ss_bcs | 1.08 V | 85 C | at least 18 | **incomplete** | at least 19.5 | **incomplete** |
+| ac.bw_mhz (MHz) | wide | 54.5 | fs_wcs | 1.32 V | -40 C | 30 to 55 | 0.500 |  |  |
 
-2 of 8 points miss a row (ratio at most 0.8, gain at least 18), and 1 lacks a figure."""
+2 of 10 points miss a limit, 4 miss a target and 1 lacks a figure."""
+
+CROSSINGS_MISSES = """\
+| Row | Range | Corner | Supply | Temperature | Value | Bound | Margin |
+|---|---|---|---|---|---|---|---|
+| gain | wide | ss_bcs | 1.08 V | 85 C | 17.9 | limit at least 18 | **-0.100 (missed)** |
+| gain_target | wide | ss_bcs | 1.08 V | 85 C | 17.9 | target at least 19.5 | **-1.60 (missed)** |
+| ratio_target | wide | ss_bcs | 1.32 V | 85 C | 0.780 | target at most 0.75 | **-0.0300 (missed)** |
+| ratio_target | narrow | ss_bcs | 1.32 V | 85 C | 0.770 | target at most 0.75 | **-0.0200 (missed)** |
+| gain_target | wide | ss_bcs | 1.32 V | 85 C | 19.0 | target at least 19.5 | **-0.500 (missed)** |
+| ratio_target | wide | fs_wcs | 1.08 V | 85 C | 0.760 | target at most 0.75 | **-0.0100 (missed)** |
+| gain_target | wide | fs_wcs | 1.08 V | 85 C | 18.6 | target at least 19.5 | **-0.900 (missed)** |
+| gain | wide | fs_wcs | 1.32 V | -40 C | **no figure** | limit at least 18 |  |
+| gain_target | wide | fs_wcs | 1.32 V | -40 C | **no figure** | target at least 19.5 |  |
+| ratio | wide | fs_wcs | 1.32 V | 85 C | 0.810 | limit at most 0.8 | **-0.0100 (missed)** |
+| ratio_target | wide | fs_wcs | 1.32 V | 85 C | 0.810 | target at most 0.75 | **-0.0600 (missed)** |
+| ratio_target | narrow | fs_wcs | 1.32 V | 85 C | 0.790 | target at most 0.75 | **-0.0400 (missed)** |
+| gain_target | wide | fs_wcs | 1.32 V | 85 C | 19.2 | target at least 19.5 | **-0.300 (missed)** |"""
 
 
-def test_skew_table(tmp_path):
-    run = datasheet.Run(make_run(tmp_path / "skew", "datasheet_skew.csv", config="datasheet_skew.toml"))
-    text = datasheet.section_skew({"skew": run})
-    assert text.startswith("From `signoff sim -j 2 ")
-    assert " at commit 1a2b3c4, " in text
-    assert text.endswith(SKEW_TABLE)
+def make_crossings_run(folder, values="datasheet_crossings.csv"):
+    return make_run(folder, values, config="datasheet_crossings.toml")
 
 
-def test_skew_table_in_both_orders(tmp_path):
-    forward = datasheet.Run(make_run(tmp_path / "forward", "datasheet_skew.csv", config="datasheet_skew.toml"))
-    folder = make_run(tmp_path / "backward", "datasheet_skew.csv", config="datasheet_skew.toml")
+def reverse_values(folder):
     values = folder / "spec" / "values.csv"
     header, *lines = values.read_text().splitlines(keepends=True)
     values.write_text(header + "".join(reversed(lines)))
+
+
+def drop_values(folder, start):
+    values = folder / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith(start)))
+
+
+def test_crossings_table(tmp_path):
+    text = datasheet.section_crossings({"crossings": datasheet.Run(make_crossings_run(tmp_path / "run"))})
+    assert text.startswith("From `signoff sim -j 2 ")
+    assert " at commit 1a2b3c4, " in text.split("\n")[0]
+    assert text.endswith(CROSSINGS_WORST + "\n\n" + CROSSINGS_MISSES)
+
+
+def test_crossings_table_in_both_orders(tmp_path):
+    forward = datasheet.Run(make_crossings_run(tmp_path / "forward"))
+    folder = make_crossings_run(tmp_path / "backward")
+    reverse_values(folder)
     backward = datasheet.Run(folder)
-    assert datasheet.section_skew({"skew": backward}).split("\n", 1)[1] \
-        == datasheet.section_skew({"skew": forward}).split("\n", 1)[1]
+    assert datasheet.section_crossings({"crossings": backward}).split("\n", 1)[1] \
+        == datasheet.section_crossings({"crossings": forward}).split("\n", 1)[1]
 
 
-def test_skew_corner_unknown_to_the_configuration_fails(tmp_path):
+@pytest.mark.parametrize("values, worst", [([0.78, 0.81], 0.81), ([0.81, 0.78], 0.81)])
+def test_crossings_worst_of_a_limit_in_both_orders(values, worst):
+    row = {"name": "ratio", "max": 0.8}
+    entries = [{"row": "ratio", "value": value} for value in values]
+    chosen, cells = datasheet.bound_cells([row], entries, [])
+    assert chosen["value"] == worst
+    assert cells == ["at most 0.8", "**-0.0100 (missed)**"]
+
+
+@pytest.mark.parametrize("values", [[31.0, 54.5], [54.5, 31.0]])
+def test_crossings_worst_of_a_window_in_both_orders(values):
+    row = {"name": "bandwidth", "min": 30, "max": 55}
+    entries = [{"row": "bandwidth", "value": value} for value in values]
+    chosen, cells = datasheet.bound_cells([row], entries, [])
+    assert chosen["value"] == 54.5
+    assert cells == ["30 to 55", "0.500"]
+
+
+@pytest.mark.parametrize("order", [["wide", "sheet"], ["sheet", "wide"]])
+def test_crossings_worst_across_rows_in_both_orders(order):
+    rows = {"wide": {"name": "ratio", "max": 0.8}, "sheet": {"name": "ratio_sheet", "max": 0.8}}
+    values = {"wide": 0.79, "sheet": 0.795}
+    entries = [{"row": rows[name]["name"], "value": values[name]} for name in order]
+    chosen, _ = datasheet.bound_cells([rows[name] for name in order], entries, [])
+    assert chosen["row"] == "ratio_sheet"
+
+
+def test_crossings_points_without_a_figure_are_shown(tmp_path):
+    folder = make_crossings_run(tmp_path / "run")
+    values = folder / "spec" / "values.csv"
+    header, *lines = values.read_text().splitlines(keepends=True)
+    values.write_text(header + "".join(line for line in lines if line.startswith(("ratio,ss_bcs", "ratio_sheet,"))))
+    text = datasheet.section_crossings({"crossings": datasheet.Run(folder)})
+    assert "| xc.ratio | wide | 0.780 | ss_bcs | 1.32 V | 85 C | at most 0.8 | **incomplete** | at most 0.75 " \
+           "| **no figure** |" in text
+    assert "| ac.bw_mhz (MHz) | wide | **no figure** |  |  |  | 30 to 55 | **no figure** |  |  |" in text
+    assert "| bandwidth | wide | fs_wcs | 1.32 V | 85 C | **no figure** | limit 30 to 55 |  |" in text
+    assert "0 of 10 points miss a limit, 0 miss a target and 8 lack a figure." in text
+
+
+def test_crossings_without_misses_has_no_miss_table(tmp_path):
+    folder = make_crossings_run(tmp_path / "run")
+    config = tmp_path / "met.toml"
+    text = (CASES / "datasheet_crossings.toml").read_text()
+    config.write_text(text.split("[[spec]]")[0] + "[[spec]]" + text.split("[[spec]]")[-1])
+    (folder / "command.txt").write_text(f"signoff sim -j 2 {config} ac --out {folder}\n")
+    drop_values(folder, ("ratio", "gain"))
+    section = datasheet.section_crossings({"crossings": datasheet.Run(folder)})
+    assert section.endswith("| ac.bw_mhz (MHz) | wide | 54.5 | fs_wcs | 1.32 V | -40 C | 30 to 55 | 0.500 |  |  |\n\n"
+                            "0 of 8 points miss a limit and 0 miss a target.")
+
+
+def test_crossings_garbled_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="0.8l"):
+        datasheet.Run(make_crossings_run(tmp_path / "run", values="datasheet_crossings_garbled.csv"))
+
+
+def test_crossings_non_finite_value_fails(tmp_path):
+    folder = make_crossings_run(tmp_path / "run")
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("wide=1,54.5,", "wide=1,nan,"))
+    with pytest.raises(datasheet.DatasheetError, match="not finite"):
+        datasheet.Run(folder)
+
+
+@pytest.mark.parametrize("values", [None, "datasheet_crossings_garbled.csv"])
+def test_crossings_page_left_alone_on_bad_values(tmp_path, values):
+    folder = make_crossings_run(tmp_path / "crossings", values or "datasheet_crossings.csv")
+    if values is None:
+        (folder / "spec" / "values.csv").unlink()
+    page = tmp_path / "page.md"
+    page.write_text("<!-- BEGIN GENERATED crossings by scripts/datasheet.py -->\nold\n<!-- END GENERATED crossings -->\n")
+    with pytest.raises(SystemExit, match="values.csv"):
+        datasheet.main(["--crossings", str(folder), "--only", "crossings", str(page)])
+    assert "old" in page.read_text()
+
+
+def test_crossings_run_without_its_rows_fails(tmp_path):
+    folder = make_crossings_run(tmp_path / "run")
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nother,ss_bcs wide=1,1,,schematic\n")
+    with pytest.raises(datasheet.DatasheetError, match="no row"):
+        datasheet.section_crossings({"crossings": datasheet.Run(folder)})
+
+
+def test_crossings_corner_unknown_to_the_configuration_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="corner"):
-        datasheet.Run(make_run(tmp_path / "run", "datasheet_skew.csv", config="datasheet_config.toml"))
+        datasheet.Run(make_run(tmp_path / "run", "datasheet_crossings.csv", config="datasheet_config.toml"))
 
 
-def test_only_skew_leaves_other_sections(tmp_path):
-    make_run(tmp_path / "skew", "datasheet_skew.csv", config="datasheet_skew.toml")
+def test_crossings_row_naming_an_undefined_corner_fails(tmp_path):
+    folder = make_crossings_run(tmp_path / "run")
+    config = tmp_path / "crossings.toml"
+    config.write_text((CASES / "datasheet_crossings.toml").read_text().replace('corners = ["rsil_high"]',
+                                                                              'corners = ["rsil_low"]'))
+    (folder / "command.txt").write_text(f"signoff sim -j 2 {config} xc --out {folder}\n")
+    with pytest.raises(datasheet.DatasheetError, match="rsil_low"):
+        datasheet.section_crossings({"crossings": datasheet.Run(folder)})
+
+
+def test_only_crossings_leaves_other_sections(tmp_path):
+    make_crossings_run(tmp_path / "crossings")
     page = tmp_path / "page.md"
     page.write_text("".join(f"<!-- BEGIN GENERATED {name} by scripts/datasheet.py -->\nold {name}\n"
-                            f"<!-- END GENERATED {name} -->\n" for name in ("corners", "skew")))
-    datasheet.main(["--run", str(tmp_path / "missing"), "--skew", str(tmp_path / "skew"), "--only", "skew",
-                    str(page)])
+                            f"<!-- END GENERATED {name} -->\n" for name in ("corners", "crossings")))
+    datasheet.main(["--run", str(tmp_path / "missing"), "--crossings", str(tmp_path / "crossings"),
+                    "--only", "crossings", str(page)])
     text = page.read_text()
-    assert "old corners" in text and "old skew" not in text
-    assert SKEW_TABLE in text
+    assert "old corners" in text and "old crossings" not in text
+    assert CROSSINGS_WORST in text and CROSSINGS_MISSES in text
 
 
-def test_default_leaves_skew_alone(tmp_path):
+def test_default_leaves_crossings_alone(tmp_path):
     make_run(tmp_path / "run")
     page = tmp_path / "page.md"
     page.write_text("".join(f"<!-- BEGIN GENERATED {name} by scripts/datasheet.py -->\nold {name}\n"
-                            f"<!-- END GENERATED {name} -->\n" for name in ("corners", "skew")))
-    datasheet.main(["--run", str(tmp_path / "run"), "--skew", str(tmp_path / "missing"), str(page)])
+                            f"<!-- END GENERATED {name} -->\n" for name in ("corners", "crossings")))
+    datasheet.main(["--run", str(tmp_path / "run"), "--crossings", str(tmp_path / "missing"), str(page)])
     text = page.read_text()
-    assert "old skew" in text and "old corners" not in text
+    assert "old crossings" in text and "old corners" not in text
 
 
-@pytest.mark.parametrize("only, match", [("skew", "section among skew"), ("skews", "no section named skews")])
+@pytest.mark.parametrize("only, match", [("crossings", "section among crossings"),
+                                         ("skew", "no section named skew")])
 def test_only_without_its_section_fails(tmp_path, only, match):
-    make_run(tmp_path / "skew", "datasheet_skew.csv", config="datasheet_skew.toml")
+    make_crossings_run(tmp_path / "crossings")
     page = tmp_path / "page.md"
     page.write_text("<!-- BEGIN GENERATED corners by scripts/datasheet.py -->\nold\n<!-- END GENERATED corners -->\n")
     with pytest.raises(SystemExit, match=match):
-        datasheet.main(["--skew", str(tmp_path / "skew"), "--only", only, str(page)])
+        datasheet.main(["--crossings", str(tmp_path / "crossings"), "--only", only, str(page)])
     assert "old" in page.read_text()
 
 

@@ -74,10 +74,12 @@ def test_sparse_record_fails():
 @pytest.mark.parametrize("order", [(0.03, 0.05), (0.05, 0.03)])
 def test_post_takes_the_lesser_device_of_each_pair(tmp_path, order):
     make_swing(tmp_path, {"input_a": order[0], "input_b": order[1],
+                          "cascode_a": 2 * order[1], "cascode_b": 2 * order[0],
                           "cross_a": -order[1] / 3, "cross_b": -order[0] / 3})
     code, figures, error = swing_post(tmp_path)
     assert code == 0, error
     assert figures["input_margin_mv"] == pytest.approx(30.0, abs=0.05)
+    assert figures["cascode_margin_mv"] == pytest.approx(60.0, abs=0.05)
     assert figures["xc_margin_mv"] == pytest.approx(-50.0 / 3, abs=0.05)
     assert figures["input_a_mv"] == pytest.approx(1e3 * order[0], abs=0.05)
     assert figures["cross_b_mv"] == pytest.approx(-1e3 * order[0] / 3, abs=0.05)
@@ -98,7 +100,8 @@ def test_post_fails_on_garbled_record(tmp_path):
 
 
 def test_post_fails_without_a_device_column(tmp_path):
-    make_swing(tmp_path, {"input_a": 0.03, "input_b": 0.03, "cross_a": 0.02, "cross_b": 0.02})
+    make_swing(tmp_path, {"input_a": 0.03, "input_b": 0.03, "cascode_a": 0.04, "cascode_b": 0.04,
+                          "cross_a": 0.02, "cross_b": 0.02})
     record = tmp_path / "swing.txt"
     record.write_text(record.read_text().replace("cross_b", "cross_x", 1))
     code, figures, error = swing_post(tmp_path)

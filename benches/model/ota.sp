@@ -14,8 +14,8 @@ rwide drive wide 1k
 xref supply feed reference noisy=0
 viref feed iref dc 0
 
-xbias vdd 0 iref nb pb vcm wide gp gn bias
-xcore vdd 0 gp gn outp outn nb pb vcm cmc cmo tapn tapp tapp tapn wide ota_core
+xbias vdd 0 iref nb pb vcm wide gp gn vcas tail np bias
+xcore vdd 0 gp gn outp outn nb pb vcm cmc cmo tapn tapp tapp tapn wide vcas tail np ota_core
 xsingle cmo cmc tian_single vinj={single_v} iinj={single_i}
 
 * Gates follow the outputs at DC through rdc, which carries the summing-node sinks

@@ -11,8 +11,8 @@ vwide drive 0 {wide*vdd}
 rwide drive wide 1k
 xref supply iref reference noisy=0
 
-xbias vdd 0 iref nb pb vcm wide gp gn bias
-xcore vdd 0 gp gn outp outn nb pb vcm cmo cmo tapn tapp tapp tapn wide ota_core
+xbias vdd 0 iref nb pb vcm wide gp gn vcas tail np bias
+xcore vdd 0 gp gn outp outn nb pb vcm cmo cmo tapn tapp tapp tapn wide vcas tail np ota_core
 
 * Gates sit at their operating point and the outputs are swept in antiphase about
 * theirs, so the loads, the input drains and the pair on its own taps all take part.

@@ -11,8 +11,8 @@ vwide drive 0 {wide*vdd}
 rwide drive wide 1k
 xref supply iref reference noisy=0
 
-xbias vdd 0 iref nb pb vcm wide gp gn bias
-xcore vdd 0 gp gn outp outn nb pb vcm cmo cmo xgp xgn tapp tapn wide ota_core
+xbias vdd 0 iref nb pb vcm wide gp gn vcas tail np bias
+xcore vdd 0 gp gn outp outn nb pb vcm cmo cmo xgp xgn tapp tapn wide vcas tail np ota_core
 
 * Outputs and gates sit at their operating point from the AC deck, and the pair's
 * gate voltage is stepped against the taps in antiphase.

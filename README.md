@@ -72,7 +72,7 @@ The [datasheet](doc/datasheet.md) gives the operating conditions, every row at e
 | Target | What it does |
 |---|---|
 | `make datasheet` | runs every row of `signoff/adavir.toml` with its own corners, points and samples, the headroom configuration and the HD3 amplitude sweep, and writes the generated tables of `doc/datasheet.md`; its runs stay in `build/datasheet_*`, so a second call only rewrites the tables |
-| `make skew` | runs benches `xc` and `loop` at the skew corners (`sweeps/skew.toml`) and writes the skew table of the datasheet |
+| `make crossings` | runs benches `xc`, `loop`, `ac` and `hd3` at the process crossings and the sheet-resistance corners (`sweeps/crossings.toml`) and writes the crossings table of the datasheet |
 | `make records` | the model's two-tone, range-switching and HD3 records in `doc/records.md` (`CORNER=typical` unless given) |
 | `make plots`, `make layout-plot` | redraw the curves from the datasheet and record runs, and the layout picture |
 

@@ -306,7 +306,7 @@ The skew process corners sf and fs are run outside CI by `make skew`, at both su
 
 In this run every skew point keeps r at most 0.788 and a wide loop gain of at least 18.3 dB (fs with the wcs models, 1.08 V, 85 C).
 
-<!-- BEGIN GENERATED skew by scripts/datasheet.py -->
+<!-- BEGIN GENERATED crossings by scripts/datasheet.py -->
 From `signoff sim -j 8 sweeps/skew.toml xc loop --out build/skew` at commit 83c7620, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Corner | Supply | Temperature | cancellation_skew (wide) | cancellation_skew (narrow) | loop_gain_wide_skew (wide, dB) | Missed |
@@ -329,7 +329,7 @@ From `signoff sim -j 8 sweeps/skew.toml xc loop --out build/skew` at commit 83c7
 | fs_bcs | 1.32 V | 85 C | 0.782 | 0.779 | 19.9 | none |
 
 0 of 16 points miss a row (cancellation_skew at most 0.8, loop_gain_wide_skew at least 18).
-<!-- END GENERATED skew -->
+<!-- END GENERATED crossings -->
 
 ### Linearity against output amplitude
 
