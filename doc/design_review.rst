@@ -398,4 +398,136 @@ changes, the third range's power and the CI time were found sound by the same ar
        pairs separately, which is what sets the skew corners apart.
      - Run sf and fs at both supplies and both temperature ends as a recorded make target
        outside CI, because CI keeps at most five corners.
-     - ``make skew``, recorded in the datasheet.
+     - ``make crossings``, which now carries sf and fs with both passive corners at −40, 27
+       and 85 C, recorded in the datasheet.
+
+Review of the operating-range revision
+--------------------------------------
+
+Project commit ec0296b was run from a clean clone with an empty HOME, and ``signoff sim`` was
+run on its extracted core at the crossings that the kit allows and the locked corners do not
+pair: slow MOS with the bcs passives, fast MOS with the wcs ones, each sheet resistance moved
+alone, and temperatures between the ends. A four-phase passive mixer of kit switches drove the
+TIA as a client. The bandwidth windows, HD3, both phase margins, the headroom rows, start-up
+from a slow supply ramp and the missing-reference bench were found sound at those points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 37 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - high
+     - r crosses the 0.8 guard at slow MOS with fast passives: 0.801 narrow at ss with the bcs
+       passives, 1.32 V, 27 C, and 9 of 60 wide samples above 0.8 there. The opposite
+       crossing, ff with the wcs passives at 1.08 V, 85 C, has the least wide loop gain,
+       18.21 dB, with 4 of 60 samples below 18 dB.
+     - The cascoded input pair, with r centred well below the guard. The crossings enter the
+       project's rows through the kit's sheet and capacitance parameters, and the rest run in
+       a recorded sweep.
+     - ``cancellation_crossing_slow``, ``cancellation_crossing_fast``,
+       ``loop_gain_crossing_slow``, ``loop_gain_crossing_fast`` (``xc``, ``loop``), the
+       60-sample ``cancellation_mismatch_worst_point`` at ff with the wcs passives, and
+       ``make crossings``.
+   * - X2
+     - high
+     - The tap ratio depended on unlike sheet resistances, which the kit draws independently
+       (σ rsil 4.67 %, rppd 3.3 %, rhigh 8.33 %). At tt, 1.32 V, 27 C r was 0.803 with rhigh
+       1σ low and 0.849 with rhigh alone at its bcs value.
+     - No rhigh in the sense string. The inner legs stay rsil and rppd and the outer legs rppd,
+       and r is centred low enough to hold each material alone at ±3σ.
+     - ``cancellation_sheet_rppd``, ``cancellation_sheet_rsil``, ``cancellation_sheet_rhigh``
+       and the matching ``loop_gain_sheet_*`` rows at typical (``xc``, ``loop``), and the sheet
+       corners of ``make crossings``.
+   * - X3
+     - high
+     - The output common mode was 0.767 V at typical and the summing nodes 0.693 V. The summing
+       node is the source of the passive mixer's switches, so a high common mode takes their
+       gate drive: a reference TIA in a four-phase mixer bench converted 3.3 dB less at
+       0.693 V than at 0.66 V.
+     - The stack replica sets the output common mode, 0.66 V at typical and flat over the
+       supply, and the tail servo puts the summing nodes near 0.46 to 0.56 V.
+     - ``output_common_mode`` at typical and ``input_common_mode`` at every corner and both
+       supplies (``supply``), and bench ``op`` in ``signoff/headroom.toml``.
+   * - X4
+     - medium
+     - The vdd-fed reference passed the supply to the output common mode at 0.56 V/V at 1 kHz.
+     - The common-mode reference is a resistor string fed by PMOS mirrors at L = 4 um from the
+       bias cell's own lines, referenced to vss, with 0.6 pF on ``vcm``.
+     - ``supply_common_mode_rejection`` at every corner, both supplies and both ranges
+       (``supply``), which also prints the supply-to-differential figures.
+   * - X5
+     - medium
+     - Documents disagreed with the runs: the tap ratio was said to track temperature "but not
+       process", the skew section had wcs and bcs inverted at ss and ff, a skew claim held at
+       the temperature ends only, and ``signoff/pending`` said the 0.8 "holds at every point".
+     - The datasheet, the sense-string notes, the crossing sweep's notes and the pending list
+       were rewritten from the runs of this revision.
+     - Reading the datasheet, ``cells/cmfb.sch``, ``sweeps/crossings.toml`` and
+       ``signoff/pending``.
+   * - X6
+     - low
+     - Schematic notes disagreed with their devices (xcpair M4B, M3A, bias MR, R2, cmfb R2A).
+     - Every note was written anew with the redesign, from the operating point of bench
+       ``op``.
+     - Reading the cells.
+
+Review of the revision after the crossed corners
+------------------------------------------------
+
+The plan's section for the cascoded input pair was reviewed before design work, by reading and
+arithmetic, with one operating-point sweep of the landed schematic and a deck of single
+diode-connected devices that read the kit's VDSAT, VGS and gm/ID. The cascode node's pole, the
+r window with rsil inner and rppd outer legs, the cross-coupled pair's HD3 at a fraction of
+its current, the sinks' noise and the power were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 37 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Y1
+     - high
+     - The stack does not fit at 85 C with a common mode that follows VGS. With margins of
+       50 mV on the tail and the input device and 20 mV on the cascode, slow_hot is 39 mV
+       short and fast_hot 120 mV, because the kit's VDSAT bottoms out near 139 mV at 85 C
+       while VGS falls.
+     - The replica sets ``vcm``, the tail target and the input device's drain target from one
+       PTAT current over like resistors, so they follow VDSAT with temperature and not the
+       resistor corner. The tails are four times the old W/L.
+     - ``tail_headroom``, ``input_pair_swing_headroom``, ``cascode_swing_headroom``,
+       ``xc_pair_swing_headroom`` at both supplies and 27 C (``op``, ``swing``) and
+       ``output_common_mode`` (``supply``).
+   * - Y2
+     - medium
+     - A fixed sink leaves the summing nodes highest at slow_cold, where the mixer's switches
+       have the least overdrive.
+     - A servo compares the OTA's tail with the replica's target and drives the sinks, so the
+       summing nodes sit at the tail target plus VGS: about 0.55 V at slow_cold and 0.46 V at
+       fast_hot. The wide-range switch in series with Rb is twice its old width.
+     - ``input_common_mode`` at every corner and both supplies (``supply``).
+   * - Y3
+     - low
+     - A cascode gate referenced to vss cannot see the shift, which differs by range, by the
+       rppd corner and by the common-mode error.
+     - The cascode gate is a replica of the cascode at its density on the input device's drain
+       target, and the servo holds the tail at its target in either range, so the input
+       device's VDS follows neither the range nor the resistor corner.
+     - ``input_pair_swing_headroom`` and ``cascode_swing_headroom`` (``swing``), and the
+       levels printed by bench ``op`` in both ranges.
+   * - Y4
+     - low
+     - At a fifth of the current at the same width the cross-coupled pair loses about 82 mV of
+       VGS at ff, 85 C, so its swing headroom at fast_hot falls to about −39 mV.
+     - The pair runs near its old density at a quarter of its old width, and its tap level
+       shift is PTAT, larger at 85 C.
+     - ``xc_pair_swing_headroom`` at every point (``swing``) and ``tail_headroom`` for its
+       tail at slow_cold (``op``).

@@ -11,16 +11,19 @@ Adavir is a fully differential baseband transimpedance amplifier for one I or Q 
           │              │            ├──────── Ca          │
           │              │            └── TG ── Cb (narrow) │
           │          ┌───┴──────────── ota_core ───────────┴──┐
-          │          │ ota     NMOS pair, NMOS tail,          │
-          │          │         PMOS loads (fixed + cmc)       │
+          │          │ ota     NMOS pair with NMOS cascodes,  │
+          │          │         NMOS tail, PMOS loads          │
+          │          │         (fixed + cmc)                  │
           │          │ xcpair  NMOS pair, gates from the taps │
           │          │         of the opposite side           │
-          │          │ cmfb    sense string with taps at 1/4, │
+          │          │ cmfb    sense string with taps,        │
           │          │         NMOS error pair, cmo diode     │
-          │          └───┬────────────────────────────────┬──┘
+          │          └───┬──────┬───────────────────────────┬─┘
           └── 250 Ω ── inn ─── (mirror image) ─────────────┴──── outn ── 1 pF, 20 kΩ
-                 bias: iref 50 µA → nb (tails, sinks), pb (fixed loads), vcm from a replica fed from vdd
-                 wide range only: 61 µA sink on each summing node
+                             tail │ ▲ vcas, vcm, np
+                 bias: iref 50 µA → nb (tails), pb (fixed loads), one PTAT current →
+                       stack replica (vcm, vcas, tail target), tap shift line np,
+                       tail servo → summing-node sinks, switched with the range
 ```
 
 | Level | Kind | Contents |
@@ -35,7 +38,7 @@ Adavir is a fully differential baseband transimpedance amplifier for one I or Q 
 | Pin | Direction | Function |
 |---|---|---|
 | `inp`, `inn` | input, current | summing nodes toward the mixer |
-| `outp`, `outn` | output | differential output, common mode 0.77 V at typical (0.70 to 0.83 V from 1.08 to 1.32 V) |
+| `outp`, `outn` | output | differential output, common mode 0.66 V at typical, flat over the supply |
 | `wide` | input, CMOS | 1 selects the wide channel |
 | `iref` | input, current | 50 µA reference into the bias cell |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
@@ -60,7 +63,7 @@ The product top is the SPICE subcircuit `adavir_tia` with the port order `vdd vs
 | startup_differential | startup | below 0.001 mV | below 0.001 mV | at most 50 mV |
 | cancellation_ratio (project, `ota_core`) | xc | 0.774 | 0.760 | at most 0.8 |
 
-The [datasheet](doc/datasheet.md) gives the operating conditions, every row at every corner and over the operating range with its worst point, the headroom and conductance budget, the skew corners, the behavioural model, the mode changes, the curves and the open items.
+The [datasheet](doc/datasheet.md) gives the operating conditions, every row at every corner and over the operating range with its worst point, the headroom and conductance budget, the crossings of MOS and passive corners, the behavioural model, the mode changes, the curves and the open items.
 
 ## Commands
 
@@ -88,7 +91,7 @@ The project needs `signoff`, the sign-off tool installed on the machine image, t
 | `signoff/ota_core.toml` | analog | DRC and LVS of the drawn core, the cancellation ratio of the core on its extraction at typical, slow_hot and fast_cold, and the planted layout fault |
 | `signoff/headroom.toml` | models | VDS less VDSAT of the tails, loads and both pairs, and the conductance budget of the cancellation ratio, on the schematic, because device operating points cannot be probed in an extraction and a C-only extraction has the schematic's operating point |
 
-The limits in `signoff/adavir.limits.toml` are a copy of the locked file and are never edited here. Every row, the mismatch rows included, is judged on the extraction. Stretch rows are printed and gate nothing. The planted faults are listed in the datasheet. `sweeps/skew.toml` is not a sign-off configuration and CI does not run it.
+The limits in `signoff/adavir.limits.toml` are a copy of the locked file and are never edited here. Every row, the mismatch rows included, is judged on the extraction. Stretch rows are printed and gate nothing. The planted faults are listed in the datasheet. `sweeps/crossings.toml` is not a sign-off configuration and CI does not run it.
 
 ## Layout of the repository
 
@@ -101,6 +104,6 @@ The limits in `signoff/adavir.limits.toml` are a copy of the locked file and are
 | `tests/` | pytest tests, their input netlists in `tests/cases/` and the planted faults in `tests/faults/` |
 | `layout/` | the Magic script of `ota_core`, its extraction and the GDS fix-ups |
 | `signoff/` | sign-off configurations, locked limits and the open items |
-| `sweeps/` | configurations of the sweeps outside CI (`make skew`, the HD3 amplitude sweep of `make datasheet`) |
+| `sweeps/` | configurations of the sweeps outside CI (`make crossings`, the HD3 amplitude sweep of `make datasheet`) |
 | `scripts/` | the typical table, the datasheet's generated tables and the plots |
 | `doc/` | datasheet, records, design review, design failures and plots |

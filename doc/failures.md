@@ -232,7 +232,7 @@ Figures on the schematic after attempt 3 (commit b410168): r from 0.752 to 0.791
 
 - Attempt 4, kept: the loop gain is lowest at 85 C and 1.08 V, while r peaked at -40 C and 1.32 V. The tap legs were given a steeper temperature slope (inner 3/4 rsil, outer 3/7 rhigh, still flat over process), so r now peaks at 85 C, and the wide-range tail branch was trimmed to 76 um.
 
-Best figures, on the extracted core (`make datasheet` at commit 2373d3b): r from 0.728 to 0.794 (worst at slow_hot, 1.32 V, wide), 0.797 as the worst of 60 samples there, a wide loop gain of at least 18.57 dB (slow_hot, 1.08 V), HD3 at most -47.9 dBc (slow_hot), bw_wide 33.3 to 49.5 MHz, both phase margins at least 62 degrees, and every headroom row met on the schematic. The loop-gain target (18.5 dB) is met. The r target (0.78) is missed and stays in `signoff/pending`: what is left of the supply term (r rises 2 to 3 % from 1.08 to 1.32 V at the slow process) would have to come off the loop gain at slow_hot, 1.08 V, which has 0.07 dB over its target. Further loop gain needs a lower input-device gds (longer L), which did not pay (below).
+Best figures, on the extracted core (`make datasheet` at commit 2373d3b): r from 0.728 to 0.794 (worst at slow_hot, 1.32 V, wide), 0.797 as the worst of 60 samples there, a wide loop gain of at least 18.57 dB (slow_hot, 1.08 V), HD3 at most -47.9 dBc (slow_hot), bw_wide 33.3 to 49.5 MHz, both phase margins at least 62 degrees, and every headroom row met on the schematic. The loop-gain target (18.5 dB) is met. The r target (0.78) was missed: what is left of the supply term (r rises 2 to 3 % from 1.08 to 1.32 V at the slow process) would have had to come off the loop gain at slow_hot, 1.08 V, which had 0.07 dB over its target. Further loop gain needed a lower input-device gds (longer L), which did not pay (below). Closed by the cascoded input pair (entry "Cascoded input pair"), which meets a target of 0.70.
 
 ## Reference open with a resistor from vdd
 
@@ -244,10 +244,48 @@ A further trial of attempt 3 lengthened the input pair to L = 1 um at the same W
 
 ## Output common mode above 0.66 V
 
-The larger summing-node sinks and tap level shift took VDS from the tails, which then kept 24 mV over VDSAT at slow_hot, 1.08 V (bench `op`, schematic), against the 50 mV of `tail_headroom`. R2 in the bias cell went from 7.2 to 9.0 kOhm, which raised vcm about 30 mV there and gave the tails 52 mV. With the vdd-referenced half of vcm the outputs now sit at 0.77 V at typical and 1.2 V, against the 0.66 V that the specification's description of the OTA names. Not fixed: the tails' headroom at the slow corners sets the floor, so the figure stands in `signoff/pending`.
+The larger summing-node sinks and tap level shift took VDS from the tails, which then kept 24 mV over VDSAT at slow_hot, 1.08 V (bench `op`, schematic), against the 50 mV of `tail_headroom`. R2 in the bias cell went from 7.2 to 9.0 kOhm, which raised vcm about 30 mV there and gave the tails 52 mV. With the vdd-referenced half of vcm the outputs now sit at 0.77 V at typical and 1.2 V, against the 0.66 V that the specification's description of the OTA names. The tails' headroom at the slow corners set the floor. Closed by the cascoded input pair, whose stack replica puts the outputs at 0.66 V at typical (entry "Cascoded input pair").
 
 ## Tap-ratio fit of the model
 
 With the tap legs' new mix, kdc and khf of the sense string lie within 2 % of each other at typical, slow_hot and fast_cold, and bench `model` stopped there with a negative tap corner time constant. The fit ran over the whole 100 kHz to 1 GHz sweep, and above 100 MHz the drawn tap network has further poles and zeros that outweighed the small step between kdc and khf.
 
 - Fix: the tap ratio is fitted below 100 MHz, the top of the band in which the model's capacitances are fitted. The model then tracks the extracted wide bandwidth within 1.6 % at every corner (`make datasheet` at commit 2373d3b).
+
+## Cascoded input pair
+
+The input devices sat at VDS = VGS, where drain-induced barrier lowering made them 55 to 65 % of the output conductance, so the cross-coupled pair had to cancel about 79 % of it and every spread landed on a narrow window of r. Each input device now has an NMOS cascode, the tails are four times the old W/L, the cross-coupled pair runs at a quarter of the old width, and the bias cell sets the stack's levels. Figures in this entry come from `signoff sim` on the schematic at the five locked corners, both supplies and both ranges, unless an item names the crossing sweep (`sweeps/crossings.toml`, `--schematic`).
+
+- Attempt 1: a fifth of the old cross-coupled tail (160 um always on, 32 um more in the wide range) with the old fixed loads at L = 2 um. At typical r was 0.46 to 0.49 wide and 0.70 to 0.80 narrow from 1.08 to 1.32 V, because the narrow Rf loads the output less, and the loads' headroom at slow_hot, 1.08 V, was -28 mV at the positive peak.
+- Attempt 2: fixed loads at L = 1 um, which gave the loads their headroom but took r to 0.37 to 0.42 and the wide loop gain to 16.5 dB at slow_hot, 1.08 V, since the loads are now most of the output conductance.
+- Attempt 3, kept: fixed loads at L = 1.5 um, CMFB loads at L = 0.75 um, and the cross-coupled tail split again and trimmed in steps (wide branch 192, 208, 176, 160, then 152 um) until r met 0.70 at every crossing. r is 0.44 to 0.65 at the locked corners and at most 0.690 at the crossings (ff with the wcs passives, -40 C, 1.32 V), and the wide loop gain at least 20.25 dB (ss with the bcs passives, 85 C, 1.08 V). The loads keep 40 mV of headroom at slow_hot, 1.08 V.
+
+## Summing-node sinks from the replica alone
+
+The plan sets the sinks from the replica: the replica's input common mode below vcm over a scaled rppd copy of Rf. Worked through on paper, each open-loop form failed at 1.08 V.
+
+- A resistor between vcm and the replica's input node needs both nodes held at low impedance. A VGS-over-R converter with an NMOS follower puts the follower's gate near 0.9 to 1.0 V at slow_cold, which leaves its PMOS feed no VSD at 1.08 V. A PMOS follower puts the replica's drain below its own source.
+- A local loop that servoes a replica sink has two high-impedance nodes (the replica's drain and its gate node through the scaled Rf) and needed some hundreds of pF to be stable.
+- Fix: the replica sets target voltages only (tr for the tail, xr for the input device's drain, vcas and vcm). A PMOS pair compares the OTA's own tail with tr and drives the sinks, whose share switches with the range, so the sink current follows VGS, Rf and the range without a copy of Rf. The tail sits 2 to 10 mV below tr at every corner (bench `op`), the range-change rows settle within 0.08 us, and the narrow noise is 4.3 pA/rtHz at worst.
+
+## Stack targets moved with the resistor corner
+
+The first stack chains were fed partly by constant currents from iref, whose drop across rppd moves ±10 % with the resistor corner, while VDSAT does not. vcm then sat 54 mV higher at slow_hot than at fast_hot, while fast_hot needs more room for its cascode and slow_hot less for its loads. A scripted search over the chain currents and resistors found no setting with every margin met (its best left one margin 12.7 mV short).
+
+- Fix: every chain current is a copy of one PTAT current, the VGS difference of two NMOS devices at 16 times the density over RP and RPS. Each drop is then a ratio of like resistors, so the resistor corners cancel. RPS is rsil, which flattens the PTAT slope, and RX2 is rsil, which steepens the input device's target. vcm at slow_hot and fast_hot now differ by less than 10 mV.
+- The cascode replica MCR was first fed from the PTAT line, so its density rose 22 % at fast_hot and the real cascode sources sat 23 mV above their target. MCR now takes a constant 10 uA, which MN5 returns from xr, and the error fell to 11 to 16 mV at every corner.
+
+## Cascode headroom at fast_hot against the cross-coupled tail at slow_cold
+
+With vcm flat over process, the cascode's swing headroom at fast_hot, 1.08 V (6.4 mV) and the cross-coupled tail at slow_cold, 1.08 V (15 mV) still bounded vcm from both sides, with 0.66 V required at typical.
+
+- Attempt 1: the cascode at the input device's width, which took 9 mV off its VDSAT at fast_hot.
+- Attempt 2: the tap level shift from a PTAT line (new port np), so it is larger at 85 C, where the cross-coupled pair's VGS is least, and smaller at -40 C, where its tail needs the room. The cross-coupled devices went to 1.25 times their first width and the CMFB pair to twice its old width.
+- Attempt 3: the CMFB needs more current from its loads in the wide range, where the sinks draw through Rf, so its offset differed by 15 to 24 mV between the ranges. A PTAT current switched on with the wide range lifts vcm 15 mV there, and a small constant share of vcm flattens its slope at cold.
+- Result: every headroom row is met at both supplies and 27 C (bench `swing`, `op`): the cascode 26.2 mV, the input device 24.9 mV and the cross-coupled pair 25.7 mV over the hd3 swing at fast_hot, 1.08 V, the tails 56.2 mV (slow_hot, 1.08 V) and the loads 40.1 mV. The output common mode is 0.659 V wide and 0.657 V narrow at typical.
+
+## Supply rejection at 1.08 V
+
+The bias cell's PMOS mirrors at L = 4 um sat near the edge of saturation at slow_hot, 1.08 V, with vcm at 0.70 V, and bench `supply` read 0.162 V/V from the supply to the output common mode at 1 kHz against 0.1 V/V.
+
+- Fix: every mirror of the pt and pk lines at twice its width, which lowers VSG and VDSAT. The figure fell to 0.094 V/V there and 0.03 to 0.09 V/V elsewhere.
