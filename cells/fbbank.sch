@@ -66,10 +66,10 @@ C {lab_pin.sym} 360 440 0 1 {name=l11 sig_type=std_logic lab=rb_switch}
 C {lab_pin.sym} 440 380 0 1 {name=l12 sig_type=std_logic lab=sum}
 T {2x M1, well on sum removes body effect} 510 370 0 0 0.2 0.2 {}
 T {WIDE RANGE CAPACITOR} 720 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 760 0 0 0 {name=Ca model=cap_cmim w=49.0e-6 l=49.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 0 0 0 {name=Ca model=cap_cmim w=48.0e-6 l=48.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 760 -60 0 0 {name=l13 sig_type=std_logic lab=out}
 C {lab_pin.sym} 760 60 0 0 {name=l14 sig_type=std_logic lab=sum}
-T {3.6 pF, centres bw_wide in its window at the higher loop gain} 720 90 0 0 0.2 0.2 {}
+T {3.46 pF, centres bw_wide in its window on the extracted core} 720 90 0 0 0.2 0.2 {}
 T {bottom plate on sum} 720 110 0 0 0.2 0.2 {}
 T {NARROW RANGE LEG} 1080 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=Cb model=cap_cmim w=42.9e-6 l=42.9e-6 m=1 spiceprefix=X}

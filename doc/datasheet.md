@@ -2,7 +2,9 @@
 
 Adavir is a fully differential baseband transimpedance amplifier for one I or Q path of a current-mode passive-mixer receiver. It is built in IHP SG13G2 with sg13_lv devices and runs from 1.08 to 1.32 V over -40 to 85 C. The mixer's output current enters the two summing nodes, and the amplifier turns it into a differential output voltage through its own feedback network. The `wide` pin selects a wide channel (2 kOhm differential, 40 MHz) or a narrow one (8 kOhm, 5 MHz).
 
-A one-stage OTA with an NMOS input pair and PMOS loads holds the summing nodes at a virtual ground. A cross-coupled NMOS pair at the OTA outputs cancels about three quarters of the loaded output conductance, which sets the loop gain that a one-stage amplifier can reach against its own feedback resistors. Its gates are driven from taps at a quarter of the swing on the common-mode sense string, to keep its third harmonic low. Each leg of the sense string mixes rsil, rppd and rhigh, so the tap ratio tracks temperature but not process, and the cancellation ratio stays between 0.73 and 0.80 at every supply, temperature and corner. A continuous-time CMFB loop with a resistive sense string and a differential error pair drives part of the PMOS loads. A bias cell mirrors the reference current to every tail and sets the output common mode from a replica fed by a resistor from vdd, so about half of a supply step reaches the output common mode and the loads keep most of their VSD.
+A one-stage OTA with an NMOS input pair, NMOS cascodes and PMOS loads holds the summing nodes at a virtual ground. The cascodes take the input devices' own conductance out of the output node, so the PMOS loads, the feedback network and the sense string set the loaded output resistance. A cross-coupled NMOS pair at the OTA outputs cancels 44 to 69 % of that conductance over the whole operating range, which sets the loop gain that a one-stage amplifier reaches against its own feedback resistors. Its gates are driven from taps on the common-mode sense string, whose inner legs are rsil so that the tap ratio rises with temperature as the pair's gm falls. A continuous-time CMFB loop with a resistive sense string and a differential error pair drives part of the PMOS loads.
+
+The bias cell mirrors the reference current to every tail and holds the stack of tail, input device and cascode at their margins. One PTAT current, the VGS difference of two NMOS devices over an rppd and rsil resistor, feeds rppd strings that set the output common mode (`vcm`), the tail's drain target and the input device's drain target. Each of these is a ratio of like resistors, so it follows VDSAT with temperature and ignores the resistor corner, and it is referenced to vss, so it is flat over the supply. A replica of the cascode sets its gate. A small servo compares the OTA's tail with its target and drives the sinks on the summing nodes, so the summing nodes sit at the tail target plus VGS of the input device, in either range.
 
 ## Symbol and pins
 
@@ -19,7 +21,7 @@ A one-stage OTA with an NMOS input pair and PMOS loads holds the summing nodes a
 | Pin | Direction | Function |
 |---|---|---|
 | `inp`, `inn` | input, current | summing nodes, to the mixer outputs |
-| `outp`, `outn` | output, voltage | differential output, common mode set by the bias cell |
+| `outp`, `outn` | output, voltage | differential output, common mode 0.66 V at typical, set by the bias cell's replica |
 | `wide` | input, CMOS | high selects the wide channel, low the narrow one |
 | `iref` | input, current | 50 µA reference current into the bias cell |
 | `vdd` | supply | 1.08 to 1.32 V |
@@ -36,24 +38,26 @@ The product top is the SPICE subcircuit `adavir_tia` (`spice/adavir_tia.spice`) 
           │              │            ├──────── Ca          │
           │              │            └── TG ── Cb (narrow) │
           │          ┌───┴──────────── ota_core ───────────┴──┐
-          │          │ ota     NMOS pair, NMOS tail,          │
-          │          │         PMOS loads (fixed + cmc)       │
+          │          │ ota     NMOS pair with NMOS cascodes,  │
+          │          │         NMOS tail, PMOS loads          │
           │          │ xcpair  NMOS pair, gates from the taps │
           │          │         of the opposite side           │
-          │          │ cmfb    sense string with taps at 1/4, │
+          │          │ cmfb    sense string with taps,        │
           │          │         NMOS error pair, cmo diode     │
-          │          └───┬────────────────────────────────┬──┘
+          │          └───┬──────┬───────────────────────────┬─┘
           └── 250 Ω ── inn ─── (mirror image) ─────────────┴──── outn ── 1 pF, 20 kΩ
-                 bias: iref 50 µA → nb (tails, sinks), pb (fixed loads), vcm from a replica fed from vdd
-                 wide range only: 61 µA sink on each summing node
+                             tail │ ▲ vcas, vcm, np
+                 bias: iref 50 µA → nb (tails), pb (fixed loads), one PTAT current →
+                       stack replica (vcm, vcas, tail target), tap shift line np,
+                       tail servo → summing-node sinks, switched with the range
 ```
 
 | Block | Cell | Contents |
 |---|---|---|
-| OTA | `ota` | input pair M1A/M1B, tail M0, fixed loads MFA/MFB, CMFB-driven loads MCA/MCB |
+| OTA | `ota` | input pair M1A/M1B, cascodes M2A/M2B, tail M0, fixed loads MFA/MFB, CMFB-driven loads MCA/MCB |
 | Cross-coupled pair | `xcpair` | M3A/M3B, tail M4A with the wide-only branch M4B |
-| CMFB | `cmfb` | sense string R1A, R2A, R2B, R1B with bypass C1A to C2B, error pair M5A/M5B, diode loads M7A/M7B |
-| Bias | `bias` | reference mirror, cascoded `pb` branch, common-mode replica, wide-only summing-node sinks MSA/MSB |
+| CMFB | `cmfb` | sense string R1A, R2A, R5A, R5B, R2B, R1B with bypass C1A to C2B, error pair M5A/M5B, diode loads M7A/M7B, PTAT tap shift M8A to M8C |
+| Bias | `bias` | reference mirror, cascoded `pb` and `pk` lines, PTAT current, common-mode and stack targets, cascode replica MCR, tail servo M9A/M9B, summing-node sinks MSA to MSD |
 | Feedback bank | `fbbank` | Ra and Ca always in the loop, Rb (wide) and Cb (narrow) through transmission gates |
 
 `ota`, `xcpair` and `cmfb` form `ota_core`, which is drawn in Magic. The bias cell and the two banks are schematics in this revision.
@@ -73,13 +77,13 @@ The product top is the SPICE subcircuit `adavir_tia` (`spice/adavir_tia.spice`) 
 
 The five corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, -40 C) and fast_hot (ff, 1.32 V, 85 C). Resistors, capacitors and HBTs take the kit's wcs models at the slow corners and its bcs models at the fast ones. Mismatch rows use 60 fixed-seed samples of the kit's statistical models, untrimmed.
 
-The locked corners pair the slow process with 1.08 V and the fast one with 1.32 V. The project's operating-range rows add the other supply at every corner, and 27 C beside the slow and fast process, because the cancellation ratio peaks between the temperature ends. The hot corners share the cold corners' process, resistor and capacitor models, so their 27 C points would repeat the same runs. The skew corners sf and fs are run outside CI (see "Skew corners").
+The locked corners pair the slow process with 1.08 V and the fast one with 1.32 V. The project's operating-range rows add the other supply at every corner, and 27 C beside the slow and fast process, because the cancellation ratio peaks between the temperature ends. The hot corners share the cold corners' process, resistor and capacitor models, so their 27 C points would repeat the same runs. Further project rows give the slow corners the bcs sheet resistances and capacitance and the fast corners the wcs ones, and move each sheet resistance alone to its 3 sigma value at typical, through the kit's own model parameters. The other crossings, with sf and fs, run outside CI (see "Crossings of MOS and passive corners").
 
 Range switching while a signal is present, overdrive recovery and the behaviour with the reference current missing are project rows, not rows of the specification, and are given in "Mode changes" below.
 
 ## Results over corners
 
-Every figure in the tables of this section comes from transistors. `ota_core` is its C-only Magic extraction with the fingers of each device merged (`make extract`), and the bias cell and the banks are their xschem schematics. The tables between the `generated` markers are written by `scripts/datasheet.py` (`make datasheet`, and `make skew` for the skew table) from the `spec/values.csv` and the logs that `signoff sim` leaves in each run folder, and are never edited by hand. Each table names the command and commit of its run. Tables written before this revision name the command alone, and the narrow-range table comes from a run of bench `source` alone until the next `make datasheet`.
+Every figure in the tables of this section comes from transistors. `ota_core` is its C-only Magic extraction with the fingers of each device merged (`make extract`), and the bias cell and the banks are their xschem schematics. The tables between the `generated` markers are written by `scripts/datasheet.py` (`make datasheet`, and `make crossings` for the crossings table) from the `spec/values.csv` and the logs that `signoff sim` leaves in each run folder, and are never edited by hand. Each table names the command and commit of its run.
 
 Each row is judged at the corners listed in its own entry, so a blank cell is a corner where the row is not judged. The rows of the behavioural model, of bench `source` and of the mode-change testbenches come from the same run but are given in their own sections further down. A mismatch row gives the worst of its 60 samples. Where a row has more than one point at a corner (both supplies, or 27 C as well), the cell gives the worst of them and names it in parentheses. The worst point column names the corner, supply and temperature of the value nearest the limit, and the margin is its distance to the limit in the row's unit. A negative margin is a missed row, and "incomplete" marks a row with a corner or point that left no figure.
 
