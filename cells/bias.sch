@@ -44,7 +44,7 @@ C {lab_pin.sym} -680 -980 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -720 -950 0 0 {name=l16 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -680 -920 0 1 {name=l17 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -680 -950 0 1 {name=l18 sig_type=std_logic lab=vdd}
-T {pb diode, 100 uA, the fixed loads carry about 16 times its current} -660 -1005 0 0 0.2 0.2 {}
+T {pb diode, 100 uA, the fixed loads carry about 14 times its current} -660 -1005 0 0 0.2 0.2 {}
 T {CONSTANT CURRENT LINE} -300 -920 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -650 0 0 {name=MN3 l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -680 0 1 {name=l19 sig_type=std_logic lab=kc}
@@ -207,7 +207,7 @@ T {0.15 pF} 1030 40 0 0 0.2 0.2 {}
 T {TAIL SERVO} -1000 450 0 0 0.4 0.4 {}
 T {The error pair compares the OTA tail with tr and drives the summing-node sinks, so the tail holds its
 margin whatever VGS, Rf or the range. A high tail raises nsg, the sinks pull the summing nodes down
-through Rf, and the tail follows them down. The sink gates and CS set its pole near 100 kHz.} -1000 480 0 0 0.2 0.2 {}
+through Rf, and the tail follows them down. The sink gates and CS set its dominant pole.} -1000 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 650 0 0 {name=MP6 l=4u w=5.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -980 620 0 1 {name=l111 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1020 650 0 0 {name=l112 sig_type=std_logic lab=pk}
@@ -266,7 +266,7 @@ C {lab_pin.sym} 20 820 0 1 {name=l145 sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} -20 850 0 0 {name=l146 sig_type=std_logic lab=nsw}
 C {lab_pin.sym} 20 880 0 1 {name=l147 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 850 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {wide share, 4.2 times MSA, as Rf falls from 4.75 to 1.07 kOhm} 40 795 0 0 0.2 0.2 {}
+T {wide share, 4.2 times MSA, so the sinks step with Rf at a range change and the servo trims the rest} 40 795 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 850 0 0 {name=MSD l=2u w=168u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 820 0 1 {name=l149 sig_type=std_logic lab=sinkn}
 C {lab_pin.sym} 280 850 0 0 {name=l150 sig_type=std_logic lab=nsw}

@@ -33,7 +33,7 @@ C {lab_pin.sym} -380 -530 0 1 {name=l9 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -420 -500 0 0 {name=l10 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} -380 -470 0 1 {name=l11 sig_type=std_logic lab=cp}
 C {lab_pin.sym} -380 -500 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {cascode, at the input width so its VDSAT sits near the weak-inversion floor, node pole near 1.4 GHz} -360 -555 0 0 0.2 0.2 {}
+T {cascode, at the input width so its VDSAT sits near the weak-inversion floor, node pole near 1 GHz} -360 -555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 -500 0 0 {name=M2B l=0.35u w=2720u ng=272 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -530 0 1 {name=l13 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -120 -500 0 0 {name=l14 sig_type=std_logic lab=vcas}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 320 -530 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 -500 0 0 {name=l22 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 320 -470 0 1 {name=l23 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 320 -500 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {fixed share, about 1.6 mA, L=1.5u trades gds against VDSAT at slow_hot and 1.08 V} 340 -555 0 0 0.2 0.2 {}
+T {fixed share, 1.45 mA at typical, L=1.5u trades gds against VDSAT at slow_hot and 1.08 V} 340 -555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=MFB l=1.5u w=3480u ng=435 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -530 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -500 0 0 {name=l26 sig_type=std_logic lab=pb}

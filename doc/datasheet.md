@@ -88,227 +88,250 @@ Every figure in the tables of this section comes from transistors. `ota_core` is
 Each row is judged at the corners listed in its own entry, so a blank cell is a corner where the row is not judged. The rows of the behavioural model, of bench `source` and of the mode-change testbenches come from the same run but are given in their own sections further down. A mismatch row gives the worst of its 60 samples. Where a row has more than one point at a corner (both supplies, or 27 C as well), the cell gives the worst of them and names it in parentheses. The worst point column names the corner, supply and temperature of the value nearest the limit, and the margin is its distance to the limit in the row's unit. A negative margin is a missed row, and "incomplete" marks a row with a corner or point that left no figure.
 
 <!-- BEGIN GENERATED corners by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2ee860f, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit c2c3fa8, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
-| bw_wide (MHz) | wide | 40.6 | 43.2 | 33.3 | 49.5 | 38.4 | 30 to 55 | slow_hot, 1.08 V, 85 C | 3.34 |
-| loop_gain_wide (dB) | wide | 20.3 | 20.4 | 18.6 | 22.4 | 19.8 | at least 18 | slow_hot, 1.08 V, 85 C | 0.574 |
-| hd3_wide (dBc) | wide | -51.0 | -48.5 | -47.9 | -52.6 | -50.6 | at most -42 | slow_hot, 1.08 V, 85 C | 5.87 |
-| bw_narrow (MHz) | narrow | 5.00 | 5.08 | 4.33 | 5.82 | 5.10 | 3.7 to 6.8 | slow_hot, 1.08 V, 85 C | 0.632 |
-| noise_narrow (pA/rtHz) | narrow, 85 C | 6.90 |  | 7.23 |  | 6.54 | at most 14 | slow_hot, 1.08 V, 85 C | 6.77 |
-| loop_gain_mismatch (dB, worst of 60 samples) | wide |  | 20.0 | 18.2 |  |  | at least 15 | slow_hot, 1.08 V, 85 C, sample 47 | 3.19 |
-| cancellation_mismatch (worst of 60 samples) | wide |  |  |  | 0.781 |  | at most 0.8 | fast_cold, 1.32 V, -40 C, sample 5 | 0.0190 |
-| cancellation_mismatch (worst of 60 samples) | narrow |  |  |  | 0.769 |  | at most 0.8 | fast_cold, 1.32 V, -40 C, sample 5 | 0.0309 |
-| latch_differential_mismatch (mV, worst of 60 samples) | wide |  |  |  | 3.45 |  | at most 200 | fast_cold, 1.32 V, -40 C, sample 38 | 197 |
-| latch_differential_mismatch (mV, worst of 60 samples) | narrow |  |  |  | 9.15 |  | at most 200 | fast_cold, 1.32 V, -40 C, sample 38 | 191 |
-| latch_common_mode_mismatch (mV, worst of 60 samples) | wide |  |  |  | 12.8 |  | at most 50 | fast_cold, 1.32 V, -40 C, sample 52 | 37.2 |
-| latch_common_mode_mismatch (mV, worst of 60 samples) | narrow |  |  |  | 19.8 |  | at most 50 | fast_cold, 1.32 V, -40 C, sample 52 | 30.2 |
-| power (mW) | wide | 10.0 |  |  |  |  | at most 11 | typical, 1.2 V, 27 C | 1.00 |
-| power (mW) | narrow | 9.72 |  |  |  |  | at most 11 | typical, 1.2 V, 27 C | 1.28 |
-| function_typical (%) | wide | 1.41 |  |  |  |  | within ±15 | typical, 1.2 V, 27 C | 13.6 |
-| function_typical (%) | narrow | 1.89 |  |  |  |  | within ±15 | typical, 1.2 V, 27 C | 13.1 |
-| function (%) | wide | 1.41 | 12.1 | 11.0 | -7.60 | -8.71 | within ±25 | slow_cold, 1.08 V, -40 C | 12.9 |
-| function (%) | narrow | 1.89 | 9.53 | 4.50 | -1.73 | -6.76 | within ±25 | slow_cold, 1.08 V, -40 C | 15.5 |
-| phase_margin_differential (deg) | wide | 93.3 | 91.2 | 96.1 | 91.2 | 94.8 | at least 45 | slow_cold, 1.08 V, -40 C | 46.2 |
-| phase_margin_differential (deg) | narrow | 121 | 107 | 121 | 121 | 138 | at least 45 | slow_cold, 1.08 V, -40 C | 61.6 |
-| phase_margin_common_mode (deg) | wide | 80.8 | 86.7 | 87.5 | 76.4 | 75.9 | at least 45 | fast_hot, 1.32 V, 85 C | 30.9 |
-| phase_margin_common_mode (deg) | narrow | 69.1 | 76.8 | 74.4 | 65.2 | 62.5 | at least 45 | fast_hot, 1.32 V, 85 C | 17.5 |
-| startup_common_mode (mV) | wide | 6.92 | 11.6 | 5.56 | 9.62 | 2.79 | at most 30 | slow_cold, 1.08 V, -40 C | 18.4 |
-| startup_common_mode (mV) | narrow | 15.4 | 17.1 | 14.9 | 16.5 | 13.8 | at most 30 | slow_cold, 1.08 V, -40 C | 12.9 |
-| startup_differential (mV) | wide | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | fast_cold, 1.32 V, -40 C | 50.0 |
-| startup_differential (mV) | narrow | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | typical, 1.2 V, 27 C | 50.0 |
+| bw_wide (MHz) | wide | 40.9 | 33.9 | 31.5 | 53.7 | 47.6 | 30 to 55 | fast_cold, 1.32 V, -40 C | 1.27 |
+| loop_gain_wide (dB) | wide | 24.0 | 25.3 | 20.2 | 26.8 | 22.8 | at least 18 | slow_hot, 1.08 V, 85 C | 2.25 |
+| hd3_wide (dBc) | wide | -60.4 | -59.1 | -51.9 | -62.5 | -60.9 | at most -42 | slow_hot, 1.08 V, 85 C | 9.93 |
+| bw_narrow (MHz) | narrow | 5.05 | 4.21 | 4.30 | 6.25 | 6.05 | 3.7 to 6.8 | slow_cold, 1.08 V, -40 C | 0.514 |
+| noise_narrow (pA/rtHz) | narrow, 85 C | 4.22 |  | 4.10 |  | 4.35 | at most 14 | fast_hot, 1.32 V, 85 C | 9.65 |
+| loop_gain_mismatch (dB, worst of 60 samples) | wide |  | 25.0 | 20.1 |  |  | at least 15 | slow_hot, 1.08 V, 85 C, sample 42 | 5.06 |
+| cancellation_mismatch (worst of 60 samples) | wide |  |  |  | 0.616 |  | at most 0.8 | fast_cold, 1.32 V, -40 C, sample 53 | 0.184 |
+| cancellation_mismatch (worst of 60 samples) | narrow |  |  |  | 0.599 |  | at most 0.8 | fast_cold, 1.32 V, -40 C, sample 17 | 0.201 |
+| latch_differential_mismatch (mV, worst of 60 samples) | wide |  |  |  | 3.35 |  | at most 200 | fast_cold, 1.32 V, -40 C, sample 42 | 197 |
+| latch_differential_mismatch (mV, worst of 60 samples) | narrow |  |  |  | 9.72 |  | at most 200 | fast_cold, 1.32 V, -40 C, sample 32 | 190 |
+| latch_common_mode_mismatch (mV, worst of 60 samples) | wide |  |  |  | 20.9 |  | at most 50 | fast_cold, 1.32 V, -40 C, sample 56 | 29.1 |
+| latch_common_mode_mismatch (mV, worst of 60 samples) | narrow |  |  |  | 30.0 |  | at most 50 | fast_cold, 1.32 V, -40 C, sample 56 | 20.0 |
+| power (mW) | wide | 8.48 |  |  |  |  | at most 11 | typical, 1.2 V, 27 C | 2.52 |
+| power (mW) | narrow | 7.93 |  |  |  |  | at most 11 | typical, 1.2 V, 27 C | 3.07 |
+| function_typical (%) | wide | -0.336 |  |  |  |  | within ±15 | typical, 1.2 V, 27 C | 14.7 |
+| function_typical (%) | narrow | 1.83 |  |  |  |  | within ±15 | typical, 1.2 V, 27 C | 13.2 |
+| function (%) | wide | -0.336 | 14.7 | 8.18 | -9.46 | -10.7 | within ±25 | slow_cold, 1.08 V, -40 C | 10.3 |
+| function (%) | narrow | 1.83 | 10.7 | 2.59 | -4.19 | -7.30 | within ±25 | slow_cold, 1.08 V, -40 C | 14.3 |
+| phase_margin_differential (deg) | wide | 81.3 | 83.5 | 87.2 | 76.4 | 78.4 | at least 45 | fast_cold, 1.32 V, -40 C | 31.4 |
+| phase_margin_differential (deg) | narrow | 91.9 | 86.4 | 93.0 | 90.7 | 96.3 | at least 45 | slow_cold, 1.08 V, -40 C | 41.4 |
+| phase_margin_common_mode (deg) | wide | 75.9 | 77.1 | 84.0 | 69.7 | 73.9 | at least 45 | fast_cold, 1.32 V, -40 C | 24.7 |
+| phase_margin_common_mode (deg) | narrow | 57.8 | 63.6 | 65.0 | 52.5 | 53.4 | at least 45 | fast_cold, 1.32 V, -40 C | 7.45 |
+| startup_common_mode (mV) | wide | 6.74 | 11.8 | 2.57 | 15.2 | 0.317 | at most 30 | fast_cold, 1.32 V, -40 C | 14.8 |
+| startup_common_mode (mV) | narrow | 19.2 | 17.9 | 13.1 | 23.9 | 19.3 | at most 30 | fast_cold, 1.32 V, -40 C | 6.07 |
+| startup_differential (mV) | wide | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | slow_hot, 1.08 V, 85 C | 50.0 |
+| startup_differential (mV) | narrow | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | slow_cold, 1.08 V, -40 C | 50.0 |
+| output_common_mode (V) | wide | 0.663 |  |  |  |  | 0.64 to 0.68 | typical, 1.2 V, 27 C | 0.0172 |
+| output_common_mode (V) | narrow | 0.660 |  |  |  |  | 0.64 to 0.68 | typical, 1.2 V, 27 C | 0.0199 |
 <!-- END GENERATED corners -->
 
-In this run every binding row is met at every locked corner. The thinnest margins are the wide loop gain at slow_hot and the project's cancellation guard at typical.
-
-Before the layout, the same command on the schematic with estimated wire loads (project commit e0ef42f, with the bank and tap capacitors of that time, Ca 2.36 pF, Cb 2.92 pF and C1 1.16 pF) gave bw_wide 33.1 to 51.1 MHz, bw_narrow 4.26 to 5.92 MHz, a wide loop gain of 18.7 to 21.6 dB, HD3 -45.5 dBc at fast_hot, r from 0.750 to 0.791, 18.4 dB as the least loop gain of 60 samples at slow_hot and 0.757 as the worst r of 60 samples at fast_cold. The drawn wiring (about 1.13 pF on each output) moved the bandwidth, so the capacitors were re-centred on the extraction (`doc/failures.md`).
+In this run every binding row is met at every locked corner, on the extracted core. The thinnest margins are the wide bandwidth at slow_hot, against the project's 31 MHz, and the common-mode phase margin in the narrow range at fast_cold.
 
 ### Operating range
 
-These project rows hold the specification's limits, and the project's design-centre targets, at both supplies at every corner and at 27 C beside the slow and fast process. Each row names its worst point. The cancellation ratio also has a 60-sample row at its worst nominal point (slow_hot's models at 1.32 V), where the worst of 60 samples is 0.797.
+These project rows hold the specification's limits, and the project's design-centre targets, at both supplies at every corner and at 27 C beside the slow and fast process. Each row names its worst point. The crossing rows give the slow corners the kit's bcs sheet resistances and capacitance and the fast corners its wcs ones (at -40, 27 and 85 C), and move each sheet resistance alone to its 3 sigma value at typical, by setting the kit's own model parameters (`rsh_rppd`, `rsh_rsil`, `rsh_rhigh`, `cap_carea`, `cap_cpara`) in the row's `at`. The cancellation ratio has a 60-sample row at its worst nominal point, ff MOS with the wcs passives, 1.32 V and -40 C.
 
-The summing nodes hold about 38 pF each (20 pF of the mixer model and the input pair's gate), which sets the feedback factor above 5 MHz and the wide bandwidth at slow_hot. This revision did not resize the input pair, so that budget is unchanged but for the drains of the larger summing-node sinks (18.7 um against 14.4 um of width). The loop gain was won back from the OTA's own gain instead (larger sinks and tap level shift, fixed loads at L = 2 um), and the cancellation ratio was held by the vdd-referenced common mode and by the tap legs' mix of resistor kinds. `doc/failures.md` records each attempt.
+The cascodes cut the output conductance, so the cross-coupled pair cancels 44 to 69 % of it over the whole range, where the signed-off design needed 73 to 80 %. The summing nodes hold about 38 pF each (20 pF of the mixer model and the input pair's gate), which sets the feedback factor above 5 MHz and the wide bandwidth at slow_hot. `doc/failures.md` records each attempt of this revision.
 
 <!-- BEGIN GENERATED range by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2ee860f, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit c2c3fa8, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
-| cancellation_range | wide | 0.782 (1.32 V) | 0.776 (1.32 V) | 0.794 (1.32 V) | 0.776 (1.32 V) | 0.780 (1.32 V) | at most 0.8 | slow_hot, 1.32 V, 85 C | 0.00639 |
-| cancellation_range | narrow | 0.766 (1.32 V) | 0.753 (1.32 V) | 0.774 (1.32 V) | 0.764 (1.32 V) | 0.774 (1.32 V) | at most 0.8 | fast_hot, 1.32 V, 85 C | 0.0256 |
-| cancellation_range_27c | wide, 27 C |  | 0.792 (1.32 V) |  | 0.785 (1.32 V) |  | at most 0.8 | slow_cold, 1.32 V, 27 C | 0.00846 |
-| cancellation_range_27c | narrow, 27 C |  | 0.770 (1.32 V) |  | 0.777 (1.32 V) |  | at most 0.8 | fast_cold, 1.32 V, 27 C | 0.0231 |
-| cancellation_target | wide | 0.782 (1.32 V) | 0.776 (1.32 V) | 0.794 (1.32 V) | 0.776 (1.32 V) | 0.780 (1.32 V) | at most 0.78 | slow_hot, 1.32 V, 85 C | **-0.0136 (missed)** |
-| cancellation_target | narrow | 0.766 (1.32 V) | 0.753 (1.32 V) | 0.774 (1.32 V) | 0.764 (1.32 V) | 0.774 (1.32 V) | at most 0.78 | fast_hot, 1.32 V, 85 C | 0.00556 |
-| cancellation_target_27c | wide, 27 C |  | 0.792 (1.32 V) |  | 0.785 (1.32 V) |  | at most 0.78 | slow_cold, 1.32 V, 27 C | **-0.0115 (missed)** |
-| cancellation_target_27c | narrow, 27 C |  | 0.770 (1.32 V) |  | 0.777 (1.32 V) |  | at most 0.78 | fast_cold, 1.32 V, 27 C | 0.00309 |
-| loop_gain_wide_range (dB) | wide | 19.8 (1.08 V) | 20.4 (1.08 V) | 18.6 (1.08 V) | 21.4 (1.08 V) | 19.1 (1.08 V) | at least 18 | slow_hot, 1.08 V, 85 C | 0.574 |
-| loop_gain_wide_range_27c (dB) | wide, 27 C |  | 19.6 (1.08 V) |  | 20.4 (1.08 V) |  | at least 18 | slow_cold, 1.08 V, 27 C | 1.63 |
-| loop_gain_wide_target (dB) | wide | 19.8 (1.08 V) | 20.4 (1.08 V) | 18.6 (1.08 V) | 21.4 (1.08 V) | 19.1 (1.08 V) | at least 18.5 | slow_hot, 1.08 V, 85 C | 0.0736 |
-| bw_wide_range (MHz) | wide | 40.3 (1.08 V) | 44.2 (1.32 V) | 33.3 (1.08 V) | 49.5 (1.32 V) | 38.1 (1.08 V) | 30 to 55 | slow_hot, 1.08 V, 85 C | 3.34 |
-| bw_wide_range_27c (MHz) | wide, 27 C |  | 37.8 (1.08 V) |  | 43.4 (1.32 V) |  | 30 to 55 | slow_cold, 1.08 V, 27 C | 7.82 |
-| bw_wide_target (MHz) | wide | 40.3 (1.08 V) | 43.2 (1.08 V) | 33.3 (1.08 V) | 48.8 (1.08 V) | 38.1 (1.08 V) | at least 31 | slow_hot, 1.08 V, 85 C | 2.34 |
-| bw_narrow_range (MHz) | narrow | 4.97 (1.32 V) | 4.98 (1.32 V) | 4.25 (1.32 V) | 5.90 (1.08 V) | 5.10 (1.32 V) | 3.7 to 6.8 | slow_hot, 1.32 V, 85 C | 0.548 |
-| bw_narrow_range_27c (MHz) | narrow, 27 C |  | 4.60 (1.32 V) |  | 5.49 (1.08 V) |  | 3.7 to 6.8 | slow_cold, 1.32 V, 27 C | 0.898 |
-| hd3_wide_range (dBc) | wide | -49.5 (1.08 V) | -48.5 (1.08 V) | -47.9 (1.08 V) | -50.8 (1.08 V) | -47.8 (1.08 V) | at most -42 | fast_hot, 1.08 V, 85 C | 5.82 |
-| hd3_wide_range_27c (dBc) | wide, 27 C |  | -48.0 (1.08 V) |  | -50.3 (1.08 V) |  | at most -42 | slow_cold, 1.08 V, 27 C | 6.04 |
-| phase_margin_differential_range (deg) | wide | 93.2 (1.32 V) | 90.2 (1.32 V) | 95.4 (1.32 V) | 91.2 (1.32 V) | 94.8 (1.32 V) | at least 45 | slow_cold, 1.32 V, -40 C | 45.2 |
-| phase_margin_differential_range (deg) | narrow | 121 (1.32 V) | 107 (1.08 V) | 120 (1.32 V) | 121 (1.32 V) | 138 (1.32 V) | at least 45 | slow_cold, 1.08 V, -40 C | 61.6 |
-| phase_margin_common_mode_range (deg) | wide | 78.8 (1.32 V) | 81.1 (1.32 V) | 81.2 (1.32 V) | 76.4 (1.32 V) | 75.9 (1.32 V) | at least 45 | fast_hot, 1.32 V, 85 C | 30.9 |
-| phase_margin_common_mode_range (deg) | narrow | 67.3 (1.32 V) | 71.7 (1.32 V) | 69.4 (1.32 V) | 65.2 (1.32 V) | 62.5 (1.32 V) | at least 45 | fast_hot, 1.32 V, 85 C | 17.5 |
-| phase_margin_differential_range_27c (deg) | wide, 27 C |  | 92.7 (1.32 V) |  | 92.7 (1.32 V) |  | at least 45 | slow_cold, 1.32 V, 27 C | 47.7 |
-| phase_margin_differential_range_27c (deg) | narrow, 27 C |  | 114 (1.08 V) |  | 129 (1.32 V) |  | at least 45 | slow_cold, 1.08 V, 27 C | 68.5 |
-| phase_margin_common_mode_range_27c (deg) | wide, 27 C |  | 81.2 (1.32 V) |  | 76.0 (1.32 V) |  | at least 45 | fast_cold, 1.32 V, 27 C | 31.0 |
-| phase_margin_common_mode_range_27c (deg) | narrow, 27 C |  | 70.5 (1.32 V) |  | 63.6 (1.32 V) |  | at least 45 | fast_cold, 1.32 V, 27 C | 18.6 |
-| cancellation_mismatch_worst_point (worst of 60 samples) | wide, 1.32 V |  |  | 0.797 |  |  | at most 0.8 | slow_hot, 1.32 V, 85 C, sample 48 | 0.00255 |
-| startup_common_mode_range (mV) | wide | 8.24 (1.08 V) | 11.6 (1.08 V) | 5.56 (1.08 V) | 12.0 (1.08 V) | 5.30 (1.08 V) | at most 30 | fast_cold, 1.08 V, -40 C | 18.0 |
-| startup_common_mode_range (mV) | narrow | 16.4 (1.08 V) | 17.1 (1.08 V) | 14.9 (1.08 V) | 18.6 (1.08 V) | 15.8 (1.08 V) | at most 30 | fast_cold, 1.08 V, -40 C | 11.4 |
-| startup_common_mode_range_27c (mV) | wide, 27 C |  | 8.12 (1.08 V) |  | 8.11 (1.08 V) |  | at most 30 | slow_cold, 1.08 V, 27 C | 21.9 |
-| startup_common_mode_range_27c (mV) | narrow, 27 C |  | 15.7 (1.08 V) |  | 16.7 (1.08 V) |  | at most 30 | fast_cold, 1.08 V, 27 C | 13.3 |
-| startup_differential_range (mV) | wide | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.08 V) | below 0.001 (1.32 V) | below 0.001 (1.08 V) | at most 50 | typical, 1.32 V, 27 C | 50.0 |
-| startup_differential_range (mV) | narrow | below 0.001 (1.08 V) | below 0.001 (1.08 V) | below 0.001 (1.32 V) | below 0.001 (1.08 V) | below 0.001 (1.08 V) | at most 50 | fast_cold, 1.08 V, -40 C | 50.0 |
-| startup_differential_range_27c (mV) | wide, 27 C |  | below 0.001 (1.32 V) |  | below 0.001 (1.08 V) |  | at most 50 | fast_cold, 1.08 V, 27 C | 50.0 |
-| startup_differential_range_27c (mV) | narrow, 27 C |  | below 0.001 (1.08 V) |  | below 0.001 (1.32 V) |  | at most 50 | slow_cold, 1.08 V, 27 C | 50.0 |
+| cancellation_range | wide | 0.607 (1.32 V) | 0.651 (1.32 V) | 0.601 (1.32 V) | 0.602 (1.32 V) | 0.554 (1.32 V) | at most 0.8 | slow_cold, 1.32 V, -40 C | 0.149 |
+| cancellation_range | narrow | 0.579 (1.32 V) | 0.620 (1.32 V) | 0.562 (1.32 V) | 0.590 (1.32 V) | 0.537 (1.32 V) | at most 0.8 | slow_cold, 1.32 V, -40 C | 0.180 |
+| cancellation_range_27c | wide, 27 C |  | 0.631 (1.32 V) |  | 0.582 (1.32 V) |  | at most 0.8 | slow_cold, 1.32 V, 27 C | 0.169 |
+| cancellation_range_27c | narrow, 27 C |  | 0.594 (1.32 V) |  | 0.564 (1.32 V) |  | at most 0.8 | slow_cold, 1.32 V, 27 C | 0.206 |
+| cancellation_target | wide | 0.607 (1.32 V) | 0.651 (1.32 V) | 0.601 (1.32 V) | 0.602 (1.32 V) | 0.554 (1.32 V) | at most 0.7 | slow_cold, 1.32 V, -40 C | 0.0491 |
+| cancellation_target | narrow | 0.579 (1.32 V) | 0.620 (1.32 V) | 0.562 (1.32 V) | 0.590 (1.32 V) | 0.537 (1.32 V) | at most 0.7 | slow_cold, 1.32 V, -40 C | 0.0798 |
+| cancellation_target_27c | wide, 27 C |  | 0.631 (1.32 V) |  | 0.582 (1.32 V) |  | at most 0.7 | slow_cold, 1.32 V, 27 C | 0.0692 |
+| cancellation_target_27c | narrow, 27 C |  | 0.594 (1.32 V) |  | 0.564 (1.32 V) |  | at most 0.7 | slow_cold, 1.32 V, 27 C | 0.106 |
+| loop_gain_wide_range (dB) | wide | 22.8 (1.08 V) | 25.3 (1.08 V) | 20.2 (1.08 V) | 25.2 (1.08 V) | 20.5 (1.08 V) | at least 18 | slow_hot, 1.08 V, 85 C | 2.25 |
+| loop_gain_wide_range_27c (dB) | wide, 27 C |  | 22.8 (1.08 V) |  | 22.9 (1.08 V) |  | at least 18 | slow_cold, 1.08 V, 27 C | 4.78 |
+| loop_gain_wide_target (dB) | wide | 22.8 (1.08 V) | 25.3 (1.08 V) | 20.2 (1.08 V) | 25.2 (1.08 V) | 20.5 (1.08 V) | at least 19.5 | slow_hot, 1.08 V, 85 C | 0.750 |
+| bw_wide_range (MHz) | wide | 40.3 (1.08 V) | 33.9 (1.08 V) | 31.5 (1.08 V) | 53.7 (1.32 V) | 47.6 (1.32 V) | 30 to 55 | fast_cold, 1.32 V, -40 C | 1.27 |
+| bw_wide_range_27c (MHz) | wide, 27 C |  | 32.9 (1.08 V) |  | 50.5 (1.32 V) |  | 30 to 55 | slow_cold, 1.08 V, 27 C | 2.92 |
+| bw_wide_target (MHz) | wide | 40.3 (1.08 V) | 33.9 (1.08 V) | 31.5 (1.08 V) | 52.7 (1.08 V) | 46.4 (1.08 V) | at least 31 | slow_hot, 1.08 V, 85 C | 0.505 |
+| bw_narrow_range (MHz) | narrow | 5.00 (1.32 V) | 4.20 (1.32 V) | 4.11 (1.32 V) | 6.32 (1.08 V) | 6.25 (1.08 V) | 3.7 to 6.8 | slow_hot, 1.32 V, 85 C | 0.408 |
+| bw_narrow_range_27c (MHz) | narrow, 27 C |  | 4.15 (1.32 V) |  | 6.27 (1.08 V) |  | 3.7 to 6.8 | slow_cold, 1.32 V, 27 C | 0.451 |
+| hd3_wide_range (dBc) | wide | -57.8 (1.08 V) | -59.1 (1.08 V) | -51.9 (1.08 V) | -60.7 (1.08 V) | -53.4 (1.08 V) | at most -42 | slow_hot, 1.08 V, 85 C | 9.93 |
+| hd3_wide_range_27c (dBc) | wide, 27 C |  | -57.2 (1.08 V) |  | -58.7 (1.08 V) |  | at most -42 | slow_cold, 1.08 V, 27 C | 15.2 |
+| phase_margin_differential_range (deg) | wide | 80.6 (1.32 V) | 81.9 (1.32 V) | 84.6 (1.32 V) | 76.4 (1.32 V) | 78.4 (1.32 V) | at least 45 | fast_cold, 1.32 V, -40 C | 31.4 |
+| phase_margin_differential_range (deg) | narrow | 91.0 (1.08 V) | 86.4 (1.08 V) | 93.0 (1.08 V) | 89.2 (1.08 V) | 96.3 (1.32 V) | at least 45 | slow_cold, 1.08 V, -40 C | 41.4 |
+| phase_margin_common_mode_range (deg) | wide | 73.7 (1.32 V) | 73.6 (1.32 V) | 77.8 (1.32 V) | 69.7 (1.32 V) | 73.9 (1.32 V) | at least 45 | fast_cold, 1.32 V, -40 C | 24.7 |
+| phase_margin_common_mode_range (deg) | narrow | 56.1 (1.32 V) | 59.1 (1.32 V) | 59.9 (1.32 V) | 52.5 (1.32 V) | 53.4 (1.32 V) | at least 45 | fast_cold, 1.32 V, -40 C | 7.45 |
+| phase_margin_differential_range_27c (deg) | wide, 27 C |  | 83.2 (1.32 V) |  | 77.3 (1.32 V) |  | at least 45 | fast_cold, 1.32 V, 27 C | 32.3 |
+| phase_margin_differential_range_27c (deg) | narrow, 27 C |  | 88.9 (1.08 V) |  | 93.4 (1.08 V) |  | at least 45 | slow_cold, 1.08 V, 27 C | 43.9 |
+| phase_margin_common_mode_range_27c (deg) | wide, 27 C |  | 75.7 (1.32 V) |  | 71.7 (1.32 V) |  | at least 45 | fast_cold, 1.32 V, 27 C | 26.7 |
+| phase_margin_common_mode_range_27c (deg) | narrow, 27 C |  | 59.3 (1.32 V) |  | 52.7 (1.32 V) |  | at least 45 | fast_cold, 1.32 V, 27 C | 7.72 |
+| cancellation_mismatch_worst_point (worst of 60 samples) | wide, 1.32 V, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 0.707 |  | at most 0.75 | fast_cold, 1.32 V, -40 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98, sample 53 | 0.0431 |
+| startup_common_mode_range (mV) | wide | 8.40 (1.32 V) | 14.6 (1.32 V) | 2.57 (1.08 V) | 15.2 (1.32 V) | 5.10 (1.08 V) | at most 30 | fast_cold, 1.32 V, -40 C | 14.8 |
+| startup_common_mode_range (mV) | narrow | 20.8 (1.32 V) | 20.7 (1.32 V) | 17.9 (1.32 V) | 23.9 (1.32 V) | 19.3 (1.32 V) | at most 30 | fast_cold, 1.32 V, -40 C | 6.07 |
+| startup_common_mode_range_27c (mV) | wide, 27 C |  | 8.74 (1.32 V) |  | 7.62 (1.32 V) |  | at most 30 | slow_cold, 1.32 V, 27 C | 21.3 |
+| startup_common_mode_range_27c (mV) | narrow, 27 C |  | 19.4 (1.32 V) |  | 21.6 (1.32 V) |  | at most 30 | fast_cold, 1.32 V, 27 C | 8.39 |
+| startup_differential_range (mV) | wide | below 0.001 (1.32 V) | below 0.001 (1.08 V) | below 0.001 (1.08 V) | below 0.001 (1.08 V) | below 0.001 (1.32 V) | at most 50 | slow_hot, 1.08 V, 85 C | 50.0 |
+| startup_differential_range (mV) | narrow | below 0.001 (1.32 V) | below 0.001 (1.08 V) | below 0.001 (1.08 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | at most 50 | slow_cold, 1.08 V, -40 C | 50.0 |
+| startup_differential_range_27c (mV) | wide, 27 C |  | below 0.001 (1.32 V) |  | below 0.001 (1.08 V) |  | at most 50 | slow_cold, 1.32 V, 27 C | 50.0 |
+| startup_differential_range_27c (mV) | narrow, 27 C |  | below 0.001 (1.32 V) |  | below 0.001 (1.08 V) |  | at most 50 | fast_cold, 1.08 V, 27 C | 50.0 |
+| cancellation_crossing_slow | wide, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 |  | 0.563 (1.32 V, -40 C) |  |  |  | at most 0.7 | slow_cold, 1.32 V, -40 C, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 | 0.137 |
+| cancellation_crossing_slow | narrow, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 |  | 0.556 (1.32 V, -40 C) |  |  |  | at most 0.7 | slow_cold, 1.32 V, -40 C, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 | 0.144 |
+| cancellation_crossing_fast | wide, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 0.692 (1.32 V, -40 C) |  | at most 0.7 | fast_cold, 1.32 V, -40 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 | 0.00757 |
+| cancellation_crossing_fast | narrow, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 0.654 (1.32 V, -40 C) |  | at most 0.7 | fast_cold, 1.32 V, -40 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 | 0.0464 |
+| cancellation_sheet_rppd | wide | 0.611 (1.32 V, rsh_rppd=234.0) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rppd=234.0 | 0.0891 |
+| cancellation_sheet_rppd | narrow | 0.595 (1.32 V, rsh_rppd=234.0) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rppd=234.0 | 0.105 |
+| cancellation_sheet_rsil | wide | 0.653 (1.32 V, rsh_rsil=7.98) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rsil=7.98 | 0.0471 |
+| cancellation_sheet_rsil | narrow | 0.625 (1.32 V, rsh_rsil=7.98) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rsil=7.98 | 0.0753 |
+| cancellation_sheet_rhigh | wide | 0.607 (1.32 V, rsh_rhigh=1020.0) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rhigh=1020.0 | 0.0931 |
+| cancellation_sheet_rhigh | narrow | 0.579 (1.32 V, rsh_rhigh=1020.0) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rhigh=1020.0 | 0.121 |
+| loop_gain_crossing_slow (dB) | wide, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 |  | 20.3 (1.08 V, 85 C) |  |  |  | at least 19.5 | slow_cold, 1.08 V, 85 C, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 | 0.761 |
+| loop_gain_crossing_fast (dB) | wide, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 20.2 (1.08 V, 85 C) |  | at least 19.5 | fast_cold, 1.08 V, 85 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 | 0.715 |
+| loop_gain_sheet_rppd (dB) | wide | 21.8 (1.08 V, rsh_rppd=286.0) |  |  |  |  | at least 19.5 | typical, 1.08 V, 27 C, rsh_rppd=286.0 | 2.31 |
+| loop_gain_sheet_rsil (dB) | wide | 21.7 (1.08 V, rsh_rsil=6.02) |  |  |  |  | at least 19.5 | typical, 1.08 V, 27 C, rsh_rsil=6.02 | 2.23 |
+| loop_gain_sheet_rhigh (dB) | wide | 22.8 (1.08 V, rsh_rhigh=1020.0) |  |  |  |  | at least 19.5 | typical, 1.08 V, 27 C, rsh_rhigh=1020.0 | 3.27 |
+| input_common_mode (V) | wide | 0.511 (1.32 V) | 0.563 (1.32 V) | 0.542 (1.32 V) | 0.477 (1.32 V) | 0.458 (1.32 V) | at most 0.6 | slow_cold, 1.32 V, -40 C | 0.0368 |
+| input_common_mode (V) | narrow | 0.512 (1.32 V) | 0.563 (1.32 V) | 0.543 (1.32 V) | 0.478 (1.32 V) | 0.459 (1.32 V) | at most 0.6 | slow_cold, 1.32 V, -40 C | 0.0368 |
+| input_common_mode_27c (V) | wide, 27 C |  | 0.554 (1.32 V) |  | 0.468 (1.32 V) |  | at most 0.6 | slow_cold, 1.32 V, 27 C | 0.0460 |
+| input_common_mode_27c (V) | narrow, 27 C |  | 0.555 (1.32 V) |  | 0.469 (1.32 V) |  | at most 0.6 | slow_cold, 1.32 V, 27 C | 0.0452 |
+| supply_common_mode_rejection (V/V) | wide | 0.0665 (1.08 V) | 0.0572 (1.08 V) | 0.0939 (1.08 V) | 0.0516 (1.08 V) | 0.0786 (1.08 V) | at most 0.1 | slow_hot, 1.08 V, 85 C | 0.00612 |
+| supply_common_mode_rejection (V/V) | narrow | 0.0635 (1.08 V) | 0.0552 (1.08 V) | 0.0872 (1.08 V) | 0.0492 (1.08 V) | 0.0726 (1.08 V) | at most 0.1 | slow_hot, 1.08 V, 85 C | 0.0128 |
 <!-- END GENERATED range -->
 
 ### Narrow range against the mixer
 
-The mixer's resistance is not held to 250 Ohm, and the narrow channel's loop gain is too low to hide a change in it. Bench `source` runs the transimpedance at 1 MHz with the mixer model at 250, 200 and 300 Ohm a side in one deck (the model's resistance is a parameter of the `mixer` subcircuit, 250 Ohm by default), and the narrow loop gain by Tian's method at the OTA gates with the mixer at 250 Ohm. It prints the change of |Zt| at 200 and at 300 Ohm against 250 Ohm, the larger of the two with its sign, |Zt| at 250 Ohm and the loop gain.
+The mixer's resistance is not held to 250 Ohm, and the narrow channel's loop gain must hide a change in it. Bench `source` runs the transimpedance at 1 MHz with the mixer model at 250, 200 and 300 Ohm a side in one deck (the model's resistance is a parameter of the `mixer` subcircuit, 250 Ohm by default), and the narrow loop gain by Tian's method at the OTA gates with the mixer at 250 Ohm. It prints the change of |Zt| at 200 and at 300 Ohm against 250 Ohm, the larger of the two with its sign, |Zt| at 250 Ohm and the loop gain.
 
-Holding the change within ±5 % needs about 11 dB of narrow loop gain, which this revision does not reach. Both rows are therefore stretch rows, printed and gating nothing, at both supplies at every corner and at 27 C beside the slow and fast process. The revision that holds the wide range over the supply took the narrow loop gain at slow_hot and 1.08 V from 6.3 to 5.9 dB. Ra was not re-sized, because the narrow transimpedance moved toward its nominal value (+1.9 % of 8 kOhm at typical, from +6.0 %, bench `tran`).
+Holding the change within ±5 % needs about 11 dB of narrow loop gain. The cascoded OTA reaches it at every point, so both stretch rows are met, at both supplies at every corner and at 27 C beside the slow and fast process. Ra was re-sized for the higher loop gain (4.75 kOhm a side, from 5.86 kOhm).
 
 <!-- BEGIN GENERATED source by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2ee860f, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit c2c3fa8, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
-| source_sensitivity_narrow (%) | narrow | -6.56 (1.08 V) | -6.38 (1.08 V) | -7.32 (1.08 V) | -5.62 (1.08 V) | -6.65 (1.08 V) | within ±5 | slow_hot, 1.08 V, 85 C | **-2.32 (missed)** |
-| source_sensitivity_narrow_27c (%) | narrow, 27 C |  | -6.79 (1.08 V) |  | -6.02 (1.08 V) |  | within ±5 | slow_cold, 1.08 V, 27 C | **-1.79 (missed)** |
-| loop_gain_narrow (dB) | narrow | 7.36 (1.08 V) | 7.67 (1.08 V) | 5.88 (1.08 V) | 9.28 (1.08 V) | 7.19 (1.08 V) | at least 11 | slow_hot, 1.08 V, 85 C | **-5.12 (missed)** |
-| loop_gain_narrow_27c (dB) | narrow, 27 C |  | 6.89 (1.08 V) |  | 8.43 (1.08 V) |  | at least 11 | slow_cold, 1.08 V, 27 C | **-4.11 (missed)** |
+| source_sensitivity_narrow (%) | narrow | -3.42 (1.08 V) | -2.78 (1.08 V) | -4.51 (1.08 V) | -2.54 (1.08 V) | -4.05 (1.08 V) | within ±5 | slow_hot, 1.08 V, 85 C | 0.487 |
+| source_sensitivity_narrow_27c (%) | narrow, 27 C |  | -3.55 (1.08 V) |  | -3.22 (1.08 V) |  | within ±5 | slow_cold, 1.08 V, 27 C | 1.45 |
+| loop_gain_narrow (dB) | narrow | 15.3 (1.08 V) | 17.5 (1.08 V) | 12.3 (1.08 V) | 18.3 (1.08 V) | 13.4 (1.08 V) | at least 11 | slow_hot, 1.08 V, 85 C | 1.26 |
+| loop_gain_narrow_27c (dB) | narrow, 27 C |  | 14.9 (1.08 V) |  | 15.9 (1.08 V) |  | at least 11 | slow_cold, 1.08 V, 27 C | 3.92 |
 
 | Corner, narrow range | Supply | Temperature | zt_200_pct | zt_300_pct | zt_worst_pct | zt_kohm | loop_gain_db |
 |---|---|---|---|---|---|---|---|
-| typical | 1.08 V | 27 C | -6.56 | 4.91 | -6.56 | 8.06 | 7.36 |
-| typical | 1.32 V | 27 C | -6.17 | 4.58 | -6.17 | 8.27 | 8.12 |
-| slow_cold | 1.08 V | -40 C | -6.38 | 4.75 | -6.38 | 8.81 | 7.67 |
-| slow_cold | 1.08 V | 27 C | -6.79 | 5.10 | -6.79 | 8.65 | 6.89 |
-| slow_cold | 1.32 V | -40 C | -5.83 | 4.29 | -5.83 | 9.14 | 8.78 |
-| slow_cold | 1.32 V | 27 C | -6.31 | 4.69 | -6.31 | 8.93 | 7.81 |
-| slow_hot | 1.08 V | 85 C | -7.32 | 5.55 | -7.32 | 8.42 | 5.88 |
-| slow_hot | 1.32 V | 85 C | -6.89 | 5.19 | -6.89 | 8.68 | 6.69 |
-| fast_cold | 1.08 V | -40 C | -5.62 | 4.13 | -5.62 | 7.70 | 9.28 |
-| fast_cold | 1.08 V | 27 C | -6.02 | 4.46 | -6.02 | 7.57 | 8.43 |
-| fast_cold | 1.32 V | -40 C | -5.22 | 3.81 | -5.22 | 7.89 | 10.1 |
-| fast_cold | 1.32 V | 27 C | -5.69 | 4.19 | -5.69 | 7.74 | 9.11 |
-| fast_hot | 1.08 V | 85 C | -6.65 | 4.99 | -6.65 | 7.34 | 7.19 |
-| fast_hot | 1.32 V | 85 C | -6.34 | 4.73 | -6.34 | 7.50 | 7.78 |
+| typical | 1.08 V | 27 C | -3.42 | 2.42 | -3.42 | 7.94 | 15.3 |
+| typical | 1.32 V | 27 C | -2.58 | 1.80 | -2.58 | 8.30 | 18.2 |
+| slow_cold | 1.08 V | -40 C | -2.78 | 1.94 | -2.78 | 8.87 | 17.5 |
+| slow_cold | 1.08 V | 27 C | -3.55 | 2.52 | -3.55 | 8.60 | 14.9 |
+| slow_cold | 1.32 V | -40 C | -2.11 | 1.45 | -2.11 | 9.19 | 20.2 |
+| slow_cold | 1.32 V | 27 C | -2.65 | 1.85 | -2.65 | 9.02 | 18.0 |
+| slow_hot | 1.08 V | 85 C | -4.51 | 3.25 | -4.51 | 8.23 | 12.3 |
+| slow_hot | 1.32 V | 85 C | -3.26 | 2.30 | -3.26 | 8.83 | 15.8 |
+| fast_cold | 1.08 V | -40 C | -2.54 | 1.77 | -2.54 | 7.46 | 18.3 |
+| fast_cold | 1.08 V | 27 C | -3.22 | 2.27 | -3.22 | 7.26 | 15.9 |
+| fast_cold | 1.32 V | -40 C | -1.98 | 1.36 | -1.98 | 7.67 | 20.8 |
+| fast_cold | 1.32 V | 27 C | -2.47 | 1.71 | -2.47 | 7.56 | 18.7 |
+| fast_hot | 1.08 V | 85 C | -4.05 | 2.90 | -4.05 | 7.01 | 13.4 |
+| fast_hot | 1.32 V | 85 C | -3.00 | 2.11 | -3.00 | 7.42 | 16.7 |
 <!-- END GENERATED source -->
 
 ### Stretch rows
 
-The stretch rows are printed and gate nothing. Both specification stretch rows are unmet in this revision. The narrow-range stretch rows are in the section above.
+The stretch rows are printed and gate nothing. HD3 meets its -50 dBc at every corner. The wide loop gain at typical stays just short of its 24 dB.
 
 <!-- BEGIN GENERATED stretch by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2ee860f, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit c2c3fa8, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
-| loop_gain_wide_stretch (dB) | wide | 20.3 |  |  |  |  | at least 24 | typical, 1.2 V, 27 C | **-3.70 (missed)** |
-| hd3_wide_stretch (dBc) | wide | -51.0 | -48.5 | -47.9 | -52.6 | -50.6 | at most -50 | slow_hot, 1.08 V, 85 C | **-2.13 (missed)** |
+| loop_gain_wide_stretch (dB) | wide | 24.0 |  |  |  |  | at least 24 | typical, 1.2 V, 27 C | **-0.00330 (missed)** |
+| hd3_wide_stretch (dBc) | wide | -60.4 | -59.1 | -51.9 | -62.5 | -60.9 | at most -50 | slow_hot, 1.08 V, 85 C | 1.93 |
 <!-- END GENERATED stretch -->
 
 ### Power
 
-Power is the mean supply power over a transient at typical, without the reference current.
+Power is the mean supply power over a transient at typical, without the reference current. The smaller cross-coupled tail freed about 1.5 mW, which is left unspent here.
 
 <!-- BEGIN GENERATED power by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2ee860f, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit c2c3fa8, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Range | Power (mW) | Limit (mW) | Margin (mW) |
 |---|---|---|---|
-| wide | 10.0 | at most 11 | 1.00 |
-| narrow | 9.72 | at most 11 | 1.28 |
+| wide | 8.48 | at most 11 | 2.52 |
+| narrow | 7.93 | at most 11 | 3.07 |
 <!-- END GENERATED power -->
 
 ### Output common mode and headroom
 
-The output common mode follows the VGS of a replica of the input device, fed by an 8 kOhm resistor from vdd through a switch that opens without a reference. Over process and temperature it follows the NMOS threshold, squeezed toward its centre, so every tail keeps its VDS. About half of a supply step reaches it, so the PMOS loads keep most of their VSD and their conductance, and with it the cancellation ratio, moves less with the supply. At typical it sits at 0.70 V at 1.08 V and 0.83 V at 1.32 V (0.767 V at 1.2 V, wide, from `signoff sim signoff/headroom.toml op --corner typical --at vdd=1.2 --samples 0`), above the 0.66 V that the specification names. The tails' headroom at slow_hot and 1.08 V sets its floor, and the supply tracking lifts it at the higher supplies, so this stands in `signoff/pending` as a figure not met. The device probes behind these rows need the schematic's device names, so they run on the schematic of `ota_core`, whose operating point the C-only extraction shares.
+The output common mode is `vcm`, which the bias cell sets from one PTAT current through an rppd string, referenced to vss. It rises about 1 mV/K with the stack of tail, input device and cascode, whose VDSAT is proportional to absolute temperature in this kit, and it is flat over the supply and over the resistor corner. It sits at 0.66 V at typical and 1.2 V in both ranges (row `output_common_mode`), near 0.59 V at the cold corners and 0.70 to 0.72 V at the hot ones. A PTAT current switched on in the wide range lifts `vcm` 15 mV there, because the CMFB needs more current from its loads when the sinks draw through Rf. The summing nodes sit at the tail target plus VGS of the input device, 0.45 to 0.56 V (row `input_common_mode`), which leaves the mixer's switches their overdrive.
+
+The rows below read each tail's VDS less VDSAT at the operating point, the loads' VSD less VDSAT at the positive peak of a 0.5 Vppd output, and the input devices, cascodes and cross-coupled devices over the settled periods of the hd3 tone. The device probes behind these rows need the schematic's device names, so they run on the schematic of `ota_core`, whose operating point the C-only extraction shares.
 
 <!-- BEGIN GENERATED headroom by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit 2ee860f, `ota_core` and `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit c2c3fa8 with uncommitted changes, `ota_core` and `bias` and `fbbank` from the schematic.
 
 | Output common mode (mV) | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| wide, 1.08 V | 700 | 729 | 696 | 705 | 670 |
-| wide, 1.32 V | 833 | 856 | 829 | 836 | 805 |
-| narrow, 1.08 V | 708 | 734 | 705 | 711 | 681 |
-| narrow, 1.32 V | 841 | 862 | 839 | 842 | 816 |
+| wide, 1.08 V | 655 | 596 | 712 | 584 | 698 |
+| wide, 1.32 V | 669 | 609 | 729 | 595 | 713 |
+| narrow, 1.08 V | 653 | 589 | 711 | 579 | 701 |
+| narrow, 1.32 V | 666 | 601 | 727 | 590 | 716 |
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
-| tail_headroom (mV) | wide | 109 (1.08 V) | 92.0 (1.08 V) | 51.7 (1.08 V) | 166 (1.08 V) | 122 (1.08 V) | at least 50 | slow_hot, 1.08 V, 85 C | 1.70 |
-| tail_headroom (mV) | narrow | 116 (1.08 V) | 94.6 (1.08 V) | 60.7 (1.08 V) | 170 (1.08 V) | 137 (1.08 V) | at least 50 | slow_hot, 1.08 V, 85 C | 10.7 |
-| load_headroom (mV) | wide | 75.2 (1.08 V) | 73.4 (1.08 V) | 55.9 (1.08 V) | 97.3 (1.08 V) | 84.3 (1.08 V) | at least 0 | slow_hot, 1.08 V, 85 C | 55.9 |
-| load_headroom (mV) | narrow | 67.0 (1.08 V) | 67.9 (1.08 V) | 46.6 (1.08 V) | 90.8 (1.08 V) | 73.8 (1.08 V) | at least 0 | slow_hot, 1.08 V, 85 C | 46.6 |
-| input_pair_swing_headroom (mV) | wide | 130 (1.08 V) | 237 (1.08 V) | 123 (1.08 V) | 145 (1.08 V) | 32.0 (1.08 V) | at least 20 | fast_hot, 1.08 V, 85 C | 12.0 |
-| input_pair_swing_headroom_27c (mV) | wide, 27 C |  | 178 (1.08 V) |  | 85.8 (1.08 V) |  | at least 20 | fast_cold, 1.08 V, 27 C | 65.8 |
-| xc_pair_swing_headroom (mV) | wide | 124 (1.08 V) | 233 (1.08 V) | 117 (1.08 V) | 135 (1.08 V) | 21.7 (1.08 V) | at least 20 | fast_hot, 1.08 V, 85 C | 1.65 |
-| xc_pair_swing_headroom_27c (mV) | wide, 27 C |  | 173 (1.08 V) |  | 76.0 (1.08 V) |  | at least 20 | fast_cold, 1.08 V, 27 C | 56.0 |
-| conductance_budget | wide | 0.779 (1.32 V) | 0.773 (1.32 V) | 0.791 (1.32 V) | 0.772 (1.32 V) | 0.776 (1.32 V) | at most 0.8 | slow_hot, 1.32 V, 85 C | 0.00861 |
-| conductance_budget | narrow | 0.763 (1.32 V) | 0.750 (1.32 V) | 0.772 (1.32 V) | 0.760 (1.32 V) | 0.771 (1.32 V) | at most 0.8 | slow_hot, 1.32 V, 85 C | 0.0281 |
-| conductance_budget_27c | wide, 27 C |  | 0.789 (1.32 V) |  | 0.781 (1.32 V) |  | at most 0.8 | slow_cold, 1.32 V, 27 C | 0.0114 |
-| conductance_budget_27c | narrow, 27 C |  | 0.767 (1.32 V) |  | 0.773 (1.32 V) |  | at most 0.8 | fast_cold, 1.32 V, 27 C | 0.0266 |
+| tail_headroom (mV) | wide | 62.0 (1.08 V) | 62.4 (1.08 V) | 56.2 (1.08 V) | 65.1 (1.08 V) | 56.8 (1.08 V) | at least 50 | slow_hot, 1.08 V, 85 C | 6.16 |
+| tail_headroom (mV) | narrow | 62.9 (1.08 V) | 66.4 (1.08 V) | 57.3 (1.08 V) | 65.6 (1.08 V) | 58.0 (1.08 V) | at least 50 | slow_hot, 1.08 V, 85 C | 7.33 |
+| load_headroom (mV) | wide | 124 (1.08 V) | 220 (1.08 V) | 40.1 (1.08 V) | 229 (1.08 V) | 51.0 (1.08 V) | at least 0 | slow_hot, 1.08 V, 85 C | 40.1 |
+| load_headroom (mV) | narrow | 133 (1.08 V) | 231 (1.08 V) | 47.8 (1.08 V) | 239 (1.08 V) | 57.0 (1.08 V) | at least 0 | slow_hot, 1.08 V, 85 C | 47.8 |
+| input_pair_swing_headroom (mV) | wide | 33.5 (1.08 V) | 44.4 (1.08 V) | 32.8 (1.08 V) | 33.7 (1.08 V) | 24.9 (1.08 V) | at least 20 | fast_hot, 1.08 V, 85 C | 4.92 |
+| input_pair_swing_headroom_27c (mV) | wide, 27 C |  | 38.2 (1.08 V) |  | 28.8 (1.08 V) |  | at least 20 | fast_cold, 1.08 V, 27 C | 8.83 |
+| cascode_swing_headroom (mV) | wide | 40.0 (1.08 V) | 46.3 (1.08 V) | 39.2 (1.08 V) | 39.1 (1.08 V) | 26.2 (1.08 V) | at least 20 | fast_hot, 1.08 V, 85 C | 6.17 |
+| cascode_swing_headroom_27c (mV) | wide, 27 C |  | 45.5 (1.08 V) |  | 34.6 (1.08 V) |  | at least 20 | fast_cold, 1.08 V, 27 C | 14.6 |
+| xc_pair_swing_headroom (mV) | wide | 100 (1.08 V) | 179 (1.08 V) | 99.7 (1.08 V) | 105 (1.08 V) | 25.7 (1.08 V) | at least 20 | fast_hot, 1.08 V, 85 C | 5.69 |
+| xc_pair_swing_headroom_27c (mV) | wide, 27 C |  | 138 (1.08 V) |  | 64.2 (1.08 V) |  | at least 20 | fast_cold, 1.08 V, 27 C | 44.2 |
+| conductance_budget | wide | 0.607 (1.32 V) | 0.650 (1.32 V) | 0.602 (1.32 V) | 0.601 (1.32 V) | 0.553 (1.32 V) | at most 0.8 | slow_cold, 1.32 V, -40 C | 0.150 |
+| conductance_budget | narrow | 0.584 (1.32 V) | 0.629 (1.32 V) | 0.569 (1.32 V) | 0.594 (1.32 V) | 0.540 (1.32 V) | at most 0.8 | slow_cold, 1.32 V, -40 C | 0.171 |
+| conductance_budget_27c | wide, 27 C |  | 0.631 (1.32 V) |  | 0.581 (1.32 V) |  | at most 0.8 | slow_cold, 1.32 V, 27 C | 0.169 |
+| conductance_budget_27c | narrow, 27 C |  | 0.602 (1.32 V) |  | 0.568 (1.32 V) |  | at most 0.8 | slow_cold, 1.32 V, 27 C | 0.198 |
 <!-- END GENERATED headroom -->
 
 ### Conductance budget
 
-Bench `budget` of `signoff/headroom.toml` takes the gm and gds of every device at one output from the operating point, with the tap ratio of the sense string, and rebuilds the cancellation ratio from them. The table gives every figure it prints at every point, so each term of r can be followed over supply, temperature and process. Conductances are in mS (`_ms`) or µS (`_us`), the feedback resistance in kOhm, and `r_rebuilt` is the tap ratio times the cross-coupled gm over the summed output conductance. Its row `conductance_budget` is in the table above. On the schematic, `r_rebuilt` lies within 0.18 % of the ratio that bench `xc` measures by Tian's method at every corner, supply and 27 C point in both ranges (`signoff sim signoff/adavir.toml xc --schematic` against `signoff sim signoff/headroom.toml budget`, each at the five corners with `--samples 0`, commit 8504935 with the sense-string fix of bench `budget`). The extracted core's r, in the operating-range table above, is 0.24 to 0.50 % higher than the schematic's at the same points.
+Bench `budget` of `signoff/headroom.toml` takes the gm and gds of every device at one output from the operating point, with the tap ratio of the sense string, and rebuilds the cancellation ratio from them. The NMOS side enters as the conductance into the cascode's drain with the input device's gate held, gds of the cascode times gds of the input device over the sum of the cascode's gm, gmb and both gds. The table gives every figure it prints at every point, so each term of r can be followed over supply, temperature and process. Conductances are in mS (`_ms`) or µS (`_us`), the feedback resistance in kOhm, and `r_rebuilt` is the tap ratio times the cross-coupled gm over the summed output conductance. Its row `conductance_budget` is in the table above. On the schematic at slow_cold and 1.32 V, `r_rebuilt` is 0.650 where bench `xc` measures 0.649 by Tian's method (`signoff sim` of both configurations at the five corners with `--samples 0`, while designing this revision).
 
 <!-- BEGIN GENERATED budget by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit 2ee860f, `ota_core` and `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit c2c3fa8 with uncommitted changes, `ota_core` and `bias` and `fbbank` from the schematic.
 
-| Corner, wide range | Supply | Temperature | gm_input_ms | gds_input_us | gds_fixed_load_us | gds_cmfb_load_us | gm_cross_ms | gds_cross_us | gds_input_tail_us | gds_cross_tail_us | feedback_kohm | g_feedback_us | g_sense_us | g_load_us | g_out_us | tap_ratio | r_rebuilt |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 1.08 V | 27 C | 54.7 | 2321 | 193 | 303 | 12.9 | 561 | 2017 | 445 | 1.13 | 722 | 49.0 | 50.0 | 4199 | 0.248 | 0.761 |
-| typical | 1.32 V | 27 C | 56.3 | 2425 | 140 | 245 | 13.2 | 584 | 1757 | 385 | 1.13 | 726 | 49.0 | 50.0 | 4220 | 0.248 | 0.779 |
-| slow_cold | 1.08 V | -40 C | 65.3 | 2222 | 246 | 346 | 15.3 | 537 | 2394 | 528 | 1.25 | 669 | 41.7 | 50.0 | 4110 | 0.201 | 0.747 |
-| slow_cold | 1.08 V | 27 C | 53.4 | 2178 | 199 | 306 | 12.6 | 524 | 2111 | 472 | 1.25 | 665 | 42.4 | 50.0 | 3965 | 0.242 | 0.768 |
-| slow_cold | 1.32 V | -40 C | 67.5 | 2327 | 174 | 278 | 15.8 | 560 | 2103 | 462 | 1.23 | 676 | 41.7 | 50.0 | 4105 | 0.201 | 0.773 |
-| slow_cold | 1.32 V | 27 C | 55.0 | 2279 | 142 | 246 | 12.9 | 546 | 1803 | 397 | 1.24 | 671 | 42.4 | 50.0 | 3976 | 0.243 | 0.789 |
-| slow_hot | 1.08 V | 85 C | 45.4 | 2134 | 170 | 277 | 10.7 | 511 | 1985 | 457 | 1.26 | 661 | 42.7 | 50.0 | 3845 | 0.278 | 0.774 |
-| slow_hot | 1.32 V | 85 C | 46.7 | 2231 | 121 | 221 | 11.0 | 532 | 1596 | 352 | 1.25 | 666 | 42.7 | 50.0 | 3864 | 0.278 | 0.791 |
-| fast_cold | 1.08 V | -40 C | 69.0 | 2535 | 235 | 341 | 16.2 | 618 | 2274 | 497 | 1.01 | 792 | 57.7 | 50.0 | 4629 | 0.215 | 0.751 |
-| fast_cold | 1.08 V | 27 C | 56.3 | 2455 | 187 | 300 | 13.3 | 596 | 1957 | 429 | 1.02 | 788 | 58.0 | 50.0 | 4434 | 0.256 | 0.765 |
-| fast_cold | 1.32 V | -40 C | 71.2 | 2648 | 172 | 280 | 16.7 | 644 | 2019 | 441 | 1.01 | 795 | 57.7 | 50.0 | 4648 | 0.215 | 0.772 |
-| fast_cold | 1.32 V | 27 C | 57.9 | 2563 | 138 | 245 | 13.6 | 621 | 1720 | 376 | 1.02 | 790 | 58.0 | 50.0 | 4464 | 0.256 | 0.781 |
-| fast_hot | 1.08 V | 85 C | 47.8 | 2392 | 158 | 270 | 11.3 | 579 | 1744 | 384 | 1.03 | 782 | 57.8 | 50.0 | 4289 | 0.289 | 0.763 |
-| fast_hot | 1.32 V | 85 C | 49.1 | 2494 | 117 | 220 | 11.6 | 602 | 1510 | 331 | 1.02 | 784 | 57.8 | 50.0 | 4325 | 0.290 | 0.776 |
+| Corner, wide range | Supply | Temperature | gm_input_ms | gds_input_us | gm_cascode_ms | gds_cascode_us | g_stack_us | gds_fixed_load_us | gds_cmfb_load_us | gm_cross_ms | gds_cross_us | gds_input_tail_us | gds_cross_tail_us | feedback_kohm | g_feedback_us | g_sense_us | g_load_us | g_out_us | tap_ratio | r_rebuilt |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 1.08 V | 27 C | 52.7 | 2783 | 63.2 | 4147 | 151 | 122 | 237 | 3.28 | 145 | 4241 | 98.9 | 1.09 | 748 | 49.9 | 50.0 | 1503 | 0.252 | 0.549 |
+| typical | 1.32 V | 27 C | 53.0 | 2781 | 63.5 | 4143 | 150 | 77.4 | 144 | 3.30 | 146 | 4237 | 98.4 | 1.08 | 754 | 49.9 | 50.0 | 1371 | 0.252 | 0.607 |
+| slow_cold | 1.08 V | -40 C | 60.7 | 2826 | 72.2 | 4037 | 132 | 128 | 192 | 3.63 | 132 | 4523 | 113 | 1.23 | 676 | 47.3 | 50.0 | 1358 | 0.227 | 0.606 |
+| slow_cold | 1.08 V | 27 C | 51.3 | 2726 | 62.2 | 4083 | 148 | 121 | 227 | 3.14 | 135 | 4187 | 100 | 1.21 | 684 | 45.1 | 50.0 | 1410 | 0.257 | 0.572 |
+| slow_cold | 1.32 V | -40 C | 61.0 | 2836 | 72.6 | 4044 | 132 | 86.0 | 126 | 3.66 | 134 | 4527 | 113 | 1.18 | 702 | 47.3 | 50.0 | 1277 | 0.227 | 0.650 |
+| slow_cold | 1.32 V | 27 C | 51.6 | 2725 | 62.6 | 4083 | 147 | 76.3 | 137 | 3.17 | 136 | 4182 | 99.4 | 1.18 | 698 | 45.1 | 50.0 | 1289 | 0.257 | 0.631 |
+| slow_hot | 1.08 V | 85 C | 44.7 | 2640 | 55.0 | 4095 | 160 | 124 | 280 | 2.78 | 135 | 3948 | 88.6 | 1.21 | 684 | 43.2 | 50.0 | 1477 | 0.280 | 0.526 |
+| slow_hot | 1.32 V | 85 C | 44.9 | 2626 | 55.3 | 4088 | 158 | 71.8 | 149 | 2.80 | 137 | 3931 | 87.9 | 1.19 | 692 | 43.2 | 50.0 | 1302 | 0.280 | 0.602 |
+| fast_cold | 1.08 V | -40 C | 64.4 | 2950 | 75.3 | 4135 | 136 | 132 | 210 | 3.98 | 154 | 4676 | 113 | 0.969 | 820 | 58.5 | 50.0 | 1560 | 0.218 | 0.555 |
+| fast_cold | 1.08 V | 27 C | 54.4 | 2836 | 64.9 | 4156 | 150 | 122 | 245 | 3.42 | 154 | 4291 | 97.8 | 0.974 | 817 | 55.9 | 50.0 | 1594 | 0.246 | 0.527 |
+| fast_cold | 1.32 V | -40 C | 64.8 | 2956 | 75.7 | 4139 | 135 | 89.2 | 138 | 4.01 | 155 | 4682 | 113 | 0.963 | 825 | 58.5 | 50.0 | 1451 | 0.218 | 0.601 |
+| fast_cold | 1.32 V | 27 C | 54.7 | 2832 | 65.3 | 4150 | 149 | 77.8 | 150 | 3.45 | 155 | 4287 | 97.4 | 0.970 | 820 | 55.9 | 50.0 | 1457 | 0.246 | 0.581 |
+| fast_hot | 1.08 V | 85 C | 47.2 | 2739 | 57.5 | 4157 | 162 | 122 | 299 | 3.01 | 154 | 4011 | 85.6 | 0.983 | 811 | 53.6 | 50.0 | 1651 | 0.268 | 0.488 |
+| fast_hot | 1.32 V | 85 C | 47.5 | 2726 | 57.8 | 4141 | 160 | 72.5 | 163 | 3.03 | 155 | 3997 | 85.0 | 0.979 | 813 | 53.6 | 50.0 | 1466 | 0.268 | 0.553 |
 
-| Corner, narrow range | Supply | Temperature | gm_input_ms | gds_input_us | gds_fixed_load_us | gds_cmfb_load_us | gm_cross_ms | gds_cross_us | gds_input_tail_us | gds_cross_tail_us | feedback_kohm | g_feedback_us | g_sense_us | g_load_us | g_out_us | tap_ratio | r_rebuilt |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 1.08 V | 27 C | 55.6 | 2573 | 199 | 288 | 11.5 | 508 | 1844 | 435 | 5.86 | 164 | 49.0 | 50.0 | 3830 | 0.248 | 0.746 |
-| typical | 1.32 V | 27 C | 57.1 | 2684 | 143 | 232 | 11.9 | 530 | 1631 | 379 | 5.86 | 164 | 49.0 | 50.0 | 3852 | 0.248 | 0.763 |
-| slow_cold | 1.08 V | -40 C | 66.5 | 2500 | 251 | 330 | 13.7 | 482 | 2184 | 519 | 6.38 | 151 | 41.7 | 50.0 | 3806 | 0.201 | 0.724 |
-| slow_cold | 1.08 V | 27 C | 54.4 | 2439 | 205 | 293 | 11.2 | 474 | 1884 | 456 | 6.44 | 149 | 42.4 | 50.0 | 3653 | 0.242 | 0.747 |
-| slow_cold | 1.32 V | -40 C | 68.5 | 2611 | 176 | 264 | 14.1 | 504 | 1943 | 456 | 6.38 | 151 | 41.7 | 50.0 | 3798 | 0.201 | 0.750 |
-| slow_cold | 1.32 V | 27 C | 55.9 | 2545 | 145 | 233 | 11.6 | 495 | 1658 | 390 | 6.44 | 149 | 42.4 | 50.0 | 3661 | 0.243 | 0.767 |
-| slow_hot | 1.08 V | 85 C | 46.2 | 2383 | 177 | 266 | 9.59 | 466 | 1680 | 425 | 6.51 | 148 | 42.7 | 50.0 | 3532 | 0.278 | 0.754 |
-| slow_hot | 1.32 V | 85 C | 47.4 | 2485 | 124 | 210 | 9.85 | 486 | 1459 | 344 | 6.51 | 148 | 42.7 | 50.0 | 3546 | 0.278 | 0.772 |
-| fast_cold | 1.08 V | -40 C | 69.9 | 2795 | 241 | 323 | 14.5 | 555 | 2120 | 490 | 5.23 | 182 | 57.7 | 50.0 | 4204 | 0.215 | 0.741 |
-| fast_cold | 1.08 V | 27 C | 57.1 | 2694 | 193 | 284 | 11.9 | 539 | 1813 | 420 | 5.28 | 181 | 58.0 | 50.0 | 3999 | 0.256 | 0.759 |
-| fast_cold | 1.32 V | -40 C | 72.1 | 2918 | 175 | 265 | 14.9 | 580 | 1895 | 435 | 5.23 | 182 | 57.7 | 50.0 | 4228 | 0.215 | 0.760 |
-| fast_cold | 1.32 V | 27 C | 58.6 | 2809 | 141 | 231 | 12.2 | 562 | 1610 | 370 | 5.28 | 181 | 58.0 | 50.0 | 4033 | 0.256 | 0.773 |
-| fast_hot | 1.08 V | 85 C | 48.5 | 2627 | 164 | 257 | 10.1 | 527 | 1599 | 373 | 5.33 | 179 | 57.8 | 50.0 | 3862 | 0.289 | 0.758 |
-| fast_hot | 1.32 V | 85 C | 49.7 | 2731 | 120 | 207 | 10.4 | 549 | 1409 | 324 | 5.33 | 179 | 57.8 | 50.0 | 3894 | 0.290 | 0.771 |
+| Corner, narrow range | Supply | Temperature | gm_input_ms | gds_input_us | gm_cascode_ms | gds_cascode_us | g_stack_us | gds_fixed_load_us | gds_cmfb_load_us | gm_cross_ms | gds_cross_us | gds_input_tail_us | gds_cross_tail_us | feedback_kohm | g_feedback_us | g_sense_us | g_load_us | g_out_us | tap_ratio | r_rebuilt |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 1.08 V | 27 C | 52.8 | 2792 | 63.2 | 4161 | 152 | 121 | 206 | 1.68 | 78.2 | 4236 | 96.1 | 4.75 | 200 | 49.9 | 50.0 | 857 | 0.252 | 0.495 |
+| typical | 1.32 V | 27 C | 53.1 | 2789 | 63.6 | 4159 | 151 | 77.0 | 126 | 1.70 | 79.0 | 4232 | 95.7 | 4.75 | 200 | 49.9 | 50.0 | 732 | 0.252 | 0.584 |
+| slow_cold | 1.08 V | -40 C | 60.7 | 2827 | 72.2 | 4066 | 133 | 126 | 174 | 1.87 | 67.8 | 4523 | 112 | 5.18 | 184 | 47.3 | 50.0 | 782 | 0.227 | 0.543 |
+| slow_cold | 1.08 V | 27 C | 51.4 | 2734 | 62.2 | 4103 | 149 | 120 | 200 | 1.62 | 72.8 | 4183 | 97.3 | 5.22 | 183 | 45.1 | 50.0 | 819 | 0.257 | 0.507 |
+| slow_cold | 1.32 V | -40 C | 61.0 | 2838 | 72.6 | 4075 | 133 | 85.1 | 114 | 1.89 | 68.6 | 4527 | 111 | 5.18 | 184 | 47.3 | 50.0 | 683 | 0.227 | 0.629 |
+| slow_cold | 1.32 V | 27 C | 51.7 | 2732 | 62.6 | 4105 | 148 | 75.7 | 122 | 1.63 | 73.6 | 4178 | 96.8 | 5.22 | 183 | 45.1 | 50.0 | 696 | 0.257 | 0.602 |
+| slow_hot | 1.08 V | 85 C | 44.7 | 2652 | 55.1 | 4100 | 161 | 123 | 242 | 1.44 | 76.3 | 3939 | 85.3 | 5.28 | 181 | 43.2 | 50.0 | 876 | 0.280 | 0.459 |
+| slow_hot | 1.32 V | 85 C | 44.9 | 2637 | 55.4 | 4095 | 159 | 71.7 | 131 | 1.45 | 77.1 | 3922 | 84.6 | 5.28 | 181 | 43.2 | 50.0 | 712 | 0.280 | 0.569 |
+| fast_cold | 1.08 V | -40 C | 64.4 | 2957 | 75.3 | 4157 | 137 | 130 | 183 | 2.05 | 79.1 | 4674 | 111 | 4.24 | 223 | 58.5 | 50.0 | 861 | 0.218 | 0.518 |
+| fast_cold | 1.08 V | 27 C | 54.4 | 2847 | 65.0 | 4163 | 151 | 121 | 210 | 1.76 | 83.0 | 4285 | 95.0 | 4.28 | 221 | 55.9 | 50.0 | 892 | 0.246 | 0.484 |
+| fast_cold | 1.32 V | -40 C | 64.8 | 2962 | 75.7 | 4163 | 136 | 88.6 | 121 | 2.07 | 79.9 | 4680 | 111 | 4.24 | 223 | 58.5 | 50.0 | 757 | 0.218 | 0.594 |
+| fast_cold | 1.32 V | 27 C | 54.7 | 2842 | 65.3 | 4161 | 150 | 77.6 | 129 | 1.77 | 83.8 | 4282 | 94.6 | 4.28 | 221 | 55.9 | 50.0 | 767 | 0.246 | 0.568 |
+| fast_hot | 1.08 V | 85 C | 47.3 | 2752 | 57.5 | 4144 | 162 | 123 | 252 | 1.56 | 86.4 | 4000 | 82.3 | 4.33 | 219 | 53.6 | 50.0 | 946 | 0.268 | 0.442 |
+| fast_hot | 1.32 V | 85 C | 47.5 | 2738 | 57.8 | 4132 | 160 | 72.8 | 139 | 1.57 | 87.2 | 3988 | 81.7 | 4.33 | 219 | 53.6 | 50.0 | 781 | 0.268 | 0.540 |
 <!-- END GENERATED budget -->
 
-### Skew corners
+### Crossings of MOS and passive corners
 
-The skew process corners sf and fs are run outside CI by `make skew`, at both supplies and both temperature ends, each with the kit's wcs and with its bcs resistor and capacitor models (corners `sf_wcs`, `sf_bcs`, `fs_wcs`, `fs_bcs` of `sweeps/skew.toml`). The wcs models give the highest cancellation ratio and the bcs models the lowest loop gain, and the typical models fall between them. The table is written by `make skew` alone, and `make datasheet` leaves it as it is.
-
-In this run every skew point keeps r at most 0.788 and a wide loop gain of at least 18.3 dB (fs with the wcs models, 1.08 V, 85 C).
+`make crossings` runs benches `xc`, `loop`, `ac` and `hd3` outside CI on the extracted core at ss with the bcs passives, ff with the wcs ones, and sf and fs with both (corners of `sweeps/crossings.toml`), at both supplies and at -40, 27 and 85 C, and at typical with each sheet resistance alone at its 3 sigma value, at both supplies and 27 C. The inner legs of the sense string are rsil, whose wcs sheet moves more than the rppd outer legs, so ff with the wcs passives gives the highest r and ss with the bcs ones the least loop gain. The table is written by `make crossings` alone, and `make datasheet` leaves it as it is. It names the worst point of every figure and every point that misses a limit or a target.
 
 <!-- BEGIN GENERATED crossings by scripts/datasheet.py -->
 From `signoff sim -j 8 sweeps/skew.toml xc loop --out build/skew` at commit 83c7620, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
@@ -340,28 +363,28 @@ From `signoff sim -j 8 sweeps/skew.toml xc loop --out build/skew` at commit 83c7
 Bench `hd3` takes an optional parameter `output_peak` (V peak differential, 0.25 V by default, which is the row's 0.5 Vppd) and sets its drive from an AC run for that output at each corner. The sweep below is run at typical and at the corner with the worst `hd3_wide` in the run above. Rows at other amplitudes are judged against the 0.5 Vppd limits by `signoff sim`, so its misses at 0.6 and 0.7 Vppd are expected, because the specification's row holds at 0.5 Vppd only.
 
 <!-- BEGIN GENERATED hd3 by scripts/datasheet.py -->
-From `signoff sim -j 8 sweeps/hd3_amplitude.toml hd3 --corner typical,slow_hot --samples 0 --at wide=1 --at output_peak=0.1,0.15,0.2,0.25,0.3,0.35 --out build/datasheet_hd3` at commit 2ee860f, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic. The worst `hd3_wide` corner of the run above is slow_hot.
+From `signoff sim -j 8 sweeps/hd3_amplitude.toml hd3 --corner typical,slow_hot --samples 0 --at wide=1 --at output_peak=0.1,0.15,0.2,0.25,0.3,0.35 --out build/datasheet_hd3` at commit c2c3fa8 with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic. The worst `hd3_wide` corner of the run above is slow_hot.
 
 | Output set (Vppd) | typical (dBc) | slow_hot (dBc) |
 |---|---|---|
-| 0.2 | -66.9 | -64.3 |
-| 0.3 | -59.8 | -57.2 |
-| 0.4 | -54.9 | -52.0 |
-| 0.5 | -51.0 | -47.9 |
-| 0.6 | -47.9 | -44.3 |
-| 0.7 | -45.2 | -41.2 |
+| 0.2 | -76.4 | -69.3 |
+| 0.3 | -69.3 | -62.0 |
+| 0.4 | -64.3 | -56.5 |
+| 0.5 | -60.4 | -51.9 |
+| 0.6 | -57.1 | -47.9 |
+| 0.7 | -54.2 | -44.1 |
 <!-- END GENERATED hd3 -->
 
 ### Area
 
-The area of the drawn `ota_core` is the figure `ota_core.area_um2` that the LVS check of `signoff run signoff/ota_core.toml` writes under "figures" in `build/signoff/ota_core/report.json`. `make test` runs that check, and `make datasheet` takes the figure from the report when one is present. The runs of this datasheet do not include it, so the area is not tied to the runs above. The table below was filled from the report of `signoff run -j 3 signoff/ota_core.toml` at commit b70c6dd, whose layout the datasheet runs use. The longer fixed loads (L = 2 um) take the area from 95149 to 138883 µm².
+The area of the drawn `ota_core` is the figure `ota_core.area_um2` that the LVS check of `signoff run signoff/ota_core.toml` writes under "figures" in `build/signoff/ota_core/report.json`. `make test` runs that check, and `make datasheet` takes the figure from the report when one is present. The cascodes and the wider tails are drawn in the area that the shorter fixed loads and the smaller cross-coupled pair freed.
 
 <!-- BEGIN GENERATED area by scripts/datasheet.py -->
 From the LVS check of `signoff run signoff/ota_core.toml` (`build/signoff/ota_core/report.json`), drawn layout.
 
 | Block | Area (µm²) |
 |---|---|
-| ota_core | 138883 |
+| ota_core | 136979 |
 <!-- END GENERATED area -->
 
 ## Curves
@@ -401,16 +424,16 @@ Bench `model` (`python3 -m adavir.modelbench`) fits the parameters at each corne
 In the table below, "transistors" is the extracted `ota_core` with the bias and bank schematics, and "Verilog-A model" is the model with the parameters fitted at the same corner.
 
 <!-- BEGIN GENERATED model by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2ee860f, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit c2c3fa8, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Figure | Netlist | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
-| wide bandwidth (MHz) | transistors | 40.6 | 43.2 | 33.3 | 49.5 | 38.4 |  |  |  |
-| model_bandwidth (%) | model against transistors | 0.868 | 1.60 | 1.18 | 0.796 | 0.834 | at most 8 | slow_cold, 1.08 V, -40 C | 6.40 |
-| model_bandwidth_window (MHz) | Verilog-A model | 40.3 | 42.5 | 33.0 | 49.1 | 38.1 | 30 to 55 | slow_hot, 1.08 V, 85 C | 2.95 |
+| wide bandwidth (MHz) | transistors | 40.9 | 33.9 | 31.5 | 53.7 | 47.6 |  |  |  |
+| model_bandwidth (%) | model against transistors | 2.41 | 3.92 | 2.23 | 3.27 | 3.58 | at most 8 | slow_cold, 1.08 V, -40 C | 4.08 |
+| model_bandwidth_window (MHz) | Verilog-A model | 40.0 | 32.6 | 30.8 | 52.0 | 45.9 | 30 to 55 | slow_hot, 1.08 V, 85 C | 0.804 |
 <!-- END GENERATED model -->
 
-The planted fault `tests/faults/bank_polarity.patch` swaps the polarity of the bank's range switches, so a high `wide` pin selects the narrow network. The model fitted from that bank lands at 1.75 to 4.27 MHz over the five corners in the wide range, so `model_bandwidth_window` fails. That figure is from the fault check of `signoff run signoff/adavir.toml` in a `.ci/run` on a clean clone at commit fa2284a, on the patched schematic of the bank and the extracted core. In the same run the CMFB fault took the output common mode 277 to 508 mV away from its reference after start-up, so `startup_common_mode` fails.
+The planted fault `tests/faults/bank_polarity.patch` swaps the polarity of the bank's range switches, so a high `wide` pin selects the narrow network. The model fitted from that bank lands at 3.8 to 5.7 MHz over the five corners in the wide range, so `model_bandwidth_window` fails. In the same check the CMFB fault took the output common mode 263 to 698 mV away from its reference after start-up, so `startup_common_mode` fails. Both figures are from `signoff run signoff/adavir.toml --only faults` on the tree of commit d78ea4b, on the patched schematics and the extracted core, with Ca at 3.60 pF before its last re-centring.
 
 ### Two-tone and range-switching records
 
@@ -438,44 +461,44 @@ Three testbenches show that a range change, an overdriven input or a missing ref
 Settling is counted to a 10 mV band that must hold for at least 0.5 us before the record ends, so an output that never settles prints no figure and its row fails. The limits of the settling rows are 1 us, and the supply current with the reference open is held to 1 % of the normal current. The second table gives figures that the testbenches print and no row judges.
 
 <!-- BEGIN GENERATED modes by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 2ee860f, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit c2c3fa8, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
-| range_switch_offset (mV) | wide to narrow | below 0.001 | 0.00131 | 0.00200 | below 0.001 | below 0.001 | at most 50 | slow_hot, 1.08 V, 85 C | 50.0 |
-| range_switch_offset (mV) | narrow to wide | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | typical, 1.2 V, 27 C | 50.0 |
-| range_switch_gain (%) | wide to narrow | -3.64 | 3.83 | -2.76 | -5.83 | -11.7 | within ±25 | fast_hot, 1.32 V, 85 C | 13.3 |
-| range_switch_gain (%) | narrow to wide | 1.45 | 12.4 | 11.1 | -7.57 | -8.80 | within ±25 | slow_cold, 1.08 V, -40 C | 12.6 |
-| range_switch_common_mode (us) | wide to narrow | 0.00851 | 0.00797 | 0.0114 | 0.00605 | 0.00877 | at most 1 | slow_hot, 1.08 V, 85 C | 0.989 |
-| range_switch_common_mode (us) | narrow to wide | 0.0344 | 0.0381 | 0.0448 | 0.0259 | 0.0336 | at most 1 | slow_hot, 1.08 V, 85 C | 0.955 |
-| overdrive_recovery (us) | wide | 0.0298 | 0.112 | 0.0275 | 0.0361 | 0.0472 | at most 1 | slow_cold, 1.08 V, -40 C | 0.888 |
-| overdrive_recovery (us) | narrow | 0.115 | 0.134 | 0.140 | 0.0974 | 0.103 | at most 1 | slow_hot, 1.08 V, 85 C | 0.860 |
-| overdrive_latch (mV) | wide | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | fast_hot, 1.32 V, 85 C | 50.0 |
-| overdrive_latch (mV) | narrow | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | slow_hot, 1.08 V, 85 C | 50.0 |
-| noref_supply (%) | wide | 0.0137 | below 0.001 | 0.0307 | 0.00914 | 0.279 | at most 1 | fast_hot, 1.32 V, 85 C | 0.721 |
-| noref_supply (%) | narrow | 0.0140 | below 0.001 | 0.0315 | 0.00884 | 0.287 | at most 1 | fast_hot, 1.32 V, 85 C | 0.713 |
-| noref_outputs (mV) | wide | 0.356 | 0.341 | 0.347 | 0.365 | 0.313 | at most 10 | fast_cold, 1.32 V, -40 C | 9.63 |
-| noref_outputs (mV) | narrow | 0.406 | 0.405 | 0.406 | 0.402 | 0.349 | at most 10 | slow_hot, 1.08 V, 85 C | 9.59 |
-| noref_restart (us) | wide | 0.413 | 0.341 | 0.480 | 0.337 | 0.478 | at most 1 | slow_hot, 1.08 V, 85 C | 0.520 |
-| noref_restart (us) | narrow | 0.372 | 0.368 | 0.451 | 0.301 | 0.447 | at most 1 | slow_hot, 1.08 V, 85 C | 0.549 |
+| range_switch_offset (mV) | wide to narrow | below 0.001 | below 0.001 | 0.00166 | below 0.001 | below 0.001 | at most 50 | slow_hot, 1.08 V, 85 C | 50.0 |
+| range_switch_offset (mV) | narrow to wide | below 0.001 | 0.00250 | below 0.001 | below 0.001 | below 0.001 | at most 50 | slow_cold, 1.08 V, -40 C | 50.0 |
+| range_switch_gain (%) | wide to narrow | -3.52 | 2.69 | -4.56 | -7.62 | -10.8 | within ±25 | fast_hot, 1.32 V, 85 C | 14.2 |
+| range_switch_gain (%) | narrow to wide | -0.360 | 14.6 | 8.16 | -9.47 | -10.7 | within ±25 | slow_cold, 1.08 V, -40 C | 10.4 |
+| range_switch_common_mode (us) | wide to narrow | 0.0164 | 0.0114 | 0.0217 | 0.0116 | 0.0189 | at most 1 | slow_hot, 1.08 V, 85 C | 0.978 |
+| range_switch_common_mode (us) | narrow to wide | 0.0618 | 0.0457 | 0.0832 | 0.0400 | 0.0402 | at most 1 | slow_hot, 1.08 V, 85 C | 0.917 |
+| overdrive_recovery (us) | wide | 0.0256 | 0.0242 | 0.0299 | 0.0199 | 0.0282 | at most 1 | slow_hot, 1.08 V, 85 C | 0.970 |
+| overdrive_recovery (us) | narrow | 0.121 | 0.142 | 0.129 | 0.0978 | 0.0975 | at most 1 | slow_cold, 1.08 V, -40 C | 0.858 |
+| overdrive_latch (mV) | wide | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | slow_hot, 1.08 V, 85 C | 50.0 |
+| overdrive_latch (mV) | narrow | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | slow_cold, 1.08 V, -40 C | 50.0 |
+| noref_supply (%) | wide | 0.0175 | below 0.001 | 0.0472 | 0.00684 | 0.500 | at most 1 | fast_hot, 1.32 V, 85 C | 0.500 |
+| noref_supply (%) | narrow | 0.0186 | below 0.001 | 0.0500 | 0.00712 | 0.523 | at most 1 | fast_hot, 1.32 V, 85 C | 0.477 |
+| noref_outputs (mV) | wide | 0.339 | 0.337 | 0.341 | 0.315 | 0.323 | at most 10 | slow_hot, 1.08 V, 85 C | 9.66 |
+| noref_outputs (mV) | narrow | 0.385 | 0.394 | 0.393 | 0.373 | 0.357 | at most 10 | slow_cold, 1.08 V, -40 C | 9.61 |
+| noref_restart (us) | wide | 0.332 | 0.428 | 0.381 | 0.291 | 0.252 | at most 1 | slow_cold, 1.08 V, -40 C | 0.572 |
+| noref_restart (us) | narrow | 0.331 | 0.414 | 0.381 | 0.296 | 0.270 | at most 1 | slow_cold, 1.08 V, -40 C | 0.586 |
 
 | Record | Bench | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| tone gain after the edge against before (dB) | modeswitch | wide to narrow | 11.6 | 11.4 | 10.9 | 12.2 | 11.8 |
-| tone gain after the edge against before (dB) | modeswitch | narrow to wide | -11.6 | -11.4 | -10.9 | -12.2 | -11.8 |
-| largest common-mode excursion after the edge (mV) | modeswitch | wide to narrow | 17.6 | 12.8 | 17.6 | 15.6 | 20.3 |
-| largest common-mode excursion after the edge (mV) | modeswitch | narrow to wide | 48.7 | 43.4 | 45.3 | 50.1 | 46.7 |
-| peak differential swing during the pulse (mV) | overdrive | wide | 722 | 810 | 707 | 735 | 627 |
-| peak differential swing during the pulse (mV) | overdrive | narrow | 572 | 635 | 538 | 601 | 463 |
-| output common mode while open (mV) | noref | wide | 8.92 | 0.271 | 15.9 | 6.59 | 64.7 |
-| output common mode while open (mV) | noref | narrow | 8.81 | 0.264 | 15.9 | 5.97 | 64.5 |
+| tone gain after the edge against before (dB) | modeswitch | wide to narrow | 11.8 | 11.1 | 11.0 | 12.2 | 12.0 |
+| tone gain after the edge against before (dB) | modeswitch | narrow to wide | -11.8 | -11.1 | -11.0 | -12.2 | -12.0 |
+| largest common-mode excursion after the edge (mV) | modeswitch | wide to narrow | 28.7 | 24.6 | 29.2 | 27.7 | 45.1 |
+| largest common-mode excursion after the edge (mV) | modeswitch | narrow to wide | 21.4 | 30.7 | 22.5 | 18.9 | 28.7 |
+| peak differential swing during the pulse (mV) | overdrive | wide | 812 | 814 | 742 | 776 | 781 |
+| peak differential swing during the pulse (mV) | overdrive | narrow | 754 | 739 | 628 | 719 | 705 |
+| output common mode while open (mV) | noref | wide | 7.92 | 0.176 | 16.2 | 1.99 | 47.6 |
+| output common mode while open (mV) | noref | narrow | 8.11 | 0.172 | 17.1 | 4.08 | 52.3 |
 <!-- END GENERATED modes -->
 
 The offset and latch rows stay far below their 50 mV bound because the circuit is symmetric and these runs take the nominal sample. The output common mode while open rises with temperature and process speed, from leakage alone.
 
 ## Layout
 
-`layout/ota_core.tcl` draws `ota_core` with the kit's Magic device generators from one table of device sizes. The input pair, the cross-coupled pair, the error pair and the CMFB diodes are common-centroid arrays with a dummy unit at each end of every row, the outputs, gates and taps run in mirrored channels on both sides, and every port is labelled on metal3. `make layout` writes the GDS into `build/layout/` and adds the EXTBlock layer that Magic leaves off the rppd and rhigh resistors, and the nSD layer that Magic leaves off rhigh (without it the extraction reads rhigh back as rppd, and the kit's DRC wants nSD on the same box as pSD). Its area is in "Area" above.
+`layout/ota_core.tcl` draws `ota_core` with the kit's Magic device generators from one table of device sizes. The input pair, the cross-coupled pair, the error pair and the CMFB diodes are common-centroid arrays with a dummy unit at each end of every row. Each input-pair row has a cascode row directly above it in the same ABBA order, with a group of cascode fingers centred over each group of input fingers, and the cascode nodes `cp` and `cn` rise in mirrored metal3 lines through the input block. The outputs, gates and taps run in mirrored channels on both sides, and every port is labelled on metal3. `make layout` writes the GDS into `build/layout/` and adds the EXTBlock layer that Magic leaves off the rppd resistors. Its area is in "Area" above.
 
 Magic writes each finger as a device of its own, so `make extract` reads a flattened copy of the GDS and `layout/merge_fingers.py` joins the fingers of each device into one instance with `m`, with the junction areas kept. The kit scales the mismatch of an instance by m·W·L, so a merged device keeps the spread of the schematic's single instance, and every row, the mismatch rows included, is judged on the extraction. At typical this netlist gives the same bandwidth, cancellation ratio and HD3 as Magic's per-finger one to the last printed digit (`signoff sim signoff/adavir.toml ac xc hd3 --corner typical --samples 0` on both netlists), and it runs a transient many times faster.
 
@@ -486,20 +509,16 @@ Each fault is a patch applied by `signoff run` to a copy of the project, and mus
 | Patch | Slip | Must fail |
 |---|---|---|
 | `tests/faults/cmfb_sense_side.patch` | `cmo` taken from the sense side of the CMFB error pair, in the schematic and the layout | `startup_common_mode` |
-| `tests/faults/ota_core_input_finger.patch` | one input-pair finger's drain wired to the opposite output in the layout | `lvs` of `signoff/ota_core.toml` |
+| `tests/faults/ota_core_input_finger.patch` | the drain of one input-pair unit wired to the other side's cascode node in the layout | `lvs` of `signoff/ota_core.toml` |
 | `tests/faults/bank_polarity.patch` | range polarity of the bank swapped | `model_bandwidth_window` |
 
 ## Open items
 
-Items that are not met or not built stand in `signoff/pending`. The list below is copied from it by `scripts/datasheet.py`. The stretch rows, the narrow range against the mixer and the skew corners above are printed as unmet where they miss, with their figures.
+Items that are not met or not built stand in `signoff/pending`. The list below is copied from it by `scripts/datasheet.py`. The stretch rows, the narrow range against the mixer and the crossings above are printed as unmet where they miss, with their figures.
 
 <!-- BEGIN GENERATED pending by scripts/datasheet.py -->
 | Item | Reason |
 |---|---|
-| `adavir:spec:cancellation_target` | r is 0.794 at worst (slow_hot, 1.32 V, wide) against the 0.78 centre; the specification's 0.8 holds at every point and over 60 samples there (0.797). Three attempts in doc/failures.md ("Cancellation ratio and loop gain over the supply range"): the half of the supply term that the vdd-referenced vcm leaves cannot be centred lower without the loop gain at slow_hot, 1.08 V falling below 18.5 dB (make datasheet run, extracted core) |
-| `adavir:spec:cancellation_target_27c` | r is 0.792 at slow_cold's models, 27 C, 1.32 V, wide, against 0.78; same cause and attempts as cancellation_target |
-| `stretch_rows` | loop_gain_wide_stretch 20.3 dB at typical against 24 dB; hd3_wide_stretch -47.9 dBc at slow_hot against -50 dBc (make datasheet run, extracted core) |
-| `narrow_source_rows` | loop_gain_narrow 5.9 dB at slow_hot, 1.08 V against the 11 dB that would hold the narrow transimpedance within 5 % of its 250 Ohm value; source_sensitivity_narrow -7.3 % at the same point for a 200 Ohm mixer (make datasheet run, extracted core) |
-| `output_common_mode` | the outputs sit at 0.70 V (1.08 V), 0.77 V (1.2 V) and 0.83 V (1.32 V) at typical against the 0.66 V that the specification's description of the OTA names; the tails' headroom at slow_hot, 1.08 V sets the floor and the vdd-referenced half of vcm lifts it with the supply (make datasheet run, bench op on the schematic) |
+| `stretch_rows` | loop_gain_wide_stretch 23.97 dB at typical against 24 dB (make datasheet run, extracted core); the stretch HD3 row is met |
 | `later_extensions` | the specification's third range and negative Miller capacitance at the OTA output are not built |
 <!-- END GENERATED pending -->
