@@ -47,21 +47,23 @@ The product top is the SPICE subcircuit `adavir_tia` with the port order `vdd vs
 
 ## Results at typical
 
-`ota_core` is drawn in Magic and every figure below comes from its C-only extraction, with the bias cell and the two banks still on their schematics, at tt, 1.2 V and 27 C, nominal sample. `make` prints these rows (`signoff sim` on each configuration at the typical corner). The figures are the typical column of the datasheet's run (`make datasheet` at commit 2ee860f), and the cancellation ratio is the typical figure of `signoff run signoff/ota_core.toml` at commit b70c6dd, whose core is the same. The power excludes the 50 µA reference current, which the testbench feeds from its own supply.
+`ota_core` is drawn in Magic and every figure below comes from its C-only extraction, with the bias cell and the two banks still on their schematics, at tt, 1.2 V and 27 C, nominal sample. `make` prints these rows (`signoff sim` on each configuration at the typical corner). The figures are the typical column of the datasheet's run (`make datasheet` at commit c2c3fa8). The cancellation ratio is the typical figure of the operating-range rows of that run, at 1.08 and 1.32 V. The power excludes the 50 µA reference current, which the testbench feeds from its own supply.
 
 | Row | Bench | Wide | Narrow | Limit |
 |---|---|---|---|---|
-| bw_wide, bw_narrow | ac | 40.6 MHz | 5.00 MHz | 30 to 55 MHz, 3.7 to 6.8 MHz |
-| loop_gain_wide | loop | 20.3 dB | | at least 18 dB |
-| hd3_wide | hd3 | -51.0 dBc | | -42 dBc or better |
-| noise_narrow (85 C) | noise | | 6.9 pA/√Hz | at most 14 pA/√Hz |
-| function_typical | tran | +1.4 % | +1.9 % | within ±15 % |
-| power | power | 10.00 mW | 9.72 mW | at most 11 mW |
-| phase_margin_differential | stability | 93 deg | 121 deg | at least 45 deg |
-| phase_margin_common_mode | stability | 81 deg | 69 deg | at least 45 deg |
-| startup_common_mode | startup | 6.9 mV | 15.4 mV | at most 30 mV |
+| bw_wide, bw_narrow | ac | 40.9 MHz | 5.05 MHz | 30 to 55 MHz, 3.7 to 6.8 MHz |
+| loop_gain_wide | loop | 23.997 dB | | at least 18 dB |
+| hd3_wide | hd3 | -60.4 dBc | | -42 dBc or better |
+| noise_narrow (85 C) | noise | | 4.22 pA/√Hz | at most 14 pA/√Hz |
+| function_typical | tran | -0.3 % | +1.8 % | within ±15 % |
+| power | power | 8.48 mW | 7.93 mW | at most 11 mW |
+| phase_margin_differential | stability | 81 deg | 92 deg | at least 45 deg |
+| phase_margin_common_mode | stability | 76 deg | 58 deg | at least 45 deg |
+| startup_common_mode | startup | 6.7 mV | 19.2 mV | at most 30 mV |
 | startup_differential | startup | below 0.001 mV | below 0.001 mV | at most 50 mV |
-| cancellation_ratio (project, `ota_core`) | xc | 0.774 | 0.760 | at most 0.8 |
+| output_common_mode (project) | supply | 0.663 V | 0.660 V | 0.64 to 0.68 V |
+| supply_common_mode_rejection at 1 kHz (project) | supply | 0.052 V/V | 0.049 V/V | at most 0.1 V/V |
+| cancellation ratio at 1.08 / 1.32 V (project) | xc | 0.549 / 0.607 | 0.492 / 0.579 | at most 0.70 |
 
 The [datasheet](doc/datasheet.md) gives the operating conditions, every row at every corner and over the operating range with its worst point, the headroom and conductance budget, the crossings of MOS and passive corners, the behavioural model, the mode changes, the curves and the open items.
 

@@ -122,11 +122,11 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 | output_common_mode (V) | narrow | 0.660 |  |  |  |  | 0.64 to 0.68 | typical, 1.2 V, 27 C | 0.0199 |
 <!-- END GENERATED corners -->
 
-In this run every binding row is met at every locked corner, on the extracted core. The thinnest margins are the wide bandwidth at slow_hot, against the project's 31 MHz, and the common-mode phase margin in the narrow range at fast_cold.
+In this run every binding row is met at every locked corner, on the extracted core. The thinnest margins are the wide bandwidth (53.7 MHz at fast_cold against 55 MHz, and 31.5 MHz at slow_hot against the project's 31 MHz) and the common-mode phase margin in the narrow range at fast_cold (52.5 deg).
 
 ### Operating range
 
-These project rows hold the specification's limits, and the project's design-centre targets, at both supplies at every corner and at 27 C beside the slow and fast process. Each row names its worst point. The crossing rows give the slow corners the kit's bcs sheet resistances and capacitance and the fast corners its wcs ones (at -40, 27 and 85 C), and move each sheet resistance alone to its 3 sigma value at typical, by setting the kit's own model parameters (`rsh_rppd`, `rsh_rsil`, `rsh_rhigh`, `cap_carea`, `cap_cpara`) in the row's `at`. The cancellation ratio has a 60-sample row at its worst nominal point, ff MOS with the wcs passives, 1.32 V and -40 C.
+These project rows hold the specification's limits, and the project's design-centre targets, at both supplies at every corner and at 27 C beside the slow and fast process. Each row names its worst point. The crossing rows give the slow corners the kit's bcs sheet resistances and capacitance and the fast corners its wcs ones (at -40, 27 and 85 C), and move each sheet resistance alone to its 3 sigma value at typical, by setting the kit's own model parameters (`rsh_rppd`, `rsh_rsil`, `rsh_rhigh`, `cap_carea`, `cap_cpara`) in the row's `at`. The cancellation ratio has a 60-sample row at its worst nominal point, ff MOS with the wcs passives, 1.32 V and -40 C, where the worst of 60 samples is 0.707 against 0.75.
 
 The cascodes cut the output conductance, so the cross-coupled pair cancels 44 to 69 % of it over the whole range, where the signed-off design needed 73 to 80 %. The summing nodes hold about 38 pF each (20 pF of the mixer model and the input pair's gate), which sets the feedback factor above 5 MHz and the wide bandwidth at slow_hot. `doc/failures.md` records each attempt of this revision.
 
@@ -334,28 +334,18 @@ From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datashe
 `make crossings` runs benches `xc`, `loop`, `ac` and `hd3` outside CI on the extracted core at ss with the bcs passives, ff with the wcs ones, and sf and fs with both (corners of `sweeps/crossings.toml`), at both supplies and at -40, 27 and 85 C, and at typical with each sheet resistance alone at its 3 sigma value, at both supplies and 27 C. The inner legs of the sense string are rsil, whose wcs sheet moves more than the rppd outer legs, so ff with the wcs passives gives the highest r and ss with the bcs ones the least loop gain. The table is written by `make crossings` alone, and `make datasheet` leaves it as it is. It names the worst point of every figure and every point that misses a limit or a target.
 
 <!-- BEGIN GENERATED crossings by scripts/datasheet.py -->
-From `signoff sim -j 8 sweeps/skew.toml xc loop --out build/skew` at commit 83c7620, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 6 sweeps/crossings.toml xc loop ac hd3 --out build/crossings` at commit a28c00f, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
-| Corner | Supply | Temperature | cancellation_skew (wide) | cancellation_skew (narrow) | loop_gain_wide_skew (wide, dB) | Missed |
-|---|---|---|---|---|---|---|
-| sf_wcs | 1.08 V | -40 C | 0.743 | 0.718 | 20.1 | none |
-| sf_wcs | 1.08 V | 85 C | 0.771 | 0.750 | 18.4 | none |
-| sf_wcs | 1.32 V | -40 C | 0.768 | 0.742 | 21.3 | none |
-| sf_wcs | 1.32 V | 85 C | 0.788 | 0.766 | 19.2 | none |
-| sf_bcs | 1.08 V | -40 C | 0.761 | 0.758 | 21.7 | none |
-| sf_bcs | 1.08 V | 85 C | 0.769 | 0.771 | 19.3 | none |
-| sf_bcs | 1.32 V | -40 C | 0.786 | 0.783 | 22.9 | none |
-| sf_bcs | 1.32 V | 85 C | 0.786 | 0.788 | 20.1 | none |
-| fs_wcs | 1.08 V | -40 C | 0.741 | 0.711 | 20.0 | none |
-| fs_wcs | 1.08 V | 85 C | 0.769 | 0.744 | 18.3 | none |
-| fs_wcs | 1.32 V | -40 C | 0.761 | 0.730 | 21.0 | none |
-| fs_wcs | 1.32 V | 85 C | 0.783 | 0.757 | 19.0 | none |
-| fs_bcs | 1.08 V | -40 C | 0.760 | 0.751 | 21.6 | none |
-| fs_bcs | 1.08 V | 85 C | 0.769 | 0.765 | 19.2 | none |
-| fs_bcs | 1.32 V | -40 C | 0.781 | 0.772 | 22.6 | none |
-| fs_bcs | 1.32 V | 85 C | 0.782 | 0.779 | 19.9 | none |
+| Figure | Range | Worst | Corner | Supply | Temperature | Limit | Margin | Target | Margin to target |
+|---|---|---|---|---|---|---|---|---|---|
+| xc.ratio | wide | 0.692 | ff_wcs | 1.32 V | -40 C | at most 0.8 | 0.108 | at most 0.7 | 0.00757 |
+| xc.ratio | narrow | 0.654 | ff_wcs | 1.32 V | -40 C | at most 0.8 | 0.146 | at most 0.7 | 0.0464 |
+| loop.gain_db (dB) | wide | 20.2 | sf_wcs | 1.08 V | 85 C | at least 18 | 2.18 | at least 19.5 | 0.676 |
+| ac.bw_mhz (MHz) | wide | 53.6 | fs_bcs | 1.32 V | -40 C | 30 to 55 | 1.44 |  |  |
+| ac.bw_mhz (MHz) | narrow | 4.11 | fs_wcs | 1.32 V | 85 C | 3.7 to 6.8 | 0.414 |  |  |
+| hd3.hd3_dbc (dBc) | wide | -47.5 | ff_wcs | 1.08 V | 85 C | at most -42 | 5.46 | at most -45 | 2.46 |
 
-0 of 16 points miss a row (cancellation_skew at most 0.8, loop_gain_wide_skew at least 18).
+0 of 48 points miss a limit and 0 miss a target.
 <!-- END GENERATED crossings -->
 
 ### Linearity against output amplitude
@@ -437,18 +427,18 @@ The planted fault `tests/faults/bank_polarity.patch` swaps the polarity of the b
 
 ### Two-tone and range-switching records
 
-`make records` runs these at one corner (typical unless `CORNER` says otherwise) and writes `doc/records.md`, which gives every figure with its run. The model's distortion is fitted at each corner to the third harmonic of the whole output side of `ota_core` (gates held, taps driving the pair, outputs swept differentially), so its HD3 at 5 MHz and 0.5 Vppd lands within 1.3 dB of the transistors' at every corner. The figures below are from `make records` at typical, at commit 30970ab plus the datasheet edits.
+`make records` runs these at one corner (typical unless `CORNER` says otherwise) and writes `doc/records.md`, which gives every figure with its run. The model's distortion is fitted at each corner to the third harmonic of the whole output side of `ota_core` (gates held, taps driving the pair, outputs swept differentially), so its HD3 at 5 MHz and 0.5 Vppd lands within 0.7 dB of the transistors' at every corner. The figures below are from `make records` at typical, at commit a28c00f.
 
 | Record | Verilog-A model | Extracted transistors |
 |---|---|---|
-| HD3, 5 MHz, 0.5 Vppd, wide (dBc) | -50.1 | -51.0 |
-| IM3, 4.9 and 5.1 MHz, 0.5 Vppd in total, wide (dBc, lower / upper product) | -53.5 / -53.5 | -53.6 / -53.6 |
-| OIP3, wide (dBV rms differential) | +5.6 | +5.7 |
-| Gain step at a range change under a 2 MHz tone (dB, wide to narrow / narrow to wide) | +11.58 / -11.58 | +11.59 / -11.60 |
-| Output CM excursion at the edge (mV) | 26.0 / 17.3 | 17.6 / 48.7 |
-| Output CM back within 10 mV (us) | 0.015 / 0.001 | 0.009 / 0.034 |
+| HD3, 5 MHz, 0.5 Vppd, wide (dBc) | -60.4 | -60.4 |
+| IM3, 4.9 and 5.1 MHz, 0.5 Vppd in total, wide (dBc, lower / upper product) | -64.1 / -64.1 | -63.9 / -63.9 |
+| OIP3, wide (dBV rms differential) | +10.9 | +10.8 |
+| Gain step at a range change under a 2 MHz tone (dB, wide to narrow / narrow to wide) | +11.79 / -11.79 | +11.76 / -11.76 |
+| Output CM excursion at the edge (mV) | 69.5 / 54.0 | 28.7 / 21.4 |
+| Output CM back within 10 mV (us) | 0.069 / 0.035 | 0.016 / 0.062 |
 
-The model's output common mode at a range edge does not follow the transistors'. It has no switch charge and no delay in the summing-node sinks, so it steps straight to its new level, while the transistors' common mode moves 48.7 mV at the narrow-to-wide edge and takes 0.034 us to come back within 10 mV. Use the transistors, or bench `modeswitch`, for common-mode transients at a range change.
+The model's output common mode at a range edge does not follow the transistors'. It has no switch charge, no servo on the summing-node sinks and no wide-range lift of `vcm`, so its common mode moves 2.4 to 2.5 times as far as the transistors' at either edge. Use the transistors, or bench `modeswitch`, for common-mode transients at a range change.
 
 ## Mode changes
 

@@ -10,11 +10,11 @@ Every transistor figure is from the extracted `ota_core` with the bias and bank 
 
 | Corner | Model (dBc) | Transistors (dBc) | Model less transistors (dB) | Model bw_error_pct |
 |---|---|---|---|---|
-| typical | -50.1 | -51.0 | +1.0 | 0.87 |
-| slow_cold | -47.2 | -48.5 | +1.3 | 1.60 |
-| slow_hot | -46.9 | -47.9 | +0.9 | 1.18 |
-| fast_cold | -51.8 | -52.6 | +0.8 | 0.80 |
-| fast_hot | -50.1 | -50.6 | +0.4 | 0.83 |
+| typical | -60.4 | -60.4 | +0.0 | 2.41 |
+| slow_cold | -58.4 | -59.1 | +0.7 | 3.92 |
+| slow_hot | -51.8 | -51.9 | +0.1 | 2.23 |
+| fast_cold | -62.5 | -62.5 | +0.0 | 3.27 |
+| fast_hot | -61.2 | -60.9 | -0.3 | 3.58 |
 
 Model: `signoff sim signoff/adavir.toml model --corner typical,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 2 --out build/records/runs/model`, figure `hd3_model_dbc`. Transistors: `signoff sim signoff/adavir.toml hd3 --corner typical,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 2 --out build/records/runs/hd3`.
 
@@ -24,8 +24,8 @@ Model: `signoff sim signoff/adavir.toml model --corner typical,slow_cold,slow_ho
 
 | DUT | Tone (V peak) | IM3 at 2f1-f2 (dBc) | IM3 at 2f2-f1 (dBc) | OIP3 (dBV) | OIP3 (dBm) |
 |---|---|---|---|---|---|
-| model | 0.1242 | -53.5 | -53.5 | 5.6 | -10.4 |
-| transistors | 0.1242 | -53.6 | -53.6 | 5.7 | -10.4 |
+| model | 0.1248 | -64.1 | -64.1 | 10.9 | -5.1 |
+| transistors | 0.1248 | -63.9 | -63.9 | 10.8 | -5.2 |
 
 Deck `benches/model/twotone.sp` with the parameters and header of `signoff sim signoff/adavir.toml model --corner typical,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 2 --out build/records/runs/model` at typical; the transistor run includes that run's netlist.
 
@@ -35,11 +35,11 @@ Bench `modeswitch` at typical: a 2 MHz tone, the range pin toggled once at a ton
 
 | DUT | Edge | Gain step (dB) | CM excursion (mV) | CM settling (us) |
 |---|---|---|---|---|
-| transistors | wide to narrow | +11.59 | 17.6 | 0.009 |
-| transistors | narrow to wide | -11.60 | 48.7 | 0.034 |
-| model | wide to narrow | +11.58 | 26.0 | 0.015 |
-| model | narrow to wide | -11.58 | 17.3 | 0.001 |
+| transistors | wide to narrow | +11.76 | 28.7 | 0.016 |
+| transistors | narrow to wide | -11.76 | 21.4 | 0.062 |
+| model | wide to narrow | +11.79 | 69.5 | 0.069 |
+| model | narrow to wide | -11.79 | 54.0 | 0.035 |
 
 Transistors: `signoff sim signoff/adavir.toml modeswitch --corner typical --samples 0 -j 2 --out build/records/runs/modeswitch`. Model: the same deck with `adavir_tia` replaced by the model and its parameters at that corner.
 
-The whole set took 3.1 min.
+The whole set took 6.9 min.
