@@ -47,7 +47,7 @@ The product top is the SPICE subcircuit `adavir_tia` with the port order `vdd vs
 
 ## Results at typical
 
-`ota_core` is drawn in Magic and every figure below comes from its C-only extraction, with the bias cell and the two banks still on their schematics, at tt, 1.2 V and 27 C, nominal sample. `make` prints these rows (`signoff sim` on each configuration at the typical corner). The figures are the typical column of the datasheet's run (`make datasheet` at commit c2c3fa8). The cancellation ratio is the typical figure of the operating-range rows of that run, at 1.08 and 1.32 V. The power excludes the 50 µA reference current, which the testbench feeds from its own supply.
+`ota_core` is drawn in Magic and every figure below comes from its C-only extraction, with the bias cell and the two banks still on their schematics, at tt, 1.2 V and 27 C, nominal sample. `make` prints these rows (`signoff sim` on each configuration at the typical corner). The figures are the typical column of the datasheet's run (`make datasheet` at commit 27ae0c6, whose uncommitted changes were notes and documents). The cancellation ratio is the typical figure of the operating-range rows of that run, at 1.08 and 1.32 V. The power excludes the 50 µA reference current, which the testbench feeds from its own supply.
 
 | Row | Bench | Wide | Narrow | Limit |
 |---|---|---|---|---|

@@ -88,7 +88,7 @@ Every figure in the tables of this section comes from transistors. `ota_core` is
 Each row is judged at the corners listed in its own entry, so a blank cell is a corner where the row is not judged. The rows of the behavioural model, of bench `source` and of the mode-change testbenches come from the same run but are given in their own sections further down. A mismatch row gives the worst of its 60 samples. Where a row has more than one point at a corner (both supplies, or 27 C as well), the cell gives the worst of them and names it in parentheses. The worst point column names the corner, supply and temperature of the value nearest the limit, and the margin is its distance to the limit in the row's unit. A negative margin is a missed row, and "incomplete" marks a row with a corner or point that left no figure.
 
 <!-- BEGIN GENERATED corners by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit c2c3fa8, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 27ae0c6 with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -131,7 +131,7 @@ These project rows hold the specification's limits, and the project's design-cen
 The cascodes cut the output conductance, so the cross-coupled pair cancels 44 to 69 % of it over the whole range, where the signed-off design needed 73 to 80 %. The summing nodes hold about 38 pF each (20 pF of the mixer model and the input pair's gate), which sets the feedback factor above 5 MHz and the wide bandwidth at slow_hot. `doc/failures.md` records each attempt of this revision.
 
 <!-- BEGIN GENERATED range by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit c2c3fa8, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 27ae0c6 with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -200,7 +200,7 @@ The mixer's resistance is not held to 250 Ohm, and the narrow channel's loop gai
 Holding the change within ±5 % needs about 11 dB of narrow loop gain. The cascoded OTA reaches it at every point, so both stretch rows are met, at both supplies at every corner and at 27 C beside the slow and fast process. Ra was re-sized for the higher loop gain (4.75 kOhm a side, from 5.86 kOhm).
 
 <!-- BEGIN GENERATED source by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit c2c3fa8, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 27ae0c6 with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -232,7 +232,7 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 The stretch rows are printed and gate nothing. HD3 meets its -50 dBc at every corner. The wide loop gain at typical stays just short of its 24 dB.
 
 <!-- BEGIN GENERATED stretch by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit c2c3fa8, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 27ae0c6 with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -245,7 +245,7 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 Power is the mean supply power over a transient at typical, without the reference current. The smaller cross-coupled tail freed about 1.5 mW, which is left unspent here.
 
 <!-- BEGIN GENERATED power by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit c2c3fa8, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 27ae0c6 with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Range | Power (mW) | Limit (mW) | Margin (mW) |
 |---|---|---|---|
@@ -353,7 +353,7 @@ From `signoff sim -j 6 sweeps/crossings.toml xc loop ac hd3 --out build/crossing
 Bench `hd3` takes an optional parameter `output_peak` (V peak differential, 0.25 V by default, which is the row's 0.5 Vppd) and sets its drive from an AC run for that output at each corner. The sweep below is run at typical and at the corner with the worst `hd3_wide` in the run above. Rows at other amplitudes are judged against the 0.5 Vppd limits by `signoff sim`, so its misses at 0.6 and 0.7 Vppd are expected, because the specification's row holds at 0.5 Vppd only.
 
 <!-- BEGIN GENERATED hd3 by scripts/datasheet.py -->
-From `signoff sim -j 8 sweeps/hd3_amplitude.toml hd3 --corner typical,slow_hot --samples 0 --at wide=1 --at output_peak=0.1,0.15,0.2,0.25,0.3,0.35 --out build/datasheet_hd3` at commit c2c3fa8 with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic. The worst `hd3_wide` corner of the run above is slow_hot.
+From `signoff sim -j 8 sweeps/hd3_amplitude.toml hd3 --corner typical,slow_hot --samples 0 --at wide=1 --at output_peak=0.1,0.15,0.2,0.25,0.3,0.35 --out build/datasheet_hd3` at commit 27ae0c6 with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic. The worst `hd3_wide` corner of the run above is slow_hot.
 
 | Output set (Vppd) | typical (dBc) | slow_hot (dBc) |
 |---|---|---|
@@ -414,7 +414,7 @@ Bench `model` (`python3 -m adavir.modelbench`) fits the parameters at each corne
 In the table below, "transistors" is the extracted `ota_core` with the bias and bank schematics, and "Verilog-A model" is the model with the parameters fitted at the same corner.
 
 <!-- BEGIN GENERATED model by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit c2c3fa8, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 27ae0c6 with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Figure | Netlist | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -438,7 +438,7 @@ The planted fault `tests/faults/bank_polarity.patch` swaps the polarity of the b
 | Output CM excursion at the edge (mV) | 69.5 / 54.0 | 28.7 / 21.4 |
 | Output CM back within 10 mV (us) | 0.069 / 0.035 | 0.016 / 0.062 |
 
-The model's output common mode at a range edge does not follow the transistors'. It has no switch charge, no servo on the summing-node sinks and no wide-range lift of `vcm`, so its common mode moves 2.4 to 2.5 times as far as the transistors' at either edge. Use the transistors, or bench `modeswitch`, for common-mode transients at a range change.
+The model's output common mode at a range edge does not follow the transistors'. It has no switch charge and no servo on the summing-node sinks, so its common mode moves 2.4 to 2.5 times as far as the transistors' at either edge. Use the transistors, or bench `modeswitch`, for common-mode transients at a range change.
 
 ## Mode changes
 
@@ -451,7 +451,7 @@ Three testbenches show that a range change, an overdriven input or a missing ref
 Settling is counted to a 10 mV band that must hold for at least 0.5 us before the record ends, so an output that never settles prints no figure and its row fails. The limits of the settling rows are 1 us, and the supply current with the reference open is held to 1 % of the normal current. The second table gives figures that the testbenches print and no row judges.
 
 <!-- BEGIN GENERATED modes by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit c2c3fa8, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 27ae0c6 with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
