@@ -3,6 +3,7 @@
 .include include/fixture.sp
 
 .include include/supply.sp
+.include include/sheets.sp
 
 xdut vdd 0 iref wide inp inn outp outn adavir_tia
 .include include/fixture_instances.sp

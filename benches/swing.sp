@@ -7,6 +7,7 @@
 .csparam output_peak={output_peak}
 
 .include include/supply.sp
+.include include/sheets.sp
 
 xdut vdd 0 iref wide inp inn outp outn adavir_tia
 .include include/fixture_instances.sp

@@ -505,7 +505,9 @@ its current, the sinks' noise and the power were found sound.
        resistor corner. The tails are four times the old W/L.
      - ``tail_headroom``, ``input_pair_swing_headroom``, ``cascode_swing_headroom``,
        ``xc_pair_swing_headroom`` at both supplies and 27 C (``op``, ``swing``) and
-       ``output_common_mode`` (``supply``).
+       ``output_common_mode`` (``supply``). A run of the same benches at the crossings, outside
+       CI, leaves the tails and the input device short at ss with the bcs passives, which
+       stands in ``signoff/pending``.
    * - Y2
      - medium
      - A fixed sink leaves the summing nodes highest at slow_cold, where the mixer's switches

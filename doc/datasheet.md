@@ -333,6 +333,8 @@ From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datashe
 
 `make crossings` runs benches `xc`, `loop`, `ac` and `hd3` outside CI on the extracted core at ss with the bcs passives, ff with the wcs ones, and sf and fs with both (corners of `sweeps/crossings.toml`), at both supplies and at -40, 27 and 85 C, and at typical with each sheet resistance alone at its 3 sigma value, at both supplies and 27 C. The inner legs of the sense string are rsil, whose wcs sheet moves more than the rppd outer legs, so ff with the wcs passives gives the highest r and ss with the bcs ones the least loop gain. The table is written by `make crossings` alone, and `make datasheet` leaves it as it is. It names the worst point of every figure and every point that misses a limit or a target.
 
+The headroom rows of `signoff/headroom.toml` were run once at the same corners, on the schematic, outside CI. They miss at ss with the bcs passives (the cross-coupled tail 27.1 mV at -40 C and the input device 16.5 mV over the hd3 swing at 85 C, both at 1.08 V) and with rppd alone at -3 sigma (the cascode 18.9 mV at 1.08 V). These figures stand in `signoff/pending`, and `doc/failures.md` gives the cause.
+
 <!-- BEGIN GENERATED crossings by scripts/datasheet.py -->
 From `signoff sim -j 6 sweeps/crossings.toml xc loop ac hd3 --out build/crossings` at commit a28c00f, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 

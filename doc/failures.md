@@ -289,3 +289,22 @@ With vcm flat over process, the cascode's swing headroom at fast_hot, 1.08 V (6.
 The bias cell's PMOS mirrors at L = 4 um sat near the edge of saturation at slow_hot, 1.08 V, with vcm at 0.70 V, and bench `supply` read 0.162 V/V from the supply to the output common mode at 1 kHz against 0.1 V/V.
 
 - Fix: every mirror of the pt and pk lines at twice its width, which lowers VSG and VDSAT. The figure fell to 0.094 V/V there and 0.03 to 0.09 V/V elsewhere.
+
+## Wide bandwidth at slow_hot on the extracted core
+
+With Ca at 3.60 pF, set on the schematic, the extracted core gave 30.3 MHz at slow_hot, above the specification's 30 MHz but below the project's 31 MHz, and the model fitted there gave 29.7 MHz, so `model_bandwidth_window` failed in the fault check of `signoff run` (its clean run must pass for a fault to count). The drawn wiring adds capacitance at the outputs and the taps.
+
+- Fix: Ca at 3.46 pF (48 um square). The extracted core then gives 31.5 to 53.7 MHz over the locked corners and 53.6 MHz at worst over the crossings (fs with the bcs passives, 1.32 V, -40 C), and the model 30.8 MHz at slow_hot (`make datasheet` and `make crossings` at commits 27ae0c6 and a28c00f).
+
+## Loop gain at typical against the stretch row
+
+The wide loop gain at typical is 23.997 dB on the extracted core (`make datasheet` at commit 27ae0c6), 0.003 dB short of the stretch row's 24 dB. One more finger on the wide-range branch of the cross-coupled tail raises r and the loop gain together, and it took r at ff with the wcs passives, 1.32 V and -40 C from 0.690 to 0.703 on the schematic, above the 0.70 centre of the crossing rows. Not fixed in this revision. The stretch row gates nothing and stands in `signoff/pending`.
+
+## Headroom at the crossings
+
+Benches `op` and `swing` of `signoff/headroom.toml` were run once outside CI at the corners of `sweeps/crossings.toml` (a scratch configuration with those corners, on the schematic, both supplies, -40, 27 and 85 C for the process crossings and 27 C for the sheet corners). Every locked corner meets the headroom rows, and these points do not.
+
+- ss with the bcs passives, -40 C, 1.08 V, wide: the cross-coupled tail 27.1 mV over VDSAT, against 50 mV. `vcm` sits 42 mV below its value at slow_cold, because the PTAT current rose only 15 % where the bcs resistors fell 10 to 14 %. Its VGS difference falls as the current rises, so the ratio of like resistors cancels the resistor corner only to first order.
+- ss with the bcs passives, 85 C, 1.08 V: the OTA tail 43.0 mV and the input device 16.5 mV over the hd3 swing, against 50 and 20 mV.
+- rppd alone at -3 sigma, typical, 1.08 V: the OTA tail 47.0 mV and the cascode 18.9 mV. RP is 40 % rsil, so rppd alone moves the PTAT current only 6 % against the strings' 10 %.
+- Not fixed in this revision. Feeding MA from a copy of the PTAT current, so that the VGS difference no longer depends on the current, would cancel both terms, but it makes the generator self-biased (it needs a start-up path) and moves every level that the chains set, so every corner would have to be re-centred. The figures stand in `signoff/pending`.
