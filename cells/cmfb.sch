@@ -40,7 +40,7 @@ T {No rhigh in the ratio. Its sheet resistance moves alone by 25 % at 3 sigma.} 
 C {sg13g2_pr/cap_cmim.sym} -200 -500 0 0 {name=C1A model=cap_cmim w=15.2e-6 l=15.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -530 0 0 {name=l13 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -200 -470 0 0 {name=l14 sig_type=std_logic lab=tapp}
-T {0.35 pF, R1 C1 = R2 (C2 + gate of M3 + tap wiring), k flat to 100 MHz at typical} -170 -510 0 0 0.2 0.2 {}
+T {0.35 pF, R1 C1 near R2 (C2 + gate of M3 + tap wiring), k 0.218 at 1 MHz and 0.210 at 30 MHz at typical} -170 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -200 -400 0 0 {name=C2A model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -430 0 0 {name=l15 sig_type=std_logic lab=tapp}
 C {lab_pin.sym} -200 -370 0 0 {name=l16 sig_type=std_logic lab=mid}

@@ -75,7 +75,7 @@ T {NARROW RANGE LEG} 1080 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=Cb model=cap_cmim w=42.9e-6 l=42.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1120 -60 0 0 {name=l15 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1120 60 0 0 {name=l16 sig_type=std_logic lab=cb_switch}
-T {Ca + Cb = 6.4 pF, centres bw_narrow in its window} 1080 90 0 0 0.2 0.2 {}
+T {Ca + Cb = 6.2 pF, centres bw_narrow in its window} 1080 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 220 0 0 {name=M3 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 160 0 1 {name=l17 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1080 220 0 0 {name=l18 sig_type=std_logic lab=narrow}

@@ -1,6 +1,6 @@
 # Adavir
 
-Adavir is a fully differential baseband transimpedance amplifier for one I or Q path of a current-mode passive-mixer receiver, in IHP SG13G2 with sg13_lv devices, for 1.08 to 1.32 V and -40 to 85 C. A one-stage OTA holds a virtual ground at the mixer output while it drives its own feedback network. A cross-coupled NMOS pair at the OTA output cancels most of the output conductance, which is what sets the loaded loop gain. The `wide` pin selects a wide channel (2 kOhm differential, 40 MHz) or a narrow one (8 kOhm, 5 MHz).
+Adavir is a fully differential baseband transimpedance amplifier for one I or Q path of a current-mode passive-mixer receiver, in IHP SG13G2 with sg13_lv devices, for 1.08 to 1.32 V and -40 to 85 C. A one-stage OTA holds a virtual ground at the mixer output while it drives its own feedback network. NMOS cascodes on the input pair and a cross-coupled NMOS pair at the OTA output, which cancels about half of the remaining output conductance, set the loaded loop gain. The `wide` pin selects a wide channel (2 kOhm differential, 40 MHz) or a narrow one (8 kOhm, 5 MHz).
 
 ## Block diagram
 

@@ -399,7 +399,7 @@ The HD3 curve is drawn from the amplitude sweep above, against the output amplit
 
 ![Mode changes at slow_hot, narrow range](plots/mode_changes.png)
 
-The mode-change picture is drawn from the slow_hot runs of benches `modeswitch`, `overdrive` and `noref` in the narrow range of the datasheet run, where the settling times in "Mode changes" are longest.
+The mode-change picture is drawn from the slow_hot runs of benches `modeswitch`, `overdrive` and `noref` in the narrow range of the datasheet run.
 
 ![Two tones at the wide range, typical, model and extracted core](plots/two_tone.png)
 
