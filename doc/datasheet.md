@@ -255,7 +255,7 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 
 ### Output common mode and headroom
 
-The output common mode is `vcm`, which the bias cell sets from one PTAT current through an rppd string, referenced to vss. It rises about 1 mV/K with the stack of tail, input device and cascode, whose VDSAT is proportional to absolute temperature in this kit, and it is flat over the supply and over the resistor corner. It sits at 0.66 V at typical and 1.2 V in both ranges (row `output_common_mode`), near 0.59 V at the cold corners and 0.70 to 0.72 V at the hot ones. A PTAT current switched on in the wide range lifts `vcm` 15 mV there, because the CMFB needs more current from its loads when the sinks draw through Rf. The summing nodes sit at the tail target plus VGS of the input device, 0.45 to 0.56 V (row `input_common_mode`), which leaves the mixer's switches their overdrive.
+The output common mode is `vcm`, which the bias cell sets from one PTAT current through an rppd string, referenced to vss. It rises about 1 mV/K with the stack of tail, input device and cascode, whose VDSAT is proportional to absolute temperature in this kit, and it is flat over the supply and over the resistor corner. It sits at 0.66 V at typical and 1.2 V in both ranges (row `output_common_mode`), 0.58 to 0.61 V at the cold corners and 0.70 to 0.73 V at the hot ones, at both supplies (bench `op` of the headroom run below). A PTAT current switched on in the wide range lifts `vcm` 15 mV there, because the CMFB needs more current from its loads when the sinks draw through Rf. The summing nodes sit at the tail target plus VGS of the input device, 0.45 to 0.56 V (row `input_common_mode`), which leaves the mixer's switches their overdrive.
 
 The rows below read each tail's VDS less VDSAT at the operating point, the loads' VSD less VDSAT at the positive peak of a 0.5 Vppd output, and the input devices, cascodes and cross-coupled devices over the settled periods of the hd3 tone. The device probes behind these rows need the schematic's device names, so they run on the schematic of `ota_core`, whose operating point the C-only extraction shares.
 
