@@ -17,7 +17,7 @@ CELLS := $(SCHEMATICS:cells/%.sch=%)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlist layout extract model layout-plot plots datasheet crossings test clean
+.PHONY: all setup netlist layout extract model layout-plot plots datasheet crossings negcap test clean
 
 # TYPICAL RESULTS
 all: setup netlist layout extract model
@@ -29,7 +29,7 @@ all: setup netlist layout extract model
 # hd3 over output amplitude at typical and at slow_hot, the worst hd3_wide corner.
 # A missed row still gives a datasheet, which prints it as missed, so only a run that left no
 # values stops the build. The area comes from the report of make test, when there is one.
-DATASHEET_BENCHES := ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref
+DATASHEET_BENCHES := ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref
 HEADROOM_BENCHES := op swing budget
 HD3_CORNERS := typical,slow_hot
 HD3_PEAKS := 0.1,0.15,0.2,0.25,0.3,0.35
@@ -73,6 +73,28 @@ crossings: setup netlist layout extract build/crossings/command.txt
 
 build/crossings/command.txt: $(DATASHEET_INPUTS) sweeps/crossings.toml
 	$(call simulate,-j $(JOBS) sweeps/crossings.toml $(CROSSINGS_BENCHES),build/crossings)
+
+# NEGATIVE MILLER CAPACITANCE
+# The wide loop gain at 15 MHz, HD3 and the net output capacitance with the negative Miller
+# capacitors and without them, at typical and at the worst hd3_wide points, on the schematic. The
+# copies without them drop CNA and CNB from the netlist of ota_core and keep everything else.
+NEGCAP_BENCHES := loop hd3 outcap
+
+negcap: setup netlist build/negcap/with/command.txt build/negcap/without/command.txt
+	$(PYTHON) scripts/datasheet.py --negcap build/negcap --only negcap doc/datasheet.md
+
+build/negcap/netlists/ota_core.spice: $(NETLISTS)
+	@mkdir -p $(dir $@)
+	cp build/xschem/bias.spice build/xschem/fbbank.spice $(dir $@)
+	grep -Ev '^XCN[AB] ' build/xschem/ota_core.spice > $@
+	@test $$(grep -Ec '^XCN[AB] ' build/xschem/ota_core.spice) -eq 2 \
+	  || { echo "error: ota_core has no CNA and CNB to take out" >&2; exit 1; }
+
+build/negcap/with/command.txt: $(DATASHEET_INPUTS) sweeps/negcap.toml
+	$(call simulate,-j $(JOBS) sweeps/negcap.toml $(NEGCAP_BENCHES) --schematic --samples 0,build/negcap/with)
+
+build/negcap/without/command.txt: $(DATASHEET_INPUTS) sweeps/negcap.toml build/negcap/netlists/ota_core.spice
+	$(call simulate,-j $(JOBS) sweeps/negcap.toml $(NEGCAP_BENCHES) --schematic --samples 0 -D netlists=build/negcap/netlists,build/negcap/without)
 
 # PLOTS
 # Redraws doc/plots from the datasheet runs.

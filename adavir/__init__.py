@@ -29,6 +29,31 @@ def range_setting(text):
     return int(value)
 
 
+RANGES = ("wide", "mid", "narrow")
+NOMINAL_ZT = {"wide": 2000.0, "mid": 4000.0, "narrow": 8000.0}  # Ohm, differential
+
+
+def range_name(wide_text, mid_text="0"):
+    """The range that the pins select: wide has priority, then mid, else narrow.
+
+    wide_text and mid_text are SIGNOFF_WIDE and SIGNOFF_MID as signoff sets them; a row
+    that leaves mid out ties it low, so the caller passes "0" for an unset SIGNOFF_MID.
+    """
+    wide = range_setting(wide_text)
+    try:
+        mid = range_setting(mid_text)
+    except MeasurementError:
+        raise MeasurementError(f"SIGNOFF_MID is '{mid_text}', expected 1 or 0") from None
+    if wide:
+        return "wide"
+    return "mid" if mid else "narrow"
+
+
+def range_from_environment(default_wide=None):
+    """The range of this run from SIGNOFF_WIDE and SIGNOFF_MID (mid unset means tied low)."""
+    return range_name(environment("SIGNOFF_WIDE", default_wide), environment("SIGNOFF_MID", "0"))
+
+
 def print_figures(figures):
     """Print each figure as signoff reads it; a figure that is not finite fails them all."""
     for name, value in figures.items():

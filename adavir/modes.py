@@ -5,11 +5,10 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from adavir import MeasurementError, environment, waveform
+from adavir import NOMINAL_ZT, MeasurementError, environment, range_name, waveform
 from adavir.reader import read
 
 # CONSTANTS
-NOMINAL_ZT = {True: 2000.0, False: 8000.0}  # Ohm, wide and narrow range
 BAND = 10e-3                     # V, settled band of every output figure
 HOLD = 0.5e-6                    # s, time in band before the record ends
 SWITCH_TONE = 2e6                # Hz
@@ -100,21 +99,33 @@ def peak_to_peak(time, signal, start, stop):
     return float(np.ptp(signal[inside]))
 
 
+def range_edge(time, wide_pin, mid_pin):
+    """Instant of the one pin edge in the record, and the range that the pins hold after it.
+
+    The supply is the larger pin swing, so a pin that stays within a quarter of it is static.
+    """
+    swings = {name: float(np.ptp(pin)) for name, pin in (("wide", wide_pin), ("mid", mid_pin))}
+    supply = max(swings.values())
+    if supply < 0.5:
+        raise MeasurementError(f"modeswitch.txt: the range pins move {supply:.3g} V at most, no range edge")
+    moving = [name for name, swing in swings.items() if swing > supply / 4]
+    if len(moving) != 1:
+        raise MeasurementError("modeswitch.txt: both range pins move, expected one edge")
+    pin = wide_pin if moving[0] == "wide" else mid_pin
+    edges = crossings(time, pin, (float(np.max(pin)) + float(np.min(pin))) / 2)
+    if len(edges) != 1:
+        raise MeasurementError(
+            f"modeswitch.txt: {moving[0]} pin crosses mid-supply {len(edges)} times, expected once")
+    levels = ["1" if final > supply / 2 else "0" for final in (wide_pin[-1], mid_pin[-1])]
+    return edges[0], range_name(*levels)
+
+
 # BENCHES
 def modeswitch(folder):
     record = read(folder / "modeswitch.txt", "time",
-                  {"vod": "real", "vcm": "real", "iin": "real", "wide_pin": "real"})
-    time, pin = record.scale, record["wide_pin"]
-
-    # range edge
-    high, low = float(np.max(pin)), float(np.min(pin))
-    if high - low < 0.5:
-        raise MeasurementError(f"modeswitch.txt: wide pin moves {high - low:.3g} V, no range edge")
-    edges = crossings(time, pin, (high + low) / 2)
-    if len(edges) != 1:
-        raise MeasurementError(f"modeswitch.txt: wide pin crosses mid-supply {len(edges)} times, expected once")
-    edge = edges[0]
-    wide_after = bool(pin[-1] > (high + low) / 2)
+                  {"vod": "real", "vcm": "real", "iin": "real", "wide_pin": "real", "mid_pin": "real"})
+    time = record.scale
+    edge, range_after = range_edge(time, record["wide_pin"], record["mid_pin"])
 
     # Tone gain on each side. The window before the edge stops a period short of it, so the
     # spline never reaches the step.
@@ -140,7 +151,7 @@ def modeswitch(folder):
 
     return {
         "offset_mv": abs(waveform.mean_over(time, record["vod"], settled, stop)) * 1e3,
-        "gain_error_pct": 100 * (gain_after / NOMINAL_ZT[wide_after] - 1),
+        "gain_error_pct": 100 * (gain_after / NOMINAL_ZT[range_after] - 1),
         "cm_settle_us": settling_us(time, edge, [(vcm, final)]),
         "gain_step_db": 20 * math.log10(gain_after / gain_before),
         "cm_excursion_mv": excursion * 1e3,

@@ -2,13 +2,17 @@ import math
 import sys
 from pathlib import Path
 
-from adavir import MeasurementError, environment, frequency, print_figures, range_setting, tian, waveform
+import numpy as np
+
+from adavir import (NOMINAL_ZT, MeasurementError, environment, frequency, print_figures, range_from_environment,
+                    tian, waveform)
 from adavir.reader import read
 
 # CONSTANTS
 SPOT_FREQUENCY = 1e6            # Hz, zt, loop gain, xc ratio and noise
 BANDWIDTH_DROP_DB = 3.01
-HD3_TONE = 5e6                  # Hz
+HD3_TONE = {"wide": 5e6, "mid": 2.5e6, "narrow": 1.25e6}  # Hz, an eighth of each range's pole
+UPPER_SPOT = 15e6               # Hz, third harmonic of the wide range's tone
 TRAN_TONE = 1e6                 # Hz
 PERIODS = 4                     # whole periods at the end of a transient record
 SAMPLES_PER_PERIOD = 256        # uniform resampling
@@ -16,7 +20,7 @@ MINIMUM_POINTS_PER_PERIOD = 20  # simulator points needed in the window
 STARTUP_READ_TIME = 6e-6        # s
 POWER_START = 3e-6              # s
 POWER_STOP = 5e-6               # s
-NOMINAL_ZT = {1: 2000.0, 0: 8000.0}  # Ohm, by SIGNOFF_WIDE
+OUTCAP_BAND = (1e6, 200e6)      # Hz, up to about twice the wide loop's crossover
 
 
 # BENCHES
@@ -31,7 +35,8 @@ def ac(folder):
 
 def loop(folder):
     sweep, gain = tian.load(folder, "diff", "dm")
-    return {"gain_db": 20 * math.log10(frequency.magnitude_at(sweep, gain, SPOT_FREQUENCY))}
+    return {"gain_db": 20 * math.log10(frequency.magnitude_at(sweep, gain, SPOT_FREQUENCY)),
+            "gain_15m_db": 20 * math.log10(frequency.magnitude_at(sweep, gain, UPPER_SPOT))}
 
 
 def stability(folder):
@@ -51,7 +56,8 @@ def xc(folder):
 
 def hd3(folder):
     record = read(folder / "hd3.txt", "time", {"vod": "real"})
-    tones = waveform.harmonics(record.scale, record["vod"], HD3_TONE, PERIODS,
+    tone = HD3_TONE[range_from_environment()]
+    tones = waveform.harmonics(record.scale, record["vod"], tone, PERIODS,
                                SAMPLES_PER_PERIOD, MINIMUM_POINTS_PER_PERIOD, (1, 3))
     fundamental, third = abs(tones[1]), abs(tones[3])
     if fundamental == 0 or third == 0:
@@ -60,7 +66,7 @@ def hd3(folder):
 
 
 def tran(folder):
-    wide = range_setting(environment("SIGNOFF_WIDE"))
+    nominal = NOMINAL_ZT[range_from_environment()]
     record = read(folder / "tran.txt", "time", {"vod": "real", "iin": "real"})
     settings = (TRAN_TONE, PERIODS, SAMPLES_PER_PERIOD, MINIMUM_POINTS_PER_PERIOD)
     output = abs(waveform.lockin(record.scale, record["vod"], *settings))
@@ -68,7 +74,22 @@ def tran(folder):
     if current == 0:
         raise MeasurementError("tran.txt: input current has no 1 MHz component")
     impedance = output / current
-    return {"gain_error_pct": 100 * (impedance / NOMINAL_ZT[wide] - 1), "zt_kohm": impedance / 1e3}
+    return {"gain_error_pct": 100 * (impedance / nominal - 1), "zt_kohm": impedance / 1e3}
+
+
+def outcap(folder):
+    # 1 A differential into the outputs, so each side's admittance is 2 / zod
+    record = read(folder / "outcap.txt", "frequency", {"zod": "complex"})
+    sweep, admittance = record.scale, 2 / record["zod"]
+    capacitance = admittance.imag / (2 * math.pi * sweep)
+    band = (sweep >= OUTCAP_BAND[0]) & (sweep <= OUTCAP_BAND[1])
+    if np.count_nonzero(band) < 10:
+        raise MeasurementError(f"outcap.txt: fewer than 10 points from {OUTCAP_BAND[0]:g} to {OUTCAP_BAND[1]:g} Hz")
+    return {
+        "c_15m_pf": frequency.complex_at(sweep, capacitance, UPPER_SPOT).real * 1e12,
+        "c_min_pf": float(np.min(capacitance[band])) * 1e12,
+        "g_min_ms": float(np.min(admittance.real[band])) * 1e3,
+    }
 
 
 def noise(folder):
@@ -95,7 +116,7 @@ def power(folder):
 
 
 BENCHES = {function.__name__: function
-           for function in (ac, loop, stability, xc, hd3, tran, noise, startup, power)}
+           for function in (ac, loop, stability, xc, hd3, tran, outcap, noise, startup, power)}
 
 
 def main(arguments):

@@ -1,22 +1,26 @@
 import argparse
 import math
+import os
 import re
 import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from adavir import CORNERS, MeasurementError, modelbench, modes, post, spice
+from adavir import CORNERS, RANGES, MeasurementError, modelbench, modes, post, range_name, spice
 from adavir.reader import read
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/adavir.toml"
 OUTPUT = ROOT / "build" / "records"
 SIGNOFF_TIMEOUT = 1800          # s, one signoff command
+WIDE_POINT = {"wide": 1.0, "mid": 0.0}
+POINT_NAME = re.compile(r"_([a-z][a-z0-9_]*?)_(-?[0-9][0-9.e+-]*)(?=_[a-z]|$)")
 
 # TWO-TONE TEST
 TONES = (4.9e6, 5.1e6)          # Hz
@@ -31,7 +35,8 @@ FLOOR_DB = -140                 # dBc, products below this are resampling noise
 SWITCH_DECK = ROOT / "benches" / "modeswitch.sp"
 SWITCH_MODEL = "behavioural"    # .param of bench modeswitch, 1 places the model
 SWITCH_FIGURES = ("gain_step_db", "cm_excursion_mv", "cm_settle_us")
-EDGES = {1: "wide to narrow", 0: "narrow to wide"}
+EDGES = tuple((start, end) for start in RANGES for end in RANGES if start != end)
+WORKERS = 2                     # ngspice runs at once
 
 # MEASUREMENTS
 def bins(frequencies, window):
@@ -103,13 +108,21 @@ def switch_figures(folder):
 
 
 def hd3_figure(folder):
+    """HD3 of a wide-range hd3.txt in folder, by bench hd3's own post."""
+    # post.hd3 takes its tone from the range that signoff names in the environment
+    os.environ.update({"SIGNOFF_WIDE": "1", "SIGNOFF_MID": "0"})
     return post.hd3(Path(folder))["hd3_dbc"]
 
 
 # RUNS
-def signoff(benches, corners, out, log):
+def signoff(benches, corners, out, log, schematic=False):
+    """signoff sim of benches at corners, nominal only, at the wide range's pin levels."""
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners),
-               "--samples", "0", "-j", "2", "--out", str(Path(out).relative_to(ROOT))]
+               "--samples", "0", "-j", str(WORKERS), "--out", str(Path(out).relative_to(ROOT))]
+    for name, value in WIDE_POINT.items():
+        command += ["--at", f"{name}={value:g}"]
+    if schematic:
+        command.append("--schematic")
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                                 timeout=SIGNOFF_TIMEOUT)
@@ -123,11 +136,27 @@ def signoff(benches, corners, out, log):
     return " ".join(command)
 
 
-def run_folder(out, bench, name):
-    folder = Path(out) / "spec" / bench / name
-    if not folder.is_dir():
-        raise MeasurementError(f"{folder} is missing, the {bench} run left no record there")
-    return folder
+def point_folder(out, bench, corner, levels=None):
+    """The run folder of bench at corner whose point sets exactly these parameter levels.
+
+    signoff names a folder by its corner and then _name_value for each parameter that the
+    point sets, so the name is split into those pairs and compared as numbers.
+    """
+    levels = WIDE_POINT if levels is None else levels
+    base = Path(out) / "spec" / bench
+    found = []
+    for folder in sorted(base.glob(f"{corner}*")):
+        rest = folder.name[len(corner):]
+        pairs = POINT_NAME.findall(rest)
+        if "".join(f"_{name}_{value}" for name, value in pairs) != rest:
+            continue
+        if {name: float(value) for name, value in pairs} == levels:
+            found.append(folder)
+    if len(found) != 1:
+        wanted = ", ".join(f"{name}={value:g}" for name, value in levels.items())
+        raise MeasurementError(f"{len(found)} run folders of {bench} at {corner} with {wanted} "
+                               f"in {base}, expected one")
+    return found[0]
 
 
 def ngspice(deck_text, folder, name, osdi=()):
@@ -138,7 +167,7 @@ def ngspice(deck_text, folder, name, osdi=()):
     return spice.run(deck, timeout=spice.TIMEOUT * 4)
 
 
-def two_tone_deck(model_folder, on_model, wide=1):
+def two_tone_deck(model_folder, on_model):
     if on_model:
         includes = f".include {model_folder / 'adavir_tia_parameters.spice'}"
         dut, subcircuit = "ndut", modelbench.MODEL_NAME
@@ -149,7 +178,7 @@ def two_tone_deck(model_folder, on_model, wide=1):
                               f".include {ROOT / 'spice' / 'adavir_tia.spice'}"])
         dut, subcircuit, load = "xdut", "adavir_tia", ""
     tokens = {"HEADER": model_folder / "header.spice", "INCLUDES": includes, "ROOT": ROOT,
-              "WIDE": wide, "DUT": dut, "SUBCIRCUIT": subcircuit, "LOAD": load,
+              "WIDE": 1, "MID": 0, "DUT": dut, "SUBCIRCUIT": subcircuit, "LOAD": load,
               "LOW": f"{TONES[0]:g}", "HIGH": f"{TONES[1]:g}", "PEAK": TONE_PEAK,
               "STOP": f"{SETTLE + WINDOW:g}"}
     text = (modelbench.DECKS / "twotone.sp").read_text()
@@ -161,23 +190,42 @@ def two_tone_deck(model_folder, on_model, wide=1):
     return text
 
 
-def switch_deck(model_folder, wide):
-    """Bench modeswitch with its model parameter set, at the corner of model_folder's run."""
+def edge_pins(start, end):
+    """Pin levels of bench modeswitch for a change from range start to range end.
+
+    Exactly one pin moves. The wide range ignores mid, so it takes the mid level of the
+    range at the other end of the edge.
+    """
+    levels = {label: list(modelbench.PINS[label]) for label in (start, end)}
+    for this, other in ((start, end), (end, start)):
+        if this == "wide":
+            levels[this][1] = levels[other][1]
+    (wide, mid), (wide_to, mid_to) = levels[start], levels[end]
+    if range_name(str(wide), str(mid)) != start or range_name(str(wide_to), str(mid_to)) != end:
+        raise MeasurementError(f"pins {wide}, {mid} to {wide_to}, {mid_to} do not change {start} to {end}")
+    return {"wide": wide, "mid": mid, "wide_to": wide_to, "mid_to": mid_to}
+
+
+def switch_deck(model_folder, pins, on_model):
+    """Bench modeswitch at the corner of model_folder's run, with its pins and DUT set."""
     text = SWITCH_DECK.read_text()
     default = re.compile(rf"^\.param\s+{SWITCH_MODEL}\s*=\s*0\s*$", re.MULTILINE)
     choice = re.compile(rf"^\.if\s*\(\s*{SWITCH_MODEL}\b", re.MULTILINE)
     if not default.search(text) or not choice.search(text):
         raise MeasurementError(f"{SWITCH_DECK.name} has no .param {SWITCH_MODEL}=0 "
                                f"with an .if on it that places the model")
-    # ngspice expands the subcircuits of both branches before .if drops one, so the cells
-    # of the model run are included for the transistor branch that is left out.
-    lines = ["* Adavir modeswitch on the Verilog-A model",
+    # ngspice expands the subcircuits of both branches before .if drops one, so both runs
+    # include the cells and the model card. The start levels come before the deck, where its
+    # defaults read them, and every pin level after it, where the last definition holds.
+    levels = " ".join(f"{name}={value}" for name, value in pins.items())
+    lines = ["* Adavir modeswitch, " + ("Verilog-A model" if on_model else "transistors"),
              f".include {model_folder / 'header.spice'}",
-             f".param wide={wide}",
+             f".param wide={pins['wide']} mid={pins['mid']}",
              f".include {model_folder / 'cells.spice'}",
              f".include {model_folder / 'adavir_tia_parameters.spice'}",
              f".include {SWITCH_DECK}",
-             f".param {SWITCH_MODEL}=1",
+             f".param {levels}",
+             f".param {SWITCH_MODEL}={int(on_model)}",
              ".end"]
     return "\n".join(lines) + "\n"
 
@@ -196,16 +244,21 @@ def number(value, digits=1):
     return f"{value:.{digits}f}"
 
 
-def report(corner, runs, hd3, two_tones, switches, seconds):
+def edge_name(edge):
+    return f"{edge[0]} to {edge[1]}"
+
+
+def report(corner, runs, hd3, two_tones, switches, seconds, schematic=False):
+    source = ("the schematic of `ota_core`" if schematic else "the extracted `ota_core`")
     lines = [f"# Records at {corner}", ""]
     lines += ["These records put the Verilog-A model beside the transistors where no row of the "
               "specification does: its distortion at every corner, a two-tone test at the wide "
-              "range, and a range change under a tone. The model's parameters are fitted by bench "
-              "`model` at each corner from block runs, so the model figures follow the transistors' "
-              "corners without any hand tuning.", "",
-              "Every transistor figure is from the extracted `ota_core` with the bias and bank "
-              "schematics. This file is generated by `python3 -m adavir.records` (`make records`, "
-              f"`CORNER={corner}`), which writes its runs and waveforms to `build/records/`.", ""]
+              "range, and range changes between every pair of ranges under a tone. The model's "
+              "parameters are fitted by bench `model` at each corner from block runs, so the model "
+              "figures follow the transistors' corners without any hand tuning.", "",
+              f"Every transistor figure is from {source} with the bias and bank schematics. This file "
+              "is generated by `python3 -m adavir.records` (`make records`, "
+              f"`CORNER={corner}`), which writes its runs and waveforms to `{OUTPUT.relative_to(ROOT)}/`.", ""]
 
     lines += ["## Third harmonic, single tone", "",
               "5 MHz at 0.5 Vppd differential output, wide range.", "",
@@ -232,16 +285,18 @@ def report(corner, runs, hd3, two_tones, switches, seconds):
               f"at {corner}; the transistor run includes that run's netlist.", ""]
 
     lines += ["## Range switching", "",
-              f"Bench `modeswitch` at {corner}: a 2 MHz tone, the range pin toggled once at a tone peak. "
-              "The CM excursion is the largest distance of the output common mode from its value after "
-              "the edge, and the settling time runs from the edge until it stays within 10 mV of that value.", "",
-              "| DUT | Edge | Gain step (dB) | CM excursion (mV) | CM settling (us) |",
+              f"Bench `modeswitch` at {corner}: a 2 MHz tone, one range pin changed once at a tone peak. "
+              "Between the wide and the mid range the wide pin moves with mid held high, and every other "
+              "edge moves the one pin that differs. The CM excursion is the largest distance of the output "
+              "common mode from its value after the edge, and the settling time runs from the edge until "
+              "it stays within 10 mV of that value.", "",
+              "| Edge | DUT | Gain step (dB) | CM excursion (mV) | CM settling (us) |",
               "|---|---|---|---|---|"]
-    for (label, wide), figures in switches.items():
-        lines.append(f"| {label} | {EDGES[wide]} | {figures['gain_step_db']:+.2f} | "
+    for (label, edge), figures in switches.items():
+        lines.append(f"| {edge_name(edge)} | {label} | {figures['gain_step_db']:+.2f} | "
                      f"{number(figures['cm_excursion_mv'])} | {number(figures['cm_settle_us'], 3)} |")
-    lines += ["", f"Transistors: `{runs['modeswitch']}`. Model: the same deck with `adavir_tia` "
-              "replaced by the model and its parameters at that corner.", ""]
+    lines += ["", "Both DUTs run the deck of bench `modeswitch` with the header and netlist of "
+              f"`{runs['model']}` at {corner}, the model with its parameters from that run.", ""]
     lines += [f"The whole set took {seconds / 60:.1f} min.", ""]
     return "\n".join(lines)
 
@@ -251,11 +306,21 @@ def keep(source, destination):
     shutil.copyfile(source, destination)
 
 
+def switch_run(model_folder, edge, on_model):
+    label = "model" if on_model else "transistors"
+    folder = ngspice(switch_deck(model_folder, edge_pins(*edge), on_model),
+                     OUTPUT / "runs" / f"modeswitch_{label}_{edge[0]}_{edge[1]}", "modeswitch.sp",
+                     [modelbench.osdi_file()])
+    return switch_figures(folder), folder / "modeswitch.txt"
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m adavir.records")
     parser.add_argument("--corner", default="typical", choices=CORNERS)
     parser.add_argument("--doc", help="also write the report here")
     parser.add_argument("--no-transistor-two-tone", action="store_true")
+    parser.add_argument("--schematic", action="store_true",
+                        help="simulate the schematic of a drawn block, as signoff sim --schematic does")
     options = parser.parse_args(arguments)
     corner = options.corner
     began = time.monotonic()
@@ -267,18 +332,17 @@ def main(arguments):
 
     # SIGNOFF RUNS
     runs = {}
-    runs["model"] = signoff(["model"], CORNERS, OUTPUT / "runs" / "model", logs / "model.log")
-    runs["hd3"] = signoff(["hd3"], CORNERS, OUTPUT / "runs" / "hd3", logs / "hd3.log")
-    runs["modeswitch"] = signoff(["modeswitch"], [corner], OUTPUT / "runs" / "modeswitch",
-                                 logs / "modeswitch.log")
+    for bench in ("model", "hd3"):
+        runs[bench] = signoff([bench], CORNERS, OUTPUT / "runs" / bench, logs / f"{bench}.log",
+                              options.schematic)
 
     hd3 = {}
     for name in CORNERS:
-        model_folder = run_folder(OUTPUT / "runs" / "model", "model", name)
-        transistor_folder = run_folder(OUTPUT / "runs" / "hd3", "hd3", f"{name}_wide_1")
+        model_folder = point_folder(OUTPUT / "runs" / "model", "model", name)
+        transistor_folder = point_folder(OUTPUT / "runs" / "hd3", "hd3", name)
         hd3[name] = (hd3_figure(model_folder / "compare"), hd3_figure(transistor_folder),
                      bandwidth_error(model_folder))
-    model_folder = run_folder(OUTPUT / "runs" / "model", "model", corner)
+    model_folder = point_folder(OUTPUT / "runs" / "model", "model", corner)
 
     # TWO TONES
     two_tones = {}
@@ -290,18 +354,16 @@ def main(arguments):
         keep(folder / "twotone.txt", waves / f"twotone_{label}.txt")
 
     # RANGE SWITCHING
+    jobs = [(edge, on_model) for edge in EDGES for on_model in (False, True)]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(lambda job: switch_run(model_folder, *job), jobs))
     switches = {}
-    for wide in EDGES:
-        folder = run_folder(OUTPUT / "runs" / "modeswitch", "modeswitch", f"{corner}_wide_{wide}")
-        switches[("transistors", wide)] = switch_figures(folder)
-        keep(folder / "modeswitch.txt", waves / f"modeswitch_transistors_wide_{wide}.txt")
-    for wide in EDGES:
-        folder = ngspice(switch_deck(model_folder, wide), OUTPUT / "runs" / f"modeswitch_model_wide_{wide}",
-                         "modeswitch.sp", [modelbench.osdi_file()])
-        switches[("model", wide)] = switch_figures(folder)
-        keep(folder / "modeswitch.txt", waves / f"modeswitch_model_wide_{wide}.txt")
+    for (edge, on_model), (figures, record) in zip(jobs, results):
+        label = "model" if on_model else "transistors"
+        switches[(label, edge)] = figures
+        keep(record, waves / f"modeswitch_{label}_{edge[0]}_{edge[1]}.txt")
 
-    text = report(corner, runs, hd3, two_tones, switches, time.monotonic() - began)
+    text = report(corner, runs, hd3, two_tones, switches, time.monotonic() - began, options.schematic)
     (OUTPUT / "records.md").write_text(text)
     if options.doc:
         Path(options.doc).write_text(text)

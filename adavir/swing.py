@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from adavir import MeasurementError, run_measurement, waveform
+from adavir import MeasurementError, range_from_environment, run_measurement, waveform
 from adavir.post import HD3_TONE, MINIMUM_POINTS_PER_PERIOD, PERIODS, SAMPLES_PER_PERIOD
 from adavir.reader import read
 
@@ -30,7 +30,8 @@ def swing(folder):
     columns = {name: "real" for name in DEVICES}
     columns["vod"] = "real"
     record = read(folder / "swing.txt", "time", columns)
-    settings = (HD3_TONE, PERIODS, MINIMUM_POINTS_PER_PERIOD)
+    tone = HD3_TONE[range_from_environment()]
+    settings = (tone, PERIODS, MINIMUM_POINTS_PER_PERIOD)
 
     figures = {}
     for name in DEVICES:
@@ -38,7 +39,7 @@ def swing(folder):
     for pair in ("input", "cascode", "xc"):
         figures[f"{pair}_margin_mv"] = min(figures[f"{name}_mv"] for name, owner in DEVICES.items()
                                            if owner == pair)
-    fundamental = waveform.harmonics(record.scale, record["vod"], HD3_TONE, PERIODS,
+    fundamental = waveform.harmonics(record.scale, record["vod"], tone, PERIODS,
                                      SAMPLES_PER_PERIOD, MINIMUM_POINTS_PER_PERIOD, (1,))[1]
     figures["vod_vppd"] = 2 * abs(fundamental)
     return figures

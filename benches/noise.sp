@@ -2,12 +2,15 @@
 .include include/adavir_tia.sp
 .include include/fixture.sp
 
+.param mid=0
 vdd vdd 0 {vdd}
 vsupply supply 0 {vdd}
 vwide drive 0 {wide*vdd}
 rwide drive wide 1k noisy=0
+vmid mdrive 0 {mid*vdd}
+rmid mdrive mid 1k noisy=0
 
-xdut vdd 0 iref wide inp inn outp outn adavir_tia
+xdut vdd 0 iref wide mid inp inn outp outn adavir_tia
 * source and load resistors are noiseless, the figure is the TIA's own
 xmixer inp inn mixer noisy=0
 xloads outp outn loads noisy=0

@@ -4,7 +4,7 @@
 
 .include include/supply.sp
 
-xdut vdd 0 iref wide inp inn outp outn adavir_tia
+xdut vdd 0 iref wide mid inp inn outp outn adavir_tia
 .include include/fixture_instances.sp
 
 .control

@@ -8,7 +8,7 @@
 .include include/supply.sp
 
 * The probe at the OTA gates stays in every run, transparent while its injections are zero.
-xdut vdd 0 iref wide inp inn gp gn outp outn tapn tapp tapp tapn cmo cmo tia_core
+xdut vdd 0 iref wide mid inp inn gp gn outp outn tapn tapp tapp tapn cmo cmo tia_core
 xdiff inp inn gp gn tian_diff vinj={diff_v} iinj={diff_i}
 xmixer inp inn mixer ohm={mixer_ohm}
 xloads outp outn loads

@@ -6,7 +6,7 @@
 .include include/supply.sp
 
 * differential break at the OTA gates, common-mode break between cmo and the load gates
-xdut vdd 0 iref wide inp inn gp gn outp outn tapn tapp tapp tapn cmo cmc tia_core
+xdut vdd 0 iref wide mid inp inn gp gn outp outn tapn tapp tapp tapn cmo cmc tia_core
 xdiff inp inn gp gn tian_diff vinj={diff_v} iinj={diff_i}
 xsingle cmo cmc tian_single vinj={single_v} iinj={single_i}
 .include include/fixture_instances.sp

@@ -2,13 +2,16 @@
 .include include/adavir_tia.sp
 .include include/fixture.sp
 
-* The supply, the reference and the range pin ramp together in 1 us.
+* The supply, the reference and the range pins ramp together in 1 us.
+.param mid=0
 vdd vdd 0 pwl(0 0 1u {vdd})
 vsupply supply 0 pwl(0 0 1u {vdd})
 vwide drive 0 pwl(0 0 1u {wide*vdd})
 rwide drive wide 1k
+vmid mdrive 0 pwl(0 0 1u {mid*vdd})
+rmid mdrive mid 1k
 
-xdut vdd 0 iref wide inp inn outp outn adavir_tia
+xdut vdd 0 iref wide mid inp inn outp outn adavir_tia
 .include include/fixture_instances.sp
 
 * 10 uA differential kick during the ramp, so a bistable circuit leaves the symmetric point

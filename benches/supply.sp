@@ -8,8 +8,11 @@ vdd vdd 0 dc {vdd} ac 1
 vsupply supply 0 {vdd}
 vwide drive 0 {wide*vdd}
 rwide drive wide 1k
+.param mid=0
+vmid mdrive 0 {mid*vdd}
+rmid mdrive mid 1k
 
-xdut vdd 0 iref wide inp inn outp outn adavir_tia
+xdut vdd 0 iref wide mid inp inn outp outn adavir_tia
 .include include/fixture_instances.sp
 
 .control

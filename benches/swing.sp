@@ -6,13 +6,18 @@
 .param output_peak=0.25
 .csparam output_peak={output_peak}
 
+* the tone of bench hd3 in each range
+.param mid=0
+.param tone={wide > 0.5 ? 5meg : (mid > 0.5 ? 2.5meg : 1.25meg)}
+.csparam tone={tone}
+
 .include include/supply.sp
 .include include/sheets.sp
 
-xdut vdd 0 iref wide inp inn outp outn adavir_tia
+xdut vdd 0 iref wide mid inp inn outp outn adavir_tia
 .include include/fixture_instances.sp
 
-isig inn inp dc 0 ac 1 sin(0 {amplitude} 5meg)
+isig inn inp dc 0 ac 1 sin(0 {amplitude} {tone})
 
 .control
 set num_threads=1
@@ -20,7 +25,8 @@ set wr_singlescale
 set wr_vecnames
 
 * drive for exactly output_peak, V peak differential, as bench hd3
-ac lin 1 5meg 5meg
+let spot = tone
+ac lin 1 $&spot $&spot
 let gain = mag(v(outp) - v(outn))
 let drive = output_peak / gain
 alterparam amplitude = $&drive
@@ -31,7 +37,8 @@ save outp outn xdut.xtia.tail xdut.xtia.xcore.x1.cp xdut.xtia.xcore.x1.cn xdut.x
 save @n.xdut.xtia.xcore.x1.xm1a.nsg13_lv_nmos[vdss] @n.xdut.xtia.xcore.x1.xm1b.nsg13_lv_nmos[vdss]
 save @n.xdut.xtia.xcore.x1.xm2a.nsg13_lv_nmos[vdss] @n.xdut.xtia.xcore.x1.xm2b.nsg13_lv_nmos[vdss]
 save @n.xdut.xtia.xcore.x2.xm3a.nsg13_lv_nmos[vdss] @n.xdut.xtia.xcore.x2.xm3b.nsg13_lv_nmos[vdss]
-tran 0.5n 2u 0 0.5n
+let stop = 10 / tone
+tran 0.5n $&stop 0 0.5n
 
 * drain-source voltage less vdss, V
 let input_a = v(xdut.xtia.xcore.x1.cp) - v(xdut.xtia.tail) - @n.xdut.xtia.xcore.x1.xm1a.nsg13_lv_nmos[vdss]

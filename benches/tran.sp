@@ -3,12 +3,13 @@
 .include include/fixture.sp
 
 * 0.2 Vppd at the nominal transimpedance of each range
-.param zt_nominal={2000*wide + 8000*(1-wide)}
+.param mid=0
+.param zt_nominal={wide > 0.5 ? 2000 : (mid > 0.5 ? 4000 : 8000)}
 .param amplitude={0.1/zt_nominal}
 
 .include include/supply.sp
 
-xdut vdd 0 iref wide inp inn outp outn adavir_tia
+xdut vdd 0 iref wide mid inp inn outp outn adavir_tia
 .include include/fixture_instances.sp
 
 vsense inn source 0

@@ -9,7 +9,7 @@
 .include include/supply.sp
 .include include/sheets.sp
 
-xdut vdd 0 iref wide inp inn gp gn outp outn xgp xgn tapp tapn cmo cmo tia_core
+xdut vdd 0 iref wide mid inp inn gp gn outp outn xgp xgn tapp tapn cmo cmo tia_core
 xdiff tapn tapp xgp xgn tian_diff vinj={diff_v} iinj={diff_i}
 .include include/fixture_instances.sp
 

@@ -25,6 +25,7 @@ C {ipin.sym} -700 60 0 0 {name=p13 lab=xgn}
 C {opin.sym} -700 110 0 0 {name=p14 lab=tapp}
 C {opin.sym} -700 140 0 0 {name=p15 lab=tapn}
 C {ipin.sym} -700 190 0 0 {name=p16 lab=wide}
+C {ipin.sym} -700 215 0 0 {name=p20 lab=mid}
 C {ipin.sym} -700 240 0 0 {name=p17 lab=vcas}
 C {opin.sym} -700 270 0 0 {name=p18 lab=tail}
 C {ipin.sym} -700 300 0 0 {name=p19 lab=np}
@@ -49,6 +50,7 @@ C {lab_pin.sym} 0 -240 0 0 {name=l14 sig_type=std_logic lab=xgp}
 C {lab_pin.sym} 0 -220 0 0 {name=l15 sig_type=std_logic lab=xgn}
 C {lab_pin.sym} 0 -180 0 0 {name=l16 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 0 -160 0 0 {name=l17 sig_type=std_logic lab=wide}
+C {lab_pin.sym} 0 -140 0 0 {name=l30 sig_type=std_logic lab=mid}
 C {cmfb.sym} 100 150 0 0 {name=x3}
 C {lab_pin.sym} 100 50 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 250 0 0 {name=l19 sig_type=std_logic lab=vss}
@@ -60,3 +62,10 @@ C {lab_pin.sym} 200 150 0 1 {name=l24 sig_type=std_logic lab=tapp}
 C {lab_pin.sym} 200 170 0 1 {name=l25 sig_type=std_logic lab=tapn}
 C {lab_pin.sym} 0 210 0 0 {name=l26 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 200 210 0 1 {name=l29 sig_type=std_logic lab=np}
+C {negcap.sym} 500 -200 0 0 {name=x4}
+C {lab_pin.sym} 500 -280 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 -120 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 -220 0 0 {name=l33 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 400 -200 0 0 {name=l34 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 400 -160 0 0 {name=l35 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 600 -160 0 1 {name=l36 sig_type=std_logic lab=pb}

@@ -362,8 +362,15 @@ changes, the third range's power and the CI time were found sound by the same ar
      - Size the stage against the measured output capacitance within the power left under
        11 mW, compare it with cutting the output node's own capacitance, and take HD3 at
        fast_hot from the pairs' headroom first.
-     - Not built yet. It belongs to the next step, with the wide loop gain at 15 MHz with and
-       without Cn, ``power``, ``hd3_wide`` and both phase margins at every point.
+     - Built as cell ``negcap`` in ``ota_core``: an AC-coupled degenerated pair of gain near 2
+       at 1.2 mW and Cn of 2 pF. Bench ``outcap`` reads about 9.5 pF at each output with the
+       main loop open, so the stage takes about 1.5 pF off and adds about 1 dB at 15 MHz
+       (schematic, typical). Cutting the fixed loads' drains gains about 0.3 dB at 15 MHz and
+       costs about 0.75 dB at 1 MHz. The attempts are in ``doc/failures.md``.
+     - ``loop_gain_wide_15mhz`` (``loop``) and ``output_capacitance`` (``outcap``, also over
+       60 samples) at every point of the sweep, ``power``, ``hd3_wide``, both phase margins in
+       every range, and ``make negcap`` with and without Cn. The planted fault
+       ``tests/faults/negcap_same_side.patch`` must fail ``loop_gain_wide_15mhz``.
    * - Q2
      - high
      - The r window was narrower than the process spread. At 1.32 V r is 0.849 (ss), 0.809 (tt)
@@ -400,6 +407,21 @@ changes, the third range's power and the CI time were found sound by the same ar
        outside CI, because CI keeps at most five corners.
      - ``make crossings``, which now carries sf and fs with both passive corners at −40, 27
        and 85 C, recorded in the datasheet.
+   * - Q6
+     - medium
+     - The mid range (4 kOhm, 20 MHz) was found sound in this review by arithmetic: its
+       bandwidth with Ca alone, its noise at 85 C, r during range changes and its power. Built,
+       the third setting of the cross-coupled tail (152 µm of tail against 248 µm wide) left the
+       pair 10.9 mV over VDSAT across the 2.5 MHz hd3 swing at fast_hot, 1.08 V (bench
+       ``swing``, schematic), against 20 mV, because its VGS falls with the current.
+     - A mid leg Rc through a transmission gate with Ca alone, a third setting of the
+       cross-coupled tail and of the summing-node sinks chosen so that r and the input CM stay
+       at their wide-range values, and a tap level shift half again larger in the mid range,
+       which gave 32.1 mV there.
+     - The ``*_mid`` rows of ``signoff/adavir.toml`` and ``signoff/headroom.toml`` at every
+       point, the mismatch rows at fast_cold and at the worst point for r, and the range
+       changes among all three ranges. The planted fault
+       ``tests/faults/mid_switch_polarity.patch`` must fail ``function_mid_typical``.
 
 Review of the operating-range revision
 --------------------------------------

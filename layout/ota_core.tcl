@@ -1,42 +1,73 @@
 # DEVICE TABLE
-# Sizes follow cells/ota.sch, cells/xcpair.sch and cells/cmfb.sch. A MOS gives its total width,
-# length and finger count (ng), a resistor its width, length and series pieces, a MIM capacitor
-# its width and length. Nets are drain, gate, source for a MOS and first, second terminal for a
-# resistor or capacitor (a MIM's first terminal is its top plate). A resistor's first terminal
-# leaves on the left, and the order puts the net shared with its series neighbour on one side,
-# so the sense string's inner nets need no strap.
+# Sizes follow cells/ota.sch, cells/xcpair.sch, cells/cmfb.sch and cells/negcap.sch. A MOS gives
+# its total width, length and finger count (ng), a resistor its width, length and series pieces,
+# a MIM capacitor its width, length and pieces. Nets are drain, gate, source for a MOS and first,
+# second terminal for a resistor or capacitor (a MIM's first terminal is its top plate). A
+# resistor's first terminal leaves on the left, and the order puts the net shared with its series
+# neighbour on one side, so the sense string's inner nets need no strap. The sense string's
+# centre is the net mid of cells/cmfb.sch, renamed because mid is the range port here.
 set devices {
     M0   nmos 3840 1    480 {tail  nb    vss}
     M4A  nmos 96   1    12  {xtail nb    vss}
     M4B  nmos 152  1    19  {xtail nbw   vss}
+    M4C  nmos 56   1    7   {xtail nbm   vss}
     M6   nmos 256  1    32  {ctail nb    vss}
+    MTA  nmos 320  1    40  {sa    nb    vss}
+    MTB  nmos 320  1    40  {sb    nb    vss}
+    MA   nmos 80   0.2  16  {ya    ga    sa}
+    MB   nmos 80   0.2  16  {yb    gb    sb}
     M1A  nmos 2720 0.85 272 {cp    gp    tail}
     M1B  nmos 2720 0.85 272 {cn    gn    tail}
     M2A  nmos 2720 0.35 272 {outp  vcas  cp}
     M2B  nmos 2720 0.35 272 {outn  vcas  cn}
     M3A  nmos 120  0.75 12  {outp  xgp   xtail}
     M3B  nmos 120  0.75 12  {outn  xgn   xtail}
-    M5A  nmos 320  0.75 32  {sd    mid   ctail}
+    M5A  nmos 320  0.75 32  {sd    centre ctail}
     M5B  nmos 320  0.75 32  {cmo   vref  ctail}
     MI2  nmos 0.5  0.13 1   {wideb wide  vss}
     MT1  nmos 1    0.13 1   {nb    wide  nbw}
     MT3  nmos 1    0.13 1   {nbw   wideb vss}
+    MT4  nmos 1    0.13 1   {nb    midsel nbm}
+    MT6  nmos 1    0.13 1   {nbm   midselb vss}
+    MD2  nmos 0.5  0.13 1   {midb  mid   vss}
+    MD5  nmos 0.5  0.13 1   {midsel wide vss}
+    MD6  nmos 0.5  0.13 1   {midsel midb vss}
+    MD8  nmos 0.5  0.13 1   {midselb midsel vss}
+    MR   nmos 2.5  0.2  1   {vgb   vgb   sr}
     M8A  nmos 2.1  1    1   {tapp  np    vss}
     M8B  nmos 2.1  1    1   {tapn  np    vss}
     M8C  nmos 2.1  1    1   {vref  np    vss}
     MI1  pmos 1    0.13 1   {wideb wide  vdd}
     MT2  pmos 1    0.13 1   {nbw   wideb nb}
+    MT5  pmos 1    0.13 1   {nbm   midselb nb}
+    MD1  pmos 1    0.13 1   {midb  mid   vdd}
+    MD3  pmos 2    0.13 1   {nor1  wide  vdd}
+    MD4  pmos 2    0.13 1   {midsel midb nor1}
+    MD7  pmos 1    0.13 1   {midselb midsel vdd}
+    MPB  pmos 24   0.5  6   {vgb   pb    vdd}
     R1A  rppd  1   58    1  {tapp  outp}
     R1B  rppd  1   58    1  {outn  tapn}
     R3   rppd  1   58    1  {vcm   vref}
     R2A  rsil  0.5 282.6 3  {tapp  t2a}
     R2B  rsil  0.5 282.6 3  {t2b   tapn}
-    R5A  rppd  1   4.6   1  {mid   t2a}
-    R5B  rppd  1   4.6   1  {t2b   mid}
+    R5A  rppd  1   4.6   1  {centre t2a}
+    R5B  rppd  1   4.6   1  {t2b   centre}
+    RLA  rppd  2   6.2   1  {vdd   ya}
+    RLB  rppd  2   6.2   1  {yb    vdd}
+    RS   rppd  2   2.4   1  {sa    sb}
+    RR   rppd  1   30.8  1  {sr    vss}
+    RGA  rhigh 0.5 117   1  {vgb   ga}
+    RGB  rhigh 0.5 117   1  {gb    vgb}
     C1A  cmim 15.2 15.2 1   {outp  tapp}
-    C2A  cmim 18   18   1   {tapp  mid}
-    C2B  cmim 18   18   1   {tapn  mid}
+    C2A  cmim 18   18   1   {tapp  centre}
+    C2B  cmim 18   18   1   {tapn  centre}
     C1B  cmim 15.2 15.2 1   {outn  tapn}
+    CCA  cmim 23.1 23.1 1   {outp  ga}
+    CS   cmim 26   26   1   {sa    sb}
+    CCB  cmim 23.1 23.1 1   {outn  gb}
+    CNA  cmim 36.5 36.5 2   {outn  ya}
+    CG   cmim 10   10   1   {vgb   vss}
+    CNB  cmim 36.5 36.5 2   {outp  yb}
     M7A  pmos 96   0.5  24  {sd    sd    vdd}
     M7B  pmos 96   0.5  24  {cmo   cmo   vdd}
     MCA  pmos 1188 0.75 297 {outp  cmc   vdd}
@@ -48,25 +79,34 @@ set devices {
 # Groups from the bottom of the block to the top. Two MOS devices of equal size in one group
 # are a matched pair (common centroid), other MOS groups are filled in order. A second pair
 # whose sources are the first pair's drains is its cascode, drawn in a row of its own above
-# each row of the first.
+# each row of the first. Single transistors stand two to a row, the first wired to the left
+# channel and the second to the right one (- leaves a place empty).
 set groups {
-    tails   {M0 M4A M6}
-    switched {M4B}
-    input   {M1A M1B M2A M2B}
-    cross   {M3A M3B}
-    error   {M5A M5B}
-    logicn  {MI2 MT1 MT3 M8A M8B M8C}
-    logicp  {MI1 MT2}
-    string  {R1A R1B R3}
-    inner   {R2A R2B}
-    centre  {R5A R5B}
-    bypass  {C1A C2A C2B C1B}
-    diodes  {M7A M7B}
-    cmload  {MCA MCB}
-    fixload {MFA MFB}
+    tails    {M0 M4A M6}
+    switched {M4B M4C}
+    input    {M1A M1B M2A M2B}
+    cross    {M3A M3B}
+    error    {M5A M5B}
+    logicn   {MI2 MT4  MT1 MT6  MT3 MD2  M8A M8B  M8C MD5  - MD6  - MD8}
+    logicp   {MI1 MT5  MT2 MD1  - MD3  - MD4  - MD7}
+    string   {R1A R1B R3}
+    inner    {R2A R2B}
+    centre   {R5A R5B}
+    bypass   {C1A C2A C2B C1B}
+    diodes   {M7A M7B}
+    cmload   {MCA MCB}
+    fixload  {MFA MFB}
+    miller   {CNA CG CNB}
+    coupling {CCA CS CCB}
+    gates    {RGA RGB}
+    loads    {RLA RLB RS RR}
+    degen    {MA MB}
+    sinks    {MTA MTB}
+    replica  {MR -}
+    gbias    {MPB}
 }
 
-set ports {vdd vss gp gn outp outn nb pb vcm cmc cmo xgp xgn tapp tapn wide vcas tail np}
+set ports {vdd vss gp gn outp outn nb pb vcm cmc cmo xgp xgn tapp tapn wide mid vcas tail np}
 set row_width 150.0                 ;# widest MOS row (um)
 set track_height 1.5                ;# metal2 over a row, kept narrow against the gate coupling
 set island_gap 0.9                  ;# between the facing columns of two islands in a row (um)
@@ -312,13 +352,15 @@ proc mos_row {kind name w l islands lefts y0} {
         wire $net right $y1 $y2 [expr {$xr + 0.3}]
     }
 
-    # Gate contacts grown away from the diffusion to the metal1 minimum area
+    # Gate contacts grown away from the diffusion to the metal1 minimum area. A contact on the
+    # side away from its bus stays alone, so on short fingers it is also grown wider than the gate.
     set half [expr {$l / 2.0 - 0.02}]
+    set pad_half [expr {max($half, 0.16)}]
     foreach island $islands xi $lefts {
         for {set f 0} {$f < [finger_count $island]} {incr f} {
             set xg [expr {$xi + ($f + 0.5) * $dx}]
-            rect m1 [expr {$xg - $half}] [expr {$top_pad - 0.08}] [expr {$xg + $half}] [expr {$top_pad + 0.22}]
-            rect m1 [expr {$xg - $half}] [expr {$bottom_pad - 0.22}] [expr {$xg + $half}] [expr {$bottom_pad + 0.08}]
+            rect m1 [expr {$xg - $pad_half}] [expr {$top_pad - 0.08}] [expr {$xg + $pad_half}] [expr {$top_pad + 0.22}]
+            rect m1 [expr {$xg - $pad_half}] [expr {$bottom_pad - 0.22}] [expr {$xg + $pad_half}] [expr {$bottom_pad + 0.08}]
         }
     }
 
@@ -467,11 +509,14 @@ proc mos_group {group names y0} {
         if {[lindex [device $name] 4 2] in $drains} { lappend cascodes $name } else { lappend base $name }
     }
     lassign [device [lindex $base 0]] kind w l n nets
+    set matched [expr {[llength $base] == 2 && [lindex [device [lindex $base 1]] 3] == $n}]
     set source [lindex $nets 2]
     set fw [expr {double($w) / $n}]
+
+    # a matched pair may have a source of its own on each side (a degenerated pair)
     foreach name $base {
         lassign [device $name] k2 w2 l2 n2 nets2
-        if {$k2 ne $kind || abs(double($w2) / $n2 - $fw) > 1e-6 || $l2 != $l || [lindex $nets2 2] ne $source} {
+        if {$k2 ne $kind || abs(double($w2) / $n2 - $fw) > 1e-6 || $l2 != $l || (!$matched && [lindex $nets2 2] ne $source)} {
             error "group $group: $name differs in kind, finger width, length or source"
         }
     }
@@ -481,7 +526,6 @@ proc mos_group {group names y0} {
         if {$gate ni $gates} { lappend gates $gate }
     }
     if {[llength $gates] > 2} { error "group $group: more than two gate nets" }
-    set matched [expr {[llength $base] == 2 && [lindex [device [lindex $base 0]] 3] == [lindex [device [lindex $base 1]] 3]}]
     set pairs {}
     if {$matched} { lappend pairs $base }
 
@@ -661,51 +705,59 @@ proc spine {net x} {
 }
 
 # SINGLE TRANSISTORS
-# Drain to the left channel, source to the right, gate to the left above the drain. A transistor
-# whose drain is the second net of a pair (tapn) is drawn mirrored, so that the pair's wiring
-# stays symmetric.
-proc second_of_pair {net} {
-    if {![dict exists $::partner $net]} { return 0 }
-    return [expr {[lsearch $::line_order [dict get $::partner $net]] < [lsearch $::line_order $net]}]
-}
-
+# Two transistors to a row, mirrored about x = 0, each wired wholly to its own side: the drain
+# from its outer column, the gate above the device and the source from the inner column down
+# and under the device.
 proc single_group {group names y0} {
     set kind [lindex [device [lindex $names 0]] 0]
     set y [expr {$y0 + 1.6}]
     set x_left 1e9
     set x_right -1e9
-    foreach name $names {
-        lassign [device $name] k w l n nets
-        lassign $nets drain gate source
-        set cell [list sg13_lv_$kind $name]
-        set params [list w $w l $l nf 1 m 1 topc 1 botc 1 guard 0 viasrc 0 viadrn 0 viagate 0 doports 0]
-        set bbox [place $cell $params -0.5 $y]
-        set cx [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
-        set cy [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]
-        set dx [finger_pitch $l]
-        set sign [expr {[second_of_pair $drain] ? -1 : 1}]
-        set near [expr {$sign > 0 ? "left" : "right"}]
-        set far [expr {$sign > 0 ? "right" : "left"}]
-        set xd [expr {$cx - $sign * $dx / 2.0}]
-        set xs [expr {$cx + $sign * $dx / 2.0}]
-        set xd_end [expr {$xd - $sign * 2.0}]
-        set xs_end [expr {$xs + $sign * 2.0}]
-        via 1 [expr {$xd - 0.1}] [expr {$cy - 0.1}] [expr {$xd + 0.1}] [expr {$cy + 0.1}] vert
-        via 1 [expr {$xs - 0.1}] [expr {$cy - 0.1}] [expr {$xs + 0.1}] [expr {$cy + 0.1}] vert
-        span m2 $xd_end [expr {$xd + $sign * 0.145}] [expr {$cy - 0.15}] [expr {$cy + 0.15}]
-        span m2 [expr {$xs - $sign * 0.145}] $xs_end [expr {$cy - 0.15}] [expr {$cy + 0.15}]
-        wire $drain $near [expr {$cy - 0.15}] [expr {$cy + 0.15}] $xd_end
-        wire $source $far [expr {$cy - 0.15}] [expr {$cy + 0.15}] $xs_end
-        set pad [expr {$cy + $w / 2.0 + 0.22}]
-        set lower [expr {$cy - $w / 2.0 - 0.22}]
-        rect m1 [expr {$cx - 0.13}] [expr {$lower - 0.32}] [expr {$cx + 0.13}] [expr {$lower + 0.08}]
-        rect m1 [expr {$cx - 0.13}] [expr {$pad - 0.08}] [expr {$cx + 0.13}] [expr {$pad + 0.45}]
-        via 1 [expr {$cx - 0.1}] [expr {$pad + 0.2}] [expr {$cx + 0.1}] [expr {$pad + 0.4}] vert
-        span m2 $xd_end [expr {$cx + $sign * 0.145}] [expr {$pad + 0.15}] [expr {$pad + 0.45}]
-        wire $gate $near [expr {$pad + 0.15}] [expr {$pad + 0.45}] $xd_end
-        set x_left [expr {min($x_left, $xd_end, $xs_end)}]
-        set x_right [expr {max($x_right, $xd_end, $xs_end)}]
-        set y [expr {$pad + 1.2}]
+    foreach {left right} $names {
+        set top [expr {$y + 1.6}]
+        foreach name [list $left $right] sign {1 -1} {
+            if {$name eq "-"} continue
+            lassign [device $name] k w l n nets
+            lassign $nets drain gate source
+            set side [expr {$sign > 0 ? "left" : "right"}]
+            set params [list w $w l $l nf 1 m 1 topc 1 botc 1 guard 0 viasrc 0 viadrn 0 viagate 0 doports 0]
+            lassign [place [list sg13_lv_$kind $name] $params 0 $y] bx1 by1 bx2 by2
+            set dx [finger_pitch $l]
+            set x1 [snap [expr {-$sign * ($dx / 2.0 + 1.0) - ($bx2 - $bx1) / 2.0}]]
+            select cell $name
+            move to $x1 $by1
+            select clear
+            set cx [expr {$x1 + ($bx2 - $bx1) / 2.0}]
+            set cy [expr {($by1 + $by2) / 2.0}]
+            set xd [expr {$cx - $sign * $dx / 2.0}]
+            set xs [expr {$cx + $sign * $dx / 2.0}]
+            set x_end [expr {$xd - $sign * 2.0}]
+            set pad [expr {$cy + $w / 2.0 + 0.22}]
+            set lower [expr {$cy - $w / 2.0 - 0.22}]
+
+            # drain
+            via 1 [expr {$xd - 0.1}] [expr {$cy - 0.1}] [expr {$xd + 0.1}] [expr {$cy + 0.1}] vert
+            span m2 $x_end [expr {$xd + $sign * 0.145}] [expr {$cy - 0.15}] [expr {$cy + 0.15}]
+            wire $drain $side [expr {$cy - 0.15}] [expr {$cy + 0.15}] $x_end
+
+            # source
+            via 1 [expr {$xs - 0.1}] [expr {$cy - 0.1}] [expr {$xs + 0.1}] [expr {$cy + 0.1}] vert
+            rect m2 [expr {$xs - 0.1}] [expr {$lower - 0.5}] [expr {$xs + 0.1}] [expr {$cy + 0.15}]
+            span m2 $x_end [expr {$xs + $sign * 0.1}] [expr {$lower - 0.8}] [expr {$lower - 0.5}]
+            wire $source $side [expr {$lower - 0.8}] [expr {$lower - 0.5}] $x_end
+
+            # gate
+            rect m1 [expr {$cx - 0.13}] [expr {$lower - 0.32}] [expr {$cx + 0.13}] [expr {$lower + 0.08}]
+            rect m1 [expr {$cx - 0.13}] [expr {$pad - 0.08}] [expr {$cx + 0.13}] [expr {$pad + 0.45}]
+            via 1 [expr {$cx - 0.1}] [expr {$pad + 0.2}] [expr {$cx + 0.1}] [expr {$pad + 0.4}] vert
+            span m2 $x_end [expr {$cx + $sign * 0.145}] [expr {$pad + 0.15}] [expr {$pad + 0.45}]
+            wire $gate $side [expr {$pad + 0.15}] [expr {$pad + 0.45}] $x_end
+
+            set x_left [expr {min($x_left, $x_end)}]
+            set x_right [expr {max($x_right, $x_end)}]
+            set top [expr {max($top, $pad + 1.45)}]
+        }
+        set y $top
     }
     ring $kind [expr {$x_left - 0.6}] $y0 [expr {$x_right + 0.6}] $y
     return $y
@@ -760,48 +812,61 @@ proc resistor_group {group names y0} {
 
 # MIM CAPACITORS
 # The capacitors stand in one row. Each bottom plate leaves downward in metal5 and each top plate
-# upward in TopMetal1, and both drop to metal2 at a height of their own before the nearer channel.
+# upward in TopMetal1, and both drop to metal2 before the nearer channel at a height set by the
+# capacitor's place counted from its own end of the row, so mirrored capacitors leave level.
+# The generator draws at most 30 um a side, so a larger capacitor is drawn as square pieces of
+# equal area side by side, joined in metal2.
 proc capacitor_group {group names y0} {
     set gap 4.0
     set total [expr {-$gap}]
     set height 0
     foreach name $names {
         lassign [device $name] kind w l n nets
-        set total [expr {$total + $w + 1.2 + $gap}]
-        set height [expr {max($height, $l + 1.2)}]
+        set size [snap [expr {$w / sqrt($n)}]]
+        set total [expr {$total + $n * ($size + 1.2 + $gap)}]
+        set height [expr {max($height, $size + 1.2)}]
     }
     set count [llength $names]
-    set base [expr {$y0 + 2.0 + 1.6 * $count}]
+    set levels [expr {($count + 1) / 2}]
+    set base [expr {$y0 + 2.0 + 1.6 * $levels}]
     set x [expr {-$total / 2.0}]
     set i 0
     foreach name $names {
         lassign [device $name] kind w l n nets
         lassign $nets top bottom
-        set bbox [place [list cap_cmim $name] [list w $w l $l m 1 nx 1 ny 1 doports 0] $x \
-            [expr {$base + ($height - $l - 1.2) / 2.0}]]
-        lassign $bbox bx1 by1 bx2 by2
-        set cx [expr {($bx1 + $bx2) / 2.0}]
-        set side [expr {$cx < 0 ? "left" : "right"}]
-        set edge [expr {$cx < 0 ? -$total / 2.0 - 1.5 : $total / 2.0 + 1.5}]
+        set size [snap [expr {$w / sqrt($n)}]]
+        set centres {}
+        for {set piece 0} {$piece < $n} {incr piece} {
+            set cell [list cap_cmim [expr {$n > 1 ? "${name}_$piece" : $name}]]
+            set bbox [place $cell [list w $size l $size m 1 nx 1 ny 1 doports 0] $x \
+                [expr {$base + ($height - $size - 1.2) / 2.0}]]
+            lassign $bbox bx1 by1 bx2 by2
+            lappend centres [expr {($bx1 + $bx2) / 2.0}]
+            set x [expr {$bx2 + $gap}]
+        }
+        set middle [expr {([lindex $centres 0] + [lindex $centres end]) / 2.0}]
+        set side [expr {$middle < 0 ? "left" : "right"}]
+        set edge [expr {$middle < 0 ? -$total / 2.0 - 1.5 : $total / 2.0 + 1.5}]
+        set level [expr {$middle < 0 ? $i : $count - 1 - $i}]
+        set inner [expr {$middle < 0 ? [lindex $centres end] : [lindex $centres 0]}]
+        set yb [expr {$y0 + 1.0 + 1.6 * $level}]
+        set yt [expr {$base + $height + 2.5 + 2.6 * $level}]
+        foreach cx $centres {
+            # bottom plate
+            rect m5 [expr {$cx - 0.5}] [expr {$yb - 0.4}] [expr {$cx + 0.5}] [expr {$by1 + 0.2}]
+            stack $cx $yb 5
 
-        # bottom plate
-        set yb [expr {$y0 + 1.0 + 1.6 * $i}]
-        rect m5 [expr {$cx - 0.5}] [expr {$yb - 0.4}] [expr {$cx + 0.5}] [expr {$by1 + 0.2}]
-        stack $cx $yb 5
-        rect m2 [expr {min($cx, $edge)}] [expr {$yb - 0.3}] [expr {max($cx, $edge)}] [expr {$yb + 0.3}]
+            # top plate
+            rect m6 [expr {$cx - 1.0}] [expr {$by2 - 0.6 - 2.0}] [expr {$cx + 1.0}] $yt
+            stack $cx $yt 6
+        }
+        span m2 $inner $edge [expr {$yb - 0.3}] [expr {$yb + 0.3}]
         wire $bottom $side [expr {$yb - 0.3}] [expr {$yb + 0.3}] $edge
-
-        # top plate
-        set yt [expr {$base + $height + 2.5 + 2.6 * $i}]
-        rect m6 [expr {$cx - 1.0}] [expr {$by2 - 0.6 - 2.0}] [expr {$cx + 1.0}] $yt
-        stack $cx $yt 6
-        rect m2 [expr {min($cx, $edge)}] [expr {$yt - 0.3}] [expr {max($cx, $edge)}] [expr {$yt + 0.3}]
+        span m2 $inner $edge [expr {$yt - 0.3}] [expr {$yt + 0.3}]
         wire $top $side [expr {$yt - 0.3}] [expr {$yt + 0.3}] $edge
-
         incr i
-        set x [expr {$bx2 + $gap}]
     }
-    return [expr {$base + $height + 2.5 + 2.6 * $count}]
+    return [expr {$base + $height + 2.5 + 2.6 * $levels}]
 }
 
 # CHANNELS
@@ -809,8 +874,10 @@ proc capacitor_group {group names y0} {
 # channels but share no full-width wire get a metal4 strap across the top.
 # The right channel takes the left one's order with p and n exchanged, so that each output,
 # gate and tap line sees the mirror image of its partner's neighbours.
-set line_order {outp tail outn vcas xtail ctail gp vdd gn xgp vss xgn tapp t2a t2b mid tapn sd cmo cmc pb nb np nbw vcm vref wide wideb}
-set partner {outp outn outn outp cp cn cn cp gp gn gn gp xgp xgn xgn xgp tapp tapn tapn tapp t2a t2b t2b t2a}
+set line_order {outp tail outn vcas xtail ctail gp vdd gn xgp vss xgn ga sa ya yb sb gb tapp t2a t2b centre tapn
+    sd cmo cmc pb nb np nbw nbm vgb sr vcm vref wide mid wideb midb midsel midselb nor1}
+set partner {outp outn outn outp cp cn cn cp gp gn gn gp xgp xgn xgn xgp tapp tapn tapn tapp t2a t2b t2b t2a
+    ga gb gb ga sa sb sb sa ya yb yb ya}
 
 proc channels {y_top} {
     set sides {left {} right {}}
@@ -836,22 +903,63 @@ proc channels {y_top} {
         }
     }
 
-    # line positions, inner to outer in the same order on both sides
+    # Line positions, inner to outer in the same order on both sides. A narrow net takes the
+    # innermost position whose lines all end a micron away from its own, so that nets of distant
+    # groups share one and the channels stay narrow. Every wide line gets a position of its own,
+    # so a supply line never runs beside an output.
+    set extent {}
+    foreach item $::wires {
+        lassign $item net side y1 y2
+        if {[dict exists $extent $side $net]} {
+            lassign [dict get $extent $side $net] low high
+            set y1 [expr {min($y1, $low)}]
+            set y2 [expr {max($y2, $high)}]
+        }
+        dict set extent $side $net [list $y1 $y2]
+    }
+    dict for {net y} $straps {
+        foreach side {left right} {
+            dict set extent $side $net [list [lindex [dict get $extent $side $net] 0] [expr {$y + 0.4}]]
+        }
+    }
     set lines {}
     foreach side {left right} {
         set sign [expr {$side eq "left" ? -1 : 1}]
-        set x [expr {[dict get $inner $side] + $sign * 1.5}]
         set order $::line_order
         if {$side eq "right"} {
             set order [lmap net $order { expr {[dict exists $::partner $net] ? [dict get $::partner $net] : $net} }]
         }
+        set places {}
+        set place_of {}
         foreach net $order {
-            if {![dict exists $sides $side $net]} continue
+            if {![dict exists $extent $side $net]} continue
+            lassign [dict get $extent $side $net] low high
             set width $::line_width
             if {[dict exists $::wide_lines $net]} { set width [dict get $::wide_lines $net] }
+            set found [llength $places]
+            for {set k 0} {$k < [llength $places] && $width == $::line_width} {incr k} {
+                set free 1
+                foreach span [lindex $places $k 1] {
+                    if {$low < [lindex $span 1] + 1.0 && $high > [lindex $span 0] - 1.0} { set free 0 }
+                }
+                if {$free} { set found $k; break }
+            }
+            if {$found == [llength $places]} { lappend places [list 0 {}] }
+            lset places $found 0 [expr {max([lindex $places $found 0], $width)}]
+            lset places $found 1 [concat [lindex $places $found 1] [list [list $low $high]]]
+            dict set place_of $net [list $found $width]
+        }
+        set x [expr {[dict get $inner $side] + $sign * 1.5}]
+        set edges {}
+        foreach place $places {
+            lappend edges $x
+            set x [expr {$x + $sign * ([lindex $place 0] + $::line_space)}]
+        }
+        dict for {net place} $place_of {
+            lassign $place k width
+            set x [lindex $edges $k]
             set x_far [expr {$x + $sign * $width}]
             dict set lines $side $net [list [expr {min($x, $x_far)}] [expr {max($x, $x_far)}] 1e9 -1e9]
-            set x [expr {$x_far + $sign * $::line_space}]
         }
     }
 

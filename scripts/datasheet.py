@@ -8,8 +8,10 @@ import sys
 import tomllib
 from pathlib import Path
 
-RANGES = {"1": "wide", "0": "narrow"}
-RANGE_ORDER = {"1": 0, "": 0, "0": 1}
+RANGES = ("wide", "mid", "narrow")
+SWITCH_NAMES = tuple(f"{start} to {end}" for start in RANGES for end in RANGES if start != end)
+RANGE_ORDER = {key: index for index, key in enumerate(("",) + RANGES + SWITCH_NAMES)}
+RANGE_PINS = ("wide", "mid", "wide_to", "mid_to")
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ASSIGNED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
@@ -23,7 +25,6 @@ OUTPUT_CM = "output_cm_mv"
 # Benches with a section of their own, and the printed figures that no row judges
 MODE_BENCHES = ("modeswitch", "overdrive", "noref")
 OWN_SECTIONS = ("model", "source") + MODE_BENCHES
-SWITCH_NAMES = {"1": "wide to narrow", "0": "narrow to wide"}
 MODEL_NETLISTS = {"model.bw_error_pct": "model against transistors"}
 MODE_RECORDS = (
     ("modeswitch", "gain_step_db", "tone gain after the edge against before (dB)"),
@@ -32,8 +33,16 @@ MODE_RECORDS = (
     ("noref", "open_level_mv", "output common mode while open (mV)"),
 )
 
-# Sections that make datasheet leaves as they are, because make crossings writes them
-OWN_TARGETS = ("crossings",)
+# Sections that make datasheet leaves as they are, because make crossings and make negcap write them
+OWN_TARGETS = ("crossings", "negcap")
+
+# Figures that make negcap compares
+NEGCAP_FIGURES = (
+    ("loop.gain_db", "wide loop gain at 1 MHz (dB)"),
+    ("loop.gain_15m_db", "wide loop gain at 15 MHz (dB)"),
+    ("hd3.hd3_dbc", "HD3 of the 5 MHz tone at 0.5 Vppd (dBc)"),
+    ("outcap.c_15m_pf", "net output capacitance at 15 MHz (pF)"),
+)
 
 
 class DatasheetError(Exception):
@@ -54,7 +63,7 @@ class Run:
         self.config = Path(configs[0])
         self.rows, self.corners = read_config(self.config)
         self.values = read_values(self.folder / "spec" / "values.csv", self.corners)
-        self.netlist = describe_netlist(self.config)
+        self.netlist = describe_netlist(self.config, "--schematic" in self.command.split())
 
     def stamp(self, name):
         path = self.folder / name
@@ -148,10 +157,10 @@ def read_config(config):
     return rows, corners
 
 
-def describe_netlist(config):
+def describe_netlist(config, schematic_only=False):
     data = load_toml(config)
     cells = data.get("library", {}).get("cells", [])
-    drawn = [cell["name"] for cell in data.get("cell", []) if cell.get("extracted")]
+    drawn = [] if schematic_only else [cell["name"] for cell in data.get("cell", []) if cell.get("extracted")]
     schematic = [name for name in cells if name not in drawn]
     parts = []
     if drawn:
@@ -179,6 +188,12 @@ def read_values(path, corners):
         if not math.isfinite(value):
             raise DatasheetError(f"{path}:{number}: value is not finite")
         corner, settings, sample = parse_where(record["where"], f"{path}:{number}", corners)
+        try:
+            range_key(settings)
+            for name in RANGE_PINS:
+                pin_level(settings, name)
+        except DatasheetError as error:
+            raise DatasheetError(f"{path}:{number}: {error}") from None
         values.append({"row": record["row"], "where": record["where"], "corner": corner, "settings": settings,
                        "sample": sample, "value": value, "unit": record["unit"]})
     if not values:
@@ -250,14 +265,47 @@ def number(value):
     return text.rstrip(".")
 
 
+def pin_level(settings, name, default=None):
+    text = settings.get(name)
+    if text is None:
+        return default
+    try:
+        level = float(text)
+    except ValueError:
+        level = None
+    if level not in (0.0, 1.0):
+        raise DatasheetError(f"{name}={text} is neither 1 nor 0")
+    return int(level)
+
+
+def range_of(wide, mid):
+    """wide has priority, then mid, else narrow."""
+    if wide:
+        return "wide"
+    return "mid" if mid else "narrow"
+
+
 def range_key(settings):
-    wide = settings.get("wide")
+    """The range that a point's pins select, or "" where it sets none; a point without mid ties it low."""
+    wide = pin_level(settings, "wide")
+    mid = pin_level(settings, "mid", 0)
     if wide is None:
+        if "mid" in settings:
+            raise DatasheetError(f"mid={settings['mid']} is set without wide")
         return ""
-    key = str(int(float(wide)))
-    if key not in RANGES:
-        raise DatasheetError(f"wide={wide} is neither 1 nor 0")
-    return key
+    return range_of(wide, mid)
+
+
+def edge_key(settings):
+    """The range change of a bench modeswitch point; after the edge wide defaults to 1-wide and mid to mid."""
+    start = range_key(settings)
+    if not start:
+        raise DatasheetError("a range change sets no wide level")
+    wide, mid = pin_level(settings, "wide"), pin_level(settings, "mid", 0)
+    end = range_of(pin_level(settings, "wide_to", 1 - wide), pin_level(settings, "mid_to", mid))
+    if end == start:
+        raise DatasheetError(f"a range change from {start} stays in the {start} range")
+    return f"{start} to {end}"
 
 
 def setting_text(name, setting):
@@ -269,9 +317,10 @@ def setting_text(name, setting):
 
 
 def ordered(settings):
-    """Supply, temperature, then any other setting but the range."""
+    """Supply, temperature, then any other setting but the range pins."""
     first = [(name, settings[name]) for name in ("vdd", "temp") if name in settings]
-    return first + [(name, setting) for name, setting in settings.items() if name not in ("vdd", "temp", "wide")]
+    return first + [(name, setting) for name, setting in settings.items()
+                    if name not in ("vdd", "temp") + RANGE_PINS]
 
 
 def point_text(run, entry):
@@ -299,7 +348,7 @@ def expected_points(row):
     """Points a row asks for at each corner and range: every combination of its at lists."""
     count = 1
     for name, setting in row.get("at", {}).items():
-        if name != "wide" and isinstance(setting, list):
+        if name not in RANGE_PINS and isinstance(setting, list):
             count *= len(setting)
     return count
 
@@ -308,16 +357,21 @@ def point_key(entry):
     return tuple(sorted((name, float(setting)) for name, setting in entry["settings"].items()))
 
 
-def row_lines(run, row, names=None):
+def row_lines(run, row, names=None, key=range_key):
     """Table lines of one row, one a range: each corner's worst value, the worst point and its margin.
 
     Settings that are the same at every point of a range go into its label, and the others are
-    named beside each corner's worst value.
+    named beside each corner's worst value. key groups the points (a range, or a range change).
     """
     ranges = {}
     for entry in run.values:
         if entry["row"] == row["name"]:
-            ranges.setdefault(range_key(entry["settings"]), []).append(entry)
+            ranges.setdefault(key(entry["settings"]), []).append(entry)
+    if not ranges:
+        return []
+    asked = {}
+    for point in asked_points(run, row):
+        asked.setdefault(key(point["settings"]), []).append(point)
     notes = [row["unit"]] if row.get("unit") else []
     if row.get("samples"):
         notes.append(f"worst of {row['samples']} samples")
@@ -325,13 +379,15 @@ def row_lines(run, row, names=None):
     expected = row.get("corners", list(run.corners))
     points = expected_points(row)
     lines = []
-    for key, entries in sorted(ranges.items(), key=lambda item: RANGE_ORDER[item[0]]):
+    for group in sorted(set(ranges) | set(asked), key=RANGE_ORDER.__getitem__):
+        entries = ranges.get(group, [])
         fixed = {}
-        for setting in sorted({setting for entry in entries for setting in entry["settings"]} - {"wide"}):
-            found = {entry["settings"].get(setting) for entry in entries}
+        settings = [entry["settings"] for entry in entries or asked[group]]
+        for setting in sorted({setting for found in settings for setting in found} - set(RANGE_PINS)):
+            found = {each.get(setting) for each in settings}
             if len(found) == 1 and None not in found:
                 fixed[setting] = found.pop()
-        label = point_label({"settings": dict(fixed, **({"wide": key} if key else {}))}, names)
+        label = point_label(fixed, group, names)
 
         complete = True
         cells = []
@@ -352,6 +408,9 @@ def row_lines(run, row, names=None):
                 cell += f" **{len(seen)} of {points} points**"
                 complete = False
             cells.append(cell)
+        if not entries:
+            lines.append(f"| {name} | {label} | " + " | ".join(cells) + f" | {limit_text(row)} |  | **incomplete** |")
+            continue
         chosen = worst_entry(row, entries)
         verdict = margin_text(margin(row, chosen["value"])) if complete else "**incomplete**"
         lines.append(f"| {name} | {label} | " + " | ".join(cells)
@@ -432,11 +491,15 @@ def bench_points(run, bench):
 
 
 # SECTIONS
-def source(run):
+def run_text(run):
     commit = run.commit
     if commit.endswith("-dirty"):
         commit = commit.removesuffix("-dirty") + " with uncommitted changes"
-    return f"From `{run.command}` at commit {commit}, {run.netlist}."
+    return f"`{run.command}` at commit {commit}, {run.netlist}"
+
+
+def source(run):
+    return f"From {run_text(run)}."
 
 
 def section_corners(runs):
@@ -457,12 +520,48 @@ def section_stretch(runs):
     return source(run) + "\n\n" + corner_table(run, select(run, stretch=True))
 
 
-def record_cells(run, bench, where, name):
+def record_folders(run, bench, key=range_key):
+    """Run folders of a bench's nominal points by range (or range change) and corner.
+
+    A record table gives one figure a corner, so a bench that runs several supplies or
+    temperatures in one range at a corner fails here.
+    """
+    rows = [row for row in run.rows if bench_of(row) == bench and not row.get("samples")]
+    names = {row["name"] for row in rows}
+    points = [point for row in rows for point in asked_points(run, row)]
+    points += [entry for entry in run.values if entry["row"] in names and entry["sample"] is None]
+    folders, places = {}, {}
+    for point in points:
+        group, corner = key(point["settings"]), point["corner"]
+        where = point.get("where") or " ".join([corner] + [f"{name}={setting}" for name, setting
+                                                           in sorted(point["settings"].items())])
+        found = folders.setdefault(group, {}).setdefault(corner, [])
+        if run_folder(where) not in found:
+            found.append(run_folder(where))
+        places.setdefault((group, corner), set()).add(place_key(point))
+    for (group, corner), seen in places.items():
+        if len(seen) > 1:
+            raise DatasheetError(f"{run.config}: bench {bench} runs {len(seen)} points "
+                                 f"{f'in {group} ' if group else ''}at {corner}, and its records take one")
+    return dict(sorted(folders.items(), key=lambda item: RANGE_ORDER[item[0]]))
+
+
+def record_cells(run, bench, folders, name):
+    """One printed figure a corner: blank where no row runs the bench, missing where no log gives it."""
     cells = []
     for corner in run.corners:
-        value = run.record(bench, corner + where, name)
-        cells.append("**no figure**" if value is None else number(value))
+        if corner not in folders:
+            cells.append("")
+            continue
+        found = [value for value in (run.record(bench, folder, name) for folder in folders[corner])
+                 if value is not None]
+        cells.append(number(found[0]) if found else "**no figure**")
     return cells
+
+
+def model_range(settings):
+    # Bench model runs the wide range when a row sets no pin.
+    return range_key(settings) or "wide"
 
 
 def section_model(runs):
@@ -470,12 +569,13 @@ def section_model(runs):
     rows = select(run, benches=("model",))
     if not rows:
         raise DatasheetError(f"{run.config} has no row of bench model")
-    lines = [header(run, "Figure", "Netlist"),
-             "| wide bandwidth (MHz) | transistors | "
-             + " | ".join(record_cells(run, "model", "", "bw_transistors_mhz")) + " |  |  |  |"]
+    lines = [header(run, "Figure", "Netlist")]
+    for key, folders in record_folders(run, "model", model_range).items():
+        lines.append(f"| {key} bandwidth (MHz) | transistors | "
+                     + " | ".join(record_cells(run, "model", folders, "bw_transistors_mhz")) + " |  |  |  |")
     for row in rows:
         netlist = MODEL_NETLISTS.get(row["figure"], "Verilog-A model")
-        lines += row_lines(run, row, {"": netlist})
+        lines += row_lines(run, row, {key: f"{netlist}, {key}" for key in RANGES}, model_range)
     return source(run) + "\n\n" + "\n".join(lines) + missing_note(run, rows)
 
 
@@ -486,42 +586,55 @@ def section_modes(runs):
         raise DatasheetError(f"{run.config} has no row of benches {', '.join(MODE_BENCHES)}")
     lines = [header(run)]
     for row in rows:
-        lines += row_lines(run, row, SWITCH_NAMES if bench_of(row) == "modeswitch" else None)
+        lines += row_lines(run, row, key=edge_key if bench_of(row) == "modeswitch" else range_key)
 
+    # PRINTED FIGURES
+    # A bench without a row in this run still gets its lines, every cell missing.
     records = ["| Record | Bench | Range | " + " | ".join(run.corners) + " |",
                "|---|---|---|" + "---|" * len(run.corners)]
     for bench, name, text in MODE_RECORDS:
-        names = SWITCH_NAMES if bench == "modeswitch" else RANGES
-        for key in RANGES:
-            records.append(f"| {text} | {bench} | {names[key]} | "
-                           + " | ".join(record_cells(run, bench, f"_wide_{key}", name)) + " |")
+        key = edge_key if bench == "modeswitch" else range_key
+        groups = record_folders(run, bench, key)
+        if not groups:
+            groups = {group: {corner: [] for corner in run.corners}
+                      for group in (SWITCH_NAMES if bench == "modeswitch" else RANGES)}
+        for group, folders in groups.items():
+            records.append(f"| {text} | {bench} | {group} | "
+                           + " | ".join(record_cells(run, bench, folders, name)) + " |")
     return (source(run) + "\n\n" + "\n".join(lines) + missing_note(run, rows) + "\n\n"
             + "\n".join(records))
 
 
 def section_power(runs):
     run = runs["run"]
-    row = next((row for row in run.rows if row["name"] == "power"), None)
-    if row is None:
+    rows = [row for row in run.rows if row.get("figure") == "power.power_mw" and not row.get("stretch")]
+    if not rows:
         raise DatasheetError(f"{run.config} has no power row")
-    lines = [source(run), "", "| Range | Power (mW) | Limit (mW) | Margin (mW) |", "|---|---|---|---|"]
-    entries = [entry for entry in run.values if entry["row"] == "power" and entry["corner"] == "typical"]
+    names = {row["name"] for row in rows}
+    entries = [entry for entry in run.values if entry["row"] in names and entry["corner"] == "typical"]
     if not entries:
         raise DatasheetError(f"{run.folder}: no power value at typical")
-    for key in RANGES:
-        for entry in entries:
-            if range_key(entry["settings"]) == key:
-                lines.append(f"| {RANGES[key]} | {number(entry['value'])} | {limit_text(row)} | "
-                             f"{margin_text(margin(row, entry['value']))} |")
+
+    # every point asked at typical
+    points = [(row, point) for row in rows for point in asked_points(run, row) if point["corner"] == "typical"]
+    points.sort(key=lambda item: (RANGE_ORDER[range_key(item[1]["settings"])],) + supply_order(run, item[1]))
+    lines = [source(run), "", "| Range | Power (mW) | Limit (mW) | Margin (mW) |", "|---|---|---|---|"]
+    for row, point in points:
+        label = point_label(point["settings"], range_key(point["settings"]))
+        found = [entry for entry in entries if entry["row"] == row["name"] and point_key(entry) == point_key(point)]
+        if not found:
+            lines.append(f"| {label} | **no figure** | {limit_text(row)} | **incomplete** |")
+            continue
+        value = worst_entry(row, found)["value"]
+        lines.append(f"| {label} | {number(value)} | {limit_text(row)} | {margin_text(margin(row, value))} |")
     return "\n".join(lines)
 
 
-def point_label(entry, names=None):
+def point_label(settings, key, names=None):
     """Range, then any supply, temperature or other setting of a point."""
-    settings = entry["settings"]
-    key = range_key(settings)
-    words = [(names or RANGES)[key]] if (names or RANGES).get(key) else []
-    return ", ".join(words + [setting_text(name, setting) for name, setting in ordered(settings)])
+    name = (names or {}).get(key, key)
+    words = [name] if name else []
+    return ", ".join(words + [setting_text(setting, value) for setting, value in ordered(settings)])
 
 
 def section_headroom(runs):
@@ -534,7 +647,8 @@ def section_headroom(runs):
         figures = run.printed("op", run_folder(entry["where"]))
         if OUTPUT_CM not in figures:
             raise DatasheetError(f"{run.folder}: bench op printed no {OUTPUT_CM} at {entry['where']}")
-        table.setdefault(point_label(entry), {})[entry["corner"]] = figures[OUTPUT_CM]
+        label = point_label(entry["settings"], range_key(entry["settings"]))
+        table.setdefault(label, {})[entry["corner"]] = figures[OUTPUT_CM]
     lines = [source(run), "", "| Output common mode (mV) | " + " | ".join(run.corners) + " |",
              "|---|" + "---|" * len(run.corners)]
     for label, corners in table.items():
@@ -555,11 +669,11 @@ def point_tables(run, bench):
         names += [name for name in figures if name not in names]
 
     tables = []
-    for key in RANGE_ORDER:
+    for key in ("",) + RANGES:
         here = [(entry, figures) for entry, figures in printed if range_key(entry["settings"]) == key]
         if not here:
             continue
-        title = f"Corner, {RANGES[key]} range" if key else "Corner"
+        title = f"Corner, {key} range" if key else "Corner"
         lines = [f"| {title} | Supply | Temperature | " + " | ".join(names) + " |",
                  "|---|---|---|" + "---|" * len(names)]
         for entry, figures in here:
@@ -633,8 +747,8 @@ def asked_points(run, row):
 
 
 def place_key(entry):
-    """Corner, supply, temperature and any other setting but the range."""
-    settings = {name: setting for name, setting in entry["settings"].items() if name != "wide"}
+    """Corner, supply, temperature and any other setting but the range pins."""
+    settings = {name: setting for name, setting in entry["settings"].items() if name not in RANGE_PINS}
     return entry["corner"], point_key({"settings": settings})
 
 
@@ -690,7 +804,7 @@ def section_crossings(runs):
             where = ["**no figure**", "", "", ""]
         else:
             where = [number(chosen["value"])] + point_text(run, chosen).split(", ")[:3]
-        worst_lines.append(f"| {figure_label(members[0])} | {RANGES.get(key, '')} | " + " | ".join(where)
+        worst_lines.append(f"| {figure_label(members[0])} | {key} | " + " | ".join(where)
                            + " | " + " | ".join(limit_cells + target_cells) + " |")
 
     # EVERY MISS
@@ -708,7 +822,7 @@ def section_crossings(runs):
             cells = ["**no figure**", bound, ""]
         else:
             cells = [number(entry["value"]), bound, margin_text(margin(row, entry["value"]))]
-        miss_lines.append(f"| {row['name']} | {RANGES.get(range_key(entry['settings']), '')} | {corner} "
+        miss_lines.append(f"| {row['name']} | {range_key(entry['settings'])} | {corner} "
                           f"| {supply} | {temperature} | " + " | ".join(cells) + " |")
 
     # SUMMARY
@@ -727,6 +841,52 @@ def section_crossings(runs):
     if misses:
         text += "\n\n" + "\n".join(miss_lines)
     return text
+
+
+def figure_values(run, figure):
+    """Nominal wide-range values of one figure by place, and the places its rows ask for."""
+    rows = [row for row in run.rows if row.get("figure") == figure and not row.get("samples")]
+    if not rows:
+        raise DatasheetError(f"{run.config} has no row of figure {figure}")
+    names = {row["name"] for row in rows}
+    asked = {place_key(point): point for row in rows for point in asked_points(run, row)
+             if range_key(point["settings"]) == "wide"}
+    values = {}
+    for entry in run.values:
+        if entry["row"] not in names or entry["sample"] is not None or range_key(entry["settings"]) != "wide":
+            continue
+        place = place_key(entry)
+        if place in values and values[place]["value"] != entry["value"]:
+            raise DatasheetError(f"{run.folder}: {figure} has two values at {entry['where']}")
+        values[place] = entry
+    return values, asked
+
+
+def section_negcap(runs):
+    present, removed = runs["negcap_with"], runs["negcap_without"]
+    if present.config.resolve() != removed.config.resolve():
+        raise DatasheetError(f"the runs with and without Cn use {present.config} and {removed.config}, "
+                             "not one configuration")
+
+    lines = ["| Figure | Corner | Supply | Temperature | With Cn | Without Cn | Difference |",
+             "|---|---|---|---|---|---|---|"]
+    for figure, text in NEGCAP_FIGURES:
+        with_values, asked = figure_values(present, figure)
+        without_values, asked_too = figure_values(removed, figure)
+        places = {**asked, **asked_too, **without_values, **with_values}
+        for place in sorted(places, key=lambda place: supply_order(present, places[place])):
+            corner, supply, temperature, *others = point_text(present, places[place]).split(", ")
+            cells = [number(side[place]["value"]) if place in side else "**no figure**"
+                     for side in (with_values, without_values)]
+            difference = ""
+            if place in with_values and place in without_values:
+                change = with_values[place]["value"] - without_values[place]["value"]
+                difference = ("+" if change >= 1e-3 else "") + number(change)
+            lines.append(f"| {text} | {', '.join([corner] + others)} | {supply} | {temperature} | "
+                         + " | ".join(cells + [difference]) + " |")
+    return (f"With Cn, from {run_text(present)}. Without Cn, from {run_text(removed)}, with CNA and CNB "
+            "taken out of the netlist of `ota_core`. The difference is the figure with Cn less the figure "
+            "without.\n\n" + "\n".join(lines))
 
 
 def section_area(report):
@@ -787,6 +947,8 @@ def main(arguments=None):
     parser.add_argument("--headroom", type=Path, default=Path("build/datasheet_headroom"))
     parser.add_argument("--hd3", type=Path, default=Path("build/datasheet_hd3"))
     parser.add_argument("--crossings", type=Path, default=Path("build/crossings"))
+    parser.add_argument("--negcap", type=Path, default=Path("build/negcap"),
+                        help="folder holding the runs with and without the negative Miller capacitors")
     parser.add_argument("--model-run", type=Path, default=None, help="run of bench model, if not in --run")
     parser.add_argument("--modes-run", type=Path, default=None,
                         help="run of the mode-change benches, if not in --run")
@@ -799,7 +961,8 @@ def main(arguments=None):
     args = parser.parse_args(arguments)
 
     folders = {"run": args.run, "headroom": args.headroom, "hd3": args.hd3, "crossings": args.crossings,
-               "model": args.model_run or args.run, "modes": args.modes_run or args.run}
+               "model": args.model_run or args.run, "modes": args.modes_run or args.run,
+               "negcap_with": args.negcap / "with", "negcap_without": args.negcap / "without"}
     runs = {}
 
     def use(*names):
@@ -819,6 +982,7 @@ def main(arguments=None):
         "source": lambda: section_source(use("run")),
         "hd3": lambda: section_hd3(use("run", "hd3")),
         "crossings": lambda: section_crossings(use("crossings")),
+        "negcap": lambda: section_negcap(use("negcap_with", "negcap_without")),
         "model": lambda: section_model(use("model")),
         "modes": lambda: section_modes(use("modes")),
         "area": lambda: section_area(args.report),

@@ -13,9 +13,8 @@ from adavir import frequency, records, tian  # noqa: E402
 from adavir.reader import read  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from datasheet import DatasheetError, Run  # noqa: E402
+from datasheet import RANGES, DatasheetError, Run, bench_of, range_key, run_folder  # noqa: E402
 
-RANGES = {"1": "wide", "0": "narrow"}
 NOISE_CORNERS = ("typical", "slow_hot", "fast_hot")
 SIZE = (6, 3.6)
 DPI = 100
@@ -28,6 +27,29 @@ def folder(run, bench, name):
     return path
 
 
+def open_run(path):
+    try:
+        return Run(path)
+    except DatasheetError as error:
+        raise SystemExit(f"plots: {error}")
+
+
+def range_point(run, bench, label, corner="typical"):
+    """Folder of a bench's nominal run in one range at a corner, and its supply where it is not the corner's.
+
+    The mid rows run at both supplies and not at the corner's own, so their curves take the lower one.
+    """
+    names = {row["name"] for row in run.rows if bench_of(row) == bench}
+    points = [entry for entry in run.values
+              if entry["row"] in names and entry["corner"] == corner and entry["sample"] is None
+              and set(entry["settings"]) <= {"wide", "mid", "vdd"} and range_key(entry["settings"]) == label]
+    if not points:
+        raise SystemExit(f"plots: {run.folder} has no value of bench {bench} in the {label} range at {corner}")
+    chosen = min(points, key=lambda entry: ("vdd" in entry["settings"], float(entry["settings"].get("vdd", 0))))
+    supply = chosen["settings"].get("vdd")
+    return folder(run.folder, bench, run_folder(chosen["where"])), f", {float(supply):g} V" if supply else ""
+
+
 def finish(figure, path):
     figure.tight_layout()
     figure.savefig(path)
@@ -38,11 +60,12 @@ def finish(figure, path):
 # TRANSIMPEDANCE
 def transimpedance(run, out):
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
-    for wide, label in RANGES.items():
-        record = read(folder(run, "ac", f"typical_wide_{wide}") / "ac.txt", "frequency", {"zt": "complex"})
+    for label in RANGES:
+        path, supply = range_point(run, "ac", label)
+        record = read(path / "ac.txt", "frequency", {"zt": "complex"})
         bandwidth = frequency.bandwidth(record.scale, record["zt"], 3.01) / 1e6
         axis.semilogx(record.scale, frequency.decibels(record["zt"]),
-                      label=f"{label}, -3 dB at {bandwidth:.1f} MHz")
+                      label=f"{label}{supply}, -3 dB at {bandwidth:.1f} MHz")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("|vod / iin| (dB Ohm)")
     axis.set_title("Differential transimpedance, typical, extracted core, bench ac", fontsize=10)
@@ -53,9 +76,9 @@ def transimpedance(run, out):
 
 # LOOP GAIN
 def loop_gain(run, out):
-    figure, axes = plt.subplots(2, 2, figsize=(9, 4.8), dpi=DPI, sharex=True)
-    for column, (wide, label) in enumerate(RANGES.items()):
-        path = folder(run, "stability", f"typical_wide_{wide}")
+    figure, axes = plt.subplots(2, len(RANGES), figsize=(12, 4.8), dpi=DPI, sharex=True)
+    for column, label in enumerate(RANGES):
+        path, supply = range_point(run, "stability", label)
         magnitude, phase = axes[0][column], axes[1][column]
         for name, mode, loop in (("diff", "dm", "differential"), ("single", "single", "common mode")):
             sweep, values = tian.load(path, name, mode)
@@ -64,7 +87,7 @@ def loop_gain(run, out):
             magnitude.semilogx(sweep, frequency.decibels(values),
                                label=f"{loop}, {spot:.1f} dB at 1 MHz, PM {margin:.0f} deg")
             phase.semilogx(sweep, np.degrees(np.unwrap(np.angle(values))), label=loop)
-        magnitude.set_title(f"{label}, typical", fontsize=10)
+        magnitude.set_title(f"{label}, typical{supply}", fontsize=10)
         phase.set_xlabel("frequency (Hz)")
         for axis in (magnitude, phase):
             axis.grid(True, which="both", alpha=0.3)
@@ -107,11 +130,7 @@ def sweep_points(sweep):
 
 def hd3_amplitude(sweep, out):
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
-    try:
-        run = Run(sweep)
-    except DatasheetError as error:
-        raise SystemExit(f"plots: {error}")
-    for corner, points in sweep_points(run).items():
+    for corner, points in sweep_points(open_run(sweep)).items():
         amplitude, hd3 = zip(*points)
         axis.plot(amplitude, hd3, marker="o", label=corner)
     axis.axhline(-42, color="grey", linestyle="--", linewidth=1, label="limit at 0.5 Vppd")
@@ -221,8 +240,9 @@ def main():
     args = parser.parse_args()
 
     args.out.mkdir(parents=True, exist_ok=True)
-    transimpedance(args.run, args.out)
-    loop_gain(args.run, args.out)
+    run = open_run(args.run)
+    transimpedance(run, args.out)
+    loop_gain(run, args.out)
     noise(args.run, args.out)
     hd3_amplitude(args.hd3, args.out)
     mode_changes(args.modes_run or args.run, args.out, args.modes_corner)

@@ -32,9 +32,9 @@ MODEL_TABLE = """\
 | Figure | Netlist | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
 | wide bandwidth (MHz) | transistors | 40.3 | 41.4 | 31.3 | 50.4 | 39.4 |  |  |  |
-| agreement (%) | model against transistors | 0.800 | 1.00 | 0.900 | 0.800 | 0.900 | at most 8 \
+| agreement (%) | model against transistors, wide | 0.800 | 1.00 | 0.900 | 0.800 | 0.900 | at most 8 \
 | slow_cold, 1.08 V, -40 C | 7.00 |
-| window (MHz) | Verilog-A model | 40.0 | 41.0 | 31.0 | 50.0 | 39.0 | 30 to 55 | slow_hot, 1.08 V, 85 C | 1.00 |"""
+| window (MHz) | Verilog-A model, wide | 40.0 | 41.0 | 31.0 | 50.0 | 39.0 | 30 to 55 | slow_hot, 1.08 V, 85 C | 1.00 |"""
 
 MODE_TABLE = """\
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
@@ -254,7 +254,7 @@ def test_missing_model_corner_is_shown(tmp_path):
     shutil.rmtree(folder / "spec" / "model" / "slow_hot")
     text = datasheet.section_model({"model": datasheet.Run(folder)})
     assert "| wide bandwidth (MHz) | transistors | 40.3 | 41.4 | **no figure** | 50.4 | 39.4 |  |  |  |" in text
-    assert "| agreement (%) | model against transistors | 0.800 | 1.00 | **no figure** | 0.800 | 0.900 " \
+    assert "| agreement (%) | model against transistors, wide | 0.800 | 1.00 | **no figure** | 0.800 | 0.900 " \
            "| at most 8 | slow_cold, 1.08 V, -40 C | **incomplete** |" in text
 
 
@@ -624,3 +624,321 @@ def test_source_section(tmp_path):
     assert ("| Corner, narrow range | Supply | Temperature | zt_worst_pct | loop_gain_db |\n|---|---|---|---|---|\n"
             "| typical | 1.08 V | 27 C | -6.28 | 7.91 |\n| typical | 1.32 V | 27 C | -5.33 | 9.87 |") in text
     assert "source_change" not in datasheet.section_stretch({"run": run})
+
+
+# THREE RANGES
+THREE_CORNERS = """\
+| Row | Range | typical | slow_hot | Limit | Worst point | Margin |
+|---|---|---|---|---|---|---|
+| bw_wide (MHz) | wide | 40.5 | 31.5 | 30 to 55 | slow_hot, 1.08 V, 85 C | 1.50 |
+| bw_mid (MHz) | mid | 19.0 (1.08 V) | 16.0 (1.08 V) | 15 to 27.5 | slow_hot, 1.08 V, 85 C | 1.00 |
+| bw_narrow (MHz) | narrow | 5.05 | 4.30 | 3.7 to 6.8 | slow_hot, 1.08 V, 85 C | 0.600 |
+| power (mW) | wide | 8.50 |  | at most 11 | typical, 1.2 V, 27 C | 2.50 |
+| power (mW) | narrow | 7.90 |  | at most 11 | typical, 1.2 V, 27 C | 3.10 |
+| power_mid (mW) | mid | 8.20 |  | at most 11 | typical, 1.2 V, 27 C | 2.80 |"""
+
+THREE_POWER = """\
+| Range | Power (mW) | Limit (mW) | Margin (mW) |
+|---|---|---|---|
+| wide | 8.50 | at most 11 | 2.50 |
+| mid | 8.20 | at most 11 | 2.80 |
+| narrow | 7.90 | at most 11 | 3.10 |"""
+
+THREE_MODEL = """\
+| Figure | Netlist | typical | slow_hot | Limit | Worst point | Margin |
+|---|---|---|---|---|---|---|
+| wide bandwidth (MHz) | transistors | 40.3 | 31.3 |  |  |  |
+| mid bandwidth (MHz) | transistors | 19.5 | 16.2 |  |  |  |
+| narrow bandwidth (MHz) | transistors | 5.05 | 4.30 |  |  |  |
+| agreement (%) | model against transistors, wide | 2.40 | 2.20 | at most 8 | typical, 1.2 V, 27 C | 5.60 |
+| agreement_mid (%) | model against transistors, mid | 1.00 | 5.50 | at most 8 | slow_hot, 1.08 V, 85 C | 2.50 |
+| agreement_narrow (%) | model against transistors, narrow | 3.00 | 7.50 | at most 8 | slow_hot, 1.08 V, 85 C | 0.500 |"""
+
+THREE_MODES = """\
+| Row | Range | typical | slow_hot | Limit | Worst point | Margin |
+|---|---|---|---|---|---|---|
+| switch_gain (%) | wide to narrow | -3.50 | -4.60 | within ±25 | slow_hot, 1.08 V, 85 C | 20.4 |
+| switch_gain (%) | narrow to wide | -0.400 | 8.20 | within ±25 | slow_hot, 1.08 V, 85 C | 16.8 |
+| switch_gain_mid_wide (%) | wide to mid | 2.00 | 6.00 | within ±25 | slow_hot, 1.08 V, 85 C | 19.0 |
+| switch_gain_mid_wide (%) | mid to wide | -1.00 | -9.00 | within ±25 | slow_hot, 1.08 V, 85 C | 16.0 |
+| switch_gain_mid_narrow (%) | mid to narrow | 3.00 | 11.0 | within ±25 | slow_hot, 1.08 V, 85 C | 14.0 |
+| switch_gain_narrow_mid (%) | narrow to mid | -2.00 | 7.00 | within ±25 | slow_hot, 1.08 V, 85 C | 18.0 |
+| restart (us) | wide | 0.300 | 0.400 | at most 1 | slow_hot, 1.08 V, 85 C | 0.600 |
+| restart (us) | narrow | 0.350 | 0.450 | at most 1 | slow_hot, 1.08 V, 85 C | 0.550 |
+| restart_mid (us) | mid | 0.500 | 1.20 | at most 1 | slow_hot, 1.08 V, 85 C | **-0.200 (missed)** |"""
+
+THREE_RECORDS = """\
+| Record | Bench | Range | typical | slow_hot |
+|---|---|---|---|---|
+| tone gain after the edge against before (dB) | modeswitch | wide to mid | 6.00 | 5.80 |
+| tone gain after the edge against before (dB) | modeswitch | wide to narrow | 12.0 | 11.8 |
+| tone gain after the edge against before (dB) | modeswitch | mid to wide | -6.00 | -5.80 |
+| tone gain after the edge against before (dB) | modeswitch | mid to narrow | 6.10 | 5.90 |
+| tone gain after the edge against before (dB) | modeswitch | narrow to wide | -12.0 | -11.8 |
+| tone gain after the edge against before (dB) | modeswitch | narrow to mid | -6.10 | -5.90 |"""
+
+# Folder of each range change as signoff names it, with the tone gain step it leaves
+EDGE_FOLDERS = {"wide_1": 12.0, "wide_0": -12.0, "mid_1_wide_1": 6.0, "mid_1_wide_0": -6.0,
+                "mid_1_mid_to_0_wide_0_wide_to_0": 6.1, "mid_0_mid_to_1_wide_0_wide_to_0": -6.1}
+
+
+def make_three_run(folder):
+    """A run of rows in all three ranges with the logs of benches model, modeswitch and noref."""
+    make_run(folder, "datasheet_three.csv", config="datasheet_three.toml")
+    for index, corner in enumerate(("typical", "slow_hot")):
+        for suffix, bandwidth in (("", (40.3, 31.3)), ("_mid_1_wide_0", (19.5, 16.2)), ("_wide_0", (5.05, 4.3))):
+            path = folder / "spec" / "model" / f"{corner}{suffix}"
+            path.mkdir(parents=True)
+            (path / "command.log").write_text(f"fitting\nbw_transistors_mhz = {bandwidth[index]}\n")
+        for suffix, step in EDGE_FOLDERS.items():
+            path = folder / "spec" / "modeswitch" / f"{corner}_{suffix}"
+            path.mkdir(parents=True)
+            (path / "post.log").write_text(f"gain_step_db = {step - 0.2 * index * (1 if step > 0 else -1)}\n"
+                                           "cm_excursion_mv = 20\n")
+        for suffix, level in (("wide_1", 1.5), ("mid_1_wide_0", 2.5), ("wide_0", 3.5)):
+            path = folder / "spec" / "noref" / f"{corner}_{suffix}"
+            path.mkdir(parents=True)
+            (path / "post.log").write_text(f"open_level_mv = {level + 10 * index}\n")
+    return folder
+
+
+def test_three_ranges_in_the_corner_table(tmp_path):
+    run = datasheet.Run(make_three_run(tmp_path / "run"))
+    assert datasheet.corner_table(run, datasheet.select(run)) == THREE_CORNERS
+
+
+def test_power_in_three_ranges(tmp_path):
+    text = datasheet.section_power({"run": datasheet.Run(make_three_run(tmp_path / "run"))})
+    assert text.endswith(THREE_POWER)
+
+
+def test_power_range_without_a_value_is_shown(tmp_path):
+    folder = make_three_run(tmp_path / "run")
+    drop_values(folder, "power_mid,")
+    text = datasheet.section_power({"run": datasheet.Run(folder)})
+    assert "| wide | 8.50 | at most 11 | 2.50 |\n| mid | **no figure** | at most 11 | **incomplete** |\n" \
+           "| narrow | 7.90 |" in text
+
+
+def test_model_in_three_ranges(tmp_path):
+    text = datasheet.section_model({"model": datasheet.Run(make_three_run(tmp_path / "run"))})
+    assert text.endswith(THREE_MODEL)
+
+
+def test_six_range_changes(tmp_path):
+    text = datasheet.section_modes({"modes": datasheet.Run(make_three_run(tmp_path / "run"))})
+    assert THREE_MODES in text
+    assert THREE_RECORDS in text
+    assert "| output common mode while open (mV) | noref | mid | 2.50 | 12.5 |" in text
+    assert "| peak differential swing during the pulse (mV) | overdrive | mid | **no figure** | **no figure** |" in text
+
+
+def test_three_ranges_in_both_orders(tmp_path):
+    forward = datasheet.Run(make_three_run(tmp_path / "forward"))
+    folder = make_three_run(tmp_path / "backward")
+    reverse_values(folder)
+    backward = datasheet.Run(folder)
+    for section, name in ((datasheet.section_modes, "modes"), (datasheet.section_model, "model"),
+                          (datasheet.section_power, "run"), (datasheet.section_corners, "run")):
+        assert section({name: backward}).split("\n", 1)[1] == section({name: forward}).split("\n", 1)[1]
+
+
+def test_range_change_without_values_is_shown(tmp_path):
+    folder = make_three_run(tmp_path / "run")
+    drop_values(folder, ("switch_gain_mid_wide,typical mid=1 wide=0", "switch_gain_mid_wide,slow_hot mid=1 wide=0"))
+    text = datasheet.section_modes({"modes": datasheet.Run(folder)})
+    assert "| switch_gain_mid_wide (%) | mid to wide | **no figure** | **no figure** | within ±25 |  " \
+           "| **incomplete** |" in text
+
+
+def test_missing_range_record_is_shown(tmp_path):
+    folder = make_three_run(tmp_path / "run")
+    shutil.rmtree(folder / "spec" / "modeswitch" / "slow_hot_mid_1_mid_to_0_wide_0_wide_to_0")
+    (folder / "spec" / "model" / "typical_mid_1_wide_0" / "command.log").write_text("fit failed\n")
+    modes = datasheet.section_modes({"modes": datasheet.Run(folder)})
+    assert "| tone gain after the edge against before (dB) | modeswitch | mid to narrow | 6.10 | **no figure** |" \
+           in modes
+    model = datasheet.section_model({"model": datasheet.Run(folder)})
+    assert "| mid bandwidth (MHz) | transistors | **no figure** | 16.2 |" in model
+
+
+@pytest.mark.parametrize("settings, key", [
+    ({"wide": "1"}, "wide"), ({"wide": "1.0", "mid": "1.0"}, "wide"), ({"wide": "0", "mid": "1"}, "mid"),
+    ({"wide": "0.0"}, "narrow"), ({"wide": "0", "mid": "0"}, "narrow"), ({"vdd": "1.08"}, "")])
+def test_range_of_the_pins(settings, key):
+    assert datasheet.range_key(settings) == key
+
+
+@pytest.mark.parametrize("settings, edge", [
+    ({"wide": "1"}, "wide to narrow"), ({"wide": "0"}, "narrow to wide"),
+    ({"wide": "1", "mid": "1"}, "wide to mid"), ({"wide": "0", "mid": "1"}, "mid to wide"),
+    ({"wide": "0", "mid": "1", "wide_to": "0", "mid_to": "0"}, "mid to narrow"),
+    ({"wide": "0.0", "mid": "0.0", "wide_to": "0.0", "mid_to": "1.0"}, "narrow to mid")])
+def test_range_change_of_the_pins(settings, edge):
+    assert datasheet.edge_key(settings) == edge
+
+
+@pytest.mark.parametrize("settings, match", [
+    ({"wide": "0.5"}, "wide=0.5"), ({"wide": "0", "mid": "2"}, "mid=2"), ({"mid": "1"}, "without wide")])
+def test_bad_range_pins_fail(settings, match):
+    with pytest.raises(datasheet.DatasheetError, match=match):
+        datasheet.range_key(settings)
+
+
+def test_range_change_that_stays_fails():
+    with pytest.raises(datasheet.DatasheetError, match="stays in the mid range"):
+        datasheet.edge_key({"wide": "0", "mid": "1", "wide_to": "0"})
+
+
+def test_garbled_range_pin_fails(tmp_path):
+    folder = make_three_run(tmp_path / "run")
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("power_mid,typical mid=1 wide=0", "power_mid,typical mid=0.5 wide=0"))
+    with pytest.raises(datasheet.DatasheetError, match="values.csv:12: mid=0.5"):
+        datasheet.Run(folder)
+
+
+# NEGATIVE MILLER CAPACITANCE
+NEGCAP_TABLE = """\
+| Figure | Corner | Supply | Temperature | With Cn | Without Cn | Difference |
+|---|---|---|---|---|---|---|
+| wide loop gain at 1 MHz (dB) | typical | 1.2 V | 27 C | 24.0 | 23.9 | +0.100 |
+| wide loop gain at 1 MHz (dB) | ff_wcs_hot | 1.08 V | 85 C | 21.5 | 21.4 | +0.100 |
+| wide loop gain at 1 MHz (dB) | slow_hot | 1.08 V | 85 C | 20.3 | 20.3 | 0 |
+| wide loop gain at 15 MHz (dB) | typical | 1.2 V | 27 C | 15.2 | 14.0 | +1.20 |
+| wide loop gain at 15 MHz (dB) | ff_wcs_hot | 1.08 V | 85 C | 14.6 | 13.5 | +1.10 |
+| wide loop gain at 15 MHz (dB) | slow_hot | 1.08 V | 85 C | 14.1 | 13.0 | +1.10 |
+| HD3 of the 5 MHz tone at 0.5 Vppd (dBc) | typical | 1.2 V | 27 C | -60.4 | -58.1 | -2.30 |
+| HD3 of the 5 MHz tone at 0.5 Vppd (dBc) | ff_wcs_hot | 1.08 V | 85 C | -48.3 | -46.0 | -2.30 |
+| HD3 of the 5 MHz tone at 0.5 Vppd (dBc) | slow_hot | 1.08 V | 85 C | -52.6 | -50.9 | -1.70 |
+| net output capacitance at 15 MHz (pF) | typical | 1.2 V | 27 C | 7.40 | 8.90 | -1.50 |
+| net output capacitance at 15 MHz (pF) | ff_wcs_hot | 1.08 V | 85 C | 7.10 | 8.60 | -1.50 |
+| net output capacitance at 15 MHz (pF) | slow_hot | 1.08 V | 85 C | 7.60 | 9.10 | -1.50 |"""
+
+
+def make_negcap_runs(folder, without="datasheet_negcap_without.csv"):
+    """The two runs of make negcap under folder, as with/ and without/."""
+    config = CASES / "datasheet_negcap.toml"
+    for side, values, define in (("with", "datasheet_negcap_with.csv", ""),
+                                 ("without", without, " -D netlists=build/negcap/netlists")):
+        make_run(folder / side, values, command=False)
+        (folder / side / "command.txt").write_text(f"signoff sim -j 1 {config} loop hd3 outcap --schematic "
+                                                   f"--samples 0{define} --out {folder / side}\n")
+        (folder / side / "commit.txt").write_text(f"5e6f7a8{'-dirty' if side == 'without' else ''}\n")
+    return folder
+
+
+def negcap_runs(folder):
+    return {"negcap_with": datasheet.Run(folder / "with"), "negcap_without": datasheet.Run(folder / "without")}
+
+
+def test_negcap_table(tmp_path):
+    text = datasheet.section_negcap(negcap_runs(make_negcap_runs(tmp_path / "negcap")))
+    first = text.split("\n")[0]
+    assert first.startswith("With Cn, from `signoff sim -j 1 ")
+    assert " --out " + str(tmp_path / "negcap" / "with") + "` at commit 5e6f7a8, " in first
+    assert "at commit 5e6f7a8 with uncommitted changes, " in first.split("Without Cn, from")[1]
+    assert "`ota_core` and `bias` and `fbbank` from the schematic" in first
+    assert text.endswith(NEGCAP_TABLE)
+
+
+def test_negcap_runs_in_both_orders(tmp_path):
+    forward = datasheet.section_negcap(negcap_runs(make_negcap_runs(tmp_path / "forward")))
+    folder = make_negcap_runs(tmp_path / "backward")
+    reverse_values(folder / "with")
+    reverse_values(folder / "without")
+    assert datasheet.section_negcap(negcap_runs(folder)).split("\n", 1)[1] == forward.split("\n", 1)[1]
+
+
+def test_negcap_value_left_out_is_shown(tmp_path):
+    folder = make_negcap_runs(tmp_path / "negcap")
+    drop_values(folder / "without", "output_capacitance,slow_hot")
+    text = datasheet.section_negcap(negcap_runs(folder))
+    assert "| net output capacitance at 15 MHz (pF) | slow_hot | 1.08 V | 85 C | 7.60 | **no figure** |  |" in text
+
+
+def test_negcap_two_values_at_one_point_fail(tmp_path):
+    folder = make_negcap_runs(tmp_path / "negcap")
+    values = folder / "with" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "loop_gain_wide,typical wide=1.0,23.0,dB,schematic\n")
+    with pytest.raises(datasheet.DatasheetError, match="two values"):
+        datasheet.section_negcap(negcap_runs(folder))
+
+
+def test_negcap_garbled_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="-46.O"):
+        negcap_runs(make_negcap_runs(tmp_path / "negcap", without="datasheet_negcap_garbled.csv"))
+
+
+def test_negcap_runs_of_other_configurations_fail(tmp_path):
+    folder = make_negcap_runs(tmp_path / "negcap")
+    config = tmp_path / "other.toml"
+    shutil.copy(CASES / "datasheet_negcap.toml", config)
+    (folder / "without" / "command.txt").write_text(f"signoff sim {config} loop --out {folder / 'without'}\n")
+    with pytest.raises(datasheet.DatasheetError, match="not one configuration"):
+        datasheet.section_negcap(negcap_runs(folder))
+
+
+def test_negcap_without_its_figure_fails(tmp_path):
+    folder = make_run(tmp_path / "negcap" / "with")
+    shutil.copytree(folder, tmp_path / "negcap" / "without")
+    with pytest.raises(datasheet.DatasheetError, match="no row of figure"):
+        datasheet.section_negcap(negcap_runs(tmp_path / "negcap"))
+
+
+@pytest.mark.parametrize("missing", ["with", "without"])
+def test_negcap_page_left_alone_without_a_run(tmp_path, missing):
+    folder = make_negcap_runs(tmp_path / "negcap")
+    shutil.rmtree(folder / missing)
+    page = tmp_path / "page.md"
+    page.write_text("<!-- BEGIN GENERATED negcap by scripts/datasheet.py -->\nold\n<!-- END GENERATED negcap -->\n")
+    with pytest.raises(SystemExit, match=f"{missing}/command.txt"):
+        datasheet.main(["--negcap", str(folder), "--only", "negcap", str(page)])
+    assert "old" in page.read_text()
+
+
+def test_only_negcap_leaves_other_sections(tmp_path):
+    make_negcap_runs(tmp_path / "negcap")
+    page = tmp_path / "page.md"
+    page.write_text("".join(f"<!-- BEGIN GENERATED {name} by scripts/datasheet.py -->\nold {name}\n"
+                            f"<!-- END GENERATED {name} -->\n" for name in ("corners", "negcap")))
+    datasheet.main(["--run", str(tmp_path / "missing"), "--negcap", str(tmp_path / "negcap"),
+                    "--only", "negcap", str(page)])
+    text = page.read_text()
+    assert "old corners" in text and "old negcap" not in text and NEGCAP_TABLE in text
+
+
+def test_default_leaves_negcap_alone(tmp_path):
+    make_run(tmp_path / "run")
+    page = tmp_path / "page.md"
+    page.write_text("".join(f"<!-- BEGIN GENERATED {name} by scripts/datasheet.py -->\nold {name}\n"
+                            f"<!-- END GENERATED {name} -->\n" for name in ("corners", "negcap")))
+    datasheet.main(["--run", str(tmp_path / "run"), "--negcap", str(tmp_path / "missing"), str(page)])
+    assert "old negcap" in page.read_text() and "old corners" not in page.read_text()
+
+
+def test_schematic_run_names_the_schematic():
+    config = CASES / "datasheet_negcap.toml"
+    assert datasheet.describe_netlist(config) == \
+        "`ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic"
+    assert datasheet.describe_netlist(config, schematic_only=True) == \
+        "`ota_core` and `bias` and `fbbank` from the schematic"
+
+
+# CURVES
+def test_curves_take_each_range_at_typical(tmp_path):
+    from scripts import plots
+    folder = make_three_run(tmp_path / "run")
+    for name in ("typical_wide_1", "typical_mid_1_vdd_1.08_wide_0", "typical_wide_0"):
+        (folder / "spec" / "ac" / name).mkdir(parents=True)
+    run = plots.open_run(folder)
+    assert plots.range_point(run, "ac", "wide") == (folder / "spec" / "ac" / "typical_wide_1", "")
+    assert plots.range_point(run, "ac", "mid") == (folder / "spec" / "ac" / "typical_mid_1_vdd_1.08_wide_0", ", 1.08 V")
+    assert plots.range_point(run, "ac", "narrow") == (folder / "spec" / "ac" / "typical_wide_0", "")
+    reverse_values(folder)
+    assert plots.range_point(plots.open_run(folder), "ac", "mid")[1] == ", 1.08 V"
+    with pytest.raises(SystemExit, match="bench stability in the mid range"):
+        plots.range_point(run, "stability", "mid")
+    shutil.rmtree(folder / "spec" / "ac" / "typical_wide_0")
+    with pytest.raises(SystemExit, match="typical_wide_0 is missing"):
+        plots.range_point(run, "ac", "narrow")

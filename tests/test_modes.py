@@ -111,21 +111,28 @@ def switch_time():
     return uneven_time(SWITCH_STOP, 4e-9, (EDGE, EDGE + 1e-9))
 
 
+def step(time, start, stop):
+    return np.interp(time, [0, EDGE, EDGE + 1e-9, SWITCH_STOP], [start, start, stop, stop])
+
+
 def make_modeswitch(folder, wide_first=True, gain_after=8800.0, offset=-7e-3, tau=100e-9,
-                    ringing=0.0, time=None, pin=None):
+                    ringing=0.0, time=None, pin=None, mid_pin=None, gain_before=None):
     if time is None:
         time = switch_time()
     iin = 15.625e-6 * np.sin(2 * np.pi * TONE * time)
-    gain_before = 2000.0 if wide_first else 8000.0
+    if gain_before is None:
+        gain_before = 2000.0 if wide_first else 8000.0
     switched = time >= EDGE
     vod = -np.where(switched, gain_after, gain_before) * iin + np.where(switched, offset, 0.0)
     vcm = np.where(switched, 0.67 + 0.04 * np.exp(-after(time, EDGE) / tau)
                    + ringing * np.sin(2 * np.pi * 1.3e6 * time), 0.66)
     if pin is None:
         start, stop = (1.2, 0.0) if wide_first else (0.0, 1.2)
-        pin = np.interp(time, [0, EDGE, EDGE + 1e-9, SWITCH_STOP], [start, start, stop, stop])
+        pin = step(time, start, stop)
+    if mid_pin is None:
+        mid_pin = np.zeros(time.size)
     write_wrdata(folder / "modeswitch.txt", "time", time,
-                 [("vod", vod), ("vcm", vcm), ("iin", iin), ("wide_pin", pin)])
+                 [("vod", vod), ("vcm", vcm), ("iin", iin), ("wide_pin", pin), ("mid_pin", mid_pin)])
 
 
 def test_wide_to_narrow(tmp_path):
@@ -146,6 +153,37 @@ def test_narrow_to_wide(tmp_path):
     assert figures["gain_step_db"] == pytest.approx(20 * math.log10(1900 / 8000), abs=0.01)
     assert figures["offset_mv"] == pytest.approx(3.0, abs=0.05)
     assert figures["cm_settle_us"] == pytest.approx(0.15 * math.log(4) - 0.0005, abs=0.002)
+
+
+@pytest.mark.parametrize("wide, mid, gain_after, error", [
+    ((1.2, 0.0), (1.2, 1.2), 4400.0, 10.0),      # wide to mid: mid held high, wide falls
+    ((0.0, 1.2), (1.2, 1.2), 2200.0, 10.0),      # mid to wide
+    ((0.0, 0.0), (1.2, 0.0), 7200.0, -10.0),     # mid to narrow: mid falls
+    ((0.0, 0.0), (0.0, 1.2), 3600.0, -10.0),     # narrow to mid
+])
+def test_edges_of_the_mid_range(tmp_path, wide, mid, gain_after, error):
+    time = switch_time()
+    make_modeswitch(tmp_path, time=time, pin=step(time, *wide), mid_pin=step(time, *mid),
+                    gain_after=gain_after, gain_before=5000.0)
+    figures = figures_of("modeswitch", tmp_path)
+    assert figures["gain_error_pct"] == pytest.approx(error, abs=0.1)
+    assert figures["gain_step_db"] == pytest.approx(20 * math.log10(gain_after / 5000.0), abs=0.01)
+    assert figures["cm_settle_us"] == pytest.approx(0.1 * math.log(4) - 0.0005, abs=0.002)
+
+
+def test_both_pins_moving_is_refused(tmp_path):
+    time = switch_time()
+    make_modeswitch(tmp_path, time=time, pin=step(time, 1.2, 0.0), mid_pin=step(time, 0.0, 1.2))
+    assert "both range pins move" in refused("modeswitch", tmp_path)
+
+
+def test_record_without_the_mid_pin_is_refused(tmp_path):
+    time = switch_time()
+    iin = 15.625e-6 * np.sin(2 * np.pi * TONE * time)
+    write_wrdata(tmp_path / "modeswitch.txt", "time", time,
+                 [("vod", 2000 * iin), ("vcm", np.full(time.size, 0.66)), ("iin", iin),
+                  ("wide_pin", step(time, 1.2, 0.0))])
+    assert refused("modeswitch", tmp_path)
 
 
 def test_common_mode_that_never_settles_is_left_out(tmp_path):

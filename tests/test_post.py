@@ -48,11 +48,12 @@ def make_xc(folder, gain=-0.6):
     write_tian(folder, "diff", "dm", SWEEP, gain / (1 + 1j * SWEEP / 100e6))
 
 
-def make_hd3(folder):
-    time = uneven_time(3e-6, 1e-9)
-    early = time < 2e-6
-    vod = (np.where(early, 0.5, 0.3) * np.sin(2 * np.pi * 5e6 * time)
-           + sine(time, 10e6, 3e-3) + sine(time, 15e6, 3e-4, 1.1) + 0.02)
+def make_hd3(folder, tone=5e6):
+    stop = 15 / tone
+    time = uneven_time(stop, 1e-9 * 5e6 / tone)
+    early = time < stop * 2 / 3
+    vod = (np.where(early, 0.5, 0.3) * np.sin(2 * np.pi * tone * time)
+           + sine(time, 2 * tone, 3e-3) + sine(time, 3 * tone, 3e-4, 1.1) + 0.02)
     write_wrdata(folder / "hd3.txt", "time", time, [("vod", vod)])
 
 
@@ -62,6 +63,14 @@ def make_tran(folder):
     iin = sine(time, 1e6, 10e-6)
     vod = np.where(early, 3000, 2200) * sine(time, 1e6, 10e-6, 0.3) + 0.01
     write_wrdata(folder / "tran.txt", "time", time, [("vod", vod), ("iin", iin)])
+
+
+def make_outcap(folder):
+    # each side: 0.6 mS falling to -1 mS at 200 MHz, 9 pF falling toward 7 pF
+    capacitance = 9e-12 - 2e-12 * SWEEP / (SWEEP + 30e6)
+    conductance = 0.6e-3 - 0.4e-3 * (SWEEP / 1e8) ** 2
+    zod = 2 / (conductance + 2j * np.pi * SWEEP * capacitance)
+    write_wrdata(folder / "outcap.txt", "frequency", SWEEP, [("zod", zod)])
 
 
 def make_noise(folder):
@@ -89,16 +98,19 @@ def make_power(folder):
 
 
 MAKERS = {"ac": make_ac, "loop": make_loop, "stability": make_stability, "xc": make_xc,
-          "hd3": make_hd3, "tran": make_tran, "noise": make_noise, "startup": make_startup,
+          "hd3": make_hd3, "tran": make_tran, "outcap": make_outcap, "noise": make_noise, "startup": make_startup,
           "power": make_power}
 
 EXPECTED = {
     "ac": {"bw_mhz": 40 * np.sqrt(10 ** 0.301 - 1), "zt_kohm": 2 / np.sqrt(1 + (1 / 40) ** 2)},
-    "loop": {"gain_db": 20 * np.log10(100 / np.sqrt(2))},
+    "loop": {"gain_db": 20 * np.log10(100 / np.sqrt(2)), "gain_15m_db": 20 * np.log10(100 / np.sqrt(226))},
     "stability": {"pm_dm_deg": 30.0, "pm_cm_deg": 180 - np.degrees(np.arctan(np.sqrt(1000 ** 2 - 1)))},
     "xc": {"ratio": 0.6 / (1 + 0.01 ** 2)},
     "hd3": {"hd3_dbc": -60.0, "vod_vppd": 0.6},
     "tran": {"gain_error_pct": 10.0, "zt_kohm": 2.2},
+    # the sweep's last point in the band sits at 10^8.3 Hz, just under 200 MHz
+    "outcap": {"c_15m_pf": 9 - 2 * 15 / 45, "c_min_pf": 9 - 2 * 10 ** 8.3 / (10 ** 8.3 + 30e6),
+               "g_min_ms": 0.6 - 0.4 * (10 ** 0.3) ** 2},
     "noise": {"in_pa": 3e-12 * np.sqrt(1.01) * np.sqrt(2) * 1e12},
     "startup": {"vod_mv": 100.0, "cm_error_mv": 10.0},
     "power": {"power_mw": 1.2 * 2.0},
@@ -109,12 +121,17 @@ TOLERANCE = {"bw_mhz": 2e-3, "hd3_dbc": 1e-3, "pm_dm_deg": 2e-3, "pm_cm_deg": 2e
 FILES = {"ac": ["ac.txt"], "loop": ["tian_diff_v.txt", "tian_diff_i.txt"],
          "stability": ["tian_diff_v.txt", "tian_diff_i.txt", "tian_single_v.txt", "tian_single_i.txt"],
          "xc": ["tian_diff_v.txt", "tian_diff_i.txt"], "hd3": ["hd3.txt"], "tran": ["tran.txt"],
+         "outcap": ["outcap.txt"],
          "noise": ["noise.txt"], "startup": ["startup.txt"], "power": ["power.txt"]}
 
 
-def run_inline(bench, folder, monkeypatch, capsys, wide="1"):
+def run_inline(bench, folder, monkeypatch, capsys, wide="1", mid=None):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_WIDE", wide)
+    if mid is None:
+        monkeypatch.delenv("SIGNOFF_MID", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_MID", mid)
     code = post_module.run([bench])
     output = capsys.readouterr()
     return code, printed_figures(output.out), output.err
@@ -170,6 +187,37 @@ def test_tran_wide_as_float(tmp_path, monkeypatch, capsys):
     code, figures, error = run_inline("tran", tmp_path, monkeypatch, capsys, wide="0.0")
     assert code == 0, error
     assert figures["gain_error_pct"] == pytest.approx(100 * (2200 / 8000 - 1), rel=1e-4)
+
+
+@pytest.mark.parametrize("wide, mid, nominal", [("0", "1", 4000), ("0.0", "1.0", 4000), ("1", "1", 2000),
+                                               ("0", "0", 8000)])
+def test_tran_in_each_range(wide, mid, nominal, tmp_path, monkeypatch, capsys):
+    make_tran(tmp_path)
+    code, figures, error = run_inline("tran", tmp_path, monkeypatch, capsys, wide=wide, mid=mid)
+    assert code == 0, error
+    assert figures["gain_error_pct"] == pytest.approx(100 * (2200 / nominal - 1), rel=1e-4)
+
+
+@pytest.mark.parametrize("mid", ["", "2", "0.5"])
+def test_tran_bad_mid_fails(mid, tmp_path, monkeypatch, capsys):
+    make_tran(tmp_path)
+    code, figures, error = run_inline("tran", tmp_path, monkeypatch, capsys, wide="0", mid=mid)
+    assert code != 0 and not figures
+    assert "SIGNOFF_MID" in error
+
+
+def test_hd3_of_the_mid_range_reads_its_own_tone(tmp_path, monkeypatch, capsys):
+    make_hd3(tmp_path, tone=2.5e6)
+    code, figures, error = run_inline("hd3", tmp_path, monkeypatch, capsys, wide="0", mid="1")
+    assert code == 0, error
+    assert figures["hd3_dbc"] == pytest.approx(-60.0, abs=0.01)
+    assert figures["vod_vppd"] == pytest.approx(0.6, rel=1e-4)
+
+
+def test_hd3_of_the_wide_range_read_as_mid_is_not_its_figure(tmp_path, monkeypatch, capsys):
+    make_hd3(tmp_path)
+    code, figures, error = run_inline("hd3", tmp_path, monkeypatch, capsys, wide="0", mid="1")
+    assert code != 0 or abs(figures["hd3_dbc"] + 60.0) > 3
 
 
 @pytest.mark.parametrize("wide", ["", "2", "yes", "0.5", "nan"])

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from adavir import MeasurementError, records, spice
+from adavir import MeasurementError, range_name, records, spice
 from synthetic import write_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -96,7 +96,8 @@ def switch_record(folder, excursion=0.03, constant=0.1e-6, step=0.0):
     # the pin passes mid-supply exactly at the edge sample
     pin = 1.2 * np.clip(0.5 - (SWITCH_TIME - EDGE) / SWITCH_STEP, 0, 1)
     write_wrdata(folder / "modeswitch.txt", "time", SWITCH_TIME,
-                 [("vod", gain * current), ("vcm", vcm), ("iin", current), ("wide_pin", pin)])
+                 [("vod", gain * current), ("vcm", vcm), ("iin", current), ("wide_pin", pin),
+                  ("mid_pin", np.zeros_like(pin))])
     return folder
 
 
@@ -123,12 +124,66 @@ def test_switch_record_missing_or_garbled(tmp_path):
         records.switch_figures(tmp_path)
 
 
+# EDGES
+def test_every_edge_once():
+    assert len(records.EDGES) == 6
+    assert len(set(records.EDGES)) == 6
+    assert all(start != end for start, end in records.EDGES)
+
+
+@pytest.mark.parametrize("edge", records.EDGES)
+def test_edge_moves_one_pin_between_its_ranges(edge):
+    pins = records.edge_pins(*edge)
+    assert range_name(str(pins["wide"]), str(pins["mid"])) == edge[0]
+    assert range_name(str(pins["wide_to"]), str(pins["mid_to"])) == edge[1]
+    moved = [pins["wide"] != pins["wide_to"], pins["mid"] != pins["mid_to"]]
+    assert moved.count(True) == 1
+
+
+@pytest.mark.parametrize("start, end", [("wide", "mid"), ("mid", "wide")])
+def test_wide_and_mid_edge_holds_mid_high(start, end):
+    pins = records.edge_pins(start, end)
+    assert pins["mid"] == pins["mid_to"] == 1
+
+
+# RUN FOLDERS
+def make_folders(base, names):
+    for name in names:
+        (base / "spec" / "model" / name).mkdir(parents=True)
+    return base
+
+
+def test_point_folder_reads_the_levels_as_numbers(tmp_path):
+    make_folders(tmp_path, ["typical_mid_0.0_wide_1.0", "typical_mid_0.0_vdd_1.08_wide_1.0",
+                            "typical_mid_1.0_wide_0.0", "slow_cold_mid_0.0_wide_1.0"])
+    found = records.point_folder(tmp_path, "model", "typical")
+    assert found.name == "typical_mid_0.0_wide_1.0"
+    found = records.point_folder(tmp_path, "model", "typical", {"wide": 0, "mid": 1})
+    assert found.name == "typical_mid_1.0_wide_0.0"
+
+
+def test_point_folder_keeps_corners_apart(tmp_path):
+    make_folders(tmp_path, ["fast_cold_mid_0_wide_1", "fast_hot_mid_0_wide_1"])
+    assert records.point_folder(tmp_path, "model", "fast_hot").name == "fast_hot_mid_0_wide_1"
+
+
+def test_point_folder_missing_or_twice(tmp_path):
+    make_folders(tmp_path, ["typical_mid_0.0_vdd_1.08_wide_1.0"])
+    with pytest.raises(MeasurementError, match="0 run folders"):
+        records.point_folder(tmp_path, "model", "typical")
+    make_folders(tmp_path, ["typical_mid_0_wide_1", "typical_mid_0.0_wide_1.0"])
+    with pytest.raises(MeasurementError, match="2 run folders"):
+        records.point_folder(tmp_path, "model", "typical")
+
+
 # DECKS
 def test_switch_deck_sets_the_model_parameter(tmp_path):
-    text = records.switch_deck(tmp_path, 0)
-    assert f".include {records.SWITCH_DECK}" in text
-    assert ".param wide=0" in text
-    assert text.index(f".include {records.SWITCH_DECK}") < text.index(".param behavioural=1")
+    text = records.switch_deck(tmp_path, records.edge_pins("narrow", "wide"), True)
+    deck = f".include {records.SWITCH_DECK}"
+    assert deck in text
+    assert text.index(".param wide=0 mid=0\n") < text.index(deck)
+    assert text.index(deck) < text.index(".param wide=0 mid=0 wide_to=1 mid_to=0")
+    assert text.index(deck) < text.index(".param behavioural=1")
     assert f".include {tmp_path / 'adavir_tia_parameters.spice'}" in text
 
 
@@ -147,19 +202,26 @@ def test_switch_deck_refuses_a_deck_without_the_parameter(tmp_path, monkeypatch,
     deck.write_text(text.replace(*edit))
     monkeypatch.setattr(records, "SWITCH_DECK", deck)
     with pytest.raises(MeasurementError, match="behavioural"):
-        records.switch_deck(tmp_path, 1)
+        records.switch_deck(tmp_path, records.edge_pins("wide", "narrow"), True)
 
 
-@pytest.mark.parametrize("wide", [1, 0])
-def test_switch_deck_runs_the_model_branch(tmp_path, monkeypatch, wide):
+def run_switch_levels(folder, monkeypatch, edge, on_model):
     for name in ("header.spice", "cells.spice", "adavir_tia_parameters.spice"):
-        (tmp_path / name).write_text("* empty\n")
-    monkeypatch.setattr(records, "SWITCH_DECK", CASES / "behavioural_switch.sp")
-    deck = tmp_path / "run" / "switch.sp"
-    deck.parent.mkdir()
-    deck.write_text(records.switch_deck(tmp_path, wide))
+        (folder / name).write_text("* empty\n")
+    monkeypatch.setattr(records, "SWITCH_DECK", CASES / "model_switch_levels.sp")
+    deck = folder / "run" / "switch.sp"
+    deck.parent.mkdir(exist_ok=True)
+    deck.write_text(records.switch_deck(folder, records.edge_pins(*edge), on_model))
     spice.run(deck)
-    assert re.search(r"^v\(out\) = 2\.0+e\+00$", deck.with_suffix(".log").read_text(), re.MULTILINE)
+    return float(re.search(r"^v\(out\) = (\S+)$", deck.with_suffix(".log").read_text(), re.MULTILINE).group(1))
+
+
+# wide + 2 mid + 4 wide_to + 8 mid_to, and 16 more on the model
+@pytest.mark.parametrize("edge, level", [(("wide", "mid"), 11), (("mid", "wide"), 14), (("narrow", "mid"), 8),
+                                         (("mid", "narrow"), 2), (("wide", "narrow"), 1), (("narrow", "wide"), 4)])
+def test_switch_deck_levels_override_the_deck_defaults(tmp_path, monkeypatch, edge, level):
+    assert run_switch_levels(tmp_path, monkeypatch, edge, False) == level
+    assert run_switch_levels(tmp_path, monkeypatch, edge, True) == level + 16
 
 
 def test_transistor_branch_is_the_default(tmp_path):
@@ -175,3 +237,4 @@ def test_two_tone_deck_is_filled(tmp_path, on_model):
     assert "@" not in text.replace("$&", "")
     assert ("adavir_tia_model" in text) == on_model
     assert f"sin(0 {{low}} {LOW:g})" in text
+    assert ".param wide=1 mid=0" in text

@@ -24,17 +24,17 @@ def dip(time, centre, depth, width=5e-9):
     return -depth * np.exp(-((time - centre) / width) ** 2)
 
 
-def swing_post(folder):
-    return post(None, folder, module="adavir.swing")
+def swing_post(folder, **environment):
+    return post(None, folder, module="adavir.swing", **environment)
 
 
-def make_swing(folder, minima):
+def make_swing(folder, minima, tone=TONE):
     # each column swings 0.1 V peak about a level set for the wanted minimum, in volts
-    time = uneven_time(STOP, 0.5e-9)
+    time = uneven_time(STOP * TONE / tone, 0.5e-9)
     columns = []
     for index, (name, minimum) in enumerate(minima.items()):
-        columns.append((name, minimum + 0.1 + 0.1 * np.cos(2 * np.pi * TONE * time + index)))
-    columns.append(("vod", 0.25 * np.sin(2 * np.pi * TONE * time)))
+        columns.append((name, minimum + 0.1 + 0.1 * np.cos(2 * np.pi * tone * time + index)))
+    columns.append(("vod", 0.25 * np.sin(2 * np.pi * tone * time)))
     write_wrdata(folder / "swing.txt", "time", time, columns)
 
 
@@ -83,6 +83,16 @@ def test_post_takes_the_lesser_device_of_each_pair(tmp_path, order):
     assert figures["xc_margin_mv"] == pytest.approx(-50.0 / 3, abs=0.05)
     assert figures["input_a_mv"] == pytest.approx(1e3 * order[0], abs=0.05)
     assert figures["cross_b_mv"] == pytest.approx(-1e3 * order[0] / 3, abs=0.05)
+    assert figures["vod_vppd"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_mid_range_reads_its_own_tone(tmp_path):
+    make_swing(tmp_path, {"input_a": 0.03, "input_b": 0.04, "cascode_a": 0.05, "cascode_b": 0.06,
+                          "cross_a": 0.02, "cross_b": 0.01}, tone=2.5e6)
+    code, figures, error = swing_post(tmp_path, SIGNOFF_WIDE="0", SIGNOFF_MID="1")
+    assert code == 0, error
+    assert figures["input_margin_mv"] == pytest.approx(30.0, abs=0.05)
+    assert figures["xc_margin_mv"] == pytest.approx(10.0, abs=0.05)
     assert figures["vod_vppd"] == pytest.approx(0.5, rel=1e-3)
 
 

@@ -2,13 +2,15 @@
 .include @HEADER@
 .include @NETLIST@
 
-.param wide=@WIDE@ asum=0 aout=0
+.param wide=@WIDE@ mid=@MID@ asum=0 aout=0
 
 vdd vdd 0 {vdd}
 vwide drive 0 {wide*vdd}
 rwide drive wide 1k
+vmid mdrive 0 {mid*vdd}
+rmid mdrive mid 1k
 
-xbank sum out wide vdd 0 fbbank
+xbank sum out wide mid vdd 0 fbbank
 vsum sum 0 dc @SUM@ ac {asum}
 vout out 0 dc @OUT@ ac {aout}
 

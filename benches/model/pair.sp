@@ -3,16 +3,18 @@
 .include @NETLIST@
 .include @ROOT@/benches/include/fixture.sp
 
-.param wide=@WIDE@
+.param wide=@WIDE@ mid=@MID@
 
 vdd vdd 0 {vdd}
 vsupply supply 0 {vdd}
 vwide drive 0 {wide*vdd}
 rwide drive wide 1k
+vmid mdrive 0 {mid*vdd}
+rmid mdrive mid 1k
 xref supply iref reference noisy=0
 
-xbias vdd 0 iref nb pb vcm wide gp gn vcas tail np bias
-xcore vdd 0 gp gn outp outn nb pb vcm cmo cmo xgp xgn tapp tapn wide vcas tail np ota_core
+xbias vdd 0 iref nb pb vcm wide mid gp gn vcas tail np bias
+xcore vdd 0 gp gn outp outn nb pb vcm cmo cmo xgp xgn tapp tapn wide mid vcas tail np ota_core
 
 * Outputs and gates sit at their operating point from the AC deck, and the pair's
 * gate voltage is stepped against the taps in antiphase.

@@ -5,14 +5,16 @@
 .include @ROOT@/spice/adavir_tia.spice
 .include @ROOT@/benches/include/fixture.sp
 
-.param wide=@WIDE@
+.param wide=@WIDE@ mid=@MID@
 
 vdd vdd 0 {vdd}
 vsupply supply 0 {vdd}
 vwide drive 0 {wide*vdd}
 rwide drive wide 1k
+vmid mdrive 0 {mid*vdd}
+rmid mdrive mid 1k
 
-xdut vdd 0 iref wide inp inn outp outn adavir_tia
+xdut vdd 0 iref wide mid inp inn outp outn adavir_tia
 xmixer inp inn mixer
 xloads outp outn loads
 xref supply iref reference

@@ -3,14 +3,16 @@
 @INCLUDES@
 .include @ROOT@/benches/include/fixture.sp
 
-.param wide=@WIDE@ low=1u high=1u
+.param wide=@WIDE@ mid=@MID@ low=1u high=1u
 
 vdd vdd 0 {vdd}
 vsupply supply 0 {vdd}
 vwide drive 0 {wide*vdd}
 rwide drive wide 1k
+vmid mdrive 0 {mid*vdd}
+rmid mdrive mid 1k
 
-@DUT@ vdd 0 iref wide inp inn outp outn @SUBCIRCUIT@
+@DUT@ vdd 0 iref wide mid inp inn outp outn @SUBCIRCUIT@
 xmixer inp inn mixer
 xloads outp outn loads
 xref supply iref reference

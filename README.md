@@ -1,6 +1,6 @@
 # Adavir
 
-Adavir is a fully differential baseband transimpedance amplifier for one I or Q path of a current-mode passive-mixer receiver, in IHP SG13G2 with sg13_lv devices, for 1.08 to 1.32 V and -40 to 85 C. A one-stage OTA holds a virtual ground at the mixer output while it drives its own feedback network. NMOS cascodes on the input pair and a cross-coupled NMOS pair at the OTA output, which cancels about half of the remaining output conductance, set the loaded loop gain. The `wide` pin selects a wide channel (2 kOhm differential, 40 MHz) or a narrow one (8 kOhm, 5 MHz).
+Adavir is a fully differential baseband transimpedance amplifier for one I or Q path of a current-mode passive-mixer receiver, in IHP SG13G2 with sg13_lv devices, for 1.08 to 1.32 V and -40 to 85 C. A one-stage OTA holds a virtual ground at the mixer output while it drives its own feedback network. NMOS cascodes on the input pair and a cross-coupled NMOS pair at the OTA output, which cancels about half of the remaining output conductance, set the loaded loop gain. A small auxiliary pair drives negative Miller capacitors at the outputs, which lifts the loop gain near 15 MHz, where the third harmonic of the wide channel's tone falls. Two CMOS pins select the channel: `wide` high gives the wide channel (2 kOhm differential, 40 MHz) whatever `mid` is, `mid` high with `wide` low the mid channel (4 kOhm, 20 MHz), and both low the narrow one (8 kOhm, 5 MHz). A user who ties `mid` low keeps the two channels of the specification.
 
 ## Block diagram
 
@@ -8,6 +8,7 @@ Adavir is a fully differential baseband transimpedance amplifier for one I or Q 
              mixer model (bench)                    fbbank, one a side
    i_sig  ┌── 250 Ω ── inp ───────────┬──── Ra ─────────────┬──── outp ── 1 pF, 20 kΩ
    ──►    │   20 pF      │            ├── TG ── Rb (wide)   │
+          │              │            ├── TG ── Rc (mid)    │
           │              │            ├──────── Ca          │
           │              │            └── TG ── Cb (narrow) │
           │          ┌───┴──────────── ota_core ───────────┴──┐
@@ -18,6 +19,8 @@ Adavir is a fully differential baseband transimpedance amplifier for one I or Q 
           │          │         of the opposite side           │
           │          │ cmfb    sense string with taps,        │
           │          │         NMOS error pair, cmo diode     │
+          │          │ negcap  AC-coupled NMOS pair, gain ≈ 2,│
+          │          │         2 pF to the opposite output    │
           │          └───┬──────┬───────────────────────────┬─┘
           └── 250 Ω ── inn ─── (mirror image) ─────────────┴──── outn ── 1 pF, 20 kΩ
                              tail │ ▲ vcas, vcm, np
@@ -28,8 +31,8 @@ Adavir is a fully differential baseband transimpedance amplifier for one I or Q 
 
 | Level | Kind | Contents |
 |---|---|---|
-| `ota`, `xcpair`, `cmfb`, `bias`, `fbbank` | xschem leaf cells in `cells/` | one block each |
-| `ota_core` | xschem, `cells/ota_core.sch`, drawn by `layout/ota_core.tcl` | ota, xcpair and cmfb, the unit that is drawn |
+| `ota`, `xcpair`, `cmfb`, `negcap`, `bias`, `fbbank` | xschem leaf cells in `cells/` | one block each |
+| `ota_core` | xschem, `cells/ota_core.sch`, drawn by `layout/ota_core.tcl` | ota, xcpair, cmfb and negcap, the unit that is drawn |
 | `tia_core` | SPICE, `spice/tia_core.spice` | ota_core, bias and two banks, every loop break as a port pair |
 | `adavir_tia` | SPICE, `spice/adavir_tia.spice` | tia_core with each break pair joined, the product top |
 
@@ -40,10 +43,11 @@ Adavir is a fully differential baseband transimpedance amplifier for one I or Q 
 | `inp`, `inn` | input, current | summing nodes toward the mixer |
 | `outp`, `outn` | output | differential output, common mode 0.66 V at typical, flat over the supply |
 | `wide` | input, CMOS | 1 selects the wide channel |
+| `mid` | input, CMOS | 1 selects the mid channel while `wide` is 0 |
 | `iref` | input, current | 50 µA reference into the bias cell |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
 
-The product top is the SPICE subcircuit `adavir_tia` with the port order `vdd vss iref wide inp inn outp outn`.
+The product top is the SPICE subcircuit `adavir_tia` with the port order `vdd vss iref wide mid inp inn outp outn`. The IP holds no synthesised logic: the range decode is a few inverters and NOR gates inside `fbbank`, `xcpair` and `bias`, and the range-change rows cover it.
 
 ## Results at typical
 
@@ -78,6 +82,7 @@ The [datasheet](doc/datasheet.md) gives the operating conditions, every row at e
 |---|---|
 | `make datasheet` | runs every row of `signoff/adavir.toml` with its own corners, points and samples, the headroom configuration and the HD3 amplitude sweep, and writes the generated tables of `doc/datasheet.md`; its runs stay in `build/datasheet_*`, so a second call only rewrites the tables |
 | `make crossings` | runs benches `xc`, `loop`, `ac` and `hd3` at the process crossings and the sheet-resistance corners (`sweeps/crossings.toml`) and writes the crossings table of the datasheet |
+| `make negcap` | runs benches `loop`, `hd3` and `outcap` at typical and at the worst HD3 points with the negative Miller capacitors and without them, on the schematic (`sweeps/negcap.toml`), and writes that table of the datasheet |
 | `make records` | the model's two-tone, range-switching and HD3 records in `doc/records.md` (`CORNER=typical` unless given) |
 | `make plots`, `make layout-plot` | redraw the curves from the datasheet and record runs, and the layout picture |
 
@@ -106,6 +111,6 @@ The limits in `signoff/adavir.limits.toml` are a copy of the locked file and are
 | `tests/` | pytest tests, their input netlists in `tests/cases/` and the planted faults in `tests/faults/` |
 | `layout/` | the Magic script of `ota_core`, its extraction and the GDS fix-ups |
 | `signoff/` | sign-off configurations, locked limits and the open items |
-| `sweeps/` | configurations of the sweeps outside CI (`make crossings`, the HD3 amplitude sweep of `make datasheet`) |
+| `sweeps/` | configurations of the sweeps outside CI (`make crossings`, `make negcap`, the HD3 amplitude sweep of `make datasheet`) |
 | `scripts/` | the typical table, the datasheet's generated tables and the plots |
 | `doc/` | datasheet, records, design review, design failures and plots |

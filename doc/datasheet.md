@@ -1,8 +1,8 @@
 # Adavir TIA datasheet
 
-Adavir is a fully differential baseband transimpedance amplifier for one I or Q path of a current-mode passive-mixer receiver. It is built in IHP SG13G2 with sg13_lv devices and runs from 1.08 to 1.32 V over -40 to 85 C. The mixer's output current enters the two summing nodes, and the amplifier turns it into a differential output voltage through its own feedback network. The `wide` pin selects a wide channel (2 kOhm differential, 40 MHz) or a narrow one (8 kOhm, 5 MHz).
+Adavir is a fully differential baseband transimpedance amplifier for one I or Q path of a current-mode passive-mixer receiver. It is built in IHP SG13G2 with sg13_lv devices and runs from 1.08 to 1.32 V over -40 to 85 C. The mixer's output current enters the two summing nodes, and the amplifier turns it into a differential output voltage through its own feedback network. Two CMOS pins, `wide` and `mid`, select one of three ranges: a wide channel (2 kOhm differential, 40 MHz), a mid one (4 kOhm, 20 MHz) and a narrow one (8 kOhm, 5 MHz). A user who ties `mid` low keeps the two ranges of the specification.
 
-A one-stage OTA with an NMOS input pair, NMOS cascodes and PMOS loads holds the summing nodes at a virtual ground. The cascodes take the input devices' own conductance out of the output node, so the PMOS loads, the feedback network and the sense string set the loaded output resistance. A cross-coupled NMOS pair at the OTA outputs cancels 44 to 69 % of that conductance over the whole operating range, which sets the loop gain that a one-stage amplifier reaches against its own feedback resistors. Its gates are driven from taps on the common-mode sense string, whose inner legs are rsil so that the tap ratio rises with temperature as the pair's gm falls. A continuous-time CMFB loop with a resistive sense string and a differential error pair drives part of the PMOS loads.
+A one-stage OTA with an NMOS input pair, NMOS cascodes and PMOS loads holds the summing nodes at a virtual ground. The cascodes take the input devices' own conductance out of the output node, so the PMOS loads, the feedback network and the sense string set the loaded output resistance. A cross-coupled NMOS pair at the OTA outputs cancels 44 to 69 % of that conductance over the whole operating range, which sets the loop gain that a one-stage amplifier reaches against its own feedback resistors. A negative Miller stage at the outputs takes part of the output node's capacitance away as the loop sees it, so the wide loop gain is higher at 15 MHz, where the third harmonic of a 5 MHz tone lands. It follows "A 0.4–6 GHz Receiver for Cellular and WiFi Applications" (Section IV-E). Its gates are driven from taps on the common-mode sense string, whose inner legs are rsil so that the tap ratio rises with temperature as the pair's gm falls. A continuous-time CMFB loop with a resistive sense string and a differential error pair drives part of the PMOS loads.
 
 The bias cell mirrors the reference current to every tail and holds the stack of tail, input device and cascode at their margins. One PTAT current, the VGS difference of two NMOS devices over an rppd and rsil resistor, feeds rppd strings that set the output common mode (`vcm`), the tail's drain target and the input device's drain target. Each of these is a ratio of like resistors, so it follows VDSAT with temperature and ignores the resistor corner, and it is referenced to vss, so it is flat over the supply. A replica of the cascode sets its gate. A small servo compares the OTA's tail with its target and drives the sinks on the summing nodes, so the summing nodes sit at the tail target plus VGS of the input device, in either range.
 
@@ -14,6 +14,7 @@ The bias cell mirrors the reference current to every tail and holds the stack of
       inn ──────►│      adavir_tia      ├──────► outn
      iref ──────►│                      │
      wide ──────►│                      │
+      mid ──────►│                      │
                  └───────┬──────┬───────┘
                         vdd    vss
 ```
@@ -22,12 +23,21 @@ The bias cell mirrors the reference current to every tail and holds the stack of
 |---|---|---|
 | `inp`, `inn` | input, current | summing nodes, to the mixer outputs |
 | `outp`, `outn` | output, voltage | differential output, common mode 0.66 V at typical, set by the bias cell's replica |
-| `wide` | input, CMOS | high selects the wide channel, low the narrow one |
+| `wide` | input, CMOS | high selects the wide channel, whatever `mid` is |
+| `mid` | input, CMOS | high with `wide` low selects the mid channel, low with `wide` low the narrow one |
 | `iref` | input, current | 50 µA reference current into the bias cell |
 | `vdd` | supply | 1.08 to 1.32 V |
 | `vss` | ground | |
 
-The product top is the SPICE subcircuit `adavir_tia` (`spice/adavir_tia.spice`) with the port order `vdd vss iref wide inp inn outp outn`.
+The product top is the SPICE subcircuit `adavir_tia` (`spice/adavir_tia.spice`) with the port order `vdd vss iref wide mid inp inn outp outn`.
+
+| `wide` | `mid` | Range | Transimpedance (differential) | Pole |
+|---|---|---|---|---|
+| 1 | 0 or 1 | wide | 2 kOhm | 40 MHz |
+| 0 | 1 | mid | 4 kOhm | 20 MHz |
+| 0 | 0 | narrow | 8 kOhm | 5 MHz |
+
+The IP holds no synthesised logic. The range decode is a few static CMOS gates inside the cells that switch with the range (`fbbank`, `xcpair` and `bias`), each an inverter or a two-input NOR built from sg13_lv devices. The range-change rows of "Mode changes" drive these gates through every pair of ranges under a tone, on transistors.
 
 ## Block diagram
 
@@ -35,6 +45,7 @@ The product top is the SPICE subcircuit `adavir_tia` (`spice/adavir_tia.spice`) 
              mixer (bench)                          fbbank, one a side
    i_sig  ┌── 250 Ω ── inp ───────────┬──── Ra ─────────────┬──── outp ── 1 pF, 20 kΩ
    ──►    │   20 pF      │            ├── TG ── Rb (wide)   │
+          │              │            ├── TG ── Rc (mid)    │
           │              │            ├──────── Ca          │
           │              │            └── TG ── Cb (narrow) │
           │          ┌───┴──────────── ota_core ───────────┴──┐
@@ -44,6 +55,8 @@ The product top is the SPICE subcircuit `adavir_tia` (`spice/adavir_tia.spice`) 
           │          │         of the opposite side           │
           │          │ cmfb    sense string with taps,        │
           │          │         NMOS error pair, cmo diode     │
+          │          │ negcap  AC-coupled NMOS pair of gain   │
+          │          │         about 2, Cn to the other side  │
           │          └───┬──────┬───────────────────────────┬─┘
           └── 250 Ω ── inn ─── (mirror image) ─────────────┴──── outn ── 1 pF, 20 kΩ
                              tail │ ▲ vcas, vcm, np
@@ -55,12 +68,15 @@ The product top is the SPICE subcircuit `adavir_tia` (`spice/adavir_tia.spice`) 
 | Block | Cell | Contents |
 |---|---|---|
 | OTA | `ota` | input pair M1A/M1B, cascodes M2A/M2B, tail M0, fixed loads MFA/MFB, CMFB-driven loads MCA/MCB |
-| Cross-coupled pair | `xcpair` | M3A/M3B, tail M4A with the wide-only branch M4B |
+| Cross-coupled pair | `xcpair` | M3A/M3B, tail M4A with the wide-only branch M4B and the mid-only branch M4C |
 | CMFB | `cmfb` | sense string R1A, R2A, R5A, R5B, R2B, R1B with bypass C1A to C2B, error pair M5A/M5B, diode loads M7A/M7B, PTAT tap shift M8A to M8C |
-| Bias | `bias` | reference mirror, cascoded `pb` and `pk` lines, PTAT current, common-mode and stack targets, cascode replica MCR, tail servo M9A/M9B, summing-node sinks MSA to MSD |
-| Feedback bank | `fbbank` | Ra and Ca always in the loop, Rb (wide) and Cb (narrow) through transmission gates |
+| Negative Miller stage | `negcap` | degenerated NMOS pair MA/MB with tails MTA/MTB and rppd loads, gates AC-coupled from the outputs through CCA/CCB, Miller capacitors CNA/CNB (2 pF each) from each drain to the opposite output |
+| Bias | `bias` | reference mirror, cascoded `pb` and `pk` lines, PTAT current, common-mode and stack targets, cascode replica MCR, tail servo M9A/M9B, summing-node sinks MSA to MSD with the mid sink share MSE/MSF |
+| Feedback bank | `fbbank` | Ra and Ca always in the loop, Rb (wide), Rc (mid) and Cb (narrow) through transmission gates |
 
-`ota`, `xcpair` and `cmfb` form `ota_core`, which is drawn in Magic. The bias cell and the two banks are schematics in this revision.
+`ota`, `xcpair`, `cmfb` and `negcap` form `ota_core`, which is drawn in Magic. The bias cell and the two banks are schematics in this revision.
+
+Each drain of the negative Miller stage moves about twice as far as the output that drives its gate and in the opposite sense, which is in phase with the other output. The capacitor from that drain to the other output therefore carries a current of the wrong sign, and each output sees about -(G - 1) Cn for a stage gain G. The stage is sized for about -1.5 pF net at each output and about 1.2 mW, and its own pole must sit well above the loop's crossover. "Negative Miller capacitance" below gives the wide loop gain, HD3 and the net output capacitance with CNA and CNB in place and taken out.
 
 ## Operating conditions
 
@@ -69,21 +85,21 @@ The product top is the SPICE subcircuit `adavir_tia` (`spice/adavir_tia.spice`) 
 | Supply `vdd` | 1.08 to 1.32 V at every process corner |
 | Temperature | -40 to 85 C |
 | Reference current `iref` | 50 µA into `iref`, fed from its own supply with 1 MOhm in parallel, so the figures for power exclude it |
-| `wide` levels | `vdd` for the wide channel, `vss` for the narrow one, driven through 1 kOhm |
-| `wide` edges | static, except in bench `modeswitch`, which toggles the pin once at a tone peak |
+| `wide` and `mid` levels | `vdd` for high and `vss` for low, each driven through 1 kOhm, with `mid` tied low where a row does not set it |
+| `wide` and `mid` edges | static, except in bench `modeswitch`, which moves one pin once at a tone peak |
 | Source | mixer model, 250 Ohm from each summing node to a floating common node and 20 pF from each summing node to `vss` |
 | Load | 1 pF and 20 kOhm from each output to `vss` |
-| Output swing | 0.5 Vppd at 5 MHz for the linearity row |
+| Output swing | 0.5 Vppd for the linearity rows, at 5 MHz in the wide range and 2.5 MHz in the mid range |
 
 The five corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, -40 C) and fast_hot (ff, 1.32 V, 85 C). Resistors, capacitors and HBTs take the kit's wcs models at the slow corners and its bcs models at the fast ones. Mismatch rows use 60 fixed-seed samples of the kit's statistical models, untrimmed.
 
 The locked corners pair the slow process with 1.08 V and the fast one with 1.32 V. The project's operating-range rows add the other supply at every corner, and 27 C beside the slow and fast process, because the cancellation ratio peaks between the temperature ends. The hot corners share the cold corners' process, resistor and capacitor models, so their 27 C points would repeat the same runs. Further project rows give the slow corners the bcs sheet resistances and capacitance and the fast corners the wcs ones, and move each sheet resistance alone to its 3 sigma value at typical, through the kit's own model parameters. The other crossings, with sf and fs, run outside CI (see "Crossings of MOS and passive corners").
 
-Range switching while a signal is present, overdrive recovery and the behaviour with the reference current missing are project rows, not rows of the specification, and are given in "Mode changes" below.
+Range switching while a signal is present, overdrive recovery and the behaviour with the reference current missing are project rows, not rows of the specification, and are given in "Mode changes" below. The mid range is the project's own as well. Most of its rows run at both supplies on every corner and at 27 C beside the slow and fast process, with the specification's windows scaled to the 20 MHz pole.
 
 ## Results over corners
 
-Every figure in the tables of this section comes from transistors. `ota_core` is its C-only Magic extraction with the fingers of each device merged (`make extract`), and the bias cell and the banks are their xschem schematics. The tables between the `generated` markers are written by `scripts/datasheet.py` (`make datasheet`, and `make crossings` for the crossings table) from the `spec/values.csv` and the logs that `signoff sim` leaves in each run folder, and are never edited by hand. Each table names the command and commit of its run.
+Every figure in the tables of this section comes from transistors. `ota_core` is its C-only Magic extraction with the fingers of each device merged (`make extract`), and the bias cell and the banks are their xschem schematics. The tables between the `generated` markers are written by `scripts/datasheet.py` (`make datasheet`, with `make crossings` and `make negcap` for their own tables) from the `spec/values.csv` and the logs that `signoff sim` leaves in each run folder, and are never edited by hand. Each table names the command and commit of its run.
 
 Each row is judged at the corners listed in its own entry, so a blank cell is a corner where the row is not judged. The rows of the behavioural model, of bench `source` and of the mode-change testbenches come from the same run but are given in their own sections further down. A mismatch row gives the worst of its 60 samples. Where a row has more than one point at a corner (both supplies, or 27 C as well), the cell gives the worst of them and names it in parentheses. The worst point column names the corner, supply and temperature of the value nearest the limit, and the margin is its distance to the limit in the row's unit. A negative margin is a missed row, and "incomplete" marks a row with a corner or point that left no figure.
 
@@ -242,7 +258,7 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 
 ### Power
 
-Power is the mean supply power over a transient at typical, without the reference current. The smaller cross-coupled tail freed about 1.5 mW, which is left unspent here.
+Power is the mean supply power over a transient at typical in each range, without the reference current. It includes the negative Miller stage, which spends most of the power that the smaller cross-coupled tail freed.
 
 <!-- BEGIN GENERATED power by scripts/datasheet.py -->
 From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 27ae0c6 with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
@@ -367,6 +383,14 @@ From `signoff sim -j 8 sweeps/hd3_amplitude.toml hd3 --corner typical,slow_hot -
 | 0.7 | -54.2 | -44.1 |
 <!-- END GENERATED hd3 -->
 
+### Negative Miller capacitance
+
+`make negcap` runs benches `loop`, `hd3` and `outcap` of `sweeps/negcap.toml` twice on the schematic, outside CI. The first run takes the netlists as built, and the second takes copies in which CNA and CNB are taken out of `ota_core`. The auxiliary pair and its coupling capacitors stay in both, so the difference is the Miller term alone. The corners are typical, ff with the wcs passives at 1.08 V and 85 C (`ff_wcs_hot`, the worst `hd3_wide` point of the crossing sweep) and slow_hot (the worst `hd3_wide` corner of the locked ones). Bench `outcap` opens the main loop at the OTA gates, drives the outputs differentially and reads the net capacitance of each output as the loop sees it, the negative term included. The table is written by `make negcap` alone, and `make datasheet` leaves it as it is.
+
+<!-- BEGIN GENERATED negcap by scripts/datasheet.py -->
+`make negcap` has not been run on this revision.
+<!-- END GENERATED negcap -->
+
 ### Area
 
 The area of the drawn `ota_core` is the figure `ota_core.area_um2` that the LVS check of `signoff run signoff/ota_core.toml` writes under "figures" in `build/signoff/ota_core/report.json`. `make test` runs that check, and `make datasheet` takes the figure from the report when one is present. The cascodes and the wider tails are drawn in the area that the shorter fixed loads and the smaller cross-coupled pair freed.
@@ -381,11 +405,11 @@ From the LVS check of `signoff run signoff/ota_core.toml` (`build/signoff/ota_co
 
 ## Curves
 
-The curves are drawn by `scripts/plots.py` (`make plots`) from the same runs as the tables, on the extracted core. The transimpedance and the loop gain come from benches `ac` and `stability` at typical, the noise from bench `noise` at the three 85 C corners, all in `build/datasheet_run`. The two-tone and range-switching pictures come from the typical runs of `make records` in `build/records/`, on the model and on the extracted core.
+The curves are drawn by `scripts/plots.py` (`make plots`) from the same runs as the tables, on the extracted core. The transimpedance and the loop gain come from benches `ac` and `stability` at typical in each range, the noise from bench `noise` at the three 85 C corners, all in `build/datasheet_run`. The mid rows of these benches run at both supplies and not at 1.2 V, so the mid curves are drawn at 1.08 V, as their legend and title say. The two-tone and range-switching pictures come from the typical runs of `make records` in `build/records/`, on the model and on the extracted core.
 
-![Transimpedance, both ranges, typical](plots/transimpedance.png)
+![Transimpedance, all three ranges, typical](plots/transimpedance.png)
 
-![Loop gain and phase, both ranges, typical](plots/loop_gain.png)
+![Loop gain and phase, all three ranges, typical](plots/loop_gain.png)
 
 ![Input-referred noise, narrow range, 85 C](plots/noise.png)
 
@@ -409,9 +433,9 @@ The layout picture is drawn by `make layout-plot` from the GDS that `make layout
 
 ## Behavioural model
 
-The Verilog-A model `model/adavir_tia.va` has the ports of `adavir_tia`. `make model` compiles it with OpenVAF into `build/model/adavir_tia.osdi`, which a deck loads with `pre_osdi` and instantiates as `N... vdd vss iref wide inp inn outp outn adavir_tia_model`. It reads the `wide` pin as a smoothly switched voltage.
+The Verilog-A model `model/adavir_tia.va` has the ports of `adavir_tia`. `make model` compiles it with OpenVAF into `build/model/adavir_tia.osdi`, which a deck loads with `pre_osdi` and instantiates as `N... vdd vss iref wide mid inp inn outp outn adavir_tia_model`. It reads the `wide` and `mid` pins as smoothly switched voltages.
 
-Bench `model` (`python3 -m adavir.modelbench`) fits the parameters at each corner from simulations of the extracted `ota_core` with the bias cell and of `fbbank` alone in each range, and writes them to `adavir_tia_parameters.spice` in the run's folder. It then runs the model and the transistors in the fixture of the other testbenches and prints the wide-channel bandwidth of each and their difference. The specification's row `model_bandwidth` holds the difference to 8 %. The project row `model_bandwidth_window` holds the model's own wide bandwidth to the channel's 30 to 55 MHz, because the agreement row alone would pass a model that tracks a broken circuit.
+Bench `model` (`python3 -m adavir.modelbench`) fits the parameters at each corner from simulations of the extracted `ota_core` with the bias cell and of `fbbank` alone in each range, and writes them to `adavir_tia_parameters.spice` in the run's folder. It then runs the model and the transistors in the fixture of the other testbenches, in the range that the row's pins select (wide where a row sets none), and prints the bandwidth of each and their difference. The specification's row `model_bandwidth` holds the difference to 8 % in the wide range, and the project rows `model_bandwidth_mid` and `model_bandwidth_narrow` hold it to the same 8 % in the other two. The project row `model_bandwidth_window` holds the model's own wide bandwidth to the channel's 30 to 55 MHz, because the agreement row alone would pass a model that tracks a broken circuit.
 
 In the table below, "transistors" is the extracted `ota_core` with the bias and bank schematics, and "Verilog-A model" is the model with the parameters fitted at the same corner.
 
@@ -444,9 +468,9 @@ The model's output common mode at a range edge does not follow the transistors'.
 
 ## Mode changes
 
-Three testbenches show that a range change, an overdriven input or a missing reference cannot leave the TIA latched or biased wrongly. They run at every corner in both ranges, on the extracted core with the bias and bank schematics.
+Three testbenches show that a range change, an overdriven input or a missing reference cannot leave the TIA latched or biased wrongly. They run at every corner in every range, on the extracted core with the bias and bank schematics.
 
-- `modeswitch` toggles `wide` once at a peak of a 2 MHz tone (0.25 Vppd in the narrow range). The range in the table is the change it makes.
+- `modeswitch` moves one range pin once at a peak of a 2 MHz tone (0.25 Vppd in the narrow range), and its rows cover all six changes between the three ranges. A row sets the levels before the edge (`wide`, `mid`) and, where needed, after it (`wide_to`, `mid_to`). By default `wide` toggles and `mid` holds. The range in the table is the change it makes.
 - `overdrive` drives a 1 us differential pulse of four times full scale.
 - `noref` leaves `iref` held by 1 GOhm alone for 2 us, then the reference returns on a 0.5 us ramp.
 

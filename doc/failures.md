@@ -308,3 +308,14 @@ Benches `op` and `swing` of `signoff/headroom.toml` were run once outside CI at 
 - ss with the bcs passives, 85 C, 1.08 V: the OTA tail 43.0 mV and the input device 16.5 mV over the hd3 swing, against 50 and 20 mV.
 - rppd alone at -3 sigma, typical, 1.08 V: the OTA tail 47.0 mV and the cascode 18.9 mV. RP is 40 % rsil, so rppd alone moves the PTAT current only 6 % against the strings' 10 %.
 - Not fixed in this revision. Feeding MA from a copy of the PTAT current, so that the VGS difference no longer depends on the current, would cancel both terms, but it makes the generator self-biased (it needs a start-up path) and moves every level that the chains set, so every corner would have to be re-centred. The figures stand in `signoff/pending`.
+
+## Negative Miller capacitance against its power
+
+Each output sees about 9.5 pF with the main loop open (bench `outcap`, schematic, typical, wide, 15 MHz): about 3 pF is Ca through the summing node, 1 pF the load, and the drains of MFA, M2A and MCA about 4.4 pF, most of it the gate-drain overlap of the wide fixed loads. The auxiliary stage's output swings G times the output, so with 0.125 V a side at full scale and the outputs near 0.56 V at slow_cold, a DC-coupled NMOS pair leaves its tail no VDS. The pair is therefore AC-coupled (0.8 pF and rhigh to a gate bias one VGS above 0.2 V) and degenerated for linearity over 0.5 Vppd.
+
+- Attempt 1: MA/MB 40/0.2 um at 0.4 mA a side, 540 Ohm between the sources, 875 Ohm loads, Cc 0.5 pF, Cn 1.5 pF. The stage's gain was 1.2 from output to drain, so Cn cancelled only 0.5 pF at 15 MHz and the wide loop gain at 15 MHz rose 0.32 dB (16.76 to 17.08 dB, schematic, typical).
+- Attempt 2: MA/MB 80/0.2 um at 0.5 mA a side, 310 Ohm degeneration bypassed by 1 pF (its zero offsets the pole at the drains), 810 Ohm loads, Cc 0.8 pF, Cn 2 pF. At 15 MHz the net capacitance falls by 1.55 pF (9.56 to 8.00 pF) and the wide loop gain rises 0.99 dB (16.72 to 17.71 dB, schematic, typical), for 1.2 mW. HD3 moves by less than 0.3 dB at typical, slow_hot and fast_hot at 1.08 V. The drains' pole leaves a negative conductance near 1 GHz, where the node's own capacitance dominates, and the net capacitance stays at 7.0 pF or more from 1 to 200 MHz at every corner. This is the landed stage.
+- Attempt 3, the output node's own capacitance: the fixed loads at half their width and half their length keep VSG and VDSAT and take 0.95 pF off the node, but their output conductance doubles and the node's conductance rises 9 %. The loop gain at 15 MHz gains about 0.3 dB and loses about 0.75 dB at 1 MHz, so the loads stay as they are. The other terms (Ca, the load, the tap network) set the transfer function and are not ours to cut.
+- A larger negative term needs a faster stage: at the 0.4 V drop that the 1.08 V supply leaves, each added picofarad of cancellation costs about 0.8 mW for a pole near 300 MHz. With 11 mW as the bound and the wide range at about 9.7 mW, the stage stays at 2 pF.
+- With the stage the wide bandwidth rises about 2 MHz at fast_cold (57.0 MHz on the schematic at 1.32 V), so Ca went from 3.46 to 3.55 pF.
+- On the drawn core each output carries about 1.8 pF of wiring, so the net capacitance at 15 MHz is 10.0 to 12.5 pF and the wide loop gain at 15 MHz 1.8 to 1.9 dB below the schematic's (12.9 dB at slow_hot, 1.08 V, against 14.8 dB). The project's row on that figure was set at 12 dB from this run (`signoff sim signoff/adavir.toml loop ac outcap xc --samples 0`, extracted core, before commit), where a bound of 14 dB had been chosen on the schematic.
