@@ -31,8 +31,10 @@ let drive = output_peak / gain
 alterparam amplitude = $&drive
 reset
 
+* ten periods at 800 steps a period, 0.5 ns in the wide range
 let stop = 10 / tone
-tran 0.5n $&stop 0 0.5n
+let step = 1 / (800 * tone)
+tran $&step $&stop 0 $&step
 let vod = v(outp) - v(outn)
 wrdata hd3.txt vod
 .endc

@@ -25,7 +25,7 @@ iout outn outp dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac dec 50 100k 1g
+ac dec 20 1meg 200meg
 let zod = v(outp) - v(outn)
 wrdata outcap.txt zod
 .endc

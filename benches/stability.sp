@@ -15,27 +15,29 @@ xsingle cmo cmc tian_single vinj={single_v} iinj={single_i}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Each probe source is switched with alter, so the circuit is parsed once and every ac run
+* starts from the same netlist and mismatch sample.
 
-alterparam diff_v=1
-reset
+alter v.xdiff.vinject_p acmag=1
+alter v.xdiff.vinject_n acmag=-1
 ac dec 20 10k 10g
 wrdata tian_diff_v.txt v(xdiff.ap) v(xdiff.bp) i(v.xdiff.vdrive_p) i(v.xdiff.vdriven_p) v(xdiff.an) v(xdiff.bn) i(v.xdiff.vdrive_n) i(v.xdiff.vdriven_n)
 
-alterparam diff_v=0
-alterparam diff_i=1
-reset
+alter v.xdiff.vinject_p acmag=0
+alter v.xdiff.vinject_n acmag=0
+alter i.xdiff.iinject_p acmag=1
+alter i.xdiff.iinject_n acmag=-1
 ac dec 20 10k 10g
 wrdata tian_diff_i.txt v(xdiff.ap) v(xdiff.bp) i(v.xdiff.vdrive_p) i(v.xdiff.vdriven_p) v(xdiff.an) v(xdiff.bn) i(v.xdiff.vdrive_n) i(v.xdiff.vdriven_n)
 
-alterparam diff_i=0
-alterparam single_v=1
-reset
+alter i.xdiff.iinject_p acmag=0
+alter i.xdiff.iinject_n acmag=0
+alter v.xsingle.vinject acmag=1
 ac dec 20 10k 10g
 wrdata tian_single_v.txt v(xsingle.a) v(xsingle.b) i(v.xsingle.vdrive) i(v.xsingle.vdriven)
 
-alterparam single_v=0
-alterparam single_i=1
-reset
+alter v.xsingle.vinject acmag=0
+alter i.xsingle.iinject acmag=1
 ac dec 20 10k 10g
 wrdata tian_single_i.txt v(xsingle.a) v(xsingle.b) i(v.xsingle.vdrive) i(v.xsingle.vdriven)
 .endc

@@ -1,6 +1,7 @@
 * Adavir startup: supply ramp with a differential kick, no input
 .include include/adavir_tia.sp
 .include include/fixture.sp
+.include include/sheets.sp
 
 * The supply, the reference and the range pins ramp together in 1 us.
 .param mid=0
@@ -21,7 +22,7 @@ ikick inn inp dc 0 pwl(0 0 0.3u 0 0.301u 10u 0.9u 10u 0.901u 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5n 6.2u 0 5n
+tran 10n 4.2u 0 10n
 let outp = v(outp)
 let outn = v(outn)
 let vcm = v(xdut.xtia.vcm)

@@ -23,16 +23,19 @@ choldn gn 0 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Each probe source is switched with alter, so the circuit is parsed once and every ac run
+* starts from the same netlist and mismatch sample.
 
-alterparam diff_v=1
-reset
-ac dec 20 100k 100meg
+alter v.xdiff.vinject_p acmag=1
+alter v.xdiff.vinject_n acmag=-1
+ac dec 20 300k 3meg
 wrdata tian_diff_v.txt v(xdiff.ap) v(xdiff.bp) i(v.xdiff.vdrive_p) i(v.xdiff.vdriven_p) v(xdiff.an) v(xdiff.bn) i(v.xdiff.vdrive_n) i(v.xdiff.vdriven_n)
 
-alterparam diff_v=0
-alterparam diff_i=1
-reset
-ac dec 20 100k 100meg
+alter v.xdiff.vinject_p acmag=0
+alter v.xdiff.vinject_n acmag=0
+alter i.xdiff.iinject_p acmag=1
+alter i.xdiff.iinject_n acmag=-1
+ac dec 20 300k 3meg
 wrdata tian_diff_i.txt v(xdiff.ap) v(xdiff.bp) i(v.xdiff.vdrive_p) i(v.xdiff.vdriven_p) v(xdiff.an) v(xdiff.bn) i(v.xdiff.vdrive_n) i(v.xdiff.vdriven_n)
 .endc
 .end

@@ -210,10 +210,12 @@ def two_tone_spectrum(waveforms, out):
 
 
 def range_switching(waveforms, out):
-    figure, axes = plt.subplots(2, 2, figsize=(9, 4.8), dpi=DPI, sharex=True)
-    for column, (wide, edge) in enumerate(records.EDGES.items()):
+    figure, axes = plt.subplots(2, len(records.EDGES), figsize=(3 * len(records.EDGES), 4.8), dpi=DPI,
+                                sharex=True)
+    for column, (start, end) in enumerate(records.EDGES):
+        edge = f"{start} to {end}"
         for name, label in (("transistors", "extracted transistors"), ("model", "Verilog-A model")):
-            record = read(record_file(waveforms, f"modeswitch_{name}_wide_{wide}.txt"), "time",
+            record = read(record_file(waveforms, f"modeswitch_{name}_{start}_{end}.txt"), "time",
                           {"vod": "real", "vcm": "real"})
             axes[0][column].plot(record.scale * 1e6, record["vod"], label=label, linewidth=0.8)
             axes[1][column].plot(record.scale * 1e6, record["vcm"] * 1e3, label=label, linewidth=0.8)

@@ -80,8 +80,8 @@ def make_noise(folder):
 
 
 def make_startup(folder, outp_first=True):
-    time = uneven_time(7e-6, 20e-9)
-    drift = (time - 6e-6) / 1e-6
+    time = uneven_time(5e-6, 20e-9)
+    drift = (time - 4e-6) / 1e-6
     high, low = 0.65 + 0.01 * drift, 0.55 - 0.02 * drift
     outp, outn = (high, low) if outp_first else (low, high)
     vcm = 0.59 + 0.005 * drift
@@ -306,11 +306,11 @@ def test_startup_ending_before_read_time_fails(tmp_path, monkeypatch, capsys):
     make_startup(tmp_path)
     path = tmp_path / "startup.txt"
     lines = path.read_text().splitlines()
-    kept = [line for line in lines[1:] if float(line.split()[0]) < 5.9e-6]
+    kept = [line for line in lines[1:] if float(line.split()[0]) < 3.9e-6]
     path.write_text("\n".join([lines[0]] + kept) + "\n")
     code, figures, error = run_inline("startup", tmp_path, monkeypatch, capsys)
     assert code != 0 and not figures
-    assert "misses 6e-06 s" in error
+    assert "misses 4e-06 s" in error
 
 
 # COMMAND LINE

@@ -94,9 +94,9 @@ The project needs `signoff`, the sign-off tool installed on the machine image, t
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/adavir.toml` | models | every row of the specification, on the extracted `ota_core` with the bias and bank schematics, at the five locked corners, at both supplies and at 27 C in the project's operating-range rows, at the crossings of MOS and passive corners, and with 60 fixed-seed samples where a row asks, with the planted CMFB and bank-polarity faults |
+| `signoff/adavir.toml` | models | every row of the specification, on the extracted `ota_core` with the bias and bank schematics, at the five locked corners, at both supplies and at 27 C in the project's operating-range rows, at the crossings of MOS and passive corners, and with 60 fixed-seed samples where a row asks, in all three ranges, with the planted CMFB, bank-polarity, Miller-side and mid-switch faults |
 | `signoff/ota_core.toml` | analog | DRC and LVS of the drawn core, the cancellation ratio of the core on its extraction at typical, slow_hot and fast_cold, and the planted layout fault |
-| `signoff/headroom.toml` | models | VDS less VDSAT of the tails, loads, both pairs and the input cascodes, and the conductance budget of the cancellation ratio, on the schematic, because device operating points cannot be probed in an extraction and a C-only extraction has the schematic's operating point |
+| `signoff/headroom.toml` | models | VDS less VDSAT of the tails, loads, both pairs and the input cascodes in the wide and mid ranges, and the conductance budget of the cancellation ratio, on the schematic, because device operating points cannot be probed in an extraction and a C-only extraction has the schematic's operating point |
 
 The limits in `signoff/adavir.limits.toml` are a copy of the locked file and are never edited here. Every row, the mismatch rows included, is judged on the extraction. Stretch rows are printed and gate nothing. The planted faults are listed in the datasheet. `sweeps/crossings.toml` is not a sign-off configuration and CI does not run it.
 

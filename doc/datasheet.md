@@ -2,9 +2,9 @@
 
 Adavir is a fully differential baseband transimpedance amplifier for one I or Q path of a current-mode passive-mixer receiver. It is built in IHP SG13G2 with sg13_lv devices and runs from 1.08 to 1.32 V over -40 to 85 C. The mixer's output current enters the two summing nodes, and the amplifier turns it into a differential output voltage through its own feedback network. Two CMOS pins, `wide` and `mid`, select one of three ranges: a wide channel (2 kOhm differential, 40 MHz), a mid one (4 kOhm, 20 MHz) and a narrow one (8 kOhm, 5 MHz). A user who ties `mid` low keeps the two ranges of the specification.
 
-A one-stage OTA with an NMOS input pair, NMOS cascodes and PMOS loads holds the summing nodes at a virtual ground. The cascodes take the input devices' own conductance out of the output node, so the PMOS loads, the feedback network and the sense string set the loaded output resistance. A cross-coupled NMOS pair at the OTA outputs cancels 44 to 69 % of that conductance over the whole operating range, which sets the loop gain that a one-stage amplifier reaches against its own feedback resistors. A negative Miller stage at the outputs takes part of the output node's capacitance away as the loop sees it, so the wide loop gain is higher at 15 MHz, where the third harmonic of a 5 MHz tone lands. It follows "A 0.4–6 GHz Receiver for Cellular and WiFi Applications" (Section IV-E). Its gates are driven from taps on the common-mode sense string, whose inner legs are rsil so that the tap ratio rises with temperature as the pair's gm falls. A continuous-time CMFB loop with a resistive sense string and a differential error pair drives part of the PMOS loads.
+A one-stage OTA with an NMOS input pair, NMOS cascodes and PMOS loads holds the summing nodes at a virtual ground. The cascodes take the input devices' own conductance out of the output node, so the PMOS loads, the feedback network and the sense string set the loaded output resistance. A cross-coupled NMOS pair at the OTA outputs cancels 44 to 69 % of that conductance over the whole operating range, which sets the loop gain that a one-stage amplifier reaches against its own feedback resistors. Its gates are driven from taps on the common-mode sense string, whose inner legs are rsil so that the tap ratio rises with temperature as the pair's gm falls. A continuous-time CMFB loop with a resistive sense string and a differential error pair drives part of the PMOS loads. A negative Miller stage at the outputs takes part of the output node's capacitance away as the loop sees it, so the wide loop gain is higher at 15 MHz, where the third harmonic of a 5 MHz tone lands. It follows "A 0.4–6 GHz Receiver for Cellular and WiFi Applications" (Section IV-E).
 
-The bias cell mirrors the reference current to every tail and holds the stack of tail, input device and cascode at their margins. One PTAT current, the VGS difference of two NMOS devices over an rppd and rsil resistor, feeds rppd strings that set the output common mode (`vcm`), the tail's drain target and the input device's drain target. Each of these is a ratio of like resistors, so it follows VDSAT with temperature and ignores the resistor corner, and it is referenced to vss, so it is flat over the supply. A replica of the cascode sets its gate. A small servo compares the OTA's tail with its target and drives the sinks on the summing nodes, so the summing nodes sit at the tail target plus VGS of the input device, in either range.
+The bias cell mirrors the reference current to every tail and holds the stack of tail, input device and cascode at their margins. One PTAT current, the VGS difference of two NMOS devices over an rppd and rsil resistor, feeds rppd strings that set the output common mode (`vcm`), the tail's drain target and the input device's drain target. Each of these is a ratio of like resistors, so it follows VDSAT with temperature and ignores the resistor corner, and it is referenced to vss, so it is flat over the supply. A replica of the cascode sets its gate. A small servo compares the OTA's tail with its target and drives the sinks on the summing nodes, so the summing nodes sit at the tail target plus VGS of the input device, in every range. In the mid range the tap shift line carries half again as much, because the cross-coupled pair runs at less current there and needs the taps lower.
 
 ## Symbol and pins
 
@@ -104,38 +104,46 @@ Every figure in the tables of this section comes from transistors. `ota_core` is
 Each row is judged at the corners listed in its own entry, so a blank cell is a corner where the row is not judged. The rows of the behavioural model, of bench `source` and of the mode-change testbenches come from the same run but are given in their own sections further down. A mismatch row gives the worst of its 60 samples. Where a row has more than one point at a corner (both supplies, or 27 C as well), the cell gives the worst of them and names it in parentheses. The worst point column names the corner, supply and temperature of the value nearest the limit, and the margin is its distance to the limit in the row's unit. A negative margin is a missed row, and "incomplete" marks a row with a corner or point that left no figure.
 
 <!-- BEGIN GENERATED corners by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 27ae0c6 with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 84ce47f with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
-| bw_wide (MHz) | wide | 40.9 | 33.9 | 31.5 | 53.7 | 47.6 | 30 to 55 | fast_cold, 1.32 V, -40 C | 1.27 |
-| loop_gain_wide (dB) | wide | 24.0 | 25.3 | 20.2 | 26.8 | 22.8 | at least 18 | slow_hot, 1.08 V, 85 C | 2.25 |
-| hd3_wide (dBc) | wide | -60.4 | -59.1 | -51.9 | -62.5 | -60.9 | at most -42 | slow_hot, 1.08 V, 85 C | 9.93 |
-| bw_narrow (MHz) | narrow | 5.05 | 4.21 | 4.30 | 6.25 | 6.05 | 3.7 to 6.8 | slow_cold, 1.08 V, -40 C | 0.514 |
-| noise_narrow (pA/rtHz) | narrow, 85 C | 4.22 |  | 4.10 |  | 4.35 | at most 14 | fast_hot, 1.32 V, 85 C | 9.65 |
-| loop_gain_mismatch (dB, worst of 60 samples) | wide |  | 25.0 | 20.1 |  |  | at least 15 | slow_hot, 1.08 V, 85 C, sample 42 | 5.06 |
-| cancellation_mismatch (worst of 60 samples) | wide |  |  |  | 0.616 |  | at most 0.8 | fast_cold, 1.32 V, -40 C, sample 53 | 0.184 |
-| cancellation_mismatch (worst of 60 samples) | narrow |  |  |  | 0.599 |  | at most 0.8 | fast_cold, 1.32 V, -40 C, sample 17 | 0.201 |
-| latch_differential_mismatch (mV, worst of 60 samples) | wide |  |  |  | 3.35 |  | at most 200 | fast_cold, 1.32 V, -40 C, sample 42 | 197 |
-| latch_differential_mismatch (mV, worst of 60 samples) | narrow |  |  |  | 9.72 |  | at most 200 | fast_cold, 1.32 V, -40 C, sample 32 | 190 |
-| latch_common_mode_mismatch (mV, worst of 60 samples) | wide |  |  |  | 20.9 |  | at most 50 | fast_cold, 1.32 V, -40 C, sample 56 | 29.1 |
-| latch_common_mode_mismatch (mV, worst of 60 samples) | narrow |  |  |  | 30.0 |  | at most 50 | fast_cold, 1.32 V, -40 C, sample 56 | 20.0 |
-| power (mW) | wide | 8.48 |  |  |  |  | at most 11 | typical, 1.2 V, 27 C | 2.52 |
-| power (mW) | narrow | 7.93 |  |  |  |  | at most 11 | typical, 1.2 V, 27 C | 3.07 |
-| function_typical (%) | wide | -0.336 |  |  |  |  | within ±15 | typical, 1.2 V, 27 C | 14.7 |
-| function_typical (%) | narrow | 1.83 |  |  |  |  | within ±15 | typical, 1.2 V, 27 C | 13.2 |
-| function (%) | wide | -0.336 | 14.7 | 8.18 | -9.46 | -10.7 | within ±25 | slow_cold, 1.08 V, -40 C | 10.3 |
-| function (%) | narrow | 1.83 | 10.7 | 2.59 | -4.19 | -7.30 | within ±25 | slow_cold, 1.08 V, -40 C | 14.3 |
-| phase_margin_differential (deg) | wide | 81.3 | 83.5 | 87.2 | 76.4 | 78.4 | at least 45 | fast_cold, 1.32 V, -40 C | 31.4 |
-| phase_margin_differential (deg) | narrow | 91.9 | 86.4 | 93.0 | 90.7 | 96.3 | at least 45 | slow_cold, 1.08 V, -40 C | 41.4 |
-| phase_margin_common_mode (deg) | wide | 75.9 | 77.1 | 84.0 | 69.7 | 73.9 | at least 45 | fast_cold, 1.32 V, -40 C | 24.7 |
-| phase_margin_common_mode (deg) | narrow | 57.8 | 63.6 | 65.0 | 52.5 | 53.4 | at least 45 | fast_cold, 1.32 V, -40 C | 7.45 |
-| startup_common_mode (mV) | wide | 6.74 | 11.8 | 2.57 | 15.2 | 0.317 | at most 30 | fast_cold, 1.32 V, -40 C | 14.8 |
+| bw_wide (MHz) | wide | 40.7 | 33.7 | 31.2 | 53.5 | 47.2 | 30 to 55 | slow_hot, 1.08 V, 85 C | 1.23 |
+| loop_gain_wide (dB) | wide | 23.9 | 25.2 | 20.2 | 26.7 | 22.7 | at least 18 | slow_hot, 1.08 V, 85 C | 2.17 |
+| hd3_wide (dBc) | wide | -60.7 | -59.2 | -52.0 | -62.9 | -61.1 | at most -42 | slow_hot, 1.08 V, 85 C | 10.0 |
+| bw_narrow (MHz) | narrow | 4.99 | 4.18 | 4.25 | 6.16 | 5.94 | 3.7 to 6.8 | slow_cold, 1.08 V, -40 C | 0.477 |
+| noise_narrow (pA/rtHz) | narrow, 85 C | 4.22 |  | 4.10 |  | 4.36 | at most 14 | fast_hot, 1.32 V, 85 C | 9.64 |
+| loop_gain_mismatch (dB, worst of 60 samples) | wide |  | 24.9 | 19.9 |  |  | at least 15 | slow_hot, 1.08 V, 85 C, sample 3 | 4.89 |
+| cancellation_mismatch (worst of 60 samples) | wide |  |  |  | 0.612 |  | at most 0.8 | fast_cold, 1.32 V, -40 C, sample 37 | 0.188 |
+| cancellation_mismatch (worst of 60 samples) | narrow |  |  |  | 0.596 |  | at most 0.8 | fast_cold, 1.32 V, -40 C, sample 37 | 0.204 |
+| latch_differential_mismatch (mV, worst of 60 samples) | wide |  |  |  | 3.10 |  | at most 200 | fast_cold, 1.32 V, -40 C, sample 12 | 197 |
+| latch_differential_mismatch (mV, worst of 60 samples) | narrow |  |  |  | 8.82 |  | at most 200 | fast_cold, 1.32 V, -40 C, sample 12 | 191 |
+| latch_common_mode_mismatch (mV, worst of 60 samples) | wide |  |  |  | 22.8 |  | at most 50 | fast_cold, 1.32 V, -40 C, sample 5 | 27.2 |
+| latch_common_mode_mismatch (mV, worst of 60 samples) | narrow |  |  |  | 32.0 |  | at most 50 | fast_cold, 1.32 V, -40 C, sample 5 | 18.0 |
+| power (mW) | wide | 9.67 |  |  |  |  | at most 11 | typical, 1.2 V, 27 C | 1.33 |
+| power (mW) | narrow | 9.13 |  |  |  |  | at most 11 | typical, 1.2 V, 27 C | 1.87 |
+| function_typical (%) | wide | -0.410 |  |  |  |  | within ±15 | typical, 1.2 V, 27 C | 14.6 |
+| function_typical (%) | narrow | 1.53 |  |  |  |  | within ±15 | typical, 1.2 V, 27 C | 13.5 |
+| function (%) | wide | -0.410 | 14.6 | 8.08 | -9.52 | -10.8 | within ±25 | slow_cold, 1.08 V, -40 C | 10.4 |
+| function (%) | narrow | 1.53 | 10.4 | 2.25 | -4.42 | -7.60 | within ±25 | slow_cold, 1.08 V, -40 C | 14.6 |
+| phase_margin_differential (deg) | wide | 79.9 | 80.7 | 85.6 | 75.2 | 78.0 | at least 45 | fast_cold, 1.32 V, -40 C | 30.2 |
+| phase_margin_differential (deg) | narrow | 89.6 | 83.3 | 90.5 | 88.5 | 94.8 | at least 45 | slow_cold, 1.08 V, -40 C | 38.3 |
+| phase_margin_common_mode (deg) | wide | 74.7 | 76.0 | 82.6 | 68.6 | 72.8 | at least 45 | fast_cold, 1.32 V, -40 C | 23.6 |
+| phase_margin_common_mode (deg) | narrow | 58.3 | 63.5 | 65.1 | 53.1 | 54.2 | at least 45 | fast_cold, 1.32 V, -40 C | 8.11 |
+| startup_common_mode (mV) | wide | 6.74 | 11.8 | 2.57 | 15.2 | 0.338 | at most 30 | fast_cold, 1.32 V, -40 C | 14.8 |
 | startup_common_mode (mV) | narrow | 19.2 | 17.9 | 13.1 | 23.9 | 19.3 | at most 30 | fast_cold, 1.32 V, -40 C | 6.07 |
-| startup_differential (mV) | wide | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | slow_hot, 1.08 V, 85 C | 50.0 |
-| startup_differential (mV) | narrow | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | slow_cold, 1.08 V, -40 C | 50.0 |
+| startup_differential (mV) | wide | below 0.001 | below 0.001 | below 0.001 | below 0.001 | 0 | at most 50 | slow_hot, 1.08 V, 85 C | 50.0 |
+| startup_differential (mV) | narrow | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | slow_hot, 1.08 V, 85 C | 50.0 |
 | output_common_mode (V) | wide | 0.663 |  |  |  |  | 0.64 to 0.68 | typical, 1.2 V, 27 C | 0.0172 |
 | output_common_mode (V) | narrow | 0.660 |  |  |  |  | 0.64 to 0.68 | typical, 1.2 V, 27 C | 0.0199 |
+| function_mid_typical (%) | mid | -5.06 |  |  |  |  | within ±15 | typical, 1.2 V, 27 C | 9.94 |
+| noise_mid (pA/rtHz) | mid, 85 C | 5.46 |  | 5.21 |  | 5.71 | at most 14 | fast_hot, 1.32 V, 85 C | 8.29 |
+| cancellation_mid_mismatch (worst of 60 samples) | mid |  |  |  | 0.600 |  | at most 0.8 | fast_cold, 1.32 V, -40 C, sample 56 | 0.200 |
+| latch_common_mode_mid_mismatch (mV, worst of 60 samples) | mid |  |  |  | 30.0 |  | at most 50 | fast_cold, 1.32 V, -40 C, sample 5 | 20.0 |
+| power_mid (mW) | mid | 9.33 |  |  |  |  | at most 11 | typical, 1.2 V, 27 C | 1.67 |
+| output_common_mode_mid (V) | mid | 0.657 |  |  |  |  | 0.64 to 0.68 | typical, 1.2 V, 27 C | 0.0169 |
+
+No value in this run: `latch_differential_mid_mismatch`.
 <!-- END GENERATED corners -->
 
 In this run every binding row is met at every locked corner, on the extracted core. The thinnest margins are the wide bandwidth (53.7 MHz at fast_cold against 55 MHz, and 31.5 MHz at slow_hot against the project's 31 MHz) and the common-mode phase margin in the narrow range at fast_cold (52.5 deg).
@@ -147,66 +155,103 @@ These project rows hold the specification's limits, and the project's design-cen
 The cascodes cut the output conductance, so the cross-coupled pair cancels 44 to 69 % of it over the whole range, where the signed-off design needed 73 to 80 %. The summing nodes hold about 38 pF each (20 pF of the mixer model and the input pair's gate), which sets the feedback factor above 5 MHz and the wide bandwidth at slow_hot. `doc/failures.md` records each attempt of this revision.
 
 <!-- BEGIN GENERATED range by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 27ae0c6 with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 84ce47f with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
-| cancellation_range | wide | 0.607 (1.32 V) | 0.651 (1.32 V) | 0.601 (1.32 V) | 0.602 (1.32 V) | 0.554 (1.32 V) | at most 0.8 | slow_cold, 1.32 V, -40 C | 0.149 |
-| cancellation_range | narrow | 0.579 (1.32 V) | 0.620 (1.32 V) | 0.562 (1.32 V) | 0.590 (1.32 V) | 0.537 (1.32 V) | at most 0.8 | slow_cold, 1.32 V, -40 C | 0.180 |
-| cancellation_range_27c | wide, 27 C |  | 0.631 (1.32 V) |  | 0.582 (1.32 V) |  | at most 0.8 | slow_cold, 1.32 V, 27 C | 0.169 |
-| cancellation_range_27c | narrow, 27 C |  | 0.594 (1.32 V) |  | 0.564 (1.32 V) |  | at most 0.8 | slow_cold, 1.32 V, 27 C | 0.206 |
-| cancellation_target | wide | 0.607 (1.32 V) | 0.651 (1.32 V) | 0.601 (1.32 V) | 0.602 (1.32 V) | 0.554 (1.32 V) | at most 0.7 | slow_cold, 1.32 V, -40 C | 0.0491 |
-| cancellation_target | narrow | 0.579 (1.32 V) | 0.620 (1.32 V) | 0.562 (1.32 V) | 0.590 (1.32 V) | 0.537 (1.32 V) | at most 0.7 | slow_cold, 1.32 V, -40 C | 0.0798 |
-| cancellation_target_27c | wide, 27 C |  | 0.631 (1.32 V) |  | 0.582 (1.32 V) |  | at most 0.7 | slow_cold, 1.32 V, 27 C | 0.0692 |
-| cancellation_target_27c | narrow, 27 C |  | 0.594 (1.32 V) |  | 0.564 (1.32 V) |  | at most 0.7 | slow_cold, 1.32 V, 27 C | 0.106 |
-| loop_gain_wide_range (dB) | wide | 22.8 (1.08 V) | 25.3 (1.08 V) | 20.2 (1.08 V) | 25.2 (1.08 V) | 20.5 (1.08 V) | at least 18 | slow_hot, 1.08 V, 85 C | 2.25 |
-| loop_gain_wide_range_27c (dB) | wide, 27 C |  | 22.8 (1.08 V) |  | 22.9 (1.08 V) |  | at least 18 | slow_cold, 1.08 V, 27 C | 4.78 |
-| loop_gain_wide_target (dB) | wide | 22.8 (1.08 V) | 25.3 (1.08 V) | 20.2 (1.08 V) | 25.2 (1.08 V) | 20.5 (1.08 V) | at least 19.5 | slow_hot, 1.08 V, 85 C | 0.750 |
-| bw_wide_range (MHz) | wide | 40.3 (1.08 V) | 33.9 (1.08 V) | 31.5 (1.08 V) | 53.7 (1.32 V) | 47.6 (1.32 V) | 30 to 55 | fast_cold, 1.32 V, -40 C | 1.27 |
-| bw_wide_range_27c (MHz) | wide, 27 C |  | 32.9 (1.08 V) |  | 50.5 (1.32 V) |  | 30 to 55 | slow_cold, 1.08 V, 27 C | 2.92 |
-| bw_wide_target (MHz) | wide | 40.3 (1.08 V) | 33.9 (1.08 V) | 31.5 (1.08 V) | 52.7 (1.08 V) | 46.4 (1.08 V) | at least 31 | slow_hot, 1.08 V, 85 C | 0.505 |
-| bw_narrow_range (MHz) | narrow | 5.00 (1.32 V) | 4.20 (1.32 V) | 4.11 (1.32 V) | 6.32 (1.08 V) | 6.25 (1.08 V) | 3.7 to 6.8 | slow_hot, 1.32 V, 85 C | 0.408 |
-| bw_narrow_range_27c (MHz) | narrow, 27 C |  | 4.15 (1.32 V) |  | 6.27 (1.08 V) |  | 3.7 to 6.8 | slow_cold, 1.32 V, 27 C | 0.451 |
-| hd3_wide_range (dBc) | wide | -57.8 (1.08 V) | -59.1 (1.08 V) | -51.9 (1.08 V) | -60.7 (1.08 V) | -53.4 (1.08 V) | at most -42 | slow_hot, 1.08 V, 85 C | 9.93 |
-| hd3_wide_range_27c (dBc) | wide, 27 C |  | -57.2 (1.08 V) |  | -58.7 (1.08 V) |  | at most -42 | slow_cold, 1.08 V, 27 C | 15.2 |
-| phase_margin_differential_range (deg) | wide | 80.6 (1.32 V) | 81.9 (1.32 V) | 84.6 (1.32 V) | 76.4 (1.32 V) | 78.4 (1.32 V) | at least 45 | fast_cold, 1.32 V, -40 C | 31.4 |
-| phase_margin_differential_range (deg) | narrow | 91.0 (1.08 V) | 86.4 (1.08 V) | 93.0 (1.08 V) | 89.2 (1.08 V) | 96.3 (1.32 V) | at least 45 | slow_cold, 1.08 V, -40 C | 41.4 |
-| phase_margin_common_mode_range (deg) | wide | 73.7 (1.32 V) | 73.6 (1.32 V) | 77.8 (1.32 V) | 69.7 (1.32 V) | 73.9 (1.32 V) | at least 45 | fast_cold, 1.32 V, -40 C | 24.7 |
-| phase_margin_common_mode_range (deg) | narrow | 56.1 (1.32 V) | 59.1 (1.32 V) | 59.9 (1.32 V) | 52.5 (1.32 V) | 53.4 (1.32 V) | at least 45 | fast_cold, 1.32 V, -40 C | 7.45 |
-| phase_margin_differential_range_27c (deg) | wide, 27 C |  | 83.2 (1.32 V) |  | 77.3 (1.32 V) |  | at least 45 | fast_cold, 1.32 V, 27 C | 32.3 |
-| phase_margin_differential_range_27c (deg) | narrow, 27 C |  | 88.9 (1.08 V) |  | 93.4 (1.08 V) |  | at least 45 | slow_cold, 1.08 V, 27 C | 43.9 |
-| phase_margin_common_mode_range_27c (deg) | wide, 27 C |  | 75.7 (1.32 V) |  | 71.7 (1.32 V) |  | at least 45 | fast_cold, 1.32 V, 27 C | 26.7 |
-| phase_margin_common_mode_range_27c (deg) | narrow, 27 C |  | 59.3 (1.32 V) |  | 52.7 (1.32 V) |  | at least 45 | fast_cold, 1.32 V, 27 C | 7.72 |
-| cancellation_mismatch_worst_point (worst of 60 samples) | wide, 1.32 V, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 0.707 |  | at most 0.75 | fast_cold, 1.32 V, -40 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98, sample 53 | 0.0431 |
-| startup_common_mode_range (mV) | wide | 8.40 (1.32 V) | 14.6 (1.32 V) | 2.57 (1.08 V) | 15.2 (1.32 V) | 5.10 (1.08 V) | at most 30 | fast_cold, 1.32 V, -40 C | 14.8 |
+| cancellation_range | wide | 0.604 (1.32 V) | 0.648 (1.32 V) | 0.598 (1.32 V) | 0.599 (1.32 V) | 0.551 (1.32 V) | at most 0.8 | slow_cold, 1.32 V, -40 C | 0.152 |
+| cancellation_range | narrow | 0.573 (1.32 V) | 0.616 (1.32 V) | 0.557 (1.32 V) | 0.584 (1.32 V) | 0.532 (1.32 V) | at most 0.8 | slow_cold, 1.32 V, -40 C | 0.184 |
+| cancellation_range_27c | wide, 27 C |  | 0.628 (1.32 V) |  | 0.579 (1.32 V) |  | at most 0.8 | slow_cold, 1.32 V, 27 C | 0.172 |
+| cancellation_range_27c | narrow, 27 C |  | 0.589 (1.32 V) |  | 0.559 (1.32 V) |  | at most 0.8 | slow_cold, 1.32 V, 27 C | 0.211 |
+| cancellation_target | wide | 0.604 (1.32 V) | 0.648 (1.32 V) | 0.598 (1.32 V) | 0.599 (1.32 V) | 0.551 (1.32 V) | at most 0.7 | slow_cold, 1.32 V, -40 C | 0.0518 |
+| cancellation_target | narrow | 0.573 (1.32 V) | 0.616 (1.32 V) | 0.557 (1.32 V) | 0.584 (1.32 V) | 0.532 (1.32 V) | at most 0.7 | slow_cold, 1.32 V, -40 C | 0.0838 |
+| cancellation_target_27c | wide, 27 C |  | 0.628 (1.32 V) |  | 0.579 (1.32 V) |  | at most 0.7 | slow_cold, 1.32 V, 27 C | 0.0721 |
+| cancellation_target_27c | narrow, 27 C |  | 0.589 (1.32 V) |  | 0.559 (1.32 V) |  | at most 0.7 | slow_cold, 1.32 V, 27 C | 0.111 |
+| loop_gain_wide_range (dB) | wide | 22.7 (1.08 V) | 25.2 (1.08 V) | 20.2 (1.08 V) | 25.1 (1.08 V) | 20.5 (1.08 V) | at least 18 | slow_hot, 1.08 V, 85 C | 2.17 |
+| loop_gain_wide_range_27c (dB) | wide, 27 C |  | 22.7 (1.08 V) |  | 22.8 (1.08 V) |  | at least 18 | slow_cold, 1.08 V, 27 C | 4.70 |
+| loop_gain_wide_target (dB) | wide | 22.7 (1.08 V) | 25.2 (1.08 V) | 20.2 (1.08 V) | 25.1 (1.08 V) | 20.5 (1.08 V) | at least 19.5 | slow_hot, 1.08 V, 85 C | 0.669 |
+| bw_wide_range (MHz) | wide | 40.0 (1.08 V) | 33.7 (1.08 V) | 31.2 (1.08 V) | 53.5 (1.32 V) | 47.2 (1.32 V) | 30 to 55 | slow_hot, 1.08 V, 85 C | 1.23 |
+| bw_wide_range_27c (MHz) | wide, 27 C |  | 32.7 (1.08 V) |  | 50.3 (1.32 V) |  | 30 to 55 | slow_cold, 1.08 V, 27 C | 2.68 |
+| bw_wide_target (MHz) | wide | 40.0 (1.08 V) | 33.7 (1.08 V) | 31.2 (1.08 V) | 52.3 (1.08 V) | 45.9 (1.08 V) | at least 31 | slow_hot, 1.08 V, 85 C | 0.232 |
+| bw_narrow_range (MHz) | narrow | 4.94 (1.32 V) | 4.17 (1.32 V) | 4.06 (1.32 V) | 6.23 (1.08 V) | 6.15 (1.08 V) | 3.7 to 6.8 | slow_hot, 1.32 V, 85 C | 0.365 |
+| bw_narrow_range_27c (MHz) | narrow, 27 C |  | 4.11 (1.32 V) |  | 6.17 (1.08 V) |  | 3.7 to 6.8 | slow_cold, 1.32 V, 27 C | 0.412 |
+| hd3_wide_range (dBc) | wide | -58.0 (1.08 V) | -59.2 (1.08 V) | -52.0 (1.08 V) | -61.0 (1.08 V) | -53.4 (1.08 V) | at most -42 | slow_hot, 1.08 V, 85 C | 10.0 |
+| hd3_wide_range_27c (dBc) | wide, 27 C |  | -57.3 (1.08 V) |  | -58.9 (1.08 V) |  | at most -42 | slow_cold, 1.08 V, 27 C | 15.3 |
+| phase_margin_differential_range (deg) | wide | 79.2 (1.32 V) | 78.8 (1.32 V) | 82.8 (1.32 V) | 75.2 (1.32 V) | 78.0 (1.32 V) | at least 45 | fast_cold, 1.32 V, -40 C | 30.2 |
+| phase_margin_differential_range (deg) | narrow | 88.9 (1.08 V) | 83.3 (1.08 V) | 90.5 (1.08 V) | 87.2 (1.08 V) | 94.8 (1.32 V) | at least 45 | slow_cold, 1.08 V, -40 C | 38.3 |
+| phase_margin_common_mode_range (deg) | wide | 72.7 (1.32 V) | 72.7 (1.32 V) | 76.7 (1.32 V) | 68.6 (1.32 V) | 72.8 (1.32 V) | at least 45 | fast_cold, 1.32 V, -40 C | 23.6 |
+| phase_margin_common_mode_range (deg) | narrow | 56.7 (1.32 V) | 59.5 (1.32 V) | 60.3 (1.32 V) | 53.1 (1.32 V) | 54.2 (1.32 V) | at least 45 | fast_cold, 1.32 V, -40 C | 8.11 |
+| phase_margin_differential_range_27c (deg) | wide, 27 C |  | 80.8 (1.32 V) |  | 76.6 (1.32 V) |  | at least 45 | fast_cold, 1.32 V, 27 C | 31.6 |
+| phase_margin_differential_range_27c (deg) | narrow, 27 C |  | 86.1 (1.08 V) |  | 91.8 (1.32 V) |  | at least 45 | slow_cold, 1.08 V, 27 C | 41.1 |
+| phase_margin_common_mode_range_27c (deg) | wide, 27 C |  | 74.6 (1.32 V) |  | 70.6 (1.32 V) |  | at least 45 | fast_cold, 1.32 V, 27 C | 25.6 |
+| phase_margin_common_mode_range_27c (deg) | narrow, 27 C |  | 59.8 (1.32 V) |  | 53.5 (1.32 V) |  | at least 45 | fast_cold, 1.32 V, 27 C | 8.49 |
+| cancellation_mismatch_worst_point (worst of 60 samples) | wide, 1.32 V, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 0.703 |  | at most 0.75 | fast_cold, 1.32 V, -40 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98, sample 37 | 0.0466 |
+| startup_common_mode_range (mV) | wide | 8.40 (1.32 V) | 14.6 (1.32 V) | 2.57 (1.08 V) | 15.2 (1.32 V) | 5.12 (1.08 V) | at most 30 | fast_cold, 1.32 V, -40 C | 14.8 |
 | startup_common_mode_range (mV) | narrow | 20.8 (1.32 V) | 20.7 (1.32 V) | 17.9 (1.32 V) | 23.9 (1.32 V) | 19.3 (1.32 V) | at most 30 | fast_cold, 1.32 V, -40 C | 6.07 |
 | startup_common_mode_range_27c (mV) | wide, 27 C |  | 8.74 (1.32 V) |  | 7.62 (1.32 V) |  | at most 30 | slow_cold, 1.32 V, 27 C | 21.3 |
 | startup_common_mode_range_27c (mV) | narrow, 27 C |  | 19.4 (1.32 V) |  | 21.6 (1.32 V) |  | at most 30 | fast_cold, 1.32 V, 27 C | 8.39 |
-| startup_differential_range (mV) | wide | below 0.001 (1.32 V) | below 0.001 (1.08 V) | below 0.001 (1.08 V) | below 0.001 (1.08 V) | below 0.001 (1.32 V) | at most 50 | slow_hot, 1.08 V, 85 C | 50.0 |
-| startup_differential_range (mV) | narrow | below 0.001 (1.32 V) | below 0.001 (1.08 V) | below 0.001 (1.08 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | at most 50 | slow_cold, 1.08 V, -40 C | 50.0 |
-| startup_differential_range_27c (mV) | wide, 27 C |  | below 0.001 (1.32 V) |  | below 0.001 (1.08 V) |  | at most 50 | slow_cold, 1.32 V, 27 C | 50.0 |
-| startup_differential_range_27c (mV) | narrow, 27 C |  | below 0.001 (1.32 V) |  | below 0.001 (1.08 V) |  | at most 50 | fast_cold, 1.08 V, 27 C | 50.0 |
-| cancellation_crossing_slow | wide, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 |  | 0.563 (1.32 V, -40 C) |  |  |  | at most 0.7 | slow_cold, 1.32 V, -40 C, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 | 0.137 |
-| cancellation_crossing_slow | narrow, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 |  | 0.556 (1.32 V, -40 C) |  |  |  | at most 0.7 | slow_cold, 1.32 V, -40 C, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 | 0.144 |
-| cancellation_crossing_fast | wide, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 0.692 (1.32 V, -40 C) |  | at most 0.7 | fast_cold, 1.32 V, -40 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 | 0.00757 |
-| cancellation_crossing_fast | narrow, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 0.654 (1.32 V, -40 C) |  | at most 0.7 | fast_cold, 1.32 V, -40 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 | 0.0464 |
-| cancellation_sheet_rppd | wide | 0.611 (1.32 V, rsh_rppd=234.0) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rppd=234.0 | 0.0891 |
-| cancellation_sheet_rppd | narrow | 0.595 (1.32 V, rsh_rppd=234.0) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rppd=234.0 | 0.105 |
-| cancellation_sheet_rsil | wide | 0.653 (1.32 V, rsh_rsil=7.98) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rsil=7.98 | 0.0471 |
-| cancellation_sheet_rsil | narrow | 0.625 (1.32 V, rsh_rsil=7.98) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rsil=7.98 | 0.0753 |
-| cancellation_sheet_rhigh | wide | 0.607 (1.32 V, rsh_rhigh=1020.0) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rhigh=1020.0 | 0.0931 |
-| cancellation_sheet_rhigh | narrow | 0.579 (1.32 V, rsh_rhigh=1020.0) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rhigh=1020.0 | 0.121 |
-| loop_gain_crossing_slow (dB) | wide, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 |  | 20.3 (1.08 V, 85 C) |  |  |  | at least 19.5 | slow_cold, 1.08 V, 85 C, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 | 0.761 |
-| loop_gain_crossing_fast (dB) | wide, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 20.2 (1.08 V, 85 C) |  | at least 19.5 | fast_cold, 1.08 V, 85 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 | 0.715 |
-| loop_gain_sheet_rppd (dB) | wide | 21.8 (1.08 V, rsh_rppd=286.0) |  |  |  |  | at least 19.5 | typical, 1.08 V, 27 C, rsh_rppd=286.0 | 2.31 |
-| loop_gain_sheet_rsil (dB) | wide | 21.7 (1.08 V, rsh_rsil=6.02) |  |  |  |  | at least 19.5 | typical, 1.08 V, 27 C, rsh_rsil=6.02 | 2.23 |
-| loop_gain_sheet_rhigh (dB) | wide | 22.8 (1.08 V, rsh_rhigh=1020.0) |  |  |  |  | at least 19.5 | typical, 1.08 V, 27 C, rsh_rhigh=1020.0 | 3.27 |
+| startup_differential_range (mV) | wide | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | 0 (1.08 V) | at most 50 | slow_hot, 1.32 V, 85 C | 50.0 |
+| startup_differential_range (mV) | narrow | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.08 V) | at most 50 | slow_cold, 1.32 V, -40 C | 50.0 |
+| startup_differential_range_27c (mV) | wide, 27 C |  | below 0.001 (1.32 V) |  | below 0.001 (1.32 V) |  | at most 50 | fast_cold, 1.32 V, 27 C | 50.0 |
+| startup_differential_range_27c (mV) | narrow, 27 C |  | below 0.001 (1.32 V) |  | below 0.001 (1.32 V) |  | at most 50 | slow_cold, 1.32 V, 27 C | 50.0 |
+| cancellation_crossing_slow | wide, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 |  | 0.560 (1.32 V, -40 C) |  |  |  | at most 0.7 | slow_cold, 1.32 V, -40 C, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 | 0.140 |
+| cancellation_crossing_slow | narrow, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 |  | 0.550 (1.32 V, -40 C) |  |  |  | at most 0.7 | slow_cold, 1.32 V, -40 C, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 | 0.150 |
+| cancellation_crossing_fast | wide, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 0.690 (1.32 V, -40 C) |  | at most 0.7 | fast_cold, 1.32 V, -40 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 | 0.0103 |
+| cancellation_crossing_fast | narrow, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 0.650 (1.32 V, -40 C) |  | at most 0.7 | fast_cold, 1.32 V, -40 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 | 0.0504 |
+| cancellation_sheet_rppd | wide | 0.608 (1.32 V, rsh_rppd=234.0) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rppd=234.0 | 0.0921 |
+| cancellation_sheet_rppd | narrow | 0.590 (1.32 V, rsh_rppd=234.0) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rppd=234.0 | 0.110 |
+| cancellation_sheet_rsil | wide | 0.650 (1.32 V, rsh_rsil=7.98) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rsil=7.98 | 0.0505 |
+| cancellation_sheet_rsil | narrow | 0.619 (1.32 V, rsh_rsil=7.98) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rsil=7.98 | 0.0811 |
+| cancellation_sheet_rhigh | wide | 0.604 (1.32 V, rsh_rhigh=1700.0) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rhigh=1700.0 | 0.0956 |
+| cancellation_sheet_rhigh | narrow | 0.574 (1.32 V, rsh_rhigh=1700.0) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rhigh=1700.0 | 0.126 |
+| loop_gain_crossing_slow (dB) | wide, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 |  | 20.2 (1.08 V, 85 C) |  |  |  | at least 19.5 | slow_cold, 1.08 V, 85 C, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 | 0.672 |
+| loop_gain_crossing_fast (dB) | wide, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 20.1 (1.08 V, 85 C) |  | at least 19.5 | fast_cold, 1.08 V, 85 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 | 0.649 |
+| loop_gain_sheet_rppd (dB) | wide | 21.7 (1.08 V, rsh_rppd=286.0) |  |  |  |  | at least 19.5 | typical, 1.08 V, 27 C, rsh_rppd=286.0 | 2.23 |
+| loop_gain_sheet_rsil (dB) | wide | 21.6 (1.08 V, rsh_rsil=6.02) |  |  |  |  | at least 19.5 | typical, 1.08 V, 27 C, rsh_rsil=6.02 | 2.15 |
+| loop_gain_sheet_rhigh (dB) | wide | 22.7 (1.08 V, rsh_rhigh=1020.0) |  |  |  |  | at least 19.5 | typical, 1.08 V, 27 C, rsh_rhigh=1020.0 | 3.16 |
 | input_common_mode (V) | wide | 0.511 (1.32 V) | 0.563 (1.32 V) | 0.542 (1.32 V) | 0.477 (1.32 V) | 0.458 (1.32 V) | at most 0.6 | slow_cold, 1.32 V, -40 C | 0.0368 |
 | input_common_mode (V) | narrow | 0.512 (1.32 V) | 0.563 (1.32 V) | 0.543 (1.32 V) | 0.478 (1.32 V) | 0.459 (1.32 V) | at most 0.6 | slow_cold, 1.32 V, -40 C | 0.0368 |
 | input_common_mode_27c (V) | wide, 27 C |  | 0.554 (1.32 V) |  | 0.468 (1.32 V) |  | at most 0.6 | slow_cold, 1.32 V, 27 C | 0.0460 |
 | input_common_mode_27c (V) | narrow, 27 C |  | 0.555 (1.32 V) |  | 0.469 (1.32 V) |  | at most 0.6 | slow_cold, 1.32 V, 27 C | 0.0452 |
 | supply_common_mode_rejection (V/V) | wide | 0.0665 (1.08 V) | 0.0572 (1.08 V) | 0.0939 (1.08 V) | 0.0516 (1.08 V) | 0.0786 (1.08 V) | at most 0.1 | slow_hot, 1.08 V, 85 C | 0.00612 |
-| supply_common_mode_rejection (V/V) | narrow | 0.0635 (1.08 V) | 0.0552 (1.08 V) | 0.0872 (1.08 V) | 0.0492 (1.08 V) | 0.0726 (1.08 V) | at most 0.1 | slow_hot, 1.08 V, 85 C | 0.0128 |
+| supply_common_mode_rejection (V/V) | narrow | 0.0635 (1.08 V) | 0.0552 (1.08 V) | 0.0872 (1.08 V) | 0.0492 (1.08 V) | 0.0727 (1.08 V) | at most 0.1 | slow_hot, 1.08 V, 85 C | 0.0128 |
+| bw_mid (MHz) | mid | 19.5 (1.08 V) | 16.1 (1.08 V) | 15.5 (1.08 V) | 25.7 (1.32 V) | 23.6 (1.32 V) | 15 to 27.5 | slow_hot, 1.08 V, 85 C | 0.480 |
+| bw_mid_27c (MHz) | mid, 27 C |  | 15.9 (1.08 V) |  | 24.7 (1.32 V) |  | 15 to 27.5 | slow_cold, 1.08 V, 27 C | 0.887 |
+| function_mid (%) | mid | -5.71 (1.08 V) | 9.15 (1.08 V) | 4.05 (1.32 V) | -13.9 (1.08 V) | -17.0 (1.08 V) | within ±25 | fast_hot, 1.08 V, 85 C | 8.05 |
+| function_mid_27c (%) | mid, 27 C |  | 5.16 (1.32 V) |  | -15.3 (1.08 V) |  | within ±25 | fast_cold, 1.08 V, 27 C | 9.69 |
+| hd3_mid (dBc) | mid | -55.1 (1.08 V) | -55.4 (1.08 V) | -49.9 (1.08 V) | -57.6 (1.08 V) | -51.6 (1.08 V) | at most -42 | slow_hot, 1.08 V, 85 C | 7.89 |
+| hd3_mid_27c (dBc) | mid, 27 C |  | -54.2 (1.08 V) |  | -56.2 (1.08 V) |  | at most -42 | slow_cold, 1.08 V, 27 C | 12.2 |
+| phase_margin_differential_mid (deg) | mid | 89.1 (1.32 V) | 86.5 (1.32 V) | 92.2 (1.32 V) | 85.5 (1.32 V) | 89.8 (1.32 V) | at least 45 | fast_cold, 1.32 V, -40 C | 40.5 |
+| phase_margin_differential_mid_27c (deg) | mid, 27 C |  | 89.4 (1.32 V) |  | 87.7 (1.32 V) |  | at least 45 | fast_cold, 1.32 V, 27 C | 42.7 |
+| phase_margin_common_mode_mid (deg) | mid | 61.9 (1.32 V) | 63.5 (1.32 V) | 65.6 (1.32 V) | 58.5 (1.32 V) | 60.5 (1.32 V) | at least 45 | fast_cold, 1.32 V, -40 C | 13.5 |
+| phase_margin_common_mode_mid_27c (deg) | mid, 27 C |  | 64.4 (1.32 V) |  | 59.4 (1.32 V) |  | at least 45 | fast_cold, 1.32 V, 27 C | 14.4 |
+| startup_common_mode_mid (mV) | mid | 15.1 (1.32 V) | 17.8 (1.32 V) | 10.9 (1.32 V) | 19.9 (1.32 V) | 10.7 (1.32 V) | at most 30 | fast_cold, 1.32 V, -40 C | 10.1 |
+| startup_differential_mid (mV) | mid | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.08 V) | at most 50 | slow_cold, 1.32 V, -40 C | 50.0 |
+| cancellation_mid | mid | 0.588 (1.32 V) | 0.634 (1.32 V) | 0.579 (1.32 V) | 0.589 (1.32 V) | 0.540 (1.32 V) | at most 0.8 | slow_cold, 1.32 V, -40 C | 0.166 |
+| cancellation_mid_target | mid | 0.588 (1.32 V) | 0.634 (1.32 V) | 0.579 (1.32 V) | 0.589 (1.32 V) | 0.540 (1.32 V) | at most 0.7 | slow_cold, 1.32 V, -40 C | 0.0660 |
+| cancellation_mid_target_27c | mid, 27 C |  | 0.610 (1.32 V) |  | 0.566 (1.32 V) |  | at most 0.7 | slow_cold, 1.32 V, 27 C | 0.0900 |
+| cancellation_mid_crossing_slow | mid, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 |  | 0.552 (1.32 V, -40 C) |  |  |  | at most 0.7 | slow_cold, 1.32 V, -40 C, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 | 0.148 |
+| cancellation_mid_crossing_fast | mid, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 0.671 (1.32 V, -40 C) |  | at most 0.7 | fast_cold, 1.32 V, -40 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 | 0.0285 |
+| cancellation_mid_sheet_rppd | mid | 0.596 (1.32 V, rsh_rppd=234.0) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rppd=234.0 | 0.104 |
+| cancellation_mid_sheet_rsil | mid | 0.634 (1.32 V, rsh_rsil=7.98) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rsil=7.98 | 0.0664 |
+| cancellation_mid_mismatch_worst_point (worst of 60 samples) | mid, 1.32 V, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 0.683 |  | at most 0.75 | fast_cold, 1.32 V, -40 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98, sample 56 | 0.0672 |
+| latch_common_mode_mid_worst_point (mV, worst of 60 samples) | mid, 1.32 V, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 33.4 |  | at most 50 | fast_cold, 1.32 V, -40 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98, sample 5 | 16.6 |
+| input_common_mode_mid (V) | mid | 0.511 (1.32 V) | 0.563 (1.32 V) | 0.543 (1.32 V) | 0.478 (1.32 V) | 0.459 (1.32 V) | at most 0.6 | slow_cold, 1.32 V, -40 C | 0.0367 |
+| supply_common_mode_rejection_mid (V/V) | mid | 0.0636 (1.08 V) | 0.0553 (1.08 V) | 0.0886 (1.08 V) | 0.0494 (1.08 V) | 0.0738 (1.08 V) | at most 0.1 | slow_hot, 1.08 V, 85 C | 0.0114 |
+| loop_gain_wide_15mhz (dB) | wide | 15.3 (1.08 V) | 16.9 (1.08 V) | 12.9 (1.08 V) | 17.8 (1.08 V) | 13.9 (1.08 V) | at least 12 | slow_hot, 1.08 V, 85 C | 0.928 |
+| loop_gain_wide_15mhz_27c (dB) | wide, 27 C |  | 14.8 (1.08 V) |  | 15.8 (1.08 V) |  | at least 12 | slow_cold, 1.08 V, 27 C | 2.85 |
+| loop_gain_wide_15mhz_crossing_slow (dB) | wide, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 |  | 13.6 (1.08 V, 85 C) |  |  |  | at least 12 | slow_cold, 1.08 V, 85 C, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 | 1.55 |
+| loop_gain_wide_15mhz_crossing_fast (dB) | wide, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 13.2 (1.08 V, 85 C) |  | at least 12 | fast_cold, 1.08 V, 85 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 | 1.15 |
+| loop_gain_wide_15mhz_sheet_rppd (dB) | wide | 14.8 (1.08 V, rsh_rppd=286.0) |  |  |  |  | at least 12 | typical, 1.08 V, 27 C, rsh_rppd=286.0 | 2.79 |
+| loop_gain_wide_15mhz_sheet_rsil (dB) | wide | 15.2 (1.08 V, rsh_rsil=6.02) |  |  |  |  | at least 12 | typical, 1.08 V, 27 C, rsh_rsil=6.02 | 3.18 |
+| output_capacitance (pF) | wide | 10.4 (1.32 V) | 10.1 (1.32 V) | 10.7 (1.32 V) | 10.0 (1.32 V) | 10.4 (1.32 V) | at least 4.5 | fast_cold, 1.32 V, -40 C | 5.52 |
+| output_capacitance (pF) | narrow | 11.7 (1.08 V) | 11.1 (1.08 V) | 11.9 (1.08 V) | 11.6 (1.08 V) | 12.1 (1.32 V) | at least 4.5 | slow_cold, 1.08 V, -40 C | 6.64 |
+| output_capacitance_mid (pF) | mid | 10.4 (1.32 V) | 10.2 (1.32 V) | 10.8 (1.32 V) | 10.1 (1.32 V) | 10.5 (1.32 V) | at least 4.5 | fast_cold, 1.32 V, -40 C | 5.59 |
+| output_capacitance_27c (pF) | wide, 27 C |  | 10.4 (1.32 V) |  | 10.2 (1.32 V) |  | at least 4.5 | fast_cold, 1.32 V, 27 C | 5.70 |
+| output_capacitance_crossing (pF) | wide, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 |  | 10.1 (1.32 V, -40 C) |  |  |  | at least 4.5 | slow_cold, 1.32 V, -40 C, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 | 5.60 |
+| output_capacitance_mismatch (pF, worst of 60 samples) | wide, 1.32 V |  |  |  | 10.0 |  | at least 4.5 | fast_cold, 1.32 V, -40 C, sample 25 | 5.51 |
+
+No value in this run: `latch_differential_mid_worst_point`.
 <!-- END GENERATED range -->
 
 ### Narrow range against the mixer
@@ -216,31 +261,31 @@ The mixer's resistance is not held to 250 Ohm, and the narrow channel's loop gai
 Holding the change within ±5 % needs about 11 dB of narrow loop gain. The cascoded OTA reaches it at every point, so both stretch rows are met, at both supplies at every corner and at 27 C beside the slow and fast process. Ra was re-sized for the higher loop gain (4.75 kOhm a side, from 5.86 kOhm).
 
 <!-- BEGIN GENERATED source by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 27ae0c6 with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 84ce47f with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
-| source_sensitivity_narrow (%) | narrow | -3.42 (1.08 V) | -2.78 (1.08 V) | -4.51 (1.08 V) | -2.54 (1.08 V) | -4.05 (1.08 V) | within ±5 | slow_hot, 1.08 V, 85 C | 0.487 |
-| source_sensitivity_narrow_27c (%) | narrow, 27 C |  | -3.55 (1.08 V) |  | -3.22 (1.08 V) |  | within ±5 | slow_cold, 1.08 V, 27 C | 1.45 |
-| loop_gain_narrow (dB) | narrow | 15.3 (1.08 V) | 17.5 (1.08 V) | 12.3 (1.08 V) | 18.3 (1.08 V) | 13.4 (1.08 V) | at least 11 | slow_hot, 1.08 V, 85 C | 1.26 |
-| loop_gain_narrow_27c (dB) | narrow, 27 C |  | 14.9 (1.08 V) |  | 15.9 (1.08 V) |  | at least 11 | slow_cold, 1.08 V, 27 C | 3.92 |
+| source_sensitivity_narrow (%) | narrow | -3.46 (1.08 V) | -2.80 (1.08 V) | -4.55 (1.08 V) | -2.58 (1.08 V) | -4.10 (1.08 V) | within ±5 | slow_hot, 1.08 V, 85 C | 0.446 |
+| source_sensitivity_narrow_27c (%) | narrow, 27 C |  | -3.58 (1.08 V) |  | -3.27 (1.08 V) |  | within ±5 | slow_cold, 1.08 V, 27 C | 1.42 |
+| loop_gain_narrow (dB) | narrow | 15.2 (1.08 V) | 17.4 (1.08 V) | 12.1 (1.08 V) | 18.2 (1.08 V) | 13.3 (1.08 V) | at least 11 | slow_hot, 1.08 V, 85 C | 1.15 |
+| loop_gain_narrow_27c (dB) | narrow, 27 C |  | 14.8 (1.08 V) |  | 15.7 (1.08 V) |  | at least 11 | slow_cold, 1.08 V, 27 C | 3.81 |
 
 | Corner, narrow range | Supply | Temperature | zt_200_pct | zt_300_pct | zt_worst_pct | zt_kohm | loop_gain_db |
 |---|---|---|---|---|---|---|---|
-| typical | 1.08 V | 27 C | -3.42 | 2.42 | -3.42 | 7.94 | 15.3 |
-| typical | 1.32 V | 27 C | -2.58 | 1.80 | -2.58 | 8.30 | 18.2 |
-| slow_cold | 1.08 V | -40 C | -2.78 | 1.94 | -2.78 | 8.87 | 17.5 |
-| slow_cold | 1.08 V | 27 C | -3.55 | 2.52 | -3.55 | 8.60 | 14.9 |
-| slow_cold | 1.32 V | -40 C | -2.11 | 1.45 | -2.11 | 9.19 | 20.2 |
-| slow_cold | 1.32 V | 27 C | -2.65 | 1.85 | -2.65 | 9.02 | 18.0 |
-| slow_hot | 1.08 V | 85 C | -4.51 | 3.25 | -4.51 | 8.23 | 12.3 |
-| slow_hot | 1.32 V | 85 C | -3.26 | 2.30 | -3.26 | 8.83 | 15.8 |
-| fast_cold | 1.08 V | -40 C | -2.54 | 1.77 | -2.54 | 7.46 | 18.3 |
-| fast_cold | 1.08 V | 27 C | -3.22 | 2.27 | -3.22 | 7.26 | 15.9 |
-| fast_cold | 1.32 V | -40 C | -1.98 | 1.36 | -1.98 | 7.67 | 20.8 |
-| fast_cold | 1.32 V | 27 C | -2.47 | 1.71 | -2.47 | 7.56 | 18.7 |
-| fast_hot | 1.08 V | 85 C | -4.05 | 2.90 | -4.05 | 7.01 | 13.4 |
-| fast_hot | 1.32 V | 85 C | -3.00 | 2.11 | -3.00 | 7.42 | 16.7 |
+| typical | 1.08 V | 27 C | -3.46 | 2.45 | -3.46 | 7.92 | 15.2 |
+| typical | 1.32 V | 27 C | -2.62 | 1.83 | -2.62 | 8.27 | 18.1 |
+| slow_cold | 1.08 V | -40 C | -2.80 | 1.96 | -2.80 | 8.85 | 17.4 |
+| slow_cold | 1.08 V | 27 C | -3.58 | 2.54 | -3.58 | 8.57 | 14.8 |
+| slow_cold | 1.32 V | -40 C | -2.13 | 1.48 | -2.13 | 9.16 | 20.1 |
+| slow_cold | 1.32 V | 27 C | -2.69 | 1.88 | -2.69 | 9.00 | 17.8 |
+| slow_hot | 1.08 V | 85 C | -4.55 | 3.28 | -4.55 | 8.20 | 12.1 |
+| slow_hot | 1.32 V | 85 C | -3.31 | 2.33 | -3.31 | 8.80 | 15.7 |
+| fast_cold | 1.08 V | -40 C | -2.58 | 1.79 | -2.58 | 7.44 | 18.2 |
+| fast_cold | 1.08 V | 27 C | -3.27 | 2.30 | -3.27 | 7.24 | 15.7 |
+| fast_cold | 1.32 V | -40 C | -2.02 | 1.39 | -2.02 | 7.65 | 20.7 |
+| fast_cold | 1.32 V | 27 C | -2.52 | 1.75 | -2.52 | 7.53 | 18.5 |
+| fast_hot | 1.08 V | 85 C | -4.10 | 2.93 | -4.10 | 6.99 | 13.3 |
+| fast_hot | 1.32 V | 85 C | -3.05 | 2.14 | -3.05 | 7.40 | 16.5 |
 <!-- END GENERATED source -->
 
 ### Stretch rows
@@ -248,12 +293,13 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 The stretch rows are printed and gate nothing. HD3 meets its -50 dBc at every corner. The wide loop gain at typical stays just short of its 24 dB.
 
 <!-- BEGIN GENERATED stretch by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 27ae0c6 with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 84ce47f with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
-| loop_gain_wide_stretch (dB) | wide | 24.0 |  |  |  |  | at least 24 | typical, 1.2 V, 27 C | **-0.00330 (missed)** |
-| hd3_wide_stretch (dBc) | wide | -60.4 | -59.1 | -51.9 | -62.5 | -60.9 | at most -50 | slow_hot, 1.08 V, 85 C | 1.93 |
+| loop_gain_wide_stretch (dB) | wide | 23.9 |  |  |  |  | at least 24 | typical, 1.2 V, 27 C | **-0.103 (missed)** |
+| hd3_wide_stretch (dBc) | wide | -60.7 | -59.2 | -52.0 | -62.9 | -61.1 | at most -50 | slow_hot, 1.08 V, 85 C | 2.00 |
+| loop_gain_mid (dB) | mid | 19.9 (1.08 V) | 22.2 (1.08 V) | 17.1 (1.08 V) | 22.6 (1.08 V) | 17.9 (1.08 V) | at least 11 | slow_hot, 1.08 V, 85 C | 6.15 |
 <!-- END GENERATED stretch -->
 
 ### Power
@@ -261,12 +307,13 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 Power is the mean supply power over a transient at typical in each range, without the reference current. It includes the negative Miller stage, which spends most of the power that the smaller cross-coupled tail freed.
 
 <!-- BEGIN GENERATED power by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 27ae0c6 with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 84ce47f with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Range | Power (mW) | Limit (mW) | Margin (mW) |
 |---|---|---|---|
-| wide | 8.48 | at most 11 | 2.52 |
-| narrow | 7.93 | at most 11 | 3.07 |
+| wide | 9.67 | at most 11 | 1.33 |
+| mid | 9.33 | at most 11 | 1.67 |
+| narrow | 9.13 | at most 11 | 1.87 |
 <!-- END GENERATED power -->
 
 ### Output common mode and headroom
@@ -276,29 +323,36 @@ The output common mode is `vcm`, which the bias cell sets from one PTAT current 
 The rows below read each tail's VDS less VDSAT at the operating point, the loads' VSD less VDSAT at the positive peak of a 0.5 Vppd output, and the input devices, cascodes and cross-coupled devices over the settled periods of the hd3 tone. The device probes behind these rows need the schematic's device names, so they run on the schematic of `ota_core`, whose operating point the C-only extraction shares.
 
 <!-- BEGIN GENERATED headroom by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit c2c3fa8 with uncommitted changes, `ota_core` and `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit 84ce47f with uncommitted changes, `ota_core` and `bias` and `fbbank` from the schematic.
 
 | Output common mode (mV) | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | wide, 1.08 V | 655 | 596 | 712 | 584 | 698 |
 | wide, 1.32 V | 669 | 609 | 729 | 595 | 713 |
+| mid, 1.08 V | 649 | 591 | 707 | 577 | 693 |
+| mid, 1.32 V | 663 | 603 | 723 | 588 | 708 |
 | narrow, 1.08 V | 653 | 589 | 711 | 579 | 701 |
 | narrow, 1.32 V | 666 | 601 | 727 | 590 | 716 |
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
-| tail_headroom (mV) | wide | 62.0 (1.08 V) | 62.4 (1.08 V) | 56.2 (1.08 V) | 65.1 (1.08 V) | 56.8 (1.08 V) | at least 50 | slow_hot, 1.08 V, 85 C | 6.16 |
-| tail_headroom (mV) | narrow | 62.9 (1.08 V) | 66.4 (1.08 V) | 57.3 (1.08 V) | 65.6 (1.08 V) | 58.0 (1.08 V) | at least 50 | slow_hot, 1.08 V, 85 C | 7.33 |
+| tail_headroom (mV) | wide | 62.0 (1.08 V) | 62.4 (1.08 V) | 56.2 (1.08 V) | 65.1 (1.08 V) | 56.8 (1.08 V) | at least 50 | slow_hot, 1.08 V, 85 C | 6.15 |
+| tail_headroom (mV) | narrow | 62.9 (1.08 V) | 66.4 (1.08 V) | 57.3 (1.08 V) | 65.6 (1.08 V) | 58.0 (1.08 V) | at least 50 | slow_hot, 1.08 V, 85 C | 7.32 |
 | load_headroom (mV) | wide | 124 (1.08 V) | 220 (1.08 V) | 40.1 (1.08 V) | 229 (1.08 V) | 51.0 (1.08 V) | at least 0 | slow_hot, 1.08 V, 85 C | 40.1 |
 | load_headroom (mV) | narrow | 133 (1.08 V) | 231 (1.08 V) | 47.8 (1.08 V) | 239 (1.08 V) | 57.0 (1.08 V) | at least 0 | slow_hot, 1.08 V, 85 C | 47.8 |
-| input_pair_swing_headroom (mV) | wide | 33.5 (1.08 V) | 44.4 (1.08 V) | 32.8 (1.08 V) | 33.7 (1.08 V) | 24.9 (1.08 V) | at least 20 | fast_hot, 1.08 V, 85 C | 4.92 |
-| input_pair_swing_headroom_27c (mV) | wide, 27 C |  | 38.2 (1.08 V) |  | 28.8 (1.08 V) |  | at least 20 | fast_cold, 1.08 V, 27 C | 8.83 |
-| cascode_swing_headroom (mV) | wide | 40.0 (1.08 V) | 46.3 (1.08 V) | 39.2 (1.08 V) | 39.1 (1.08 V) | 26.2 (1.08 V) | at least 20 | fast_hot, 1.08 V, 85 C | 6.17 |
+| input_pair_swing_headroom (mV) | wide | 33.5 (1.08 V) | 44.4 (1.08 V) | 32.8 (1.08 V) | 33.6 (1.08 V) | 24.8 (1.08 V) | at least 20 | fast_hot, 1.08 V, 85 C | 4.83 |
+| input_pair_swing_headroom_27c (mV) | wide, 27 C |  | 38.1 (1.08 V) |  | 28.8 (1.08 V) |  | at least 20 | fast_cold, 1.08 V, 27 C | 8.80 |
+| cascode_swing_headroom (mV) | wide | 40.0 (1.08 V) | 46.3 (1.08 V) | 39.2 (1.08 V) | 39.1 (1.08 V) | 26.2 (1.08 V) | at least 20 | fast_hot, 1.08 V, 85 C | 6.16 |
 | cascode_swing_headroom_27c (mV) | wide, 27 C |  | 45.5 (1.08 V) |  | 34.6 (1.08 V) |  | at least 20 | fast_cold, 1.08 V, 27 C | 14.6 |
-| xc_pair_swing_headroom (mV) | wide | 100 (1.08 V) | 179 (1.08 V) | 99.7 (1.08 V) | 105 (1.08 V) | 25.7 (1.08 V) | at least 20 | fast_hot, 1.08 V, 85 C | 5.69 |
+| xc_pair_swing_headroom (mV) | wide | 100 (1.08 V) | 179 (1.08 V) | 99.7 (1.08 V) | 105 (1.08 V) | 25.7 (1.08 V) | at least 20 | fast_hot, 1.08 V, 85 C | 5.73 |
 | xc_pair_swing_headroom_27c (mV) | wide, 27 C |  | 138 (1.08 V) |  | 64.2 (1.08 V) |  | at least 20 | fast_cold, 1.08 V, 27 C | 44.2 |
-| conductance_budget | wide | 0.607 (1.32 V) | 0.650 (1.32 V) | 0.602 (1.32 V) | 0.601 (1.32 V) | 0.553 (1.32 V) | at most 0.8 | slow_cold, 1.32 V, -40 C | 0.150 |
-| conductance_budget | narrow | 0.584 (1.32 V) | 0.629 (1.32 V) | 0.569 (1.32 V) | 0.594 (1.32 V) | 0.540 (1.32 V) | at most 0.8 | slow_cold, 1.32 V, -40 C | 0.171 |
+| tail_headroom_mid (mV) | mid | 62.8 (1.08 V) | 61.5 (1.08 V) | 57.1 (1.08 V) | 65.5 (1.08 V) | 58.0 (1.08 V) | at least 50 | slow_hot, 1.08 V, 85 C | 7.12 |
+| load_headroom_mid (mV) | mid | 134 (1.08 V) | 228 (1.08 V) | 49.4 (1.08 V) | 239 (1.08 V) | 61.5 (1.08 V) | at least 0 | slow_hot, 1.08 V, 85 C | 49.4 |
+| input_pair_swing_headroom_mid (mV) | mid | 33.1 (1.08 V) | 44.7 (1.08 V) | 32.3 (1.08 V) | 33.6 (1.08 V) | 24.4 (1.08 V) | at least 20 | fast_hot, 1.08 V, 85 C | 4.35 |
+| cascode_swing_headroom_mid (mV) | mid | 34.6 (1.08 V) | 41.5 (1.08 V) | 34.9 (1.08 V) | 32.9 (1.08 V) | 21.6 (1.08 V) | at least 20 | fast_hot, 1.08 V, 85 C | 1.64 |
+| xc_pair_swing_headroom_mid (mV) | mid | 106 (1.08 V) | 184 (1.08 V) | 105 (1.08 V) | 111 (1.08 V) | 31.9 (1.08 V) | at least 20 | fast_hot, 1.08 V, 85 C | 11.9 |
+| conductance_budget | wide | 0.607 (1.32 V) | 0.650 (1.32 V) | 0.602 (1.32 V) | 0.601 (1.32 V) | 0.554 (1.32 V) | at most 0.8 | slow_cold, 1.32 V, -40 C | 0.150 |
+| conductance_budget | narrow | 0.584 (1.32 V) | 0.629 (1.32 V) | 0.569 (1.32 V) | 0.594 (1.32 V) | 0.542 (1.32 V) | at most 0.8 | slow_cold, 1.32 V, -40 C | 0.171 |
 | conductance_budget_27c | wide, 27 C |  | 0.631 (1.32 V) |  | 0.581 (1.32 V) |  | at most 0.8 | slow_cold, 1.32 V, 27 C | 0.169 |
 | conductance_budget_27c | narrow, 27 C |  | 0.602 (1.32 V) |  | 0.568 (1.32 V) |  | at most 0.8 | slow_cold, 1.32 V, 27 C | 0.198 |
 <!-- END GENERATED headroom -->
@@ -308,7 +362,7 @@ From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datashe
 Bench `budget` of `signoff/headroom.toml` takes the gm and gds of every device at one output from the operating point, with the tap ratio of the sense string, and rebuilds the cancellation ratio from them. The NMOS side enters as the conductance into the cascode's drain with the input device's gate held, gds of the cascode times gds of the input device over the sum of the cascode's gm, gmb and both gds. The table gives every figure it prints at every point, so each term of r can be followed over supply, temperature and process. Conductances are in mS (`_ms`) or µS (`_us`), the feedback resistance in kOhm, and `r_rebuilt` is the tap ratio times the cross-coupled gm over the summed output conductance. Its row `conductance_budget` is in the table above. On the schematic at slow_cold and 1.32 V, `r_rebuilt` is 0.650 where bench `xc` measures 0.649 by Tian's method (`signoff sim` of both configurations at the five corners with `--samples 0`, while designing this revision).
 
 <!-- BEGIN GENERATED budget by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit c2c3fa8 with uncommitted changes, `ota_core` and `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit 84ce47f with uncommitted changes, `ota_core` and `bias` and `fbbank` from the schematic.
 
 | Corner, wide range | Supply | Temperature | gm_input_ms | gds_input_us | gm_cascode_ms | gds_cascode_us | g_stack_us | gds_fixed_load_us | gds_cmfb_load_us | gm_cross_ms | gds_cross_us | gds_input_tail_us | gds_cross_tail_us | feedback_kohm | g_feedback_us | g_sense_us | g_load_us | g_out_us | tap_ratio | r_rebuilt |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -324,8 +378,8 @@ From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datashe
 | fast_cold | 1.08 V | 27 C | 54.4 | 2836 | 64.9 | 4156 | 150 | 122 | 245 | 3.42 | 154 | 4291 | 97.8 | 0.974 | 817 | 55.9 | 50.0 | 1594 | 0.246 | 0.527 |
 | fast_cold | 1.32 V | -40 C | 64.8 | 2956 | 75.7 | 4139 | 135 | 89.2 | 138 | 4.01 | 155 | 4682 | 113 | 0.963 | 825 | 58.5 | 50.0 | 1451 | 0.218 | 0.601 |
 | fast_cold | 1.32 V | 27 C | 54.7 | 2832 | 65.3 | 4150 | 149 | 77.8 | 150 | 3.45 | 155 | 4287 | 97.4 | 0.970 | 820 | 55.9 | 50.0 | 1457 | 0.246 | 0.581 |
-| fast_hot | 1.08 V | 85 C | 47.2 | 2739 | 57.5 | 4157 | 162 | 122 | 299 | 3.01 | 154 | 4011 | 85.6 | 0.983 | 811 | 53.6 | 50.0 | 1651 | 0.268 | 0.488 |
-| fast_hot | 1.32 V | 85 C | 47.5 | 2726 | 57.8 | 4141 | 160 | 72.5 | 163 | 3.03 | 155 | 3997 | 85.0 | 0.979 | 813 | 53.6 | 50.0 | 1466 | 0.268 | 0.553 |
+| fast_hot | 1.08 V | 85 C | 47.2 | 2739 | 57.5 | 4157 | 162 | 122 | 299 | 3.01 | 154 | 4010 | 85.6 | 0.983 | 811 | 53.6 | 50.0 | 1651 | 0.268 | 0.488 |
+| fast_hot | 1.32 V | 85 C | 47.5 | 2727 | 57.8 | 4141 | 160 | 72.5 | 163 | 3.03 | 155 | 3997 | 85.0 | 0.979 | 813 | 53.6 | 50.0 | 1467 | 0.268 | 0.554 |
 
 | Corner, narrow range | Supply | Temperature | gm_input_ms | gds_input_us | gm_cascode_ms | gds_cascode_us | g_stack_us | gds_fixed_load_us | gds_cmfb_load_us | gm_cross_ms | gds_cross_us | gds_input_tail_us | gds_cross_tail_us | feedback_kohm | g_feedback_us | g_sense_us | g_load_us | g_out_us | tap_ratio | r_rebuilt |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -336,13 +390,13 @@ From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datashe
 | slow_cold | 1.32 V | -40 C | 61.0 | 2838 | 72.6 | 4075 | 133 | 85.1 | 114 | 1.89 | 68.6 | 4527 | 111 | 5.18 | 184 | 47.3 | 50.0 | 683 | 0.227 | 0.629 |
 | slow_cold | 1.32 V | 27 C | 51.7 | 2732 | 62.6 | 4105 | 148 | 75.7 | 122 | 1.63 | 73.6 | 4178 | 96.8 | 5.22 | 183 | 45.1 | 50.0 | 696 | 0.257 | 0.602 |
 | slow_hot | 1.08 V | 85 C | 44.7 | 2652 | 55.1 | 4100 | 161 | 123 | 242 | 1.44 | 76.3 | 3939 | 85.3 | 5.28 | 181 | 43.2 | 50.0 | 876 | 0.280 | 0.459 |
-| slow_hot | 1.32 V | 85 C | 44.9 | 2637 | 55.4 | 4095 | 159 | 71.7 | 131 | 1.45 | 77.1 | 3922 | 84.6 | 5.28 | 181 | 43.2 | 50.0 | 712 | 0.280 | 0.569 |
+| slow_hot | 1.32 V | 85 C | 44.9 | 2636 | 55.4 | 4095 | 159 | 71.7 | 131 | 1.45 | 77.1 | 3922 | 84.6 | 5.28 | 181 | 43.2 | 50.0 | 712 | 0.280 | 0.569 |
 | fast_cold | 1.08 V | -40 C | 64.4 | 2957 | 75.3 | 4157 | 137 | 130 | 183 | 2.05 | 79.1 | 4674 | 111 | 4.24 | 223 | 58.5 | 50.0 | 861 | 0.218 | 0.518 |
 | fast_cold | 1.08 V | 27 C | 54.4 | 2847 | 65.0 | 4163 | 151 | 121 | 210 | 1.76 | 83.0 | 4285 | 95.0 | 4.28 | 221 | 55.9 | 50.0 | 892 | 0.246 | 0.484 |
 | fast_cold | 1.32 V | -40 C | 64.8 | 2962 | 75.7 | 4163 | 136 | 88.6 | 121 | 2.07 | 79.9 | 4680 | 111 | 4.24 | 223 | 58.5 | 50.0 | 757 | 0.218 | 0.594 |
 | fast_cold | 1.32 V | 27 C | 54.7 | 2842 | 65.3 | 4161 | 150 | 77.6 | 129 | 1.77 | 83.8 | 4282 | 94.6 | 4.28 | 221 | 55.9 | 50.0 | 767 | 0.246 | 0.568 |
-| fast_hot | 1.08 V | 85 C | 47.3 | 2752 | 57.5 | 4144 | 162 | 123 | 252 | 1.56 | 86.4 | 4000 | 82.3 | 4.33 | 219 | 53.6 | 50.0 | 946 | 0.268 | 0.442 |
-| fast_hot | 1.32 V | 85 C | 47.5 | 2738 | 57.8 | 4132 | 160 | 72.8 | 139 | 1.57 | 87.2 | 3988 | 81.7 | 4.33 | 219 | 53.6 | 50.0 | 781 | 0.268 | 0.540 |
+| fast_hot | 1.08 V | 85 C | 47.3 | 2751 | 57.5 | 4144 | 162 | 123 | 252 | 1.57 | 86.6 | 4001 | 82.3 | 4.33 | 219 | 53.6 | 50.0 | 946 | 0.268 | 0.444 |
+| fast_hot | 1.32 V | 85 C | 47.5 | 2738 | 57.8 | 4132 | 160 | 72.8 | 139 | 1.58 | 87.4 | 3988 | 81.8 | 4.33 | 219 | 53.6 | 50.0 | 781 | 0.268 | 0.542 |
 <!-- END GENERATED budget -->
 
 ### Crossings of MOS and passive corners
@@ -371,16 +425,16 @@ From `signoff sim -j 6 sweeps/crossings.toml xc loop ac hd3 --out build/crossing
 Bench `hd3` takes an optional parameter `output_peak` (V peak differential, 0.25 V by default, which is the row's 0.5 Vppd) and sets its drive from an AC run for that output at each corner. The sweep below is run at typical and at the corner with the worst `hd3_wide` in the run above. Rows at other amplitudes are judged against the 0.5 Vppd limits by `signoff sim`, so its misses at 0.6 and 0.7 Vppd are expected, because the specification's row holds at 0.5 Vppd only.
 
 <!-- BEGIN GENERATED hd3 by scripts/datasheet.py -->
-From `signoff sim -j 8 sweeps/hd3_amplitude.toml hd3 --corner typical,slow_hot --samples 0 --at wide=1 --at output_peak=0.1,0.15,0.2,0.25,0.3,0.35 --out build/datasheet_hd3` at commit 27ae0c6 with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic. The worst `hd3_wide` corner of the run above is slow_hot.
+From `signoff sim -j 8 sweeps/hd3_amplitude.toml hd3 --corner typical,slow_hot --samples 0 --at wide=1 --at output_peak=0.1,0.15,0.2,0.25,0.3,0.35 --out build/datasheet_hd3` at commit 84ce47f with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic. The worst `hd3_wide` corner of the run above is slow_hot.
 
 | Output set (Vppd) | typical (dBc) | slow_hot (dBc) |
 |---|---|---|
-| 0.2 | -76.4 | -69.3 |
-| 0.3 | -69.3 | -62.0 |
-| 0.4 | -64.3 | -56.5 |
-| 0.5 | -60.4 | -51.9 |
-| 0.6 | -57.1 | -47.9 |
-| 0.7 | -54.2 | -44.1 |
+| 0.2 | -76.6 | -69.4 |
+| 0.3 | -69.6 | -62.0 |
+| 0.4 | -64.6 | -56.6 |
+| 0.5 | -60.7 | -52.0 |
+| 0.6 | -57.4 | -47.9 |
+| 0.7 | -54.4 | -44.1 |
 <!-- END GENERATED hd3 -->
 
 ### Negative Miller capacitance
@@ -400,7 +454,7 @@ From the LVS check of `signoff run signoff/ota_core.toml` (`build/signoff/ota_co
 
 | Block | Area (µm²) |
 |---|---|
-| ota_core | 136979 |
+| ota_core | 161808 |
 <!-- END GENERATED area -->
 
 ## Curves
@@ -440,13 +494,17 @@ Bench `model` (`python3 -m adavir.modelbench`) fits the parameters at each corne
 In the table below, "transistors" is the extracted `ota_core` with the bias and bank schematics, and "Verilog-A model" is the model with the parameters fitted at the same corner.
 
 <!-- BEGIN GENERATED model by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 27ae0c6 with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 84ce47f with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Figure | Netlist | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
-| wide bandwidth (MHz) | transistors | 40.9 | 33.9 | 31.5 | 53.7 | 47.6 |  |  |  |
-| model_bandwidth (%) | model against transistors | 2.41 | 3.92 | 2.23 | 3.27 | 3.58 | at most 8 | slow_cold, 1.08 V, -40 C | 4.08 |
-| model_bandwidth_window (MHz) | Verilog-A model | 40.0 | 32.6 | 30.8 | 52.0 | 45.9 | 30 to 55 | slow_hot, 1.08 V, 85 C | 0.804 |
+| wide bandwidth (MHz) | transistors | 40.7 | 33.7 | 31.2 | 53.5 | 47.2 |  |  |  |
+| mid bandwidth (MHz) | transistors | 19.7 | 16.1 | 15.5 | 25.7 | 23.6 |  |  |  |
+| narrow bandwidth (MHz) | transistors | 4.99 | 4.18 | 4.25 | 6.16 | 5.94 |  |  |  |
+| model_bandwidth (%) | model against transistors, wide | 0.959 | 2.48 | 0.816 | 1.84 | 2.43 | at most 8 | slow_cold, 1.08 V, -40 C | 5.52 |
+| model_bandwidth_window (MHz) | Verilog-A model, wide | 40.3 | 32.8 | 31.0 | 52.5 | 46.0 | 30 to 55 | slow_hot, 1.08 V, 85 C | 0.977 |
+| model_bandwidth_mid (%) | model against transistors, mid | 0.255 | 1.16 | 0.130 | 0.273 | 0.466 | at most 8 | slow_cold, 1.08 V, -40 C | 6.84 |
+| model_bandwidth_narrow (%) | model against transistors, narrow | 0.566 | 6.01 | 1.59 | 0.315 | 0.483 | at most 8 | slow_cold, 1.08 V, -40 C | 1.99 |
 <!-- END GENERATED model -->
 
 The planted fault `tests/faults/bank_polarity.patch` swaps the polarity of the bank's range switches, so a high `wide` pin selects the narrow network. The model fitted from that bank lands at 3.8 to 5.7 MHz over the five corners in the wide range, so `model_bandwidth_window` fails. In the same check the CMFB fault took the output common mode 263 to 698 mV away from its reference after start-up, so `startup_common_mode` fails. Both figures are from `signoff run signoff/adavir.toml --only faults` on the tree of commit d78ea4b, on the patched schematics and the extracted core, with Ca at 3.60 pF before its last re-centring.
@@ -477,44 +535,71 @@ Three testbenches show that a range change, an overdriven input or a missing ref
 Settling is counted to a 10 mV band that must hold for at least 0.5 us before the record ends, so an output that never settles prints no figure and its row fails. The limits of the settling rows are 1 us, and the supply current with the reference open is held to 1 % of the normal current. The second table gives figures that the testbenches print and no row judges.
 
 <!-- BEGIN GENERATED modes by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 27ae0c6 with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 84ce47f with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
-| range_switch_offset (mV) | wide to narrow | below 0.001 | below 0.001 | 0.00166 | below 0.001 | below 0.001 | at most 50 | slow_hot, 1.08 V, 85 C | 50.0 |
-| range_switch_offset (mV) | narrow to wide | below 0.001 | 0.00250 | below 0.001 | below 0.001 | below 0.001 | at most 50 | slow_cold, 1.08 V, -40 C | 50.0 |
-| range_switch_gain (%) | wide to narrow | -3.52 | 2.69 | -4.56 | -7.62 | -10.8 | within ±25 | fast_hot, 1.32 V, 85 C | 14.2 |
-| range_switch_gain (%) | narrow to wide | -0.360 | 14.6 | 8.16 | -9.47 | -10.7 | within ±25 | slow_cold, 1.08 V, -40 C | 10.4 |
-| range_switch_common_mode (us) | wide to narrow | 0.0164 | 0.0114 | 0.0217 | 0.0116 | 0.0189 | at most 1 | slow_hot, 1.08 V, 85 C | 0.978 |
-| range_switch_common_mode (us) | narrow to wide | 0.0618 | 0.0457 | 0.0832 | 0.0400 | 0.0402 | at most 1 | slow_hot, 1.08 V, 85 C | 0.917 |
-| overdrive_recovery (us) | wide | 0.0256 | 0.0242 | 0.0299 | 0.0199 | 0.0282 | at most 1 | slow_hot, 1.08 V, 85 C | 0.970 |
-| overdrive_recovery (us) | narrow | 0.121 | 0.142 | 0.129 | 0.0978 | 0.0975 | at most 1 | slow_cold, 1.08 V, -40 C | 0.858 |
-| overdrive_latch (mV) | wide | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | slow_hot, 1.08 V, 85 C | 50.0 |
-| overdrive_latch (mV) | narrow | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | slow_cold, 1.08 V, -40 C | 50.0 |
-| noref_supply (%) | wide | 0.0175 | below 0.001 | 0.0472 | 0.00684 | 0.500 | at most 1 | fast_hot, 1.32 V, 85 C | 0.500 |
-| noref_supply (%) | narrow | 0.0186 | below 0.001 | 0.0500 | 0.00712 | 0.523 | at most 1 | fast_hot, 1.32 V, 85 C | 0.477 |
-| noref_outputs (mV) | wide | 0.339 | 0.337 | 0.341 | 0.315 | 0.323 | at most 10 | slow_hot, 1.08 V, 85 C | 9.66 |
-| noref_outputs (mV) | narrow | 0.385 | 0.394 | 0.393 | 0.373 | 0.357 | at most 10 | slow_cold, 1.08 V, -40 C | 9.61 |
-| noref_restart (us) | wide | 0.332 | 0.428 | 0.381 | 0.291 | 0.252 | at most 1 | slow_cold, 1.08 V, -40 C | 0.572 |
-| noref_restart (us) | narrow | 0.331 | 0.414 | 0.381 | 0.296 | 0.270 | at most 1 | slow_cold, 1.08 V, -40 C | 0.586 |
+| range_switch_offset (mV) | wide to narrow | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | fast_hot, 1.32 V, 85 C | 50.0 |
+| range_switch_offset (mV) | narrow to wide | below 0.001 | 0.00256 | below 0.001 | below 0.001 | below 0.001 | at most 50 | slow_cold, 1.08 V, -40 C | 50.0 |
+| range_switch_gain (%) | wide to narrow | -3.89 | 2.38 | -4.95 | -7.92 | -11.2 | within ±25 | fast_hot, 1.32 V, 85 C | 13.8 |
+| range_switch_gain (%) | narrow to wide | -0.447 | 14.5 | 8.04 | -9.53 | -10.8 | within ±25 | slow_cold, 1.08 V, -40 C | 10.5 |
+| range_switch_common_mode (us) | wide to narrow | 0.0221 | 0.0181 | 0.0278 | 0.0170 | 0.0231 | at most 1 | slow_hot, 1.08 V, 85 C | 0.972 |
+| range_switch_common_mode (us) | narrow to wide | 0.0680 | 0.0633 | 0.0877 | 0.0524 | 0.0527 | at most 1 | slow_hot, 1.08 V, 85 C | 0.912 |
+| overdrive_recovery (us) | wide | 0.0262 | 0.0255 | 0.0318 | 0.0211 | 0.0286 | at most 1 | slow_hot, 1.08 V, 85 C | 0.968 |
+| overdrive_recovery (us) | narrow | 0.124 | 0.145 | 0.133 | 0.0990 | 0.101 | at most 1 | slow_cold, 1.08 V, -40 C | 0.855 |
+| overdrive_latch (mV) | wide | 0.00302 | 0.0127 | 0.00658 | below 0.001 | below 0.001 | at most 50 | slow_cold, 1.08 V, -40 C | 50.0 |
+| overdrive_latch (mV) | narrow | 0.0112 | 0.0438 | 0.0212 | 0.00291 | below 0.001 | at most 50 | slow_cold, 1.08 V, -40 C | 50.0 |
+| noref_supply (%) | wide | 0.0174 | 0.00248 | 0.0472 | 0.00640 | 0.500 | at most 1 | fast_hot, 1.32 V, 85 C | 0.500 |
+| noref_supply (%) | narrow | 0.0184 | 0.00213 | 0.0497 | 0.00659 | 0.522 | at most 1 | fast_hot, 1.32 V, 85 C | 0.478 |
+| noref_outputs (mV) | wide | 0.303 | 0.428 | 0.305 | 0.282 | 0.290 | at most 10 | slow_cold, 1.08 V, -40 C | 9.57 |
+| noref_outputs (mV) | narrow | 0.345 | 0.580 | 0.354 | 0.334 | 0.322 | at most 10 | slow_cold, 1.08 V, -40 C | 9.42 |
+| noref_restart (us) | wide | 0.404 | 0.552 | 0.458 | 0.358 | 0.307 | at most 1 | slow_cold, 1.08 V, -40 C | 0.448 |
+| noref_restart (us) | narrow | 0.413 | 0.544 | 0.473 | 0.369 | 0.317 | at most 1 | slow_cold, 1.08 V, -40 C | 0.456 |
+| range_switch_offset_mid_wide (mV) | wide to mid | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | slow_cold, 1.08 V, -40 C | 50.0 |
+| range_switch_offset_mid_wide (mV) | mid to wide | below 0.001 | 0.00250 | below 0.001 | below 0.001 | below 0.001 | at most 50 | slow_cold, 1.08 V, -40 C | 50.0 |
+| range_switch_offset_mid_narrow (mV) | mid to narrow | below 0.001 | below 0.001 | 0.00154 | below 0.001 | below 0.001 | at most 50 | slow_hot, 1.08 V, 85 C | 50.0 |
+| range_switch_offset_narrow_mid (mV) | narrow to mid | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | slow_hot, 1.08 V, 85 C | 50.0 |
+| range_switch_gain_mid_wide (%) | wide to mid | -5.38 | 8.61 | 1.13 | -13.5 | -14.9 | within ±25 | fast_hot, 1.32 V, 85 C | 10.1 |
+| range_switch_gain_mid_wide (%) | mid to wide | -0.447 | 14.5 | 8.04 | -9.53 | -10.8 | within ±25 | slow_cold, 1.08 V, -40 C | 10.5 |
+| range_switch_gain_mid_narrow (%) | mid to narrow | -3.89 | 2.38 | -4.95 | -7.92 | -11.2 | within ±25 | fast_hot, 1.32 V, 85 C | 13.8 |
+| range_switch_gain_narrow_mid (%) | narrow to mid | -5.38 | 8.61 | 1.13 | -13.5 | -14.9 | within ±25 | fast_hot, 1.32 V, 85 C | 10.1 |
+| range_switch_common_mode_mid_wide (us) | wide to mid | 0.114 | 0.0991 | 0.112 | 0.105 | 0.131 | at most 1 | fast_hot, 1.32 V, 85 C | 0.869 |
+| range_switch_common_mode_mid_wide (us) | mid to wide | 0.209 | 0.199 | 0.245 | 0.177 | 0.191 | at most 1 | slow_hot, 1.08 V, 85 C | 0.755 |
+| range_switch_common_mode_mid_narrow (us) | mid to narrow | 0.169 | 0.154 | 0.185 | 0.150 | 0.175 | at most 1 | slow_hot, 1.08 V, 85 C | 0.815 |
+| range_switch_common_mode_narrow_mid (us) | narrow to mid | 0.119 | 0.0947 | 0.106 | 0.114 | 0.142 | at most 1 | fast_hot, 1.32 V, 85 C | 0.858 |
+| overdrive_recovery_mid (us) | mid | 0.0352 | 0.0425 | 0.0470 | 0.0281 | 0.0307 | at most 1 | slow_hot, 1.08 V, 85 C | 0.953 |
+| overdrive_latch_mid (mV) | mid | 0.00500 | 0.0212 | 0.0106 | 0.00126 | below 0.001 | at most 50 | slow_cold, 1.08 V, -40 C | 50.0 |
+| noref_supply_mid (%) | mid | 0.0182 | 0.00208 | 0.0493 | 0.00685 | 0.522 | at most 1 | fast_hot, 1.32 V, 85 C | 0.478 |
+| noref_outputs_mid (mV) | mid | 0.277 | 0.479 | 0.284 | 0.269 | 0.262 | at most 10 | slow_cold, 1.08 V, -40 C | 9.52 |
+| noref_restart_mid (us) | mid | 0.393 | 0.536 | 0.450 | 0.345 | 0.304 | at most 1 | slow_cold, 1.08 V, -40 C | 0.464 |
 
 | Record | Bench | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| tone gain after the edge against before (dB) | modeswitch | wide to narrow | 11.8 | 11.1 | 11.0 | 12.2 | 12.0 |
-| tone gain after the edge against before (dB) | modeswitch | narrow to wide | -11.8 | -11.1 | -11.0 | -12.2 | -12.0 |
-| largest common-mode excursion after the edge (mV) | modeswitch | wide to narrow | 28.7 | 24.6 | 29.2 | 27.7 | 45.1 |
-| largest common-mode excursion after the edge (mV) | modeswitch | narrow to wide | 21.4 | 30.7 | 22.5 | 18.9 | 28.7 |
-| peak differential swing during the pulse (mV) | overdrive | wide | 812 | 814 | 742 | 776 | 781 |
-| peak differential swing during the pulse (mV) | overdrive | narrow | 754 | 739 | 628 | 719 | 705 |
-| output common mode while open (mV) | noref | wide | 7.92 | 0.176 | 16.2 | 1.99 | 47.6 |
-| output common mode while open (mV) | noref | narrow | 8.11 | 0.172 | 17.1 | 4.08 | 52.3 |
+| tone gain after the edge against before (dB) | modeswitch | wide to mid | 5.58 | 5.56 | 5.45 | 5.63 | 5.61 |
+| tone gain after the edge against before (dB) | modeswitch | wide to narrow | 11.7 | 11.1 | 10.9 | 12.2 | 12.0 |
+| tone gain after the edge against before (dB) | modeswitch | mid to wide | -5.58 | -5.56 | -5.45 | -5.63 | -5.61 |
+| tone gain after the edge against before (dB) | modeswitch | mid to narrow | 6.16 | 5.51 | 5.48 | 6.56 | 6.39 |
+| tone gain after the edge against before (dB) | modeswitch | narrow to wide | -11.7 | -11.1 | -10.9 | -12.2 | -12.0 |
+| tone gain after the edge against before (dB) | modeswitch | narrow to mid | -6.16 | -5.51 | -5.49 | -6.56 | -6.39 |
+| largest common-mode excursion after the edge (mV) | modeswitch | wide to mid | 51.8 | 43.0 | 49.1 | 52.2 | 59.3 |
+| largest common-mode excursion after the edge (mV) | modeswitch | wide to narrow | 35.3 | 26.9 | 33.7 | 34.5 | 51.4 |
+| largest common-mode excursion after the edge (mV) | modeswitch | mid to wide | 33.7 | 26.6 | 34.7 | 31.3 | 35.3 |
+| largest common-mode excursion after the edge (mV) | modeswitch | mid to narrow | 22.2 | 17.1 | 21.9 | 21.2 | 38.6 |
+| largest common-mode excursion after the edge (mV) | modeswitch | narrow to wide | 24.9 | 14.6 | 26.0 | 21.0 | 38.8 |
+| largest common-mode excursion after the edge (mV) | modeswitch | narrow to mid | 14.4 | 12.4 | 12.5 | 15.3 | 18.2 |
+| peak differential swing during the pulse (mV) | overdrive | wide | 813 | 814 | 742 | 778 | 776 |
+| peak differential swing during the pulse (mV) | overdrive | mid | 769 | 770 | 685 | 729 | 721 |
+| peak differential swing during the pulse (mV) | overdrive | narrow | 754 | 739 | 629 | 718 | 701 |
+| output common mode while open (mV) | noref | wide | 7.86 | 1.82 | 16.0 | 1.99 | 46.8 |
+| output common mode while open (mV) | noref | mid | 7.97 | 1.48 | 16.5 | 2.56 | 49.6 |
+| output common mode while open (mV) | noref | narrow | 8.04 | 1.49 | 16.8 | 4.09 | 51.2 |
 <!-- END GENERATED modes -->
 
 The offset and latch rows stay far below their 50 mV bound because the circuit is symmetric and these runs take the nominal sample. The output common mode while open rises with temperature and process speed, from leakage alone.
 
 ## Layout
 
-`layout/ota_core.tcl` draws `ota_core` with the kit's Magic device generators from one table of device sizes. The input pair, the cross-coupled pair, the error pair and the CMFB diodes are common-centroid arrays with a dummy unit at each end of every row. Each input-pair row has a cascode row directly above it in the same ABBA order, with a group of cascode fingers centred over each group of input fingers, and the cascode nodes `cp` and `cn` rise in mirrored metal3 lines through the input block. The outputs, gates and taps run in mirrored channels on both sides, and every port is labelled on metal3. `make layout` writes the GDS into `build/layout/` and adds the EXTBlock layer that Magic leaves off the rppd resistors. Its area is in "Area" above.
+`layout/ota_core.tcl` draws `ota_core` with the kit's Magic device generators from one table of device sizes. The input pair, the cross-coupled pair, the error pair, the CMFB diodes and the negative Miller stage's pair and tails are common-centroid arrays with a dummy unit at each end of every row. The Miller and coupling capacitors of the two sides stand side by side, mirrored, so the output stubs to them match. Each input-pair row has a cascode row directly above it in the same ABBA order, with a group of cascode fingers centred over each group of input fingers, and the cascode nodes `cp` and `cn` rise in mirrored metal3 lines through the input block. The outputs, gates and taps run in mirrored channels on both sides, and every port is labelled on metal3. `make layout` writes the GDS into `build/layout/` and adds the EXTBlock layer that Magic leaves off the rppd resistors. Its area is in "Area" above.
 
 Magic writes each finger as a device of its own, so `make extract` reads a flattened copy of the GDS and `layout/merge_fingers.py` joins the fingers of each device into one instance with `m`, with the junction areas kept. The kit scales the mismatch of an instance by m·W·L, so a merged device keeps the spread of the schematic's single instance, and every row, the mismatch rows included, is judged on the extraction. At typical this netlist gives the same bandwidth, cancellation ratio and HD3 as Magic's per-finger one to the last printed digit (`signoff sim signoff/adavir.toml ac xc hd3 --corner typical --samples 0` on both netlists), and it runs a transient many times faster.
 
@@ -527,6 +612,8 @@ Each fault is a patch applied by `signoff run` to a copy of the project, and mus
 | `tests/faults/cmfb_sense_side.patch` | `cmo` taken from the sense side of the CMFB error pair, in the schematic and the layout | `startup_common_mode` |
 | `tests/faults/ota_core_input_finger.patch` | the drain of one input-pair unit wired to the other side's cascode node in the layout | `lvs` of `signoff/ota_core.toml` |
 | `tests/faults/bank_polarity.patch` | range polarity of the bank swapped | `model_bandwidth_window` |
+| `tests/faults/negcap_same_side.patch` | each Miller capacitor taken to the auxiliary drain of its own side, in the schematic and the layout, so it adds to the output's load | `loop_gain_wide_15mhz` |
+| `tests/faults/mid_switch_polarity.patch` | the gates of the bank's mid-range transmission gate swapped, so Rc is open in the mid range | `function_mid_typical` |
 
 ## Open items
 
@@ -535,6 +622,6 @@ Items that are not met or not built stand in `signoff/pending`. The list below i
 <!-- BEGIN GENERATED pending by scripts/datasheet.py -->
 | Item | Reason |
 |---|---|
-| `stretch_rows` | loop_gain_wide_stretch 23.97 dB at typical against 24 dB (make datasheet run, extracted core); the stretch HD3 row is met |
-| `later_extensions` | the specification's third range and negative Miller capacitance at the OTA output are not built |
+| `stretch_rows` | loop_gain_wide_stretch 23.997 dB at typical against 24 dB (make datasheet run at commit 27ae0c6, extracted core). One more finger on the cross-coupled tail would take r at the ff and wcs crossing above the 0.70 centre. The stretch HD3 row is met (-51.9 dBc at worst). |
+| `headroom_crossings` | On the schematic at the corners of sweeps/crossings.toml (benches op and swing of signoff/headroom.toml, both supplies, -40, 27 and 85 C, run once outside CI), the cross-coupled tail keeps 27.1 mV over VDSAT at ss with the bcs passives, -40 C, 1.08 V, wide, and the OTA tail 43.0 mV there at 85 C, against 50 mV. The input device keeps 16.5 mV over the hd3 swing at ss with the bcs passives, 85 C, 1.08 V, against 20 mV. With rppd alone at -3 sigma at typical, 1.08 V, the OTA tail keeps 47.0 mV and the cascode 18.9 mV. The PTAT current of the stack targets cancels the resistor corner only to first order, because its VGS difference falls as the current rises. Every locked corner meets these rows in CI. |
 <!-- END GENERATED pending -->

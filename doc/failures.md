@@ -319,3 +319,15 @@ Each output sees about 9.5 pF with the main loop open (bench `outcap`, schematic
 - A larger negative term needs a faster stage: at the 0.4 V drop that the 1.08 V supply leaves, each added picofarad of cancellation costs about 0.8 mW for a pole near 300 MHz. With 11 mW as the bound and the wide range at about 9.7 mW, the stage stays at 2 pF.
 - With the stage the wide bandwidth rises about 2 MHz at fast_cold (57.0 MHz on the schematic at 1.32 V), so Ca went from 3.46 to 3.55 pF.
 - On the drawn core each output carries about 1.8 pF of wiring, so the net capacitance at 15 MHz is 10.0 to 12.5 pF and the wide loop gain at 15 MHz 1.8 to 1.9 dB below the schematic's (12.9 dB at slow_hot, 1.08 V, against 14.8 dB). The project's row on that figure was set at 12 dB from this run (`signoff sim signoff/adavir.toml loop ac outcap xc --samples 0`, extracted core, before commit), where a bound of 14 dB had been chosen on the schematic.
+
+## Third range
+
+The mid range takes Rc through a transmission gate beside Ra, Ca alone, a third branch of the cross-coupled tail (M4C) and a third share of the summing-node sinks (MSE, MSF), each switched by a local decode of `wide` and `mid`.
+
+- Rc at 4.1 kOhm put Ra || Rc at 2.2 kOhm, and the mid bandwidth ran from 15.1 MHz (slow_hot, 1.08 V) to 24.4 MHz on the schematic, too near the 15 MHz floor for the drawn core. Rc at 3.6 kOhm gives 16.1 to 26.2 MHz on the schematic and 15.5 to 25.7 MHz on the drawn core, with the transimpedance 5 % below 4 kOhm at typical.
+- M4C at 48 um left r in the mid range 0.03 below the wide range's, and at 72 um 0.02 to 0.04 above it. At 56 um it sits within 0.01 of the wide range at typical and at 0.693 against 0.690 at the worst point of the crossings (schematic).
+- With 152 um of tail against 248 um in the wide range, the cross-coupled pair's VGS is about 20 mV lower, its tail node higher, and it kept 10.9 mV over VDSAT across the 2.5 MHz hd3 swing at fast_hot, 1.08 V, against 20 mV. The bias cell adds half again to the PTAT tap shift line in the mid range (MPM, and MPV to return the added current of M8C to `vcm`), which lowers both taps and the reference together, so the output common mode stays at 0.657 V at typical and the pair keeps 32.1 mV there.
+
+## Model at a range edge
+
+The model follows the output common mode's excursion at a range change within a factor of 2 on four of the six edges and its settling on one (`make records` at typical, on the schematic). When a switched leg connects, its gate starts at vss and takes charge from `nb` and from the sink gate, so the sinks drop out for 100 to 200 ns. The model blends its parameters smoothly with the pins and has no charge to share, so it settles in about 15 ns. Slowing its sinks or reference did not reproduce the tail. This stays a known limit of the model, and the range-change rows judge the transistors.
