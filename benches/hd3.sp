@@ -31,9 +31,9 @@ let drive = output_peak / gain
 alterparam amplitude = $&drive
 reset
 
-* ten periods at 800 steps a period, 0.5 ns in the wide range
+* ten periods at 400 steps a period, 0.5 ns in the wide range
 let stop = 10 / tone
-let step = 1 / (800 * tone)
+let step = 1 / (400 * tone)
 tran $&step $&stop 0 $&step
 let vod = v(outp) - v(outn)
 wrdata hd3.txt vod

@@ -19,14 +19,14 @@ set wr_vecnames
 
 alter v.xdiff.vinject_p acmag=1
 alter v.xdiff.vinject_n acmag=-1
-ac dec 20 100k 1g
+ac dec 20 300k 30meg
 wrdata tian_diff_v.txt v(xdiff.ap) v(xdiff.bp) i(v.xdiff.vdrive_p) i(v.xdiff.vdriven_p) v(xdiff.an) v(xdiff.bn) i(v.xdiff.vdrive_n) i(v.xdiff.vdriven_n)
 
 alter v.xdiff.vinject_p acmag=0
 alter v.xdiff.vinject_n acmag=0
 alter i.xdiff.iinject_p acmag=1
 alter i.xdiff.iinject_n acmag=-1
-ac dec 20 100k 1g
+ac dec 20 300k 30meg
 wrdata tian_diff_i.txt v(xdiff.ap) v(xdiff.bp) i(v.xdiff.vdrive_p) i(v.xdiff.vdriven_p) v(xdiff.an) v(xdiff.bn) i(v.xdiff.vdrive_n) i(v.xdiff.vdriven_n)
 .endc
 .end

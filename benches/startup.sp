@@ -22,7 +22,7 @@ ikick inn inp dc 0 pwl(0 0 0.3u 0 0.301u 10u 0.9u 10u 0.901u 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 4.2u 0 10n
+tran 20n 4.2u 0 20n
 let outp = v(outp)
 let outn = v(outn)
 let vcm = v(xdut.xtia.vcm)

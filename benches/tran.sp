@@ -19,7 +19,7 @@ isig source inp dc 0 sin(0 {amplitude} 1meg)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 6u 0 2n
+tran 10n 6u 0 10n
 let vod = v(outp) - v(outn)
 let iin = i(vsense)
 wrdata tran.txt vod iin
