@@ -104,7 +104,7 @@ Every figure in the tables of this section comes from transistors. `ota_core` is
 Each row is judged at the corners listed in its own entry, so a blank cell is a corner where the row is not judged. The rows of the behavioural model, of bench `source` and of the mode-change testbenches come from the same run but are given in their own sections further down. A mismatch row gives the worst of its 60 samples. Where a row has more than one point at a corner (both supplies, or 27 C as well), the cell gives the worst of them and names it in parentheses. The worst point column names the corner, supply and temperature of the value nearest the limit, and the margin is its distance to the limit in the row's unit. A negative margin is a missed row, and "incomplete" marks a row with a corner or point that left no figure.
 
 <!-- BEGIN GENERATED corners by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 84ce47f with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 4e50f93, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -132,18 +132,17 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 | phase_margin_common_mode (deg) | narrow | 58.3 | 63.5 | 65.1 | 53.1 | 54.2 | at least 45 | fast_cold, 1.32 V, -40 C | 8.11 |
 | startup_common_mode (mV) | wide | 6.74 | 11.8 | 2.57 | 15.2 | 0.338 | at most 30 | fast_cold, 1.32 V, -40 C | 14.8 |
 | startup_common_mode (mV) | narrow | 19.2 | 17.9 | 13.1 | 23.9 | 19.3 | at most 30 | fast_cold, 1.32 V, -40 C | 6.07 |
-| startup_differential (mV) | wide | below 0.001 | below 0.001 | below 0.001 | below 0.001 | 0 | at most 50 | slow_hot, 1.08 V, 85 C | 50.0 |
+| startup_differential (mV) | wide | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | slow_hot, 1.08 V, 85 C | 50.0 |
 | startup_differential (mV) | narrow | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | at most 50 | slow_hot, 1.08 V, 85 C | 50.0 |
 | output_common_mode (V) | wide | 0.663 |  |  |  |  | 0.64 to 0.68 | typical, 1.2 V, 27 C | 0.0172 |
 | output_common_mode (V) | narrow | 0.660 |  |  |  |  | 0.64 to 0.68 | typical, 1.2 V, 27 C | 0.0199 |
 | function_mid_typical (%) | mid | -5.06 |  |  |  |  | within ±15 | typical, 1.2 V, 27 C | 9.94 |
 | noise_mid (pA/rtHz) | mid, 85 C | 5.46 |  | 5.21 |  | 5.71 | at most 14 | fast_hot, 1.32 V, 85 C | 8.29 |
 | cancellation_mid_mismatch (worst of 60 samples) | mid |  |  |  | 0.600 |  | at most 0.8 | fast_cold, 1.32 V, -40 C, sample 56 | 0.200 |
+| latch_differential_mid_mismatch (mV, worst of 60 samples) | mid |  |  |  | 4.64 |  | at most 200 | fast_cold, 1.32 V, -40 C, sample 48 | 195 |
 | latch_common_mode_mid_mismatch (mV, worst of 60 samples) | mid |  |  |  | 30.0 |  | at most 50 | fast_cold, 1.32 V, -40 C, sample 5 | 20.0 |
 | power_mid (mW) | mid | 9.33 |  |  |  |  | at most 11 | typical, 1.2 V, 27 C | 1.67 |
 | output_common_mode_mid (V) | mid | 0.657 |  |  |  |  | 0.64 to 0.68 | typical, 1.2 V, 27 C | 0.0169 |
-
-No value in this run: `latch_differential_mid_mismatch`.
 <!-- END GENERATED corners -->
 
 In this run every binding row is met at every locked corner, on the extracted core. The thinnest margins are the wide bandwidth (53.7 MHz at fast_cold against 55 MHz, and 31.5 MHz at slow_hot against the project's 31 MHz) and the common-mode phase margin in the narrow range at fast_cold (52.5 deg).
@@ -155,7 +154,7 @@ These project rows hold the specification's limits, and the project's design-cen
 The cascodes cut the output conductance, so the cross-coupled pair cancels 44 to 69 % of it over the whole range, where the signed-off design needed 73 to 80 %. The summing nodes hold about 38 pF each (20 pF of the mixer model and the input pair's gate), which sets the feedback factor above 5 MHz and the wide bandwidth at slow_hot. `doc/failures.md` records each attempt of this revision.
 
 <!-- BEGIN GENERATED range by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 84ce47f with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 4e50f93, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -165,7 +164,7 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 | cancellation_range_27c | narrow, 27 C |  | 0.589 (1.32 V) |  | 0.559 (1.32 V) |  | at most 0.8 | slow_cold, 1.32 V, 27 C | 0.211 |
 | cancellation_target | wide | 0.604 (1.32 V) | 0.648 (1.32 V) | 0.598 (1.32 V) | 0.599 (1.32 V) | 0.551 (1.32 V) | at most 0.7 | slow_cold, 1.32 V, -40 C | 0.0518 |
 | cancellation_target | narrow | 0.573 (1.32 V) | 0.616 (1.32 V) | 0.557 (1.32 V) | 0.584 (1.32 V) | 0.532 (1.32 V) | at most 0.7 | slow_cold, 1.32 V, -40 C | 0.0838 |
-| cancellation_target_27c | wide, 27 C |  | 0.628 (1.32 V) |  | 0.579 (1.32 V) |  | at most 0.7 | slow_cold, 1.32 V, 27 C | 0.0721 |
+| cancellation_target_27c | wide, 27 C |  | 0.628 (1.32 V) |  | 0.579 (1.32 V) |  | at most 0.7 | slow_cold, 1.32 V, 27 C | 0.0722 |
 | cancellation_target_27c | narrow, 27 C |  | 0.589 (1.32 V) |  | 0.559 (1.32 V) |  | at most 0.7 | slow_cold, 1.32 V, 27 C | 0.111 |
 | loop_gain_wide_range (dB) | wide | 22.7 (1.08 V) | 25.2 (1.08 V) | 20.2 (1.08 V) | 25.1 (1.08 V) | 20.5 (1.08 V) | at least 18 | slow_hot, 1.08 V, 85 C | 2.17 |
 | loop_gain_wide_range_27c (dB) | wide, 27 C |  | 22.7 (1.08 V) |  | 22.8 (1.08 V) |  | at least 18 | slow_cold, 1.08 V, 27 C | 4.70 |
@@ -190,9 +189,9 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 | startup_common_mode_range (mV) | narrow | 20.8 (1.32 V) | 20.7 (1.32 V) | 17.9 (1.32 V) | 23.9 (1.32 V) | 19.3 (1.32 V) | at most 30 | fast_cold, 1.32 V, -40 C | 6.07 |
 | startup_common_mode_range_27c (mV) | wide, 27 C |  | 8.74 (1.32 V) |  | 7.62 (1.32 V) |  | at most 30 | slow_cold, 1.32 V, 27 C | 21.3 |
 | startup_common_mode_range_27c (mV) | narrow, 27 C |  | 19.4 (1.32 V) |  | 21.6 (1.32 V) |  | at most 30 | fast_cold, 1.32 V, 27 C | 8.39 |
-| startup_differential_range (mV) | wide | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | 0 (1.08 V) | at most 50 | slow_hot, 1.32 V, 85 C | 50.0 |
-| startup_differential_range (mV) | narrow | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.08 V) | at most 50 | slow_cold, 1.32 V, -40 C | 50.0 |
-| startup_differential_range_27c (mV) | wide, 27 C |  | below 0.001 (1.32 V) |  | below 0.001 (1.32 V) |  | at most 50 | fast_cold, 1.32 V, 27 C | 50.0 |
+| startup_differential_range (mV) | wide | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | at most 50 | slow_hot, 1.32 V, 85 C | 50.0 |
+| startup_differential_range (mV) | narrow | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | at most 50 | slow_hot, 1.32 V, 85 C | 50.0 |
+| startup_differential_range_27c (mV) | wide, 27 C |  | below 0.001 (1.32 V) |  | below 0.001 (1.32 V) |  | at most 50 | slow_cold, 1.32 V, 27 C | 50.0 |
 | startup_differential_range_27c (mV) | narrow, 27 C |  | below 0.001 (1.32 V) |  | below 0.001 (1.32 V) |  | at most 50 | slow_cold, 1.32 V, 27 C | 50.0 |
 | cancellation_crossing_slow | wide, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 |  | 0.560 (1.32 V, -40 C) |  |  |  | at most 0.7 | slow_cold, 1.32 V, -40 C, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 | 0.140 |
 | cancellation_crossing_slow | narrow, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 |  | 0.550 (1.32 V, -40 C) |  |  |  | at most 0.7 | slow_cold, 1.32 V, -40 C, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 | 0.150 |
@@ -200,12 +199,12 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 | cancellation_crossing_fast | narrow, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 0.650 (1.32 V, -40 C) |  | at most 0.7 | fast_cold, 1.32 V, -40 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 | 0.0504 |
 | cancellation_sheet_rppd | wide | 0.608 (1.32 V, rsh_rppd=234.0) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rppd=234.0 | 0.0921 |
 | cancellation_sheet_rppd | narrow | 0.590 (1.32 V, rsh_rppd=234.0) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rppd=234.0 | 0.110 |
-| cancellation_sheet_rsil | wide | 0.650 (1.32 V, rsh_rsil=7.98) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rsil=7.98 | 0.0505 |
+| cancellation_sheet_rsil | wide | 0.649 (1.32 V, rsh_rsil=7.98) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rsil=7.98 | 0.0505 |
 | cancellation_sheet_rsil | narrow | 0.619 (1.32 V, rsh_rsil=7.98) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rsil=7.98 | 0.0811 |
 | cancellation_sheet_rhigh | wide | 0.604 (1.32 V, rsh_rhigh=1700.0) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rhigh=1700.0 | 0.0956 |
 | cancellation_sheet_rhigh | narrow | 0.574 (1.32 V, rsh_rhigh=1700.0) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rhigh=1700.0 | 0.126 |
 | loop_gain_crossing_slow (dB) | wide, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 |  | 20.2 (1.08 V, 85 C) |  |  |  | at least 19.5 | slow_cold, 1.08 V, 85 C, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 | 0.672 |
-| loop_gain_crossing_fast (dB) | wide, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 20.1 (1.08 V, 85 C) |  | at least 19.5 | fast_cold, 1.08 V, 85 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 | 0.649 |
+| loop_gain_crossing_fast (dB) | wide, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 20.1 (1.08 V, 85 C) |  | at least 19.5 | fast_cold, 1.08 V, 85 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 | 0.648 |
 | loop_gain_sheet_rppd (dB) | wide | 21.7 (1.08 V, rsh_rppd=286.0) |  |  |  |  | at least 19.5 | typical, 1.08 V, 27 C, rsh_rppd=286.0 | 2.23 |
 | loop_gain_sheet_rsil (dB) | wide | 21.6 (1.08 V, rsh_rsil=6.02) |  |  |  |  | at least 19.5 | typical, 1.08 V, 27 C, rsh_rsil=6.02 | 2.15 |
 | loop_gain_sheet_rhigh (dB) | wide | 22.7 (1.08 V, rsh_rhigh=1020.0) |  |  |  |  | at least 19.5 | typical, 1.08 V, 27 C, rsh_rhigh=1020.0 | 3.16 |
@@ -226,32 +225,31 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 | phase_margin_common_mode_mid (deg) | mid | 61.9 (1.32 V) | 63.5 (1.32 V) | 65.6 (1.32 V) | 58.5 (1.32 V) | 60.5 (1.32 V) | at least 45 | fast_cold, 1.32 V, -40 C | 13.5 |
 | phase_margin_common_mode_mid_27c (deg) | mid, 27 C |  | 64.4 (1.32 V) |  | 59.4 (1.32 V) |  | at least 45 | fast_cold, 1.32 V, 27 C | 14.4 |
 | startup_common_mode_mid (mV) | mid | 15.1 (1.32 V) | 17.8 (1.32 V) | 10.9 (1.32 V) | 19.9 (1.32 V) | 10.7 (1.32 V) | at most 30 | fast_cold, 1.32 V, -40 C | 10.1 |
-| startup_differential_mid (mV) | mid | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.08 V) | at most 50 | slow_cold, 1.32 V, -40 C | 50.0 |
+| startup_differential_mid (mV) | mid | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | below 0.001 (1.32 V) | at most 50 | slow_hot, 1.32 V, 85 C | 50.0 |
 | cancellation_mid | mid | 0.588 (1.32 V) | 0.634 (1.32 V) | 0.579 (1.32 V) | 0.589 (1.32 V) | 0.540 (1.32 V) | at most 0.8 | slow_cold, 1.32 V, -40 C | 0.166 |
 | cancellation_mid_target | mid | 0.588 (1.32 V) | 0.634 (1.32 V) | 0.579 (1.32 V) | 0.589 (1.32 V) | 0.540 (1.32 V) | at most 0.7 | slow_cold, 1.32 V, -40 C | 0.0660 |
 | cancellation_mid_target_27c | mid, 27 C |  | 0.610 (1.32 V) |  | 0.566 (1.32 V) |  | at most 0.7 | slow_cold, 1.32 V, 27 C | 0.0900 |
 | cancellation_mid_crossing_slow | mid, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 |  | 0.552 (1.32 V, -40 C) |  |  |  | at most 0.7 | slow_cold, 1.32 V, -40 C, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 | 0.148 |
-| cancellation_mid_crossing_fast | mid, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 0.671 (1.32 V, -40 C) |  | at most 0.7 | fast_cold, 1.32 V, -40 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 | 0.0285 |
+| cancellation_mid_crossing_fast | mid, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 0.671 (1.32 V, -40 C) |  | at most 0.7 | fast_cold, 1.32 V, -40 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 | 0.0286 |
 | cancellation_mid_sheet_rppd | mid | 0.596 (1.32 V, rsh_rppd=234.0) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rppd=234.0 | 0.104 |
-| cancellation_mid_sheet_rsil | mid | 0.634 (1.32 V, rsh_rsil=7.98) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rsil=7.98 | 0.0664 |
+| cancellation_mid_sheet_rsil | mid | 0.634 (1.32 V, rsh_rsil=7.98) |  |  |  |  | at most 0.7 | typical, 1.32 V, 27 C, rsh_rsil=7.98 | 0.0665 |
 | cancellation_mid_mismatch_worst_point (worst of 60 samples) | mid, 1.32 V, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 0.683 |  | at most 0.75 | fast_cold, 1.32 V, -40 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98, sample 56 | 0.0672 |
+| latch_differential_mid_worst_point (mV, worst of 60 samples) | mid, 1.32 V, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 5.59 |  | at most 200 | fast_cold, 1.32 V, -40 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98, sample 48 | 194 |
 | latch_common_mode_mid_worst_point (mV, worst of 60 samples) | mid, 1.32 V, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 33.4 |  | at most 50 | fast_cold, 1.32 V, -40 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98, sample 5 | 16.6 |
 | input_common_mode_mid (V) | mid | 0.511 (1.32 V) | 0.563 (1.32 V) | 0.543 (1.32 V) | 0.478 (1.32 V) | 0.459 (1.32 V) | at most 0.6 | slow_cold, 1.32 V, -40 C | 0.0367 |
 | supply_common_mode_rejection_mid (V/V) | mid | 0.0636 (1.08 V) | 0.0553 (1.08 V) | 0.0886 (1.08 V) | 0.0494 (1.08 V) | 0.0738 (1.08 V) | at most 0.1 | slow_hot, 1.08 V, 85 C | 0.0114 |
-| loop_gain_wide_15mhz (dB) | wide | 15.3 (1.08 V) | 16.9 (1.08 V) | 12.9 (1.08 V) | 17.8 (1.08 V) | 13.9 (1.08 V) | at least 12 | slow_hot, 1.08 V, 85 C | 0.928 |
-| loop_gain_wide_15mhz_27c (dB) | wide, 27 C |  | 14.8 (1.08 V) |  | 15.8 (1.08 V) |  | at least 12 | slow_cold, 1.08 V, 27 C | 2.85 |
-| loop_gain_wide_15mhz_crossing_slow (dB) | wide, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 |  | 13.6 (1.08 V, 85 C) |  |  |  | at least 12 | slow_cold, 1.08 V, 85 C, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 | 1.55 |
-| loop_gain_wide_15mhz_crossing_fast (dB) | wide, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 13.2 (1.08 V, 85 C) |  | at least 12 | fast_cold, 1.08 V, 85 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 | 1.15 |
-| loop_gain_wide_15mhz_sheet_rppd (dB) | wide | 14.8 (1.08 V, rsh_rppd=286.0) |  |  |  |  | at least 12 | typical, 1.08 V, 27 C, rsh_rppd=286.0 | 2.79 |
-| loop_gain_wide_15mhz_sheet_rsil (dB) | wide | 15.2 (1.08 V, rsh_rsil=6.02) |  |  |  |  | at least 12 | typical, 1.08 V, 27 C, rsh_rsil=6.02 | 3.18 |
+| loop_gain_wide_15mhz (dB) | wide | 15.3 (1.08 V) | 16.9 (1.08 V) | 12.9 (1.08 V) | 17.8 (1.08 V) | 13.9 (1.08 V) | at least 12 | slow_hot, 1.08 V, 85 C | 0.933 |
+| loop_gain_wide_15mhz_27c (dB) | wide, 27 C |  | 14.9 (1.08 V) |  | 15.8 (1.08 V) |  | at least 12 | slow_cold, 1.08 V, 27 C | 2.85 |
+| loop_gain_wide_15mhz_crossing_slow (dB) | wide, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 |  | 13.6 (1.08 V, 85 C) |  |  |  | at least 12 | slow_cold, 1.08 V, 85 C, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 | 1.56 |
+| loop_gain_wide_15mhz_crossing_fast (dB) | wide, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 |  |  |  | 13.2 (1.08 V, 85 C) |  | at least 12 | fast_cold, 1.08 V, 85 C, cap_carea=1.65e-15, cap_cpara=1.1, rsh_rhigh=1700.0, rsh_rppd=286.0, rsh_rsil=7.98 | 1.16 |
+| loop_gain_wide_15mhz_sheet_rppd (dB) | wide | 14.8 (1.08 V, rsh_rppd=286.0) |  |  |  |  | at least 12 | typical, 1.08 V, 27 C, rsh_rppd=286.0 | 2.80 |
+| loop_gain_wide_15mhz_sheet_rsil (dB) | wide | 15.2 (1.08 V, rsh_rsil=6.02) |  |  |  |  | at least 12 | typical, 1.08 V, 27 C, rsh_rsil=6.02 | 3.19 |
 | output_capacitance (pF) | wide | 10.4 (1.32 V) | 10.1 (1.32 V) | 10.7 (1.32 V) | 10.0 (1.32 V) | 10.4 (1.32 V) | at least 4.5 | fast_cold, 1.32 V, -40 C | 5.52 |
 | output_capacitance (pF) | narrow | 11.7 (1.08 V) | 11.1 (1.08 V) | 11.9 (1.08 V) | 11.6 (1.08 V) | 12.1 (1.32 V) | at least 4.5 | slow_cold, 1.08 V, -40 C | 6.64 |
 | output_capacitance_mid (pF) | mid | 10.4 (1.32 V) | 10.2 (1.32 V) | 10.8 (1.32 V) | 10.1 (1.32 V) | 10.5 (1.32 V) | at least 4.5 | fast_cold, 1.32 V, -40 C | 5.59 |
 | output_capacitance_27c (pF) | wide, 27 C |  | 10.4 (1.32 V) |  | 10.2 (1.32 V) |  | at least 4.5 | fast_cold, 1.32 V, 27 C | 5.70 |
 | output_capacitance_crossing (pF) | wide, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 |  | 10.1 (1.32 V, -40 C) |  |  |  | at least 4.5 | slow_cold, 1.32 V, -40 C, cap_carea=1.35e-15, cap_cpara=0.9, rsh_rhigh=1020.0, rsh_rppd=234.0, rsh_rsil=6.02 | 5.60 |
 | output_capacitance_mismatch (pF, worst of 60 samples) | wide, 1.32 V |  |  |  | 10.0 |  | at least 4.5 | fast_cold, 1.32 V, -40 C, sample 25 | 5.51 |
-
-No value in this run: `latch_differential_mid_worst_point`.
 <!-- END GENERATED range -->
 
 ### Narrow range against the mixer
@@ -261,7 +259,7 @@ The mixer's resistance is not held to 250 Ohm, and the narrow channel's loop gai
 Holding the change within ±5 % needs about 11 dB of narrow loop gain. The cascoded OTA reaches it at every point, so both stretch rows are met, at both supplies at every corner and at 27 C beside the slow and fast process. Ra was re-sized for the higher loop gain (4.75 kOhm a side, from 5.86 kOhm).
 
 <!-- BEGIN GENERATED source by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 84ce47f with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 4e50f93, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -293,11 +291,11 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 The stretch rows are printed and gate nothing. HD3 meets its -50 dBc at every corner. The wide loop gain at typical stays just short of its 24 dB.
 
 <!-- BEGIN GENERATED stretch by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 84ce47f with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 4e50f93, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
-| loop_gain_wide_stretch (dB) | wide | 23.9 |  |  |  |  | at least 24 | typical, 1.2 V, 27 C | **-0.103 (missed)** |
+| loop_gain_wide_stretch (dB) | wide | 23.9 |  |  |  |  | at least 24 | typical, 1.2 V, 27 C | **-0.104 (missed)** |
 | hd3_wide_stretch (dBc) | wide | -60.7 | -59.2 | -52.0 | -62.9 | -61.1 | at most -50 | slow_hot, 1.08 V, 85 C | 2.00 |
 | loop_gain_mid (dB) | mid | 19.9 (1.08 V) | 22.2 (1.08 V) | 17.1 (1.08 V) | 22.6 (1.08 V) | 17.9 (1.08 V) | at least 11 | slow_hot, 1.08 V, 85 C | 6.15 |
 <!-- END GENERATED stretch -->
@@ -307,7 +305,7 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 Power is the mean supply power over a transient at typical in each range, without the reference current. It includes the negative Miller stage, which spends most of the power that the smaller cross-coupled tail freed.
 
 <!-- BEGIN GENERATED power by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 84ce47f with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 4e50f93, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Range | Power (mW) | Limit (mW) | Margin (mW) |
 |---|---|---|---|
@@ -494,7 +492,7 @@ Bench `model` (`python3 -m adavir.modelbench`) fits the parameters at each corne
 In the table below, "transistors" is the extracted `ota_core` with the bias and bank schematics, and "Verilog-A model" is the model with the parameters fitted at the same corner.
 
 <!-- BEGIN GENERATED model by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 84ce47f with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 4e50f93, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Figure | Netlist | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -535,7 +533,7 @@ Three testbenches show that a range change, an overdriven input or a missing ref
 Settling is counted to a 10 mV band that must hold for at least 0.5 us before the record ends, so an output that never settles prints no figure and its row fails. The limits of the settling rows are 1 us, and the supply current with the reference open is held to 1 % of the normal current. The second table gives figures that the testbenches print and no row judges.
 
 <!-- BEGIN GENERATED modes by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 84ce47f with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 4e50f93, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
