@@ -51,23 +51,25 @@ The product top is the SPICE subcircuit `adavir_tia` with the port order `vdd vs
 
 ## Results at typical
 
-`ota_core` is drawn in Magic and every figure below comes from its C-only extraction, with the bias cell and the two banks still on their schematics, at tt, 1.2 V and 27 C, nominal sample. `make` prints these rows (`signoff sim` on each configuration at the typical corner). The figures are the typical column of the datasheet's run (`make datasheet` at commit 27ae0c6, whose uncommitted changes were notes and documents). The cancellation ratio is the typical figure of the operating-range rows of that run, at 1.08 and 1.32 V. The power excludes the 50 µA reference current, which the testbench feeds from its own supply.
+`ota_core` is drawn in Magic and every figure below comes from its C-only extraction, with the bias cell and the two banks still on their schematics, at tt and 27 C, nominal sample. The figures are the typical column of the datasheet's run (`make datasheet`, `signoff sim -j 8 signoff/adavir.toml ... --out build/datasheet_run` at commit 4e50f93). The mid-range rows and the 15 MHz loop gain run at 1.08 and 1.32 V and not at 1.2 V, so those cells give both. The power excludes the 50 µA reference current, which the testbench feeds from its own supply.
 
-| Row | Bench | Wide | Narrow | Limit |
-|---|---|---|---|---|
-| bw_wide, bw_narrow | ac | 40.9 MHz | 5.05 MHz | 30 to 55 MHz, 3.7 to 6.8 MHz |
-| loop_gain_wide | loop | 23.997 dB | | at least 18 dB |
-| hd3_wide | hd3 | -60.4 dBc | | -42 dBc or better |
-| noise_narrow (85 C) | noise | | 4.22 pA/√Hz | at most 14 pA/√Hz |
-| function_typical | tran | -0.3 % | +1.8 % | within ±15 % |
-| power | power | 8.48 mW | 7.93 mW | at most 11 mW |
-| phase_margin_differential | stability | 81 deg | 92 deg | at least 45 deg |
-| phase_margin_common_mode | stability | 76 deg | 58 deg | at least 45 deg |
-| startup_common_mode | startup | 6.7 mV | 19.2 mV | at most 30 mV |
-| startup_differential | startup | below 0.001 mV | below 0.001 mV | at most 50 mV |
-| output_common_mode (project) | supply | 0.663 V | 0.660 V | 0.64 to 0.68 V |
-| supply_common_mode_rejection at 1 kHz (project) | supply | 0.052 V/V | 0.049 V/V | at most 0.1 V/V |
-| cancellation ratio at 1.08 / 1.32 V (project) | xc | 0.549 / 0.607 | 0.492 / 0.579 | at most 0.70 |
+| Row | Bench | Wide | Mid | Narrow | Limit |
+|---|---|---|---|---|---|
+| bandwidth | ac | 40.7 MHz | 19.5 / 19.8 MHz | 4.99 MHz | 30 to 55, 15 to 27.5, 3.7 to 6.8 MHz |
+| loaded loop gain at 1 MHz | loop | 23.90 dB | 19.9 / 22.3 dB | | at least 18 dB (wide) |
+| loaded loop gain at 15 MHz (project) | loop | 15.3 / 16.0 dB | | | at least 12 dB |
+| HD3 at 0.5 Vppd (5 MHz wide, 2.5 MHz mid) | hd3 | -60.7 dBc | -55.1 / -58.2 dBc | | -42 dBc or better |
+| input noise at 1 MHz, 85 C | noise | | 5.46 pA/√Hz | 4.22 pA/√Hz | at most 14 pA/√Hz |
+| transimpedance against nominal | tran | -0.4 % | -5.1 % | +1.5 % | within ±15 % |
+| power | power | 9.67 mW | 9.33 mW | 9.13 mW | at most 11 mW |
+| phase margin, differential loop | stability | 80 deg | 91 / 89 deg | 90 deg | at least 45 deg |
+| phase margin, common-mode loop | stability | 75 deg | 66 / 62 deg | 58 deg | at least 45 deg |
+| start-up, common mode against its reference | startup | 6.7 mV | 11.4 / 15.1 mV | 19.2 mV | at most 30 mV |
+| start-up, differential output | startup | below 0.001 mV | below 0.001 mV | below 0.001 mV | at most 50 mV |
+| output common mode (project) | supply | 0.663 V | 0.657 V | 0.660 V | 0.64 to 0.68 V |
+| supply to output common mode at 1 kHz, 1.08 / 1.32 V (project) | supply | 0.066 / 0.042 | 0.064 / 0.041 | 0.063 / 0.040 | at most 0.1 V/V |
+| cancellation ratio at 1.08 / 1.32 V (project) | xc | 0.547 / 0.604 | 0.520 / 0.588 | 0.488 / 0.573 | at most 0.70 |
+| net output capacitance, least from 1 to 200 MHz, 1.08 / 1.32 V (project) | outcap | 10.6 / 10.4 pF | 10.6 / 10.4 pF | 11.7 / 12.2 pF | at least 4.5 pF |
 
 The [datasheet](doc/datasheet.md) gives the operating conditions, every row at every corner and over the operating range with its worst point, the headroom and conductance budget, the crossings of MOS and passive corners, the behavioural model, the mode changes, the curves and the open items.
 
@@ -76,7 +78,7 @@ The [datasheet](doc/datasheet.md) gives the operating conditions, every row at e
     make          # builds the netlists, the layout and its extraction, and prints the typical results (the main job)
     make test     # pytest, then signoff run on each configuration in signoff/ (what CI runs)
 
-`make` installs the Python packages it needs first. `.ci/run` installs the Debian and Python packages, then runs both commands with an empty HOME. The longer runs are make targets of their own, never part of `make` or `make test`:
+`make` installs the Python packages it needs first. `.ci/run` installs the Debian and Python packages, then runs `make test` with an empty HOME, which builds all that `make` builds before it tests. The longer runs are make targets of their own, never part of `make` or `make test`:
 
 | Target | What it does |
 |---|---|

@@ -404,16 +404,20 @@ From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datashe
 The headroom rows of `signoff/headroom.toml` were run once at the same corners, on the schematic, outside CI. They miss at ss with the bcs passives (the cross-coupled tail 27.1 mV at -40 C and the input device 16.5 mV over the hd3 swing at 85 C, both at 1.08 V) and with rppd alone at -3 sigma (the cascode 18.9 mV at 1.08 V). These figures stand in `signoff/pending`, and `doc/failures.md` gives the cause.
 
 <!-- BEGIN GENERATED crossings by scripts/datasheet.py -->
-From `signoff sim -j 6 sweeps/crossings.toml xc loop ac hd3 --out build/crossings` at commit a28c00f, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
+From `signoff sim -j 6 sweeps/crossings.toml xc loop ac hd3 --out build/crossings` at commit c75c40b with uncommitted changes, `ota_core` from the C-only extraction, `bias` and `fbbank` from the schematic.
 
 | Figure | Range | Worst | Corner | Supply | Temperature | Limit | Margin | Target | Margin to target |
 |---|---|---|---|---|---|---|---|---|---|
-| xc.ratio | wide | 0.692 | ff_wcs | 1.32 V | -40 C | at most 0.8 | 0.108 | at most 0.7 | 0.00757 |
-| xc.ratio | narrow | 0.654 | ff_wcs | 1.32 V | -40 C | at most 0.8 | 0.146 | at most 0.7 | 0.0464 |
-| loop.gain_db (dB) | wide | 20.2 | sf_wcs | 1.08 V | 85 C | at least 18 | 2.18 | at least 19.5 | 0.676 |
-| ac.bw_mhz (MHz) | wide | 53.6 | fs_bcs | 1.32 V | -40 C | 30 to 55 | 1.44 |  |  |
-| ac.bw_mhz (MHz) | narrow | 4.11 | fs_wcs | 1.32 V | 85 C | 3.7 to 6.8 | 0.414 |  |  |
-| hd3.hd3_dbc (dBc) | wide | -47.5 | ff_wcs | 1.08 V | 85 C | at most -42 | 5.46 | at most -45 | 2.46 |
+| xc.ratio | wide | 0.690 | ff_wcs | 1.32 V | -40 C | at most 0.8 | 0.110 | at most 0.7 | 0.0103 |
+| xc.ratio | narrow | 0.650 | ff_wcs | 1.32 V | -40 C | at most 0.8 | 0.150 | at most 0.7 | 0.0504 |
+| loop.gain_db (dB) | wide | 20.1 | sf_wcs | 1.08 V | 85 C | at least 18 | 2.10 | at least 19.5 | 0.599 |
+| ac.bw_mhz (MHz) | wide | 31.5 | fs_wcs | 1.08 V | 85 C | 30 to 55 | 1.46 |  |  |
+| ac.bw_mhz (MHz) | narrow | 4.07 | fs_wcs | 1.32 V | 85 C | 3.7 to 6.8 | 0.369 |  |  |
+| hd3.hd3_dbc (dBc) | wide | -47.5 | ff_wcs | 1.08 V | 85 C | at most -42 | 5.49 | at most -45 | 2.49 |
+| xc.ratio | mid | 0.671 | ff_wcs | 1.32 V | -40 C | at most 0.8 | 0.129 | at most 0.7 | 0.0286 |
+| ac.bw_mhz (MHz) | mid | 15.7 | fs_wcs | 1.08 V | 85 C | 15 to 27.5 | 0.671 |  |  |
+| hd3.hd3_dbc (dBc) | mid | -46.0 | ff_wcs | 1.08 V | 85 C | at most -42 | 4.03 |  |  |
+| loop.gain_15m_db (dB) | wide | 13.0 | sf_wcs | 1.08 V | 85 C | at least 12 | 1.00 |  |  |
 
 0 of 48 points miss a limit and 0 miss a target.
 <!-- END GENERATED crossings -->
@@ -440,7 +444,22 @@ From `signoff sim -j 8 sweeps/hd3_amplitude.toml hd3 --corner typical,slow_hot -
 `make negcap` runs benches `loop`, `hd3` and `outcap` of `sweeps/negcap.toml` twice on the schematic, outside CI. The first run takes the netlists as built, and the second takes copies in which CNA and CNB are taken out of `ota_core`. The auxiliary pair and its coupling capacitors stay in both, so the difference is the Miller term alone. The corners are typical, ff with the wcs passives at 1.08 V and 85 C (`ff_wcs_hot`, the worst `hd3_wide` point of the crossing sweep) and slow_hot (the worst `hd3_wide` corner of the locked ones). Bench `outcap` opens the main loop at the OTA gates, drives the outputs differentially and reads the net capacitance of each output as the loop sees it, the negative term included. The table is written by `make negcap` alone, and `make datasheet` leaves it as it is.
 
 <!-- BEGIN GENERATED negcap by scripts/datasheet.py -->
-`make negcap` has not been run on this revision.
+With Cn, from `signoff sim -j 8 sweeps/negcap.toml loop hd3 outcap --schematic --samples 0 --out build/negcap/with` at commit c75c40b, `ota_core` and `bias` and `fbbank` from the schematic. Without Cn, from `signoff sim -j 8 sweeps/negcap.toml loop hd3 outcap --schematic --samples 0 -D netlists=build/negcap/netlists --out build/negcap/without` at commit c75c40b with uncommitted changes, `ota_core` and `bias` and `fbbank` from the schematic, with CNA and CNB taken out of the netlist of `ota_core`. The difference is the figure with Cn less the figure without.
+
+| Figure | Corner | Supply | Temperature | With Cn | Without Cn | Difference |
+|---|---|---|---|---|---|---|
+| wide loop gain at 1 MHz (dB) | typical | 1.2 V | 27 C | 23.8 | 23.9 | -0.108 |
+| wide loop gain at 1 MHz (dB) | ff_wcs_hot | 1.08 V | 85 C | 20.1 | 20.2 | -0.0795 |
+| wide loop gain at 1 MHz (dB) | slow_hot | 1.08 V | 85 C | 20.1 | 20.2 | -0.0866 |
+| wide loop gain at 15 MHz (dB) | typical | 1.2 V | 27 C | 17.7 | 16.7 | +0.983 |
+| wide loop gain at 15 MHz (dB) | ff_wcs_hot | 1.08 V | 85 C | 14.9 | 14.0 | +0.831 |
+| wide loop gain at 15 MHz (dB) | slow_hot | 1.08 V | 85 C | 14.8 | 13.9 | +0.914 |
+| HD3 of the 5 MHz tone at 0.5 Vppd (dBc) | typical | 1.2 V | 27 C | -60.8 | -60.4 | -0.315 |
+| HD3 of the 5 MHz tone at 0.5 Vppd (dBc) | ff_wcs_hot | 1.08 V | 85 C | -47.3 | -47.3 | -0.0528 |
+| HD3 of the 5 MHz tone at 0.5 Vppd (dBc) | slow_hot | 1.08 V | 85 C | -51.8 | -51.8 | -0.00530 |
+| net output capacitance at 15 MHz (pF) | typical | 1.2 V | 27 C | 8.06 | 9.69 | -1.63 |
+| net output capacitance at 15 MHz (pF) | ff_wcs_hot | 1.08 V | 85 C | 8.80 | 10.5 | -1.65 |
+| net output capacitance at 15 MHz (pF) | slow_hot | 1.08 V | 85 C | 8.58 | 10.3 | -1.68 |
 <!-- END GENERATED negcap -->
 
 ### Area
@@ -509,18 +528,24 @@ The planted fault `tests/faults/bank_polarity.patch` swaps the polarity of the b
 
 ### Two-tone and range-switching records
 
-`make records` runs these at one corner (typical unless `CORNER` says otherwise) and writes `doc/records.md`, which gives every figure with its run. The model's distortion is fitted at each corner to the third harmonic of the whole output side of `ota_core` (gates held, taps driving the pair, outputs swept differentially), so its HD3 at 5 MHz and 0.5 Vppd lands within 0.7 dB of the transistors' at every corner. The figures below are from `make records` at typical, at commit a28c00f.
+`make records` runs these at one corner (typical unless `CORNER` says otherwise) and writes `doc/records.md`, which gives every figure with its run. The model's distortion is fitted at each corner to the third harmonic of the whole output side of `ota_core` (gates held, taps driving the pair, outputs swept differentially), so its HD3 at 5 MHz and 0.5 Vppd lands within 0.8 dB of the transistors' at every corner. The figures below are from `make records` at typical, at commit c75c40b, on the extracted core.
 
 | Record | Verilog-A model | Extracted transistors |
 |---|---|---|
-| HD3, 5 MHz, 0.5 Vppd, wide (dBc) | -60.4 | -60.4 |
+| HD3, 5 MHz, 0.5 Vppd, wide (dBc) | -60.4 | -60.7 |
 | IM3, 4.9 and 5.1 MHz, 0.5 Vppd in total, wide (dBc, lower / upper product) | -64.1 / -64.1 | -63.9 / -63.9 |
-| OIP3, wide (dBV rms differential) | +10.9 | +10.8 |
-| Gain step at a range change under a 2 MHz tone (dB, wide to narrow / narrow to wide) | +11.79 / -11.79 | +11.76 / -11.76 |
-| Output CM excursion at the edge (mV) | 69.5 / 54.0 | 28.7 / 21.4 |
-| Output CM back within 10 mV (us) | 0.069 / 0.035 | 0.016 / 0.062 |
+| OIP3, wide (dBV rms differential) | +10.9 | +10.9 |
 
-The model's output common mode at a range edge does not follow the transistors'. It has no switch charge and no servo on the summing-node sinks, so its common mode moves 2.4 to 2.5 times as far as the transistors' at either edge. Use the transistors, or bench `modeswitch`, for common-mode transients at a range change.
+| Range change under a 2 MHz tone | Gain step, model / transistors (dB) | CM excursion, model / transistors (mV) | CM back within 10 mV, model / transistors (us) |
+|---|---|---|---|
+| wide to mid | +5.59 / +5.58 | 28.0 / 51.8 | 0.016 / 0.114 |
+| wide to narrow | +11.78 / +11.74 | 44.5 / 35.3 | 0.020 / 0.022 |
+| mid to wide | -5.59 / -5.58 | 26.5 / 33.7 | 0.016 / 0.209 |
+| mid to narrow | +6.20 / +6.16 | 22.7 / 22.2 | 0.018 / 0.169 |
+| narrow to wide | -11.79 / -11.74 | 43.0 / 24.9 | 0.020 / 0.068 |
+| narrow to mid | -6.20 / -6.16 | 34.8 / 14.4 | 0.017 / 0.119 |
+
+The model carries the common-mode loop's speed and the current step of the switched cross-coupled tail legs, both fitted from block runs, so its common-mode excursion at a range edge lies within a factor of 2 of the transistors' on five of the six edges. Its settling does not follow: when a switched leg connects, its gate starts at vss and takes charge from `nb` and from the sink gate, so the transistors' sinks drop out for 100 to 200 ns, while the model blends its parameters smoothly and settles in about 20 ns. Use the transistors, or bench `modeswitch`, for common-mode transients at a range change.
 
 ## Mode changes
 

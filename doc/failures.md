@@ -318,6 +318,7 @@ Each output sees about 9.5 pF with the main loop open (bench `outcap`, schematic
 - Attempt 3, the output node's own capacitance: the fixed loads at half their width and half their length keep VSG and VDSAT and take 0.95 pF off the node, but their output conductance doubles and the node's conductance rises 9 %. The loop gain at 15 MHz gains about 0.3 dB and loses about 0.75 dB at 1 MHz, so the loads stay as they are. The other terms (Ca, the load, the tap network) set the transfer function and are not ours to cut.
 - A larger negative term needs a faster stage: at the 0.4 V drop that the 1.08 V supply leaves, each added picofarad of cancellation costs about 0.8 mW for a pole near 300 MHz. With 11 mW as the bound and the wide range at about 9.7 mW, the stage stays at 2 pF.
 - With the stage the wide bandwidth rises about 2 MHz at fast_cold (57.0 MHz on the schematic at 1.32 V), so Ca went from 3.46 to 3.55 pF.
+- HD3 with the stage: `make negcap` (schematic, commit c75c40b) gives -60.8 dBc with Cn and -60.4 without at typical, -51.8 both at slow_hot, 1.08 V, and -47.3 both at ff MOS with the wcs passives, 1.08 V, 85 C, although the loop gain at 15 MHz rises 0.8 to 1.0 dB at each. Where HD3 is worst it comes from the pairs' headroom at 1.08 V and 85 C, which the 15 MHz loop gain does not reach. The stretch row's -50 dBc is met on the locked corners (-52.0 dBc at slow_hot) and missed at that crossing, which CI does not run and the crossing sweep prints.
 - On the drawn core each output carries about 1.8 pF of wiring, so the net capacitance at 15 MHz is 10.0 to 12.5 pF and the wide loop gain at 15 MHz 1.8 to 1.9 dB below the schematic's (12.9 dB at slow_hot, 1.08 V, against 14.8 dB). The project's row on that figure was set at 12 dB from this run (`signoff sim signoff/adavir.toml loop ac outcap xc --samples 0`, extracted core, before commit), where a bound of 14 dB had been chosen on the schematic.
 
 ## Third range
@@ -330,4 +331,4 @@ The mid range takes Rc through a transmission gate beside Ra, Ca alone, a third 
 
 ## Model at a range edge
 
-The model follows the output common mode's excursion at a range change within a factor of 2 on four of the six edges and its settling on one (`make records` at typical, on the schematic). When a switched leg connects, its gate starts at vss and takes charge from `nb` and from the sink gate, so the sinks drop out for 100 to 200 ns. The model blends its parameters smoothly with the pins and has no charge to share, so it settles in about 15 ns. Slowing its sinks or reference did not reproduce the tail. This stays a known limit of the model, and the range-change rows judge the transistors.
+The model follows the output common mode's excursion at a range change within a factor of 2 on four of the six edges on the schematic and on five on the extracted core, and its settling on one (`make records` at typical, commit c75c40b). When a switched leg connects, its gate starts at vss and takes charge from `nb` and from the sink gate, so the sinks drop out for 100 to 200 ns. The model blends its parameters smoothly with the pins and has no charge to share, so it settles in about 15 ns. Slowing its sinks or reference did not reproduce the tail. This stays a known limit of the model, and the range-change rows judge the transistors.
