@@ -149,7 +149,7 @@ In this run every binding row is met at every locked corner, on the extracted co
 
 ### Operating range
 
-These project rows hold the specification's limits, and the project's design-centre targets, at both supplies at every corner and at 27 C beside the slow and fast process. Each row names its worst point. The crossing rows give the slow corners the kit's bcs sheet resistances and capacitance and the fast corners its wcs ones (at -40, 27 and 85 C), and move each sheet resistance alone to its 3 sigma value at typical, by setting the kit's own model parameters (`rsh_rppd`, `rsh_rsil`, `rsh_rhigh`, `cap_carea`, `cap_cpara`) in the row's `at`. The cancellation ratio has a 60-sample row at its worst nominal point, ff MOS with the wcs passives, 1.32 V and -40 C, where the worst of 60 samples is 0.707 against 0.75.
+These project rows hold the specification's limits, and the project's design-centre targets, at both supplies at every corner and at 27 C beside the slow and fast process. Each row names its worst point. The crossing rows give the slow corners the kit's bcs sheet resistances and capacitance and the fast corners its wcs ones (at -40, 27 and 85 C), and move each sheet resistance alone to its 3 sigma value at typical, by setting the kit's own model parameters (`rsh_rppd`, `rsh_rsil`, `rsh_rhigh`, `cap_carea`, `cap_cpara`) in the row's `at`. The cancellation ratio has a 60-sample row at its worst nominal point, ff MOS with the wcs passives, 1.32 V and -40 C, where the worst of 60 samples is 0.703 against 0.75 in the wide range. The mid range has its own 60-sample row there.
 
 The cascodes cut the output conductance, so the cross-coupled pair cancels 44 to 69 % of it over the whole range, where the signed-off design needed 73 to 80 %. The summing nodes hold about 38 pF each (20 pF of the mixer model and the input pair's gate), which sets the feedback factor above 5 MHz and the wide bandwidth at slow_hot. `doc/failures.md` records each attempt of this revision.
 
@@ -316,7 +316,7 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 
 ### Output common mode and headroom
 
-The output common mode is `vcm`, which the bias cell sets from one PTAT current through an rppd string, referenced to vss. It rises about 1 mV/K with the stack of tail, input device and cascode, whose VDSAT is proportional to absolute temperature in this kit, and it is flat over the supply and over the resistor corner. It sits at 0.66 V at typical and 1.2 V in both ranges (row `output_common_mode`), 0.58 to 0.61 V at the cold corners and 0.70 to 0.73 V at the hot ones, at both supplies (bench `op` of the headroom run below). A PTAT current switched on in the wide range lifts `vcm` 15 mV there, because the CMFB needs more current from its loads when the sinks draw through Rf. The summing nodes sit at the tail target plus VGS of the input device, 0.45 to 0.56 V (row `input_common_mode`), which leaves the mixer's switches their overdrive.
+The output common mode is `vcm`, which the bias cell sets from one PTAT current through an rppd string, referenced to vss. It rises about 1 mV/K with the stack of tail, input device and cascode, whose VDSAT is proportional to absolute temperature in this kit, and it is flat over the supply and over the resistor corner. It sits at 0.66 V at typical and 1.2 V in every range (rows `output_common_mode` and `output_common_mode_mid`), 0.58 to 0.61 V at the cold corners and 0.70 to 0.73 V at the hot ones, at both supplies (bench `op` of the headroom run below). A PTAT current switched on in the wide range lifts `vcm` 15 mV there, because the CMFB needs more current from its loads when the sinks draw through Rf. In the mid range the tap shift line carries half again as much, and a copy returns the reference's share of it to `vcm`, so the cross-coupled pair keeps its headroom at its smaller tail. The summing nodes sit at the tail target plus VGS of the input device, 0.45 to 0.56 V (row `input_common_mode`), which leaves the mixer's switches their overdrive.
 
 The rows below read each tail's VDS less VDSAT at the operating point, the loads' VSD less VDSAT at the positive peak of a 0.5 Vppd output, and the input devices, cascodes and cross-coupled devices over the settled periods of the hd3 tone. The device probes behind these rows need the schematic's device names, so they run on the schematic of `ota_core`, whose operating point the C-only extraction shares.
 
@@ -464,7 +464,7 @@ With Cn, from `signoff sim -j 8 sweeps/negcap.toml loop hd3 outcap --schematic -
 
 ### Area
 
-The area of the drawn `ota_core` is the figure `ota_core.area_um2` that the LVS check of `signoff run signoff/ota_core.toml` writes under "figures" in `build/signoff/ota_core/report.json`. `make test` runs that check, and `make datasheet` takes the figure from the report when one is present. The cascodes and the wider tails are drawn in the area that the shorter fixed loads and the smaller cross-coupled pair freed.
+The area of the drawn `ota_core` is the figure `ota_core.area_um2` that the LVS check of `signoff run signoff/ota_core.toml` writes under "figures" in `build/signoff/ota_core/report.json`. `make test` runs that check, and `make datasheet` takes the figure from the report when one is present. The negative Miller stage, its four MIM capacitors and the mid-range devices of the cross-coupled pair take the drawn core from 136,979 µm² in the revision before to the figure below.
 
 <!-- BEGIN GENERATED area by scripts/datasheet.py -->
 From the LVS check of `signoff run signoff/ota_core.toml` (`build/signoff/ota_core/report.json`), drawn layout.
@@ -506,7 +506,7 @@ The layout picture is drawn by `make layout-plot` from the GDS that `make layout
 
 The Verilog-A model `model/adavir_tia.va` has the ports of `adavir_tia`. `make model` compiles it with OpenVAF into `build/model/adavir_tia.osdi`, which a deck loads with `pre_osdi` and instantiates as `N... vdd vss iref wide mid inp inn outp outn adavir_tia_model`. It reads the `wide` and `mid` pins as smoothly switched voltages.
 
-Bench `model` (`python3 -m adavir.modelbench`) fits the parameters at each corner from simulations of the extracted `ota_core` with the bias cell and of `fbbank` alone in each range, and writes them to `adavir_tia_parameters.spice` in the run's folder. It then runs the model and the transistors in the fixture of the other testbenches, in the range that the row's pins select (wide where a row sets none), and prints the bandwidth of each and their difference. The specification's row `model_bandwidth` holds the difference to 8 % in the wide range, and the project rows `model_bandwidth_mid` and `model_bandwidth_narrow` hold it to the same 8 % in the other two. The project row `model_bandwidth_window` holds the model's own wide bandwidth to the channel's 30 to 55 MHz, because the agreement row alone would pass a model that tracks a broken circuit.
+Bench `model` (`python3 -m adavir.modelbench`) fits the parameters at each corner from simulations of the extracted `ota_core` with the bias cell and of `fbbank` alone in each range, and writes them to `adavir_tia_parameters.spice` in the run's folder. The negative Miller stage is fitted from a run of the cell `negcap` alone (its auxiliary gain, pole and Cn, about -1.5 pF net at each output) and its admittance is taken out of the `ota_core` runs before the output capacitance is fitted, so it is not counted twice. The merged extraction of `ota_core` is flat and holds no `negcap` subcircuit, so that one block run takes the schematic of `negcap`, and the bench says so in its log. It then runs the model and the transistors in the fixture of the other testbenches, in the range that the row's pins select (wide where a row sets none), and prints the bandwidth of each and their difference. The specification's row `model_bandwidth` holds the difference to 8 % in the wide range, and the project rows `model_bandwidth_mid` and `model_bandwidth_narrow` hold it to the same 8 % in the other two. The project row `model_bandwidth_window` holds the model's own wide bandwidth to the channel's 30 to 55 MHz, because the agreement row alone would pass a model that tracks a broken circuit.
 
 In the table below, "transistors" is the extracted `ota_core` with the bias and bank schematics, and "Verilog-A model" is the model with the parameters fitted at the same corner.
 
@@ -645,6 +645,6 @@ Items that are not met or not built stand in `signoff/pending`. The list below i
 <!-- BEGIN GENERATED pending by scripts/datasheet.py -->
 | Item | Reason |
 |---|---|
-| `stretch_rows` | loop_gain_wide_stretch 23.997 dB at typical against 24 dB (make datasheet run at commit 27ae0c6, extracted core). One more finger on the cross-coupled tail would take r at the ff and wcs crossing above the 0.70 centre. The stretch HD3 row is met (-51.9 dBc at worst). |
+| `stretch_rows` | loop_gain_wide_stretch 23.896 dB at typical against 24 dB (make datasheet run at commit 4e50f93, extracted core). The negative Miller stage lifts the loop gain above 5 MHz and not at 1 MHz, and one more finger on the cross-coupled tail would take r at the ff and wcs crossing above the 0.70 centre. The stretch HD3 row is met (-52.0 dBc at worst, slow_hot). |
 | `headroom_crossings` | On the schematic at the corners of sweeps/crossings.toml (benches op and swing of signoff/headroom.toml, both supplies, -40, 27 and 85 C, run once outside CI), the cross-coupled tail keeps 27.1 mV over VDSAT at ss with the bcs passives, -40 C, 1.08 V, wide, and the OTA tail 43.0 mV there at 85 C, against 50 mV. The input device keeps 16.5 mV over the hd3 swing at ss with the bcs passives, 85 C, 1.08 V, against 20 mV. With rppd alone at -3 sigma at typical, 1.08 V, the OTA tail keeps 47.0 mV and the cascode 18.9 mV. The PTAT current of the stack targets cancels the resistor corner only to first order, because its VGS difference falls as the current rises. Every locked corner meets these rows in CI. |
 <!-- END GENERATED pending -->
