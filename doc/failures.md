@@ -326,7 +326,7 @@ Each output sees about 9.5 pF with the main loop open (bench `outcap`, schematic
 The mid range takes Rc through a transmission gate beside Ra, Ca alone, a third branch of the cross-coupled tail (M4C) and a third share of the summing-node sinks (MSE, MSF), each switched by a local decode of `wide` and `mid`.
 
 - Rc at 4.1 kOhm put Ra || Rc at 2.2 kOhm, and the mid bandwidth ran from 15.1 MHz (slow_hot, 1.08 V) to 24.4 MHz on the schematic, too near the 15 MHz floor for the drawn core. Rc at 3.6 kOhm gives 16.1 to 26.2 MHz on the schematic and 15.5 to 25.7 MHz on the drawn core, with the transimpedance 5 % below 4 kOhm at typical.
-- M4C at 48 um left r in the mid range 0.03 below the wide range's, and at 72 um 0.02 to 0.04 above it. At 56 um it sits within 0.01 of the wide range at typical and at 0.693 against 0.690 at the worst point of the crossings (schematic).
+- M4C at 48 um left r in the mid range 0.03 below the wide range's, and at 72 um 0.02 to 0.04 above it (schematic, typical). At 56 um it sat within 0.011 of the wide range at typical and at 0.693 against 0.690 at the worst point of the crossings on the schematic. With the larger tap shift below and on the drawn core it reads 0.520 and 0.588 at typical, 1.08 and 1.32 V (wide 0.547 and 0.604), and 0.671 at worst over the crossings (`make datasheet` at 4e50f93, `make crossings` at c75c40b).
 - With 152 um of tail against 248 um in the wide range, the cross-coupled pair's VGS is about 20 mV lower, its tail node higher, and it kept 10.9 mV over VDSAT across the 2.5 MHz hd3 swing at fast_hot, 1.08 V, against 20 mV. The bias cell adds half again to the PTAT tap shift line in the mid range (MPM, and MPV to return the added current of M8C to `vcm`), which lowers both taps and the reference together, so the output common mode stays at 0.657 V at typical and the pair keeps 32.1 mV there.
 
 ## Model at a range edge
