@@ -43,7 +43,7 @@ C {lab_pin.sym} 360 830 0 1 {name=l15 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 320 860 0 0 {name=l16 sig_type=std_logic lab=midsel}
 C {lab_pin.sym} 360 890 0 1 {name=l17 sig_type=std_logic lab=rc_switch}
 C {lab_pin.sym} 360 860 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {mid switch, about 1.5 % of Rc} 380 805 0 0 0.2 0.2 {}
+T {mid switch, a quarter of the wide switch, Rc is 2.7 times Rb} 380 805 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 1020 0 0 {name=M9 l=0.13u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 990 0 1 {name=l19 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 320 1020 0 0 {name=l20 sig_type=std_logic lab=midselb}

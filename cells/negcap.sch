@@ -88,7 +88,7 @@ C {lab_pin.sym} -380 420 0 1 {name=l41 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} -420 450 0 0 {name=l42 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} -380 480 0 1 {name=l43 sig_type=std_logic lab=sr}
 C {lab_pin.sym} -380 450 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {MA at its density} -360 395 0 0 0.2 0.2 {}
+T {1/32 of the width of MA at 1/20 of its current, so 1.6 times its density} -360 395 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -400 600 0 0 {name=RR w=1e-6 l=30.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 570 0 0 {name=l45 sig_type=std_logic lab=sr}
 C {lab_pin.sym} -400 630 0 0 {name=l46 sig_type=std_logic lab=vss}

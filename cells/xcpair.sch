@@ -74,7 +74,7 @@ C {lab_pin.sym} -380 120 0 1 {name=l37 sig_type=std_logic lab=xtail}
 C {lab_pin.sym} -420 150 0 0 {name=l38 sig_type=std_logic lab=nbm}
 C {lab_pin.sym} -380 180 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 150 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {1.75 more units, so r in the mid range sits at its wide-range value} -360 95 0 0 0.2 0.2 {}
+T {1.75 more units, r in the mid range 0.02 to 0.03 below the wide range at typical} -360 95 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MT4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 120 0 1 {name=l41 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 580 150 0 0 {name=l42 sig_type=std_logic lab=midsel}

@@ -646,5 +646,6 @@ Items that are not met or not built stand in `signoff/pending`. The list below i
 | Item | Reason |
 |---|---|
 | `stretch_rows` | loop_gain_wide_stretch 23.896 dB at typical against 24 dB (make datasheet run at commit 4e50f93, extracted core). The negative Miller stage lifts the loop gain above 5 MHz and not at 1 MHz, and one more finger on the cross-coupled tail would take r at the ff and wcs crossing above the 0.70 centre. The stretch HD3 row is met (-52.0 dBc at worst, slow_hot). |
-| `headroom_crossings` | On the schematic at the corners of sweeps/crossings.toml (benches op and swing of signoff/headroom.toml, both supplies, -40, 27 and 85 C, run once outside CI), the cross-coupled tail keeps 27.1 mV over VDSAT at ss with the bcs passives, -40 C, 1.08 V, wide, and the OTA tail 43.0 mV there at 85 C, against 50 mV. The input device keeps 16.5 mV over the hd3 swing at ss with the bcs passives, 85 C, 1.08 V, against 20 mV. With rppd alone at -3 sigma at typical, 1.08 V, the OTA tail keeps 47.0 mV and the cascode 18.9 mV. The PTAT current of the stack targets cancels the resistor corner only to first order, because its VGS difference falls as the current rises. Every locked corner meets these rows in CI. |
+| `headroom_crossings` | On the schematic at the corners of sweeps/crossings.toml (benches op and swing of signoff/headroom.toml, both supplies, -40, 27 and 85 C, run once outside CI), the cross-coupled tail keeps 27.1 mV over VDSAT at ss with the bcs passives, -40 C, 1.08 V, wide, and the OTA tail 43.0 mV there at 85 C, against 50 mV. The input device keeps 16.5 mV over the hd3 swing at ss with the bcs passives, 85 C, 1.08 V, against 20 mV. With rppd alone at -3 sigma at typical, 1.08 V, the OTA tail keeps 47.0 mV and the cascode 18.9 mV. The PTAT current of the stack targets cancels the resistor corner only to first order, because its VGS difference falls as the current rises. Every locked corner meets these rows in CI. They were not run at these corners for the mid range. |
+| `hd3_stretch_crossings` | hd3_wide_stretch (-50 dBc) is met on every locked corner (-52.0 dBc at slow_hot, make datasheet at 4e50f93), but the crossing sweep gives -47.5 dBc at ff MOS with the wcs passives, 1.08 V, 85 C (make crossings at c75c40b). make negcap gives -47.3 dBc there with and without the Miller capacitors, so HD3 at that point comes from the pairs' headroom at 1.08 V and 85 C, which one recorded attempt (the negative Miller stage) does not reach. |
 <!-- END GENERATED pending -->

@@ -311,7 +311,7 @@ Benches `op` and `swing` of `signoff/headroom.toml` were run once outside CI at 
 
 ## Negative Miller capacitance against its power
 
-Each output sees about 9.5 pF with the main loop open (bench `outcap`, schematic, typical, wide, 15 MHz): about 3 pF is Ca through the summing node, 1 pF the load, and the drains of MFA, M2A and MCA about 4.4 pF, most of it the gate-drain overlap of the wide fixed loads. The auxiliary stage's output swings G times the output, so with 0.125 V a side at full scale and the outputs near 0.56 V at slow_cold, a DC-coupled NMOS pair leaves its tail no VDS. The pair is therefore AC-coupled (0.8 pF and rhigh to a gate bias one VGS above 0.2 V) and degenerated for linearity over 0.5 Vppd.
+The attempt figures below come from `signoff sim` runs of benches `loop`, `outcap` and `hd3` on the schematic while designing, some with a scratch configuration whose netlist dropped CNA and CNB, and those runs are not kept; `make negcap` repeats the comparison of the landed stage. Each output sees about 9.5 pF with the main loop open (bench `outcap`, schematic, typical, wide, 15 MHz): about 3 pF is Ca through the summing node, 1 pF the load, and the drains of MFA, M2A and MCA about 4.4 pF, most of it the gate-drain overlap of the wide fixed loads. The auxiliary stage's output swings G times the output, so with 0.125 V a side at full scale and the outputs near 0.56 V at slow_cold, a DC-coupled NMOS pair leaves its tail no VDS. The pair is therefore AC-coupled (0.8 pF and rhigh to a gate bias one VGS above 0.2 V) and degenerated for linearity over 0.5 Vppd.
 
 - Attempt 1: MA/MB 40/0.2 um at 0.4 mA a side, 540 Ohm between the sources, 875 Ohm loads, Cc 0.5 pF, Cn 1.5 pF. The stage's gain was 1.2 from output to drain, so Cn cancelled only 0.5 pF at 15 MHz and the wide loop gain at 15 MHz rose 0.32 dB (16.76 to 17.08 dB, schematic, typical).
 - Attempt 2: MA/MB 80/0.2 um at 0.5 mA a side, 310 Ohm degeneration bypassed by 1 pF (its zero offsets the pole at the drains), 810 Ohm loads, Cc 0.8 pF, Cn 2 pF. At 15 MHz the net capacitance falls by 1.55 pF (9.56 to 8.00 pF) and the wide loop gain rises 0.99 dB (16.72 to 17.71 dB, schematic, typical), for 1.2 mW. HD3 moves by less than 0.3 dB at typical, slow_hot and fast_hot at 1.08 V. The drains' pole leaves a negative conductance near 1 GHz, where the node's own capacitance dominates, and the net capacitance stays at 7.0 pF or more from 1 to 200 MHz at every corner. This is the landed stage.
@@ -332,3 +332,16 @@ The mid range takes Rc through a transmission gate beside Ra, Ca alone, a third 
 ## Model at a range edge
 
 The model follows the output common mode's excursion at a range change within a factor of 2 on four of the six edges on the schematic and on five on the extracted core, and its settling on one (`make records` at typical, commit c75c40b). When a switched leg connects, its gate starts at vss and takes charge from `nb` and from the sink gate, so the sinks drop out for 100 to 200 ns. The model blends its parameters smoothly with the pins and has no charge to share, so it settles in about 15 ns. Slowing its sinks or reference did not reproduce the tail. This stays a known limit of the model, and the range-change rows judge the transistors.
+
+## Planted faults after the redraw
+
+The first `.ci/run` of this revision (clean clone of 995f265) failed its fault check: `bank_polarity.patch` and `cmfb_sense_side.patch` no longer applied, because the bank schematic was written anew with the mid leg and the layout table renamed the sense string's centre net from `mid` to `centre`, now that `mid` is a port. `mid_switch_polarity.patch` applied only with fuzz. All three were made again against the new files, and `signoff run signoff/adavir.toml --only faults` then had each patched copy miss its row (model_bandwidth_window 3.87 MHz, startup_common_mode 698 mV, function_mid_typical +114 %, loop_gain_wide_15mhz 10.0 dB). The second `.ci/run` (clean clone of b5ea12b) passed.
+
+## Start-up figure read as a missing prefix
+
+In the mid range's 60-sample latch rows, a few samples leave 4.6 to 5.6 mV between the outputs after start-up, and signoff read `vod_mv` against the 200 mV bound as a figure that lacks its unit's prefix, so the rows were not measured. The figure is in mV as printed, so bench `startup` lists it in `as_printed`.
+
+## Run time of the sign-off
+
+The mid range and the negative Miller stage took `signoff/adavir.toml` from 766 to about 1270 runs, and its first full run took 23 minutes on 8 cores, which with the other checks would pass the 30 minutes of CI. Bench `startup` now reads at 4 us on 20 ns steps, `tran` takes 10 ns steps, `loop` sweeps 300 kHz to 30 MHz, `xc` 300 kHz to 3 MHz, `outcap` 1 to 200 MHz, `hd3` 400 steps a period, the probe decks switch their sources with `alter` instead of a reset, and every operating point goes straight to gmin stepping (`noopiter`). Each change was checked against the runs before it on the same points (10 start-up samples, 183 points of the other benches), and the figures did not move beyond the last printed digit. `.ci/run` then took 1662 s, with the row check at 1125 s where the run before had taken 873 s on the same design, so the margin to 30 minutes is about 2 minutes and must be won back before rows are added.
+
