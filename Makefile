@@ -15,6 +15,9 @@ SCHEMATICS := $(wildcard cells/*.sch)
 SYMBOLS := $(wildcard cells/*.sym)
 CELLS := $(SCHEMATICS:cells/%.sch=%)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(filter-out layout/rows.tcl layout/extract.tcl,$(wildcard layout/*.tcl)))
+LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+EXTRACTIONS := $(LAYOUT_CELLS:%=build/layout/%.spice)
 
 .DELETE_ON_ERROR:
 .PHONY: all setup netlist layout extract model layout-plot plots datasheet crossings negcap test clean
@@ -33,7 +36,7 @@ DATASHEET_BENCHES := ac tran power startup noise stability xc loop outcap source
 HEADROOM_BENCHES := op swing budget
 HD3_CORNERS := typical,slow_hot
 HD3_PEAKS := 0.1,0.15,0.2,0.25,0.3,0.35
-DATASHEET_INPUTS := $(NETLISTS) build/layout/ota_core.spice build/model/adavir_tia.osdi \
+DATASHEET_INPUTS := $(NETLISTS) $(EXTRACTIONS) build/model/adavir_tia.osdi \
   $(wildcard benches/*.sp benches/include/*.sp benches/model/*.sp spice/*.spice adavir/*.py)
 ifneq ($(wildcard build/signoff/ota_core/report.json),)
 AREA_REPORT := --report build/signoff/ota_core/report.json
@@ -132,34 +135,34 @@ build/xschem/%.spice: cells/%.sch $(SCHEMATICS) $(SYMBOLS) $(XSCHEMRC)
 	@! grep -n 'IS MISSING' $@ >&2 || { echo "error: $@ lacks a symbol" >&2; exit 1; }
 
 # LAYOUT
-# Magic draws ota_core from the kit's generators. Its GDS lacks EXTBlock on the rppd and rhigh
+# Magic draws each block from the kit's generators. Its GDS lacks EXTBlock on the rppd and rhigh
 # resistors and nSD on rhigh, which layout/extblock.py adds.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/layout/ota_core.gds
+layout: $(LAYOUTS)
 
-build/layout/ota_core.gds: layout/ota_core.tcl layout/extblock.py $(MAGICRC)
+build/layout/%.gds: layout/%.tcl layout/rows.tcl layout/extblock.py $(MAGICRC)
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_core.tcl \
-	  < /dev/null > build/layout_magic.log 2>&1 \
-	  || { cat build/layout_magic.log >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< \
+	  < /dev/null > build/layout_magic_$*.log 2>&1 \
+	  || { cat build/layout_magic_$*.log >&2; exit 1; }
 	@test -s $@ || { echo "error: Magic wrote no $@" >&2; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
 # EXTRACTION
 # Magic writes each finger as a device of its own, which makes every transient many times
 # slower, so the fingers of each device are merged into one instance with m.
-extract: build/layout/ota_core.spice
+extract: $(EXTRACTIONS)
 
-build/layout/ota_core.spice: build/layout/ota_core.gds layout/flatten.py layout/extract.tcl layout/merge_fingers.py
-	@rm -f build/layout/ota_core.fingers.spice
-	$(PYTHON_EXE) layout/flatten.py $< build/layout/ota_core_flat.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl \
-	  < /dev/null > build/layout_extract.log 2>&1 \
-	  || { cat build/layout_extract.log >&2; exit 1; }
-	@test -s build/layout/ota_core.fingers.spice || { echo "error: Magic wrote no extraction" >&2; exit 1; }
-	$(PYTHON) layout/merge_fingers.py build/layout/ota_core.fingers.spice $@
+build/layout/%.spice: build/layout/%.gds layout/flatten.py layout/extract.tcl layout/merge_fingers.py
+	@rm -f build/layout/$*.fingers.spice
+	$(PYTHON_EXE) layout/flatten.py $< build/layout/$*_flat.gds
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl \
+	  < /dev/null > build/layout_extract_$*.log 2>&1 \
+	  || { cat build/layout_extract_$*.log >&2; exit 1; }
+	@test -s build/layout/$*.fingers.spice || { echo "error: Magic wrote no extraction of $*" >&2; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/layout/$*.fingers.spice $@
 
 # VERILOG-A MODEL
 model: build/model/adavir_tia.osdi

@@ -400,31 +400,3 @@ C {lab_pin.sym} 1980 800 0 0 {name=l238 sig_type=std_logic lab=midsel}
 C {lab_pin.sym} 2020 830 0 1 {name=l239 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 800 0 1 {name=l240 sig_type=std_logic lab=vss}
 T {complement of midsel} 2040 745 0 0 0.2 0.2 {}
-T {WIRE LOADS} 1400 -920 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 -800 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1400 -830 0 0 {name=l241 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1400 -770 0 0 {name=l242 sig_type=std_logic lab=vss}
-T {bias lines across the core} 1440 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 -680 0 0 {name=C2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1400 -710 0 0 {name=l243 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1400 -650 0 0 {name=l244 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 -560 0 0 {name=C3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1400 -590 0 0 {name=l245 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1400 -530 0 0 {name=l246 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 -440 0 0 {name=C4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1400 -470 0 0 {name=l247 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 1400 -410 0 0 {name=l248 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 -320 0 0 {name=C5 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1400 -350 0 0 {name=l249 sig_type=std_logic lab=np}
-C {lab_pin.sym} 1400 -290 0 0 {name=l250 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 -200 0 0 {name=C6 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1400 -230 0 0 {name=l251 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1400 -170 0 0 {name=l252 sig_type=std_logic lab=vss}
-T {tail line back from the core} 1440 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 -80 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 -110 0 0 {name=l253 sig_type=std_logic lab=sinkp}
-C {lab_pin.sym} 1400 -50 0 0 {name=l254 sig_type=std_logic lab=vss}
-T {sink lines to the summing nodes} 1440 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 40 0 0 {name=C8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 10 0 0 {name=l255 sig_type=std_logic lab=sinkn}
-C {lab_pin.sym} 1400 70 0 0 {name=l256 sig_type=std_logic lab=vss}

@@ -169,36 +169,3 @@ C {lab_pin.sym} 2280 600 0 0 {name=l100 sig_type=std_logic lab=midsel}
 C {lab_pin.sym} 2320 630 0 1 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 600 0 1 {name=l102 sig_type=std_logic lab=vss}
 T {complement of midsel} 2340 545 0 0 0.2 0.2 {}
-T {ESTIMATED LOADS} -40 1300 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1370 0 0 {name=l103 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 0 1430 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {sum wire} 40 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 240 1400 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 240 1370 0 0 {name=l105 sig_type=std_logic lab=out}
-C {lab_pin.sym} 240 1430 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {out wire} 280 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 480 1400 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 480 1370 0 0 {name=l107 sig_type=std_logic lab=rb_switch}
-C {lab_pin.sym} 480 1430 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {Rb to switch wire} 520 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 1400 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 720 1370 0 0 {name=l109 sig_type=std_logic lab=cb_switch}
-C {lab_pin.sym} 720 1430 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {Cb to switch wire} 760 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 1400 0 0 {name=C5 model=cparasitic C=46f spiceprefix=X}
-C {lab_pin.sym} 960 1370 0 0 {name=l111 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 960 1430 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {Ca bottom plate, Metal5 7 aF/um2} 1000 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1400 0 0 {name=C6 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1200 1370 0 0 {name=l113 sig_type=std_logic lab=cb_switch}
-C {lab_pin.sym} 1200 1430 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {Cb bottom plate} 1240 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1440 1400 0 0 {name=C7 model=cparasitic C=45f spiceprefix=X}
-C {lab_pin.sym} 1440 1370 0 0 {name=l115 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 1440 1430 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {switch n-wells, about 280 um2} 1480 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 1400 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1680 1370 0 0 {name=l117 sig_type=std_logic lab=rc_switch}
-C {lab_pin.sym} 1680 1430 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {Rc to switch wire} 1720 1390 0 0 0.2 0.2 {}
