@@ -184,17 +184,31 @@ layout-plot: build/layout/ota_core.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/plots/ota_core_layout.png
 
 # TESTS
-test: setup netlist layout extract model
+# pytest and the smaller configurations run beside the long adavir run, so that the cores stay
+# busy while its last transients finish. Their log is printed after it.
+MAIN_CONFIG := signoff/adavir.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+SIDE_JOBS := 2
+
+test:
+	$(MAKE) -j $(JOBS) setup netlist layout extract model
 	@echo "OPEN ITEMS (signoff/pending)"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none listed"; fi
 	@echo
-	@status=0; \
-	$(PYTHON) -m pytest -q || status=1; \
-	if [ -z "$(CONFIGS)" ]; then echo "error: no configuration in signoff/" >&2; status=1; fi; \
-	for config in $(CONFIGS); do \
-	  echo; echo "signoff run $$config"; \
-	  signoff run -j $(JOBS) $$config || status=1; \
-	done; \
+	@rm -rf build/test && mkdir -p build/test
+	@{ status=0; \
+	  $(PYTHON) -m pytest -q || status=1; \
+	  for config in $(SIDE_CONFIGS); do \
+	    echo; echo "signoff run $$config"; \
+	    signoff run -j $(SIDE_JOBS) $$config || status=1; \
+	  done; \
+	  exit $$status; } > build/test/side.log 2>&1 & side=$$!; \
+	status=0; \
+	if [ ! -f $(MAIN_CONFIG) ]; then echo "error: $(MAIN_CONFIG) is missing" >&2; status=1; fi; \
+	echo "signoff run $(MAIN_CONFIG)"; \
+	signoff run -j $(JOBS) $(MAIN_CONFIG) || status=1; \
+	wait $$side || status=1; \
+	echo; cat build/test/side.log; \
 	exit $$status
 
 clean:
