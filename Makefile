@@ -15,15 +15,16 @@ SCHEMATICS := $(wildcard cells/*.sch)
 SYMBOLS := $(wildcard cells/*.sym)
 CELLS := $(SCHEMATICS:cells/%.sch=%)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(filter-out layout/rows.tcl layout/extract.tcl,$(wildcard layout/*.tcl)))
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(filter-out layout/rows.tcl layout/extract.tcl layout/lef.tcl,$(wildcard layout/*.tcl)))
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 EXTRACTIONS := $(LAYOUT_CELLS:%=build/layout/%.spice)
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlist layout extract model layout-plot plots datasheet crossings negcap test clean
+.SECONDARY: $(LAYOUT_CELLS:%=build/layout/%_flat.gds) build/layout/adavir_tia_flat.gds
+.PHONY: all setup netlist layout extract macro model layout-plot plots datasheet crossings negcap test clean
 
 # TYPICAL RESULTS
-all: setup netlist layout extract model
+all: setup netlist layout extract macro model
 	$(PYTHON) scripts/typical_table.py -j $(JOBS) $(CONFIGS)
 
 # DATASHEET
@@ -31,16 +32,15 @@ all: setup netlist layout extract model
 # benches among them, the headroom rows and the conductance budget on the schematic, and bench
 # hd3 over output amplitude at typical and at slow_hot, the worst hd3_wide corner.
 # A missed row still gives a datasheet, which prints it as missed, so only a run that left no
-# values stops the build. The area comes from the report of make test, when there is one.
+# values stops the build. The areas come from the reports of make test, where there are any.
 DATASHEET_BENCHES := ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref
 HEADROOM_BENCHES := op swing budget
 HD3_CORNERS := typical,slow_hot
 HD3_PEAKS := 0.1,0.15,0.2,0.25,0.3,0.35
 DATASHEET_INPUTS := $(NETLISTS) $(EXTRACTIONS) build/model/adavir_tia.osdi \
   $(wildcard benches/*.sp benches/include/*.sp benches/model/*.sp spice/*.spice adavir/*.py)
-ifneq ($(wildcard build/signoff/ota_core/report.json),)
-AREA_REPORT := --report build/signoff/ota_core/report.json
-endif
+AREA_REPORT := $(foreach cell,adavir_tia ota_core bias fbbank,\
+  $(if $(wildcard build/signoff/$(cell)/report.json),--report build/signoff/$(cell)/report.json))
 
 # The commit is taken before the run, so a tree changed during it still names the right one.
 define simulate
@@ -155,14 +155,36 @@ build/layout/%.gds: layout/%.tcl layout/rows.tcl layout/extblock.py $(MAGICRC)
 # slower, so the fingers of each device are merged into one instance with m.
 extract: $(EXTRACTIONS)
 
-build/layout/%.spice: build/layout/%.gds layout/flatten.py layout/extract.tcl layout/merge_fingers.py
+build/layout/%_flat.gds: build/layout/%.gds layout/flatten.py
+	$(PYTHON_EXE) layout/flatten.py $< $@
+
+build/layout/%.spice: build/layout/%_flat.gds layout/extract.tcl layout/merge_fingers.py
 	@rm -f build/layout/$*.fingers.spice
-	$(PYTHON_EXE) layout/flatten.py $< build/layout/$*_flat.gds
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl \
 	  < /dev/null > build/layout_extract_$*.log 2>&1 \
 	  || { cat build/layout_extract_$*.log >&2; exit 1; }
 	@test -s build/layout/$*.fingers.spice || { echo "error: Magic wrote no extraction of $*" >&2; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/layout/$*.fingers.spice $@
+
+# MACRO
+# layout/adavir_tia.py places the flat blocks and wires them, Magic writes the LEF from its GDS,
+# and the schematic netlist for LVS is every level of the SPICE top in one file.
+macro: build/layout/adavir_tia.gds build/layout/adavir_tia.lef build/layout/adavir_tia.spice build/macro/adavir_tia.spice
+
+build/layout/adavir_tia.gds: layout/adavir_tia.py $(LAYOUT_CELLS:%=build/layout/%_flat.gds)
+	$(PYTHON_EXE) layout/adavir_tia.py build/layout
+
+build/layout/adavir_tia.lef: build/layout/adavir_tia.gds layout/lef.tcl
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl \
+	  < /dev/null > build/layout_lef.log 2>&1 \
+	  || { cat build/layout_lef.log >&2; exit 1; }
+	@test -s $@ || { cat build/layout_lef.log >&2; echo "error: Magic wrote no $@" >&2; exit 1; }
+
+build/macro/adavir_tia.spice: build/xschem/ota_core.spice build/xschem/bias.spice build/xschem/fbbank.spice \
+  spice/tia_core.spice spice/adavir_tia.spice
+	@mkdir -p $(dir $@)
+	cat $^ > $@
 
 # VERILOG-A MODEL
 model: build/model/adavir_tia.osdi
@@ -191,7 +213,7 @@ SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 SIDE_JOBS := 2
 
 test:
-	$(MAKE) -j $(JOBS) setup netlist layout extract model
+	$(MAKE) -j $(JOBS) setup netlist layout extract macro model
 	@echo "OPEN ITEMS (signoff/pending)"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none listed"; fi
 	@echo

@@ -2,6 +2,7 @@ import argparse
 import re
 import sys
 from collections import defaultdict
+from pathlib import Path
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 JUNCTION = ("as", "ad", "ps", "pd")
@@ -143,7 +144,8 @@ def main():
     except (OSError, NetlistError) as error:
         sys.exit(f"error: {args.extraction}: {error}")
     with open(args.output, "w") as handle:
-        handle.write("* ota_core extracted by Magic, parallel fingers merged by layout/merge_fingers.py\n")
+        cell = Path(args.output).stem
+        handle.write(f"* {cell} extracted by Magic, parallel fingers merged by layout/merge_fingers.py\n")
         handle.write("\n".join(lines) + "\n")
 
 

@@ -67,8 +67,9 @@ proc device {name} {
     error "device $name is not in the table"
 }
 
-# Substrate ring for an NMOS group or well ring for a PMOS group, tied at its four corners
-proc ring {kind x1 y1 x2 y2} {
+# Substrate ring for an NMOS group or well ring for a PMOS group, tied at its four corners.
+# A group named in the cell's wells dict gets its well tied to that net instead of vdd.
+proc ring {kind x1 y1 x2 y2 {group ""}} {
     box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
     if {$kind eq "nmos"} {
         sg13g2::subconn_guard_draw
@@ -76,6 +77,7 @@ proc ring {kind x1 y1 x2 y2} {
     } else {
         sg13g2::nwell_draw
         set net vdd
+        if {[info exists ::wells] && [dict exists $::wells $group]} { set net [dict get $::wells $group] }
     }
     foreach y [list $y1 $y2] {
         foreach {x side} [list [expr {$x1 + 1.2}] left [expr {$x2 - 1.2}] right] {
@@ -384,6 +386,27 @@ proc cascode_islands {islands lefts dx dx_cascode cascode_of} {
 
 proc finger {name side} { return [list $name [lindex [device $name] 4 1] $side] }
 
+# Fingers of a group named in the cell's interleaved list, spread evenly along its rows in pairs.
+# A pair shares its drain, so pairs of devices with one source join into one island.
+proc interleave {fingers} {
+    set count {}
+    foreach finger $fingers { dict incr count [lindex $finger 0] }
+    set units {}
+    set order 0
+    dict for {name total} $count {
+        set pairs [expr {$total / 2}]
+        set finger [lindex $fingers [lsearch -index 0 $fingers $name]]
+        for {set k 0} {$k < $pairs} {incr k} {
+            lappend units [list [expr {($k + 0.5) / $pairs}] $order [list $finger $finger]]
+        }
+        if {$total % 2} { lappend units [list 1.0 $order [list $finger]] }
+        incr order
+    }
+    set result {}
+    foreach unit [lsort -real -index 0 [lsort -integer -index 1 $units]] { lappend result {*}[lindex $unit 2] }
+    return $result
+}
+
 proc mos_group {group names y0} {
     set drains [lmap name $names { lindex [device $name] 4 0 }]
     set base {}
@@ -472,6 +495,7 @@ proc mos_group {group names y0} {
             set side [expr {[lsearch $gates [lindex [device $name] 4 1]] == 0 ? "top" : "bottom"}]
             lappend fingers {*}[lrepeat [lindex [device $name] 3] [finger $name $side]]
         }
+        if {[info exists ::interleaved] && $group in $::interleaved} { set fingers [interleave $fingers] }
         set units [expr {([llength $fingers] + 1) / 2}]
         set rows [row_count $units $l 0]
         set per_row [expr {2 * (($units + $rows - 1) / $rows)}]
@@ -514,7 +538,7 @@ proc mos_group {group names y0} {
     lassign $extent x1 y1 x2 y2
     set x1 [expr {$x1 - 1.0}]
     set x2 [expr {$x2 + 1.0}]
-    ring $kind $x1 [expr {$y1 - 0.8}] $x2 [expr {$y2 + 0.8}]
+    ring $kind $x1 [expr {$y1 - 0.8}] $x2 [expr {$y2 + 0.8}] $group
     set tie [expr {$kind eq "pmos" ? "n" : "p"}]
     foreach y $strips {
         rect ${tie}sc [expr {$x1 + 0.6}] [expr {$y - 0.08}] [expr {$x2 - 0.6}] [expr {$y + 0.08}]
@@ -642,7 +666,7 @@ proc single_group {group names y0} {
         }
         set y $top
     }
-    ring $kind [expr {$x_left - 0.6}] $y0 [expr {$x_right + 0.6}] $y
+    ring $kind [expr {$x_left - 0.6}] $y0 [expr {$x_right + 0.6}] $y $group
     return $y
 }
 
@@ -667,7 +691,8 @@ proc resistor_group {group names y0} {
             lappend ends [list [expr {$bx1 + 0.19}] [expr {$bx2 - 0.19}] $cy $half]
             set x_left [expr {min($x_left, $bx1 - 1.5)}]
             set x_right [expr {max($x_right, $bx2 + 1.5)}]
-            set y [expr {$by2 + 0.6}]
+            # Pieces of an rppd stand 1 um apart, because each gets its own EXTBlock (EXTB.b).
+            set y [expr {$by2 + ($kind eq "rppd" && $p < $pieces - 1 ? 1.0 : 0.6)}]
         }
         for {set p 0} {$p < $pieces - 1} {incr p} {
             lassign [lindex $ends $p] left right cy half

@@ -19,7 +19,7 @@ LOGS = ("run.log", "post.log", "command.log")
 BEGIN = re.compile(r"<!-- BEGIN GENERATED (\w+) by scripts/datasheet\.py -->")
 END = "<!-- END GENERATED {} -->"
 
-AREA = "ota_core.area_um2"
+AREA_SUFFIX = ".area_um2"
 OUTPUT_CM = "output_cm_mv"
 
 # Benches with a section of their own, and the printed figures that no row judges
@@ -889,22 +889,27 @@ def section_negcap(runs):
             "without.\n\n" + "\n".join(lines))
 
 
-def section_area(report):
-    if report is None:
-        return "No report of `signoff run signoff/ota_core.toml` was given to this build."
-    try:
-        data = json.loads(report.read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise DatasheetError(f"{report}: {error}") from error
-    figures = data.get("figures") if isinstance(data, dict) else None
-    if not isinstance(figures, dict) or AREA not in figures:
-        raise DatasheetError(f"{report} has no figure {AREA}")
-    area = figures[AREA]
-    if isinstance(area, bool) or not isinstance(area, (int, float)) or not math.isfinite(area) or area <= 0:
-        raise DatasheetError(f"{report}: {AREA} is {area!r}, not an area")
-    return (f"From the LVS check of `signoff run signoff/ota_core.toml` (`{report}`), drawn layout.\n\n"
-            "| Block | Area (µm²) |\n|---|---|\n"
-            f"| ota_core | {area:.0f} |")
+def section_area(reports):
+    if not reports:
+        return "No report of a `signoff run` on a drawn block was given to this build."
+    rows, sources = [], []
+    for report in reports:
+        try:
+            data = json.loads(report.read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise DatasheetError(f"{report}: {error}") from error
+        figures = data.get("figures") if isinstance(data, dict) else None
+        keys = sorted(key for key in figures if key.endswith(AREA_SUFFIX)) if isinstance(figures, dict) else []
+        if not keys:
+            raise DatasheetError(f"{report} has no figure *{AREA_SUFFIX}")
+        for key in keys:
+            area = figures[key]
+            if isinstance(area, bool) or not isinstance(area, (int, float)) or not math.isfinite(area) or area <= 0:
+                raise DatasheetError(f"{report}: {key} is {area!r}, not an area")
+            rows.append(f"| {key[:-len(AREA_SUFFIX)]} | {area:.0f} |")
+        sources.append(f"`{report}`")
+    return (f"From the LVS checks of `signoff run` ({', '.join(sources)}), drawn layout.\n\n"
+            "| Block | Area (µm²) |\n|---|---|\n" + "\n".join(rows))
 
 
 def section_pending(pending):
@@ -952,7 +957,8 @@ def main(arguments=None):
     parser.add_argument("--model-run", type=Path, default=None, help="run of bench model, if not in --run")
     parser.add_argument("--modes-run", type=Path, default=None,
                         help="run of the mode-change benches, if not in --run")
-    parser.add_argument("--report", type=Path, default=None, help="report.json of signoff run on ota_core")
+    parser.add_argument("--report", type=Path, action="append", default=[],
+                        help="report.json of a signoff run on a drawn block (repeatable)")
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     parser.add_argument("--only", action="append", default=None,
                         help="write this section alone (repeatable); without it every section but "

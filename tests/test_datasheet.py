@@ -298,16 +298,25 @@ def test_page_takes_model_and_modes_from_their_own_run(tmp_path):
 
 # AREA
 def test_area_known_answer():
-    text = datasheet.section_area(CASES / "datasheet_report.json")
+    text = datasheet.section_area([CASES / "datasheet_report.json"])
     assert text.endswith("| Block | Area (µm²) |\n|---|---|\n| ota_core | 1234 |")
 
 
+def test_area_lists_every_report_in_order(tmp_path):
+    first, second = tmp_path / "a.json", tmp_path / "b.json"
+    first.write_text(json.dumps({"figures": {"bias.area_um2": 3000.4, "bias.wiring_fF": 5.0}}))
+    second.write_text(json.dumps({"figures": {"adavir_tia.area_um2": 250000}}))
+    text = datasheet.section_area([second, first])
+    assert text.endswith("| adavir_tia | 250000 |\n| bias | 3000 |")
+
+
 def test_area_without_report():
-    assert datasheet.section_area(None).startswith("No report")
+    assert datasheet.section_area([]).startswith("No report")
 
 
 @pytest.mark.parametrize("figures, match", [
     ({}, "no figure"),
+    ({"ota_core.wiring_fF": 12.0}, "no figure"),
     ({"ota_core.area_um2": "large"}, "not an area"),
     ({"ota_core.area_um2": -1.0}, "not an area"),
     ({"ota_core.area_um2": {"value": 1234.5}}, "not an area"),
@@ -316,15 +325,15 @@ def test_area_bad_figure_fails(tmp_path, figures, match):
     report = tmp_path / "report.json"
     report.write_text(json.dumps({"figures": figures}))
     with pytest.raises(datasheet.DatasheetError, match=match):
-        datasheet.section_area(report)
+        datasheet.section_area([report])
 
 
 def test_area_missing_or_garbled_report_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="report.json"):
-        datasheet.section_area(tmp_path / "report.json")
+        datasheet.section_area([tmp_path / "report.json"])
     (tmp_path / "report.json").write_text('{"figures": {"ota_core.area_um2": 12')
     with pytest.raises(datasheet.DatasheetError, match="report.json"):
-        datasheet.section_area(tmp_path / "report.json")
+        datasheet.section_area([tmp_path / "report.json"])
 
 
 # HEADROOM AND CONDUCTANCE BUDGET
