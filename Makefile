@@ -202,8 +202,9 @@ CORNER ?= typical
 records: setup netlist layout extract model
 	$(PYTHON) -m adavir.records --corner $(CORNER) --doc doc/records.md
 
-layout-plot: build/layout/ota_core.gds
-	$(PYTHON_EXE) layout/plot.py $< doc/plots/ota_core_layout.png
+layout-plot: build/layout/ota_core.gds build/layout/adavir_tia.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/ota_core.gds doc/plots/ota_core_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/adavir_tia.gds doc/plots/adavir_tia_layout.png --width 700 --height 1100
 
 # TESTS
 # pytest and the smaller configurations run beside the long adavir run, so that the cores stay

@@ -22,7 +22,7 @@ T {Ra || (Rc + switch) near 2.1k, centres bw_mid in its window} 1560 -80 0 0 0.2
 T {mid switch, a quarter of the wide switch, Rc is 2.7 times Rb} 1340 170 0 0 0.2 0.2 {}
 T {2x M8, well on sum} 1340 190 0 0 0.2 0.2 {}
 T {WIDE RANGE CAPACITOR} 1920 -280 0 0 0.4 0.4 {}
-T {3.55 pF, centres bw_wide in its window with the negative Miller stage;
+T {3.41 pF, centres bw_wide and bw_mid in their windows on the drawn bank;
 bottom plate on sum; alone in the wide and mid ranges} 2090 -80 0 0 0.2 0.2 {}
 T {NARROW RANGE LEG} 2480 -280 0 0 0.4 0.4 {}
 T {Ca + Cb = 6.2 pF, centres bw_narrow in its window} 2960 -80 0 0 0.2 0.2 {}
@@ -159,7 +159,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 860 80 2 0 {name=M2 l=0.13u w=320u ng=32 m=1 mode
 C {sg13g2_pr/rppd.sym} 1430 -60 0 0 {name=Rc w=2e-6 l=28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 80 2 1 {name=M8 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 80 2 0 {name=M9 l=0.13u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1970 -60 0 0 {name=Ca model=cap_cmim w=48.6e-6 l=48.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1970 -60 0 0 {name=Ca model=cap_cmim w=47.6e-6 l=47.6e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2830 -60 0 0 {name=Cb model=cap_cmim w=42.9e-6 l=42.9e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 80 2 1 {name=M3 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2960 80 2 0 {name=M4 l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}

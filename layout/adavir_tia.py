@@ -21,7 +21,7 @@ LINE_WIDTH = 3.2                # widest channel line of a block
 # The core sits at its own origin, the banks beside it mirrored about x = 0 so that the summing
 # nodes and outputs of the two sides are mirror images, and the bias cell below the core.
 GAP = 48.0                      # core to bank, room for the trunks on each side
-BIAS_GAP = 40.0                 # bias cell to core
+BIAS_GAP = 10.0                 # bias cell to core
 PIN_DEPTH = 2.0                 # pin shapes at the macro's bottom edge
 
 SIGNAL = (0.8, 1.0)             # stub height (Metal4), trunk width (Metal5)

@@ -33,7 +33,7 @@ set devices {
     Rb   rppd 2    10.43 1  {out rb_switch}
     Rc   rppd 2    28    2  {out rc_switch}
     RDB  rppd 2    18.25 1  {vss vss}
-    Ca   cmim 48.6 48.6  3  {out sum}
+    Ca   cmim 47.6 47.6  3  {out sum}
     Cb   cmim 42.9 42.9  3  {out cb_switch}
 }
 

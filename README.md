@@ -31,10 +31,12 @@ Adavir is a fully differential baseband transimpedance amplifier for one I or Q 
 
 | Level | Kind | Contents |
 |---|---|---|
-| `ota`, `xcpair`, `cmfb`, `negcap`, `bias`, `fbbank` | xschem leaf cells in `cells/` | one block each |
-| `ota_core` | xschem, `cells/ota_core.sch`, drawn by `layout/ota_core.tcl` | ota, xcpair, cmfb and negcap, the unit that is drawn |
+| `ota`, `xcpair`, `cmfb`, `negcap` | xschem leaf cells in `cells/` | one block each |
+| `ota_core` | xschem, `cells/ota_core.sch`, drawn by `layout/ota_core.tcl` | ota, xcpair, cmfb and negcap |
+| `bias` | xschem, `cells/bias.sch`, drawn by `layout/bias.tcl` | reference mirrors, stack replica, tail servo and summing-node sinks |
+| `fbbank` | xschem, `cells/fbbank.sch`, drawn by `layout/fbbank.tcl` | one feedback bank, placed twice, the second mirrored |
 | `tia_core` | SPICE, `spice/tia_core.spice` | ota_core, bias and two banks, every loop break as a port pair |
-| `adavir_tia` | SPICE, `spice/adavir_tia.spice` | tia_core with each break pair joined, the product top |
+| `adavir_tia` | SPICE, `spice/adavir_tia.spice`, assembled by `layout/adavir_tia.py` | tia_core with each break pair joined, the product top and the macro |
 
 ## Pins
 
@@ -47,7 +49,7 @@ Adavir is a fully differential baseband transimpedance amplifier for one I or Q 
 | `iref` | input, current | 50 µA reference into the bias cell |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
 
-The product top is the SPICE subcircuit `adavir_tia` with the port order `vdd vss iref wide mid inp inn outp outn`. The IP holds no synthesised logic: the range decode is a few inverters and NOR gates inside `fbbank`, `xcpair` and `bias`, and the range-change rows cover it.
+The product top is the SPICE subcircuit `adavir_tia` with the port order `vdd vss iref wide mid inp inn outp outn`. The macro of the same name has these pins on Metal5 at its bottom edge, and `build/layout/adavir_tia.lef` is its LEF abstract. The xschem symbol `cells/adavir_tia.sym` places it in a user's schematic: it includes the SPICE top, and the schematic includes the levels below it, as `tests/cases/adavir_user.sch` does. The IP holds no synthesised logic: the range decode is a few inverters and NOR gates inside `fbbank`, `xcpair` and `bias`, and the range-change rows cover it.
 
 ## Results at typical
 
@@ -75,7 +77,7 @@ The [datasheet](doc/datasheet.md) gives the operating conditions, every row at e
 
 ## Commands
 
-    make          # builds the netlists, the layout and its extraction, and prints the typical results (the main job)
+    make          # builds the netlists, the layouts, the macro and their extractions, and prints the typical results (the main job)
     make test     # pytest, then signoff run on each configuration in signoff/ (what CI runs)
 
 `make` installs the Python packages it needs first. `.ci/run` installs the Debian and Python packages, then runs `make test` with an empty HOME, which builds all that `make` builds before it tests. The longer runs are make targets of their own, never part of `make` or `make test`:
@@ -96,8 +98,11 @@ The project needs `signoff`, the sign-off tool installed on the machine image, t
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/adavir.toml` | models | every row of the specification, on the extracted `ota_core` with the bias and bank schematics, at the five locked corners, at both supplies and at 27 C in the project's operating-range rows, at the crossings of MOS and passive corners, and with 60 fixed-seed samples where a row asks, in all three ranges, with the planted CMFB, bank-polarity, Miller-side and mid-switch faults |
+| `signoff/adavir.toml` | models | every row of the specification, on the extractions of `ota_core`, `bias` and `fbbank`, at the five locked corners, at both supplies and at 27 C in the project's operating-range rows, at the crossings of MOS and passive corners, and with 60 fixed-seed samples where a row asks, in all three ranges, with the planted CMFB, bank-polarity, Miller-side and mid-switch faults |
 | `signoff/ota_core.toml` | analog | DRC and LVS of the drawn core, the cancellation ratio of the core on its extraction at typical, slow_hot and fast_cold, and the planted layout fault |
+| `signoff/bias.toml` | analog | DRC and LVS of the drawn bias cell, and `vcm`, the sink current and the supply current of the cell alone on its extraction at typical, slow_hot and fast_cold |
+| `signoff/fbbank.toml` | analog | DRC and LVS of the drawn bank, its leg resistance and pole in each range on its extraction at typical, slow_hot and fast_cold, and the planted crossed-switch fault |
+| `signoff/adavir_tia.toml` | analog | DRC, LVS and the LEF abstract of the macro, and the wide and narrow bandwidths on the extraction of the whole macro at typical |
 | `signoff/headroom.toml` | models | VDS less VDSAT of the tails, loads, both pairs and the input cascodes in the wide and mid ranges, and the conductance budget of the cancellation ratio, on the schematic, because device operating points cannot be probed in an extraction and a C-only extraction has the schematic's operating point |
 
 The limits in `signoff/adavir.limits.toml` are a copy of the locked file and are never edited here. Every row, the mismatch rows included, is judged on the extraction. Stretch rows are printed and gate nothing. The planted faults are listed in the datasheet. `sweeps/crossings.toml` is not a sign-off configuration and CI does not run it.
@@ -111,7 +116,7 @@ The limits in `signoff/adavir.limits.toml` are a copy of the locked file and are
 | `benches/` | ngspice testbenches, with the shared bench conditions and Tian's probe in `benches/include/` |
 | `adavir/` | measurement package run after each bench (Tian's return ratio, phase margin, bandwidth, FFT, lock-in) |
 | `tests/` | pytest tests, their input netlists in `tests/cases/` and the planted faults in `tests/faults/` |
-| `layout/` | the Magic script of `ota_core`, its extraction and the GDS fix-ups |
+| `layout/` | the Magic scripts of the drawn blocks and their shared row machinery, the macro's placement script and LEF writer, the extraction and the GDS fix-ups |
 | `signoff/` | sign-off configurations, locked limits and the open items |
 | `sweeps/` | configurations of the sweeps outside CI (`make crossings`, `make negcap`, the HD3 amplitude sweep of `make datasheet`) |
 | `scripts/` | the typical table, the datasheet's generated tables and the plots |

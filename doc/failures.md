@@ -345,3 +345,28 @@ In the mid range's 60-sample latch rows, a few samples leave 4.6 to 5.6 mV betwe
 
 The mid range and the negative Miller stage took `signoff/adavir.toml` from 766 to about 1270 runs, and its first full run took 23 minutes on 8 cores, which with the other checks would pass the 30 minutes of CI. Bench `startup` now reads at 4 us on 20 ns steps, `tran` takes 10 ns steps, `loop` sweeps 300 kHz to 30 MHz, `xc` 300 kHz to 3 MHz, `outcap` 1 to 200 MHz, `hd3` 400 steps a period, the probe decks switch their sources with `alter` instead of a reset, and every operating point goes straight to gmin stepping (`noopiter`). Each change was checked against the runs before it on the same points (10 start-up samples, 183 points of the other benches), and the figures did not move beyond the last printed digit. `.ci/run` then took 1662 s, with the row check at 1125 s where the run before had taken 873 s on the same design, so the margin to 30 minutes is about 2 minutes and must be won back before rows are added.
 
+
+## Fault patch after a note was reworded
+
+The CI run of 582a519 failed with exit 2 after 1599 s: `mid_switch_polarity.patch` no longer applied, because its context held the text note beside M8 in `cells/fbbank.sch`, which that commit had reworded after the fault check ran. The patch was made again against the new file. Since then every patch is checked with `patch -p1 --dry-run` after any edit of a file it touches, and the fault builds rebuild only the block that the patch changes.
+
+## Bias cell on its extraction
+
+- MP7 and MPW were first drawn as one finger each (2.6 and 3 um) where the schematic has two fingers of 1.3 and 1.5 um, because a row cannot fit two tracks in 1.3 um. The model's narrow-width effect then lowered `vcm` by 4 mV on the extraction. Each is now drawn as two single devices in parallel, which keeps the schematic's finger width.
+- RC1 cut into four pieces, RPS into eight and RDA and RDB into three each cost 7 mV of `vcm` and 4.6 uA of sink current, from the added contact heads. Every resistor is now one piece except RPS (two pieces of 100 um).
+- Left after both: the extraction reads `vcm` 0.2 % and the sink current 0.7 to 1 % below the schematic (`signoff run signoff/bias.toml`), partly because MP1's finger width snaps to 4.14 um.
+
+## Feedback bank on its extraction
+
+- Ra in four pieces read 2.3 % high on the extraction, from the contact heads of each piece. Ra and Rc are now two pieces each, and the narrow leg reads 0.7 % above the schematic at typical (9573 against 9503 Ohm differential).
+- The first drawing had five EXTB.b errors, because each rppd piece gets its own EXTBlock and the pieces stood 0.6 um apart. They now stand 1.0 um apart. Six TM1.b notches went when the TopMetal1 straps of the capacitors were raised.
+- The shared capacitor row put the six MIM pieces of Ca and Cb in one line, which set the channels about 95 um out and gave `sum` metal2 stubs of about 90 um. The bank stands its capacitors in two columns of three.
+- Every pole of the bank reads 2 to 3 % lower on the extraction than on the schematic (the added perimeter of the split MIM pieces and the wiring beside Ca and Cb). `sum` carries 240 fF of wiring and `out` 99 fF.
+
+## Macro wiring
+
+The first macro failed DRC on 716 V3.b1 and 1280 V4.b1 errors, because the via arrays under the 3 um power stubs and 4 um trunks had more than three rows and columns at the 0.22 um spacing, and on 619 V4.c1 errors, because each Metal4 stub ended at the middle of its trunk. The arrays now use 0.29 um spacing, and each stub runs across the whole width of its trunk.
+
+## Bandwidth on the drawn bank
+
+With the bias cell and both banks on their extractions (`signoff run --only spec signoff/adavir.toml` before commit), bw_wide_target read 30.59 MHz at slow_hot, 1.08 V against 31, and bw_mid 14.88 MHz there against 15. The split MIM pieces of Ca and the wiring beside it add 2 to 4 % to each pole's capacitance (bench `bank`: the wide pole 2.2 % and the mid pole 4.3 % below the schematic's). Ca went from 48.6 to 47.6 um a side (3.55 to 3.41 pF), which gives 31.8 to 54.3 MHz wide, 15.4 to 25.4 MHz mid and 4.04 to 6.15 MHz narrow over the five corners at both supplies (`signoff sim -j 8 signoff/adavir.toml ac --corner slow_hot,fast_cold,typical --samples 0`, with the other corners from the run before).
