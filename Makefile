@@ -66,7 +66,7 @@ build/datasheet_hd3/command.txt: $(DATASHEET_INPUTS) sweeps/hd3_amplitude.toml s
 # PROCESS AND SHEET CROSSINGS
 # ss with the bcs passives, ff with the wcs ones, sf and fs with both, at both supplies and at -40,
 # 27 and 85 C, then each sheet resistance alone at its 3-sigma value at 27 C, with benches xc, loop,
-# ac and hd3 on the extracted core. The configuration stays out of signoff/, because CI runs every
+# ac and hd3 on the extracted blocks. The configuration stays out of signoff/, because CI runs every
 # configuration there and keeps the five locked corners. It writes the crossings table of
 # doc/datasheet.md and nothing else.
 CROSSINGS_BENCHES := xc loop ac hd3

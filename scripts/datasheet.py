@@ -159,8 +159,12 @@ def read_config(config):
 
 def describe_netlist(config, schematic_only=False):
     data = load_toml(config)
-    cells = data.get("library", {}).get("cells", [])
-    drawn = [] if schematic_only else [cell["name"] for cell in data.get("cell", []) if cell.get("extracted")]
+    library = data.get("library", {})
+    cells = library.get("cells", [])
+    own = {cell.get("name"): cell for cell in data.get("cell", [])}
+    # a cell's own entry overrides the library default, and "" takes the default away
+    drawn = [] if schematic_only else [name for name in cells
+                                       if own.get(name, {}).get("extracted", library.get("extracted", ""))]
     schematic = [name for name in cells if name not in drawn]
     parts = []
     if drawn:

@@ -934,6 +934,20 @@ def test_schematic_run_names_the_schematic():
         "`ota_core` and `bias` and `fbbank` from the schematic"
 
 
+@pytest.mark.parametrize("library, cells, expected", [
+    ('extracted = "build/layout/{cell}.spice"', "",
+     "`ota_core` and `bias` and `fbbank` from the C-only extraction"),
+    ('extracted = "build/layout/{cell}.spice"', '[[cell]]\nname = "bias"\nextracted = ""\n',
+     "`ota_core` and `fbbank` from the C-only extraction, `bias` from the schematic"),
+    ("", '[[cell]]\nname = "fbbank"\nextracted = "x.spice"\n',
+     "`fbbank` from the C-only extraction, `ota_core` and `bias` from the schematic"),
+])
+def test_library_default_extraction_counts_as_drawn(tmp_path, library, cells, expected):
+    config = tmp_path / "config.toml"
+    config.write_text(f'[library]\ncells = ["ota_core", "bias", "fbbank"]\n{library}\n\n{cells}')
+    assert datasheet.describe_netlist(config) == expected
+
+
 # CURVES
 def test_curves_take_each_range_at_typical(tmp_path):
     from scripts import plots

@@ -53,25 +53,25 @@ The product top is the SPICE subcircuit `adavir_tia` with the port order `vdd vs
 
 ## Results at typical
 
-`ota_core` is drawn in Magic and every figure below comes from its C-only extraction, with the bias cell and the two banks still on their schematics, at tt and 27 C, nominal sample. The figures are the typical column of the datasheet's run (`make datasheet`, `signoff sim -j 8 signoff/adavir.toml ... --out build/datasheet_run` at commit 4e50f93). The mid-range rows and the 15 MHz loop gain run at 1.08 and 1.32 V and not at 1.2 V, so those cells give both. The power excludes the 50 µA reference current, which the testbench feeds from its own supply.
+`ota_core`, the bias cell and the feedback bank are each drawn in Magic, and every figure below comes from their C-only extractions, at tt and 27 C, nominal sample. The figures are the typical column of the datasheet's run (`make datasheet`, `signoff sim -j 8 signoff/adavir.toml ... --out build/datasheet_run` at commit 68284a7). The mid-range rows and the 15 MHz loop gain run at 1.08 and 1.32 V and not at 1.2 V, so those cells give both. The power excludes the 50 µA reference current, which the testbench feeds from its own supply. The macro's own rows (bandwidth on its whole extraction) and the areas are in the datasheet.
 
 | Row | Bench | Wide | Mid | Narrow | Limit |
 |---|---|---|---|---|---|
-| bandwidth | ac | 40.7 MHz | 19.5 / 19.8 MHz | 4.99 MHz | 30 to 55, 15 to 27.5, 3.7 to 6.8 MHz |
+| bandwidth | ac | 41.4 MHz | 19.4 / 19.7 MHz | 4.94 MHz | 30 to 55, 15 to 27.5, 3.7 to 6.8 MHz |
 | loaded loop gain at 1 MHz | loop | 23.90 dB | 19.9 / 22.3 dB | | at least 18 dB (wide) |
-| loaded loop gain at 15 MHz (project) | loop | 15.3 / 16.0 dB | | | at least 12 dB |
-| HD3 at 0.5 Vppd (5 MHz wide, 2.5 MHz mid) | hd3 | -60.7 dBc | -55.1 / -58.2 dBc | | -42 dBc or better |
-| input noise at 1 MHz, 85 C | noise | | 5.46 pA/√Hz | 4.22 pA/√Hz | at most 14 pA/√Hz |
-| transimpedance against nominal | tran | -0.4 % | -5.1 % | +1.5 % | within ±15 % |
-| power | power | 9.67 mW | 9.33 mW | 9.13 mW | at most 11 mW |
-| phase margin, differential loop | stability | 80 deg | 91 / 89 deg | 90 deg | at least 45 deg |
-| phase margin, common-mode loop | stability | 75 deg | 66 / 62 deg | 58 deg | at least 45 deg |
-| start-up, common mode against its reference | startup | 6.7 mV | 11.4 / 15.1 mV | 19.2 mV | at most 30 mV |
+| loaded loop gain at 15 MHz (project) | loop | 15.2 / 15.9 dB | | | at least 12 dB |
+| HD3 at 0.5 Vppd (5 MHz wide, 2.5 MHz mid) | hd3 | -60.6 dBc | -55.1 / -58.2 dBc | | -42 dBc or better |
+| input noise at 1 MHz, 85 C | noise | | 5.45 pA/√Hz | 4.22 pA/√Hz | at most 14 pA/√Hz |
+| transimpedance against nominal | tran | -0.2 % | -4.2 % | +2.2 % | within ±15 % |
+| power | power | 9.67 mW | 9.32 mW | 9.12 mW | at most 11 mW |
+| phase margin, differential loop | stability | 79 deg | 91 / 89 deg | 89 deg | at least 45 deg |
+| phase margin, common-mode loop | stability | 73 deg | 64 / 60 deg | 57 deg | at least 45 deg |
+| start-up, common mode against its reference | startup | 6.8 mV | 11.5 / 15.2 mV | 19.2 mV | at most 30 mV |
 | start-up, differential output | startup | below 0.001 mV | below 0.001 mV | below 0.001 mV | at most 50 mV |
-| output common mode (project) | supply | 0.663 V | 0.657 V | 0.660 V | 0.64 to 0.68 V |
-| supply to output common mode at 1 kHz, 1.08 / 1.32 V (project) | supply | 0.066 / 0.042 | 0.064 / 0.041 | 0.063 / 0.040 | at most 0.1 V/V |
-| cancellation ratio at 1.08 / 1.32 V (project) | xc | 0.547 / 0.604 | 0.520 / 0.588 | 0.488 / 0.573 | at most 0.70 |
-| net output capacitance, least from 1 to 200 MHz, 1.08 / 1.32 V (project) | outcap | 10.6 / 10.4 pF | 10.6 / 10.4 pF | 11.7 / 12.2 pF | at least 4.5 pF |
+| output common mode (project) | supply | 0.661 V | 0.656 V | 0.659 V | 0.64 to 0.68 V |
+| supply to output common mode at 1 kHz, 1.08 / 1.32 V (project) | supply | 0.066 / 0.042 | 0.063 / 0.040 | 0.063 / 0.040 | at most 0.1 V/V |
+| cancellation ratio at 1.08 / 1.32 V (project) | xc | 0.548 / 0.604 | 0.522 / 0.590 | 0.489 / 0.574 | at most 0.70 |
+| net output capacitance, least from 1 to 200 MHz, 1.08 / 1.32 V (project) | outcap | 10.6 / 10.4 pF | 10.7 / 10.5 pF | 11.8 / 12.3 pF | at least 4.5 pF |
 
 The [datasheet](doc/datasheet.md) gives the operating conditions, every row at every corner and over the operating range with its worst point, the headroom and conductance budget, the crossings of MOS and passive corners, the behavioural model, the mode changes, the curves and the open items.
 
