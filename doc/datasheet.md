@@ -145,7 +145,7 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 | output_common_mode_mid (V) | mid | 0.656 |  |  |  |  | 0.64 to 0.68 | typical, 1.2 V, 27 C | 0.0156 |
 <!-- END GENERATED corners -->
 
-In this run every binding row is met at every locked corner, on the extracted core. The thinnest margins are the wide bandwidth (53.7 MHz at fast_cold against 55 MHz, and 31.5 MHz at slow_hot against the project's 31 MHz) and the common-mode phase margin in the narrow range at fast_cold (52.5 deg).
+In this run every binding row is met at every locked corner, on the three extractions. The thinnest margins are the wide bandwidth (54.3 MHz at fast_cold against 55 MHz, and 31.8 MHz at slow_hot against the project's 31 MHz) and the common-mode phase margin in the narrow range at fast_cold (51.4 deg).
 
 ### Operating range
 
@@ -485,7 +485,7 @@ From the LVS checks of `signoff run` (`build/signoff/adavir_tia/report.json`, `b
 
 ## Curves
 
-The curves are drawn by `scripts/plots.py` (`make plots`) from the same runs as the tables, on the extracted core. The transimpedance and the loop gain come from benches `ac` and `stability` at typical in each range, the noise from bench `noise` at the three 85 C corners, all in `build/datasheet_run`. The mid rows of these benches run at both supplies and not at 1.2 V, so the mid curves are drawn at 1.08 V, as their legend and title say. The two-tone and range-switching pictures come from the typical runs of `make records` in `build/records/`, on the model and on the extracted core.
+The curves are drawn by `scripts/plots.py` (`make plots`) from the same runs as the tables, on the three extractions. The transimpedance and the loop gain come from benches `ac` and `stability` at typical in each range, the noise from bench `noise` at the three 85 C corners, all in `build/datasheet_run`. The mid rows of these benches run at both supplies and not at 1.2 V, so the mid curves are drawn at 1.08 V, as their legend and title say. The two-tone and range-switching pictures come from the typical runs of `make records` in `build/records/`, on the model and on the extracted core.
 
 ![Transimpedance, all three ranges, typical](plots/transimpedance.png)
 
@@ -505,9 +505,9 @@ The HD3 curve is drawn from the amplitude sweep above, against the output amplit
 
 The mode-change picture is drawn from the slow_hot runs of benches `modeswitch`, `overdrive` and `noref` in the narrow range of the datasheet run.
 
-![Two tones at the wide range, typical, model and extracted core](plots/two_tone.png)
+![Two tones at the wide range, typical, model and extracted blocks](plots/two_tone.png)
 
-![Range change under a 2 MHz tone, typical, model and extracted core](plots/range_switching.png)
+![Range change under a 2 MHz tone, typical, model and extracted blocks](plots/range_switching.png)
 
 The layout pictures are drawn by `make layout-plot` from the GDS files that `make layout` and `make macro` write.
 
@@ -537,28 +537,28 @@ The planted fault `tests/faults/bank_polarity.patch` swaps the polarity of the b
 
 ### Two-tone and range-switching records
 
-`make records` runs these at one corner (typical unless `CORNER` says otherwise) and writes `doc/records.md`, which gives every figure with its run. The model's distortion is fitted at each corner to the third harmonic of the whole output side of `ota_core` (gates held, taps driving the pair, outputs swept differentially), so its HD3 at 5 MHz and 0.5 Vppd lands within 0.8 dB of the transistors' at every corner. The figures below are from `make records` at typical, at commit c75c40b, on the extracted core.
+`make records` runs these at one corner (typical unless `CORNER` says otherwise) and writes `doc/records.md`, which gives every figure with its run. The model's distortion is fitted at each corner to the third harmonic of the whole output side of `ota_core` (gates held, taps driving the pair, outputs swept differentially), so its HD3 at 5 MHz and 0.5 Vppd lands within 0.8 dB of the transistors' at every corner. The figures below are from `make records` at typical, at commit e64cea4, on the extractions of `ota_core`, `bias` and `fbbank`.
 
 | Record | Verilog-A model | Extracted transistors |
 |---|---|---|
-| HD3, 5 MHz, 0.5 Vppd, wide (dBc) | -60.4 | -60.7 |
-| IM3, 4.9 and 5.1 MHz, 0.5 Vppd in total, wide (dBc, lower / upper product) | -64.1 / -64.1 | -63.9 / -63.9 |
+| HD3, 5 MHz, 0.5 Vppd, wide (dBc) | -60.4 | -60.6 |
+| IM3, 4.9 and 5.1 MHz, 0.5 Vppd in total, wide (dBc, lower / upper product) | -64.1 / -64.0 | -63.9 / -63.9 |
 | OIP3, wide (dBV rms differential) | +10.9 | +10.9 |
 
 | Range change under a 2 MHz tone | Gain step, model / transistors (dB) | CM excursion, model / transistors (mV) | CM back within 10 mV, model / transistors (us) |
 |---|---|---|---|
-| wide to mid | +5.59 / +5.58 | 28.0 / 51.8 | 0.016 / 0.114 |
-| wide to narrow | +11.78 / +11.74 | 44.5 / 35.3 | 0.020 / 0.022 |
-| mid to wide | -5.59 / -5.58 | 26.5 / 33.7 | 0.016 / 0.209 |
-| mid to narrow | +6.20 / +6.16 | 22.7 / 22.2 | 0.018 / 0.169 |
-| narrow to wide | -11.79 / -11.74 | 43.0 / 24.9 | 0.020 / 0.068 |
-| narrow to mid | -6.20 / -6.16 | 34.8 / 14.4 | 0.017 / 0.119 |
+| wide to mid | +5.64 / +5.64 | 27.9 / 55.7 | 0.016 / 0.180 |
+| wide to narrow | +11.82 / +11.77 | 44.2 / 36.9 | 0.020 / 0.056 |
+| mid to wide | -5.64 / -5.64 | 26.4 / 31.8 | 0.016 / 0.294 |
+| mid to narrow | +6.18 / +6.13 | 21.4 / 28.0 | 0.018 / 0.247 |
+| narrow to wide | -11.82 / -11.77 | 42.7 / 11.1 | 0.019 / 0.014 |
+| narrow to mid | -6.18 / -6.14 | 33.1 / 20.1 | 0.017 / 0.190 |
 
-The model carries the common-mode loop's speed and the current step of the switched cross-coupled tail legs, both fitted from block runs, so its common-mode excursion at a range edge lies within a factor of 2 of the transistors' on five of the six edges. Its settling does not follow: when a switched leg connects, its gate starts at vss and takes charge from `nb` and from the sink gate, so the transistors' sinks drop out for 100 to 200 ns, while the model blends its parameters smoothly and settles in about 20 ns. Use the transistors, or bench `modeswitch`, for common-mode transients at a range change.
+The model carries the common-mode loop's speed and the current step of the switched cross-coupled tail legs, both fitted from block runs, so its common-mode excursion at a range edge lies within a factor of 2 of the transistors' on five of the six edges. Its settling does not follow: when a switched leg connects, its gate starts at vss and takes charge from `nb` and from the sink gate, so the transistors' sinks drop out for 100 to 200 ns, while the model blends its parameters smoothly and settles in about 20 ns, against 14 to 294 ns for the transistors. Use the transistors, or bench `modeswitch`, for common-mode transients at a range change.
 
 ## Mode changes
 
-Three testbenches show that a range change, an overdriven input or a missing reference cannot leave the TIA latched or biased wrongly. They run at every corner in every range, on the extracted core with the bias and bank schematics.
+Three testbenches show that a range change, an overdriven input or a missing reference cannot leave the TIA latched or biased wrongly. They run at every corner in every range, on the extractions of `ota_core`, `bias` and `fbbank`.
 
 - `modeswitch` moves one range pin once at a peak of a 2 MHz tone (0.25 Vppd in the narrow range), and its rows cover all six changes between the three ranges. A row sets the levels before the edge (`wide`, `mid`) and, where needed, after it (`wide_to`, `mid_to`). By default `wide` toggles and `mid` holds. The range in the table is the change it makes.
 - `overdrive` drives a 1 us differential pulse of four times full scale.
