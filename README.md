@@ -53,7 +53,7 @@ The product top is the SPICE subcircuit `adavir_tia` with the port order `vdd vs
 
 ## Results at typical
 
-`ota_core`, the bias cell and the feedback bank are each drawn in Magic, and every figure below comes from their C-only extractions, at tt and 27 C, nominal sample. The figures are the typical column of the datasheet's run (`make datasheet`, `signoff sim -j 8 signoff/adavir.toml ... --out build/datasheet_run` at commit 68284a7). The mid-range rows and the 15 MHz loop gain run at 1.08 and 1.32 V and not at 1.2 V, so those cells give both. The power excludes the 50 µA reference current, which the testbench feeds from its own supply. The macro's own rows (bandwidth on its whole extraction) and the areas are in the datasheet.
+`ota_core`, the bias cell and the feedback bank are each drawn in Magic, and every figure below comes from their C-only extractions, at tt and 27 C, nominal sample. The figures are the typical column of the datasheet's run (`make datasheet`, `signoff sim -j 8 signoff/adavir.toml ... --out build/datasheet_run` at commit 36decef). The mid-range rows and the 15 MHz loop gain run at 1.08 and 1.32 V and not at 1.2 V, so those cells give both. The power excludes the 50 µA reference current, which the testbench feeds from its own supply. The macro's own rows (bandwidth on its whole extraction) and the areas are in the datasheet.
 
 | Row | Bench | Wide | Mid | Narrow | Limit |
 |---|---|---|---|---|---|

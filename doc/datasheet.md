@@ -104,7 +104,7 @@ Every figure in the tables of this section comes from transistors. `ota_core`, t
 Each row is judged at the corners listed in its own entry, so a blank cell is a corner where the row is not judged. The rows of the behavioural model, of bench `source` and of the mode-change testbenches come from the same run but are given in their own sections further down. A mismatch row gives the worst of its 60 samples. Where a row has more than one point at a corner (both supplies, or 27 C as well), the cell gives the worst of them and names it in parentheses. The worst point column names the corner, supply and temperature of the value nearest the limit, and the margin is its distance to the limit in the row's unit. A negative margin is a missed row, and "incomplete" marks a row with a corner or point that left no figure.
 
 <!-- BEGIN GENERATED corners by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 68284a7, `ota_core` and `bias` and `fbbank` from the C-only extraction.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 36decef, `ota_core` and `bias` and `fbbank` from the C-only extraction.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -154,7 +154,7 @@ These project rows hold the specification's limits, and the project's design-cen
 The cascodes cut the output conductance, so the cross-coupled pair cancels 44 to 69 % of it over the whole range, where the signed-off design needed 73 to 80 %. The summing nodes hold about 38 pF each (20 pF of the mixer model and the input pair's gate), which sets the feedback factor above 5 MHz and the wide bandwidth at slow_hot. `doc/failures.md` records each attempt of this revision.
 
 <!-- BEGIN GENERATED range by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 68284a7, `ota_core` and `bias` and `fbbank` from the C-only extraction.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 36decef, `ota_core` and `bias` and `fbbank` from the C-only extraction.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -259,7 +259,7 @@ The mixer's resistance is not held to 250 Ohm, and the narrow channel's loop gai
 Holding the change within ±5 % needs about 11 dB of narrow loop gain. The cascoded OTA reaches it at every point, so both stretch rows are met, at both supplies at every corner and at 27 C beside the slow and fast process. Ra was re-sized for the higher loop gain (4.75 kOhm a side, from 5.86 kOhm).
 
 <!-- BEGIN GENERATED source by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 68284a7, `ota_core` and `bias` and `fbbank` from the C-only extraction.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 36decef, `ota_core` and `bias` and `fbbank` from the C-only extraction.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -291,7 +291,7 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 The stretch rows are printed and gate nothing. HD3 meets its -50 dBc at every corner. The wide loop gain at typical stays just short of its 24 dB.
 
 <!-- BEGIN GENERATED stretch by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 68284a7, `ota_core` and `bias` and `fbbank` from the C-only extraction.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 36decef, `ota_core` and `bias` and `fbbank` from the C-only extraction.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -305,7 +305,7 @@ From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability
 Power is the mean supply power over a transient at typical in each range, without the reference current. It includes the negative Miller stage, which spends most of the power that the smaller cross-coupled tail freed.
 
 <!-- BEGIN GENERATED power by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 68284a7, `ota_core` and `bias` and `fbbank` from the C-only extraction.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 36decef, `ota_core` and `bias` and `fbbank` from the C-only extraction.
 
 | Range | Power (mW) | Limit (mW) | Margin (mW) |
 |---|---|---|---|
@@ -321,7 +321,7 @@ The output common mode is `vcm`, which the bias cell sets from one PTAT current 
 The rows below read each tail's VDS less VDSAT at the operating point, the loads' VSD less VDSAT at the positive peak of a 0.5 Vppd output, and the input devices, cascodes and cross-coupled devices over the settled periods of the hd3 tone. The device probes behind these rows need the schematic's device names, so they run on the schematic of `ota_core`, whose operating point the C-only extraction shares.
 
 <!-- BEGIN GENERATED headroom by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit 68284a7 with uncommitted changes, `ota_core` and `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit 36decef, `ota_core` and `bias` and `fbbank` from the schematic.
 
 | Output common mode (mV) | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -360,7 +360,7 @@ From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datashe
 Bench `budget` of `signoff/headroom.toml` takes the gm and gds of every device at one output from the operating point, with the tap ratio of the sense string, and rebuilds the cancellation ratio from them. The NMOS side enters as the conductance into the cascode's drain with the input device's gate held, gds of the cascode times gds of the input device over the sum of the cascode's gm, gmb and both gds. The table gives every figure it prints at every point, so each term of r can be followed over supply, temperature and process. Conductances are in mS (`_ms`) or µS (`_us`), the feedback resistance in kOhm, and `r_rebuilt` is the tap ratio times the cross-coupled gm over the summed output conductance. Its row `conductance_budget` is in the table above. On the schematic at slow_cold and 1.32 V, `r_rebuilt` is 0.650 where bench `xc` measures 0.649 by Tian's method (`signoff sim` of both configurations at the five corners with `--samples 0`, while designing this revision).
 
 <!-- BEGIN GENERATED budget by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit 68284a7 with uncommitted changes, `ota_core` and `bias` and `fbbank` from the schematic.
+From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datasheet_headroom` at commit 36decef, `ota_core` and `bias` and `fbbank` from the schematic.
 
 | Corner, wide range | Supply | Temperature | gm_input_ms | gds_input_us | gm_cascode_ms | gds_cascode_us | g_stack_us | gds_fixed_load_us | gds_cmfb_load_us | gm_cross_ms | gds_cross_us | gds_input_tail_us | gds_cross_tail_us | feedback_kohm | g_feedback_us | g_sense_us | g_load_us | g_out_us | tap_ratio | r_rebuilt |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -427,7 +427,7 @@ From `signoff sim -j 8 sweeps/crossings.toml xc loop ac hd3 --out build/crossing
 Bench `hd3` takes an optional parameter `output_peak` (V peak differential, 0.25 V by default, which is the row's 0.5 Vppd) and sets its drive from an AC run for that output at each corner. The sweep below is run at typical and at the corner with the worst `hd3_wide` in the run above. Rows at other amplitudes are judged against the 0.5 Vppd limits by `signoff sim`, so its misses at 0.6 and 0.7 Vppd are expected, because the specification's row holds at 0.5 Vppd only.
 
 <!-- BEGIN GENERATED hd3 by scripts/datasheet.py -->
-From `signoff sim -j 8 sweeps/hd3_amplitude.toml hd3 --corner typical,slow_hot --samples 0 --at wide=1 --at output_peak=0.1,0.15,0.2,0.25,0.3,0.35 --out build/datasheet_hd3` at commit 68284a7 with uncommitted changes, `ota_core` and `bias` and `fbbank` from the C-only extraction. The worst `hd3_wide` corner of the run above is slow_hot.
+From `signoff sim -j 8 sweeps/hd3_amplitude.toml hd3 --corner typical,slow_hot --samples 0 --at wide=1 --at output_peak=0.1,0.15,0.2,0.25,0.3,0.35 --out build/datasheet_hd3` at commit 36decef, `ota_core` and `bias` and `fbbank` from the C-only extraction. The worst `hd3_wide` corner of the run above is slow_hot.
 
 | Output set (Vppd) | typical (dBc) | slow_hot (dBc) |
 |---|---|---|
@@ -520,7 +520,7 @@ Bench `model` (`python3 -m adavir.modelbench`) fits the parameters at each corne
 In the table below, "transistors" is the extracted `ota_core`, bias cell and banks, and "Verilog-A model" is the model with the parameters fitted at the same corner.
 
 <!-- BEGIN GENERATED model by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 68284a7, `ota_core` and `bias` and `fbbank` from the C-only extraction.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 36decef, `ota_core` and `bias` and `fbbank` from the C-only extraction.
 
 | Figure | Netlist | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -567,7 +567,7 @@ Three testbenches show that a range change, an overdriven input or a missing ref
 Settling is counted to a 10 mV band that must hold for at least 0.5 us before the record ends, so an output that never settles prints no figure and its row fails. The limits of the settling rows are 1 us, and the supply current with the reference open is held to 1 % of the normal current. The second table gives figures that the testbenches print and no row judges.
 
 <!-- BEGIN GENERATED modes by scripts/datasheet.py -->
-From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 68284a7, `ota_core` and `bias` and `fbbank` from the C-only extraction.
+From `signoff sim -j 8 signoff/adavir.toml ac tran power startup noise stability xc loop outcap source supply hd3 model modeswitch overdrive noref --out build/datasheet_run` at commit 36decef, `ota_core` and `bias` and `fbbank` from the C-only extraction.
 
 | Row | Range | typical | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Worst point | Margin |
 |---|---|---|---|---|---|---|---|---|---|
@@ -657,7 +657,7 @@ Items that are not met or not built stand in `signoff/pending`. The list below i
 <!-- BEGIN GENERATED pending by scripts/datasheet.py -->
 | Item | Reason |
 |---|---|
-| `stretch_rows` | loop_gain_wide_stretch 23.904 dB at typical against 24 dB (make datasheet run at commit 68284a7, extractions of ota_core, bias and fbbank). The negative Miller stage lifts the loop gain above 5 MHz and not at 1 MHz, and one more finger on the cross-coupled tail would take r at the ff and wcs crossing above the 0.70 centre. The stretch HD3 row is met (-52.1 dBc at worst, slow_hot). |
+| `stretch_rows` | loop_gain_wide_stretch 23.904 dB at typical against 24 dB (make datasheet run at commit 36decef, extractions of ota_core, bias and fbbank). The negative Miller stage lifts the loop gain above 5 MHz and not at 1 MHz, and one more finger on the cross-coupled tail would take r at the ff and wcs crossing above the 0.70 centre. The stretch HD3 row is met (-52.1 dBc at worst, slow_hot). |
 | `headroom_crossings` | On the schematic at the corners of sweeps/crossings.toml (benches op and swing of signoff/headroom.toml, both supplies, -40, 27 and 85 C, run once outside CI), the cross-coupled tail keeps 27.1 mV over VDSAT at ss with the bcs passives, -40 C, 1.08 V, wide, and the OTA tail 43.0 mV there at 85 C, against 50 mV. The input device keeps 16.5 mV over the hd3 swing at ss with the bcs passives, 85 C, 1.08 V, against 20 mV. With rppd alone at -3 sigma at typical, 1.08 V, the OTA tail keeps 47.0 mV and the cascode 18.9 mV. The PTAT current of the stack targets cancels the resistor corner only to first order, because its VGS difference falls as the current rises. Every locked corner meets these rows in CI. They were not run at these corners for the mid range. |
-| `hd3_stretch_crossings` | hd3_wide_stretch (-50 dBc) is met on every locked corner (-52.1 dBc at slow_hot, make datasheet at 68284a7), but the crossing sweep gives -47.7 dBc at ff MOS with the wcs passives, 1.08 V, 85 C (make crossings at 68284a7 with the uncommitted sweep configuration that takes the three extractions). make negcap gives -47.3 dBc there with and without the Miller capacitors, so HD3 at that point comes from the pairs' headroom at 1.08 V and 85 C, which one recorded attempt (the negative Miller stage) does not reach. |
+| `hd3_stretch_crossings` | hd3_wide_stretch (-50 dBc) is met on every locked corner (-52.1 dBc at slow_hot, make datasheet at 36decef), but the crossing sweep gives -47.7 dBc at ff MOS with the wcs passives, 1.08 V, 85 C (make crossings at 68284a7 with the uncommitted sweep configuration that takes the three extractions). make negcap gives -47.3 dBc there with and without the Miller capacitors, so HD3 at that point comes from the pairs' headroom at 1.08 V and 85 C, which one recorded attempt (the negative Miller stage) does not reach. |
 <!-- END GENERATED pending -->

@@ -331,7 +331,7 @@ The mid range takes Rc through a transmission gate beside Ra, Ca alone, a third 
 
 ## Model at a range edge
 
-The model follows the output common mode's excursion at a range change within a factor of 2 on four of the six edges on the schematic and on five on the extracted core, and its settling on one (`make records` at typical, commit c75c40b). When a switched leg connects, its gate starts at vss and takes charge from `nb` and from the sink gate, so the sinks drop out for 100 to 200 ns. The model blends its parameters smoothly with the pins and has no charge to share, so it settles in about 15 ns. Slowing its sinks or reference did not reproduce the tail. This stays a known limit of the model, and the range-change rows judge the transistors.
+The model follows the output common mode's excursion at a range change within a factor of 2 on four of the six edges on the schematic and on five on the extracted core, and its settling on one (`make records` at typical, commit c75c40b). When a switched leg connects, its gate starts at vss and takes charge from `nb` and from the sink gate, so the sinks drop out for 100 to 200 ns. The model blends its parameters smoothly with the pins and has no charge to share, so it settles in about 15 ns. Slowing its sinks or reference did not reproduce the tail. This stays a known limit of the model, and the range-change rows judge the transistors. With the bias cell and banks drawn (`make records` at e64cea4, three extractions) the excursion is still within a factor of 2 on five of the six edges (wide to mid at 1.996), and the transistors settle in 14 to 294 ns against about 20 ns for the model.
 
 ## Planted faults after the redraw
 
