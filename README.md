@@ -78,9 +78,9 @@ The [datasheet](doc/datasheet.md) gives the operating conditions, every row at e
 ## Commands
 
     make          # builds the netlists, the layouts, the macro and their extractions, and prints the typical results (the main job)
-    make test     # pytest, then signoff run on each configuration in signoff/ (what CI runs)
+    make test     # pytest and signoff run on each configuration in signoff/ (what CI runs)
 
-`make` installs the Python packages it needs first. `.ci/run` installs the Debian and Python packages, then runs `make test` with an empty HOME, which builds all that `make` builds before it tests. The longer runs are make targets of their own, never part of `make` or `make test`:
+`make` installs the Python packages it needs first. `.ci/run` installs the Debian and Python packages, then runs `make test` with an empty HOME, which builds all that `make` builds before it tests. `make test` runs `signoff/adavir.toml` on every core and, beside it on two, pytest and the other configurations, whose log it prints after the main run. The longer runs are make targets of their own, never part of `make` or `make test`:
 
 | Target | What it does |
 |---|---|

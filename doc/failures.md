@@ -370,3 +370,7 @@ The first macro failed DRC on 716 V3.b1 and 1280 V4.b1 errors, because the via a
 ## Bandwidth on the drawn bank
 
 With the bias cell and both banks on their extractions (`signoff run --only spec signoff/adavir.toml` before commit), bw_wide_target read 30.59 MHz at slow_hot, 1.08 V against 31, and bw_mid 14.88 MHz there against 15. The split MIM pieces of Ca and the wiring beside it add 2 to 4 % to each pole's capacitance (bench `bank`: the wide pole 2.2 % and the mid pole 4.3 % below the schematic's). Ca went from 48.6 to 47.6 um a side (3.55 to 3.41 pF), which gives 31.8 to 54.3 MHz wide, 15.4 to 25.4 MHz mid and 4.04 to 6.15 MHz narrow over the five corners at both supplies (`signoff sim -j 8 signoff/adavir.toml ac --corner slow_hot,fast_cold,typical --samples 0`, with the other corners from the run before).
+
+## Run time with the drawn blocks
+
+Drawing the bias cell, the bank and the macro added three analog configurations (DRC, LVS, pex, their rows, one fault), and the adavir faults now rebuild layouts as well as netlists. Run one after the other, these would have passed the 30 minutes of CI. Two changes hold it: `make test` builds its prerequisites with `make -j 8`, and pytest with every configuration but `signoff/adavir.toml` runs beside it on two workers, so the cores stay busy while the main run's last long transients finish. Each fault build rebuilds only the block that its patch changes. `.ci/run` on a clean clone of 9718582 then took 1499 s, with the adavir rows at 1268 s (1143 s when run alone) and its faults at 171 s.
