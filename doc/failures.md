@@ -339,7 +339,7 @@ The first `.ci/run` of this revision (clean clone of 995f265) failed its fault c
 
 ## Start-up figure read as a missing prefix
 
-In the mid range's 60-sample latch rows, a few samples leave 4.6 to 5.6 mV between the outputs after start-up, and signoff read `vod_mv` against the 200 mV bound as a figure that lacks its unit's prefix, so the rows were not measured. The figure is in mV as printed, so bench `startup` lists it in `as_printed`. The main job (`make`, typical corner alone) met the same on `noref_outputs_mid`, whose 0.27 mV at typical stood alone against the 10 mV bound, so bench `noref` lists `open_swing_mv` there as well. The sign-off run had judged it, because its other corners print larger swings.
+In the mid range's 60-sample latch rows, a few samples leave 4.6 to 5.6 mV between the outputs after start-up, and signoff read `vod_mv` against the 200 mV bound as a figure that lacks its unit's prefix, so the rows were not measured. The figure is in mV as printed, so bench `startup` lists it in `as_printed`. The main job (`make`, typical corner alone) met the same on `noref_outputs_mid`, whose 0.27 mV at typical stood alone against the 10 mV bound, so bench `noref` lists `open_swing_mv` there as well. The sign-off and datasheet runs, which read it at all five corners (0.26 to 0.49 mV), had measured and met it.
 
 ## Run time of the sign-off
 
