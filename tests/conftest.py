@@ -38,6 +38,21 @@ def post(bench, folder, module="adavir.post", **environment):
     return result.returncode, printed_figures(result.stdout), result.stderr
 
 
+def run_module(module, folder, monkeypatch, capsys):
+    """Run a post module's run() in this process on folder: (exit code, figures, stderr)."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = module.run()
+    output = capsys.readouterr()
+    return code, printed_figures(output.out), output.err
+
+
+def refused_by(module, folder, monkeypatch, capsys):
+    """The error of a post module that must refuse folder and print no figure."""
+    code, figures, error = run_module(module, folder, monkeypatch, capsys)
+    assert code != 0 and not figures
+    return error
+
+
 def printed_figures(text):
     """The figures of a post's output, 'name = value' a line."""
     figures = {}

@@ -1,10 +1,11 @@
 import math
+from functools import partial
 
 import numpy as np
 import pytest
 
 from adavir import bank as bank_module
-from conftest import post, printed_figures
+from conftest import post, run_module, refused_by
 from synthetic import write_wrdata
 
 SWEEP = np.logspace(4, 9, 101)
@@ -23,17 +24,8 @@ def make_folder(folder, values=None, sweep=SWEEP):
     return folder
 
 
-def run_inline(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = bank_module.run()
-    output = capsys.readouterr()
-    return code, printed_figures(output.out), output.err
-
-
-def refused(folder, monkeypatch, capsys):
-    code, figures, error = run_inline(folder, monkeypatch, capsys)
-    assert code != 0 and not figures
-    return error
+run_inline = partial(run_module, bank_module)
+refused = partial(refused_by, bank_module)
 
 
 # KNOWN ANSWERS

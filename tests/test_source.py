@@ -1,12 +1,13 @@
 import math
 import shutil
+from functools import partial
 
 import numpy as np
 import pytest
 
 from adavir import MeasurementError
 from adavir import source as source_module
-from conftest import CASES, simulate, printed_figures
+from conftest import CASES, simulate, run_module
 from synthetic import write_tian, write_wrdata
 
 SWEEP = np.logspace(5, 7, 41)
@@ -23,11 +24,7 @@ def make_folder(folder, changes=(-5.7, 4.2), nominal=8000.0, loop_gain=3.0):
     write_tian(folder, "diff", "dm", SWEEP, loop_gain / (1 + 1j * SWEEP / 1e9))
 
 
-def run_inline(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = source_module.run()
-    output = capsys.readouterr()
-    return code, printed_figures(output.out), output.err
+run_inline = partial(run_module, source_module)
 
 
 # KNOWN ANSWERS

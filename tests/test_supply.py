@@ -1,12 +1,13 @@
 import math
 import shutil
 import subprocess
+from functools import partial
 
 import numpy as np
 import pytest
 
 from adavir import supply as supply_module
-from conftest import CASES, ROOT, post, printed_figures
+from conftest import CASES, ROOT, post, run_module, refused_by
 from synthetic import write_wrdata
 
 SWEEP = np.logspace(2, 8, 121)
@@ -33,17 +34,8 @@ def make_folder(folder, sweep=SWEEP):
     return folder
 
 
-def run_inline(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = supply_module.run()
-    output = capsys.readouterr()
-    return code, printed_figures(output.out), output.err
-
-
-def refused(folder, monkeypatch, capsys):
-    code, figures, error = run_inline(folder, monkeypatch, capsys)
-    assert code != 0 and not figures
-    return error
+run_inline = partial(run_module, supply_module)
+refused = partial(refused_by, supply_module)
 
 
 # KNOWN ANSWERS
