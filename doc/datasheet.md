@@ -466,6 +466,8 @@ With Cn, from `signoff sim -j 8 sweeps/negcap.toml loop hd3 outcap --schematic -
 
 `layout/adavir_tia.py` reads the flat layouts of `ota_core`, `bias` and `fbbank`, places the core at the centre with a bank on each side (the left one mirrored, so the two summing nodes and outputs are mirror images) and the bias cell below the core, and joins them with straight wires. Each net leaves the Metal3 channel line of its block in Metal4 and runs in a Metal5 trunk in the gap beside the core. The script refuses a wire that comes within 0.5 µm of another net's metal on its own layer. Every pin stands on Metal5 at the bottom edge. `signoff run signoff/adavir_tia.toml` checks DRC, LVS against every level of the SPICE top in one netlist, the LEF abstract, and the wide and narrow bandwidths on the extraction of the whole macro at typical. The loop-gain benches stay on the extractions of the blocks, because the macro joins every loop-break pair.
 
+On the macro's extraction at typical the bandwidth is 41.1 MHz in the wide range and 4.92 MHz in the narrow one, against 41.4 and 4.94 MHz on the block extractions alone (`signoff run -j 8 signoff/adavir_tia.toml` at commit 1753d10, the same figures as that commit's `.ci/run`).
+
 ![Layout of the macro adavir_tia](plots/adavir_tia_layout.png)
 
 ### Area
@@ -477,7 +479,7 @@ From the LVS checks of `signoff run` (`build/signoff/adavir_tia/report.json`, `b
 
 | Block | Area (µm²) |
 |---|---|
-| adavir_tia | 659565 |
+| adavir_tia | 658112 |
 | ota_core | 161808 |
 | bias | 86173 |
 | fbbank | 25460 |

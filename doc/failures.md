@@ -374,3 +374,7 @@ With the bias cell and both banks on their extractions (`signoff run --only spec
 ## Run time with the drawn blocks
 
 Drawing the bias cell, the bank and the macro added three analog configurations (DRC, LVS, pex, their rows, one fault), and the adavir faults now rebuild layouts as well as netlists. Run one after the other, these would have passed the 30 minutes of CI. Two changes hold it: `make test` builds its prerequisites with `make -j 8`, and pytest with every configuration but `signoff/adavir.toml` runs beside it on two workers, so the cores stay busy while the main run's last long transients finish. Each fault build rebuilds only the block that its patch changes. `.ci/run` on a clean clone of 9718582 then took 1499 s, with the adavir rows at 1268 s (1143 s when run alone) and its faults at 171 s.
+
+## Macro figures from a stale build
+
+The first area table and macro rows in the datasheet (659,565 µm², 39.5 MHz wide and 4.82 MHz narrow) came from a `signoff run signoff/adavir_tia.toml` on a macro that had been assembled before Ca was re-centred, because `make macro` was not run after the bank was redrawn. The `.ci/run` of 1753d10, which builds everything afresh, read 658,112 µm², 41.1 MHz and 4.92 MHz. The macro was rebuilt and run again locally with the same figures, and the datasheet and its layout picture now come from that run.
