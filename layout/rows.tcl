@@ -505,11 +505,14 @@ proc mos_group {group names y0} {
     }
 
     # PMOS rows get a well tie strip every few rows, because the latch-up rule (LU.a) wants
-    # every p+ diffusion within 20 um of an n tie. Cascode islands stand too far from the ring
-    # for the substrate rule (LU.b), so their rows get substrate strips the same way.
+    # every part of a p+ diffusion within 20 um of an n tie. Cascode islands stand too far from
+    # the ring for the substrate rule (LU.b), so their rows get substrate strips the same way.
+    # The ring's sides stand more than 20 um from the middle of a wide row, so in any other NMOS
+    # group the rows between two ties span at most 36 um, which keeps every part of each row
+    # within about 19 um of the tie below or above it (LU.b).
     set pitch [row_height $fw]
     set block [expr {[llength $cascodes] ? $pitch + [row_height $fw_cascode] : $pitch}]
-    set tie_every [expr {$kind eq "pmos" || [llength $cascodes] ? max(1, int(18.0 / $block)) : 0}]
+    set tie_every [expr {$kind eq "pmos" || [llength $cascodes] ? max(1, int(18.0 / $block)) : max(1, int(36.0 / $block))}]
     set strips {}
     set y_row [expr {$y0 + 1.4}]
     set extent {}

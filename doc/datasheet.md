@@ -479,8 +479,8 @@ From the LVS checks of `signoff run` (`build/signoff/adavir_tia/report.json`, `b
 
 | Block | Area (µm²) |
 |---|---|
-| adavir_tia | 658112 |
-| ota_core | 161808 |
+| adavir_tia | 658952 |
+| ota_core | 162140 |
 | bias | 86173 |
 | fbbank | 25460 |
 <!-- END GENERATED area -->
