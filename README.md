@@ -53,7 +53,7 @@ The product top is the SPICE subcircuit `adavir_tia` with the port order `vdd vs
 
 ## Results at typical
 
-`ota_core`, the bias cell and the feedback bank are each drawn in Magic, and every figure below comes from their C-only extractions, at tt and 27 C, nominal sample. The figures are the typical column of the datasheet's run (`make datasheet`, `signoff sim -j 8 signoff/adavir.toml ... --out build/datasheet_run` at commit 36decef). The mid-range rows and the 15 MHz loop gain run at 1.08 and 1.32 V and not at 1.2 V, so those cells give both. The power excludes the 50 µA reference current, which the testbench feeds from its own supply. The macro's own rows (bandwidth on its whole extraction) and the areas are in the datasheet.
+`ota_core`, the bias cell and the feedback bank are each drawn in Magic, and every figure below comes from their C-only extractions, at tt and 27 C, nominal sample. The figures are the typical column of the datasheet's run (`make datasheet`, `signoff sim -j 8 signoff/adavir.toml ... --out build/datasheet_run` at commit 36decef). That run read `ota_core` before a substrate strip was added across its tail array, and benches `loop` and `ac` at typical on the extraction of commit 13b8f10 give the same loop-gain and bandwidth figures to the printed digit. The mid-range rows and the 15 MHz loop gain run at 1.08 and 1.32 V and not at 1.2 V, so those cells give both. The power excludes the 50 µA reference current, which the testbench feeds from its own supply. The macro's own rows (bandwidth on its whole extraction) and the areas are in the datasheet.
 
 | Row | Bench | Wide | Mid | Narrow | Limit |
 |---|---|---|---|---|---|
@@ -105,7 +105,7 @@ The project needs `signoff`, the sign-off tool installed on the machine image, t
 | `signoff/adavir_tia.toml` | analog | DRC, LVS and the LEF abstract of the macro, and the wide and narrow bandwidths on the extraction of the whole macro at typical |
 | `signoff/headroom.toml` | models | VDS less VDSAT of the tails, loads, both pairs and the input cascodes in the wide and mid ranges, and the conductance budget of the cancellation ratio, on the schematic, because device operating points cannot be probed in an extraction and a C-only extraction has the schematic's operating point |
 
-The limits in `signoff/adavir.limits.toml` are a copy of the locked file and are never edited here. Every row, the mismatch rows included, is judged on the extraction. Stretch rows are printed and gate nothing. The planted faults are listed in the datasheet. `sweeps/crossings.toml` is not a sign-off configuration and CI does not run it.
+The kit's KLayout deck, which `signoff` runs for DRC, flags an N+Activ shape under the latch-up rule LU.b only where no substrate tie reaches any part of it. `tests/test_latchup.py` therefore checks every part of N+Activ in each drawn block and in the macro against the rule's 20 µm (`layout/latchup.py`), and `make test` runs it with pytest. The limits in `signoff/adavir.limits.toml` are a copy of the locked file and are never edited here. Every row, the mismatch rows included, is judged on the extraction. Stretch rows are printed and gate nothing. The planted faults are listed in the datasheet. `sweeps/crossings.toml` is not a sign-off configuration and CI does not run it.
 
 ## Layout of the repository
 
@@ -116,7 +116,7 @@ The limits in `signoff/adavir.limits.toml` are a copy of the locked file and are
 | `benches/` | ngspice testbenches, with the shared bench conditions and Tian's probe in `benches/include/` |
 | `adavir/` | measurement package run after each bench (Tian's return ratio, phase margin, bandwidth, FFT, lock-in) |
 | `tests/` | pytest tests, their input netlists in `tests/cases/` and the planted faults in `tests/faults/` |
-| `layout/` | the Magic scripts of the drawn blocks and their shared row machinery, the macro's placement script and LEF writer, the extraction and the GDS fix-ups |
+| `layout/` | the Magic scripts of the drawn blocks and their shared row machinery, the macro's placement script and LEF writer, the extraction, the GDS fix-ups and the latch-up check |
 | `signoff/` | sign-off configurations, locked limits and the open items |
 | `sweeps/` | configurations of the sweeps outside CI (`make crossings`, `make negcap`, the HD3 amplitude sweep of `make datasheet`) |
 | `scripts/` | the typical table, the datasheet's generated tables and the plots |

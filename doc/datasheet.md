@@ -99,7 +99,7 @@ Range switching while a signal is present, overdrive recovery and the behaviour 
 
 ## Results over corners
 
-Every figure in the tables of this section comes from transistors. `ota_core`, the bias cell and the bank are each their own C-only Magic extraction with the fingers of each device merged (`make extract`), so every row runs on the three extractions. The wiring between the blocks is in the macro alone, which its own rows judge (see "Macro"). The tables between the `generated` markers are written by `scripts/datasheet.py` (`make datasheet`, with `make crossings` and `make negcap` for their own tables) from the `spec/values.csv` and the logs that `signoff sim` leaves in each run folder, and are never edited by hand. Each table names the command and commit of its run.
+Every figure in the tables of this section comes from transistors. `ota_core`, the bias cell and the bank are each their own C-only Magic extraction with the fingers of each device merged (`make extract`), so every row runs on the three extractions. The wiring between the blocks is in the macro alone, which its own rows judge (see "Macro"). The tables between the `generated` markers are written by `scripts/datasheet.py` (`make datasheet`, with `make crossings` and `make negcap` for their own tables) from the `spec/values.csv` and the logs that `signoff sim` leaves in each run folder, and are never edited by hand. Each table names the command and commit of its run. The runs at 36decef and earlier read an extraction of `ota_core` without the substrate strip across its tail array (see "Layout"). That strip moves every group above the tails up by 1.6 µm, leaves every device's size as it was, and adds 9 fF from `nb` and 0.7 fF from `tail` to `vss` (the two merged extractions compared device by device and by the capacitance between each pair of named nets). At commit 13b8f10, `signoff sim signoff/adavir.toml loop --corner typical --samples 0` and the same command with bench `ac` give every typical loop-gain and bandwidth figure of the table below to its printed digit.
 
 Each row is judged at the corners listed in its own entry, so a blank cell is a corner where the row is not judged. The rows of the behavioural model, of bench `source` and of the mode-change testbenches come from the same run but are given in their own sections further down. A mismatch row gives the worst of its 60 samples. Where a row has more than one point at a corner (both supplies, or 27 C as well), the cell gives the worst of them and names it in parentheses. The worst point column names the corner, supply and temperature of the value nearest the limit, and the margin is its distance to the limit in the row's unit. A negative margin is a missed row, and "incomplete" marks a row with a corner or point that left no figure.
 
@@ -466,7 +466,7 @@ With Cn, from `signoff sim -j 8 sweeps/negcap.toml loop hd3 outcap --schematic -
 
 `layout/adavir_tia.py` reads the flat layouts of `ota_core`, `bias` and `fbbank`, places the core at the centre with a bank on each side (the left one mirrored, so the two summing nodes and outputs are mirror images) and the bias cell below the core, and joins them with straight wires. Each net leaves the Metal3 channel line of its block in Metal4 and runs in a Metal5 trunk in the gap beside the core. The script refuses a wire that comes within 0.5 µm of another net's metal on its own layer. Every pin stands on Metal5 at the bottom edge. `signoff run signoff/adavir_tia.toml` checks DRC, LVS against every level of the SPICE top in one netlist, the LEF abstract, and the wide and narrow bandwidths on the extraction of the whole macro at typical. The loop-gain benches stay on the extractions of the blocks, because the macro joins every loop-break pair.
 
-On the macro's extraction at typical the bandwidth is 41.1 MHz in the wide range and 4.92 MHz in the narrow one, against 41.4 and 4.94 MHz on the block extractions alone (`signoff run -j 8 signoff/adavir_tia.toml` at commit 1753d10, the same figures as that commit's `.ci/run`).
+On the macro's extraction at typical the bandwidth is 41.1 MHz in the wide range and 4.92 MHz in the narrow one, against 41.4 and 4.94 MHz on the block extractions alone (`signoff run -j 4 signoff/adavir_tia.toml` at commit 13b8f10).
 
 ![Layout of the macro adavir_tia](plots/adavir_tia_layout.png)
 
@@ -636,6 +636,8 @@ The offset and latch rows stay far below their 50 mV bound because the circuit i
 `layout/ota_core.tcl` draws `ota_core` with the kit's Magic device generators from one table of device sizes. The input pair, the cross-coupled pair, the error pair, the CMFB diodes and the negative Miller stage's pair and tails are common-centroid arrays with a dummy unit at each end of every row. The Miller and coupling capacitors of the two sides stand side by side, mirrored, so the output stubs to them match. Each input-pair row has a cascode row directly above it in the same ABBA order, with a group of cascode fingers centred over each group of input fingers, and the cascode nodes `cp` and `cn` rise in mirrored metal3 lines through the input block. The outputs, gates and taps run in mirrored channels on both sides, and every port is labelled on metal3. `make layout` writes the GDS into `build/layout/` and adds the EXTBlock layer that Magic leaves off the rppd resistors. Its area is in "Area" above.
 
 `layout/bias.tcl` and `layout/fbbank.tcl` draw the bias cell and the bank from their own tables with the same row machinery (`layout/rows.tcl`). In the bias cell the summing-node sink pairs (MSA/MSB, MSC/MSD, MSE/MSF), the reference cascodes MN2/MN4 and MPA/MP5 are common-centroid pairs, the `nb` mirror (MN0, MN1, MN3, MA) and the PTAT mirror (MPT, MPN, MPM, MP3) are interleaved along their rows with dummies at the row ends, and the servo pair M9A/M9B stands mirrored, without dummies, in its own well on `es`. Each rppd and rsil group has a dummy piece at both ends, and the three MIM capacitors stand side by side. Devices whose finger width differs from their mirror's stand in rows of their own, so their matching rests on LVS sizes and the cell's own rows. In the bank, Ra and Rc are two pieces each and Rb one, between dummy pieces at both ends of the stack, and the PMOS halves of the range switches sit in wells of their own tied to `sum`. Ca and Cb stand side by side as two columns of three square pieces, which keeps the channels and the `sum` stubs short. The bank is one cell, and the macro places its second copy mirrored.
+
+Every MOS array stands in a substrate ring (NMOS) or a well ring (PMOS). The PMOS arrays and the cascoded input rows get a tie strip across the array every few rows, and any other NMOS array gets a substrate strip wherever its rows would span more than 36 µm, which puts one strip across the middle of the tail array of `ota_core`. Every part of each diffusion then lies within 20 µm of a tie, as the latch-up rules LU.a and LU.b require. The kit's KLayout deck, which `signoff` runs, flags an N+Activ shape under LU.b only where no tie reaches any part of it, so it passes a long row that touches its ring at the ends. `layout/latchup.py` checks every part of N+Activ in PWell against the pSD-PWell ties sized by 20 µm, with the deck's octagonal sizing, and `tests/test_latchup.py` runs it on the GDS of each drawn block and of the macro. At commit 13b8f10 (`python3 layout/latchup.py` on the GDS of `make layout macro`) the farthest N+Activ lies 15.0 µm from a tie in `ota_core` and in the macro, 11.8 µm in the bias cell and 6.3 µm in the bank. The check covers LU.b alone. A scratch run of the same reading of LU.a on the same files found every part of P+Activ in NWell within 20 µm of an n tie.
 
 Magic writes each finger as a device of its own, so `make extract` reads a flattened copy of the GDS and `layout/merge_fingers.py` joins the fingers of each device into one instance with `m`, with the junction areas kept. The kit scales the mismatch of an instance by m·W·L, so a merged device keeps the spread of the schematic's single instance, and every row, the mismatch rows included, is judged on the extraction. At typical this netlist gives the same bandwidth, cancellation ratio and HD3 as Magic's per-finger one to the last printed digit (`signoff sim signoff/adavir.toml ac xc hd3 --corner typical --samples 0` on both netlists), and it runs a transient many times faster.
 

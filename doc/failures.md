@@ -378,3 +378,9 @@ Drawing the bias cell, the bank and the macro added three analog configurations 
 ## Macro figures from a stale build
 
 The first area table and macro rows in the datasheet (659,565 µm², 39.5 MHz wide and 4.82 MHz narrow) came from a `signoff run signoff/adavir_tia.toml` on a macro that had been assembled before Ca was re-centred, because `make macro` was not run after the bank was redrawn. The `.ci/run` of 1753d10, which builds everything afresh, read 658,112 µm², 41.1 MHz and 4.92 MHz. The macro was rebuilt and run again locally with the same figures, and the datasheet and its layout picture now come from that run.
+
+## Substrate ties of the tail array
+
+A check of LU.b on every part of N+Activ, run outside the project on the GDS of 04de390, found two rows of the tail array of `ota_core` (M0, M4A and M6) beyond 20 µm of a substrate tie, at (0, 24.97) and (0, 34.57) in the core and in the macro. The array stood in six rows of 127 µm inside its ring alone, so the ring's sides are more than 60 µm from the middle of each row and the middle two rows lay up to 28.5 µm from the ring's top and bottom. The kit's deck, which `signoff` runs, passed them, because it flags only an N+Activ shape that no tie reaches anywhere.
+- Fix: an NMOS array without cascodes gets a substrate strip wherever its rows would span more than 36 µm, which puts one strip across the tail array. The farthest N+Activ now lies 15.0 µm from a tie in `ota_core` (`python3 layout/latchup.py` at 13b8f10). The bias cell and the bank come out unchanged (KLayout XOR of every layer).
+- `tests/test_latchup.py` runs that check on every drawn block and on the macro.
