@@ -99,7 +99,7 @@ Range switching while a signal is present, overdrive recovery and the behaviour 
 
 ## Results over corners
 
-Every figure in the tables of this section comes from transistors. `ota_core`, the bias cell and the bank are each their own C-only Magic extraction with the fingers of each device merged (`make extract`), so every row runs on the three extractions. The wiring between the blocks is in the macro alone, which its own rows judge (see "Macro"). The tables between the `generated` markers are written by `scripts/datasheet.py` (`make datasheet`, with `make crossings` and `make negcap` for their own tables) from the `spec/values.csv` and the logs that `signoff sim` leaves in each run folder, and are never edited by hand. Each table names the command and commit of its run. The runs at 36decef and earlier read an extraction of `ota_core` without the substrate strip across its tail array (see "Layout"). That strip moves every group above the tails up by 1.6 µm, leaves every device's size as it was, and adds 9 fF from `nb` and 0.7 fF from `tail` to `vss` (the two merged extractions compared device by device and by the capacitance between each pair of named nets). At commit 13b8f10, `signoff sim signoff/adavir.toml loop --corner typical --samples 0` and the same command with bench `ac` give every typical loop-gain and bandwidth figure of the table below to its printed digit.
+Every figure in the tables of this section comes from transistors. `ota_core`, the bias cell and the bank are each their own C-only Magic extraction with the fingers of each device merged (`make extract`), so every row runs on the three extractions. The wiring between the blocks is in the macro alone, which its own rows judge (see "Macro"). The tables between the `generated` markers are written by `scripts/datasheet.py` (`make datasheet`, with `make crossings` and `make negcap` for their own tables) from the `spec/values.csv` and the logs that `signoff sim` leaves in each run folder, and are never edited by hand. Each table names the command and commit of its run. The runs at 36decef and earlier read an extraction of `ota_core` without the substrate strip across its tail array (see "Layout"). That strip moves every group above the tails up by 1.6 µm, leaves every device's size as it was, and adds 9 fF from `nb` and 0.7 fF from `tail` to `vss` (the two merged extractions compared device by device and by the capacitance between each pair of named nets). On the layout of commit 13b8f10, `signoff sim -j 8 signoff/adavir.toml loop --corner typical --samples 0` and the same command with bench `ac` give every typical loop-gain and bandwidth figure of the table below to its printed digit.
 
 Each row is judged at the corners listed in its own entry, so a blank cell is a corner where the row is not judged. The rows of the behavioural model, of bench `source` and of the mode-change testbenches come from the same run but are given in their own sections further down. A mismatch row gives the worst of its 60 samples. Where a row has more than one point at a corner (both supplies, or 27 C as well), the cell gives the worst of them and names it in parentheses. The worst point column names the corner, supply and temperature of the value nearest the limit, and the margin is its distance to the limit in the row's unit. A negative margin is a missed row, and "incomplete" marks a row with a corner or point that left no figure.
 
@@ -404,7 +404,7 @@ From `signoff sim -j 8 signoff/headroom.toml op swing budget --out build/datashe
 The headroom rows of `signoff/headroom.toml` were run once at the same corners, on the schematic, outside CI. They miss at ss with the bcs passives (the cross-coupled tail 27.1 mV at -40 C and the input device 16.5 mV over the hd3 swing at 85 C, both at 1.08 V) and with rppd alone at -3 sigma (the cascode 18.9 mV at 1.08 V). These figures stand in `signoff/pending`, and `doc/failures.md` gives the cause.
 
 <!-- BEGIN GENERATED crossings by scripts/datasheet.py -->
-From `signoff sim -j 8 sweeps/crossings.toml xc loop ac hd3 --out build/crossings` at commit 68284a7 with uncommitted changes, `ota_core` and `bias` and `fbbank` from the C-only extraction.
+From `signoff sim -j 8 sweeps/crossings.toml xc loop ac hd3 --out build/crossings` at commit 2e5d39c, `ota_core` and `bias` and `fbbank` from the C-only extraction.
 
 | Figure | Range | Worst | Corner | Supply | Temperature | Limit | Margin | Target | Margin to target |
 |---|---|---|---|---|---|---|---|---|---|
@@ -466,7 +466,7 @@ With Cn, from `signoff sim -j 8 sweeps/negcap.toml loop hd3 outcap --schematic -
 
 `layout/adavir_tia.py` reads the flat layouts of `ota_core`, `bias` and `fbbank`, places the core at the centre with a bank on each side (the left one mirrored, so the two summing nodes and outputs are mirror images) and the bias cell below the core, and joins them with straight wires. Each net leaves the Metal3 channel line of its block in Metal4 and runs in a Metal5 trunk in the gap beside the core. The script refuses a wire that comes within 0.5 µm of another net's metal on its own layer. Every pin stands on Metal5 at the bottom edge. `signoff run signoff/adavir_tia.toml` checks DRC, LVS against every level of the SPICE top in one netlist, the LEF abstract, and the wide and narrow bandwidths on the extraction of the whole macro at typical. The loop-gain benches stay on the extractions of the blocks, because the macro joins every loop-break pair.
 
-On the macro's extraction at typical the bandwidth is 41.1 MHz in the wide range and 4.92 MHz in the narrow one, against 41.4 and 4.94 MHz on the block extractions alone (`signoff run -j 4 signoff/adavir_tia.toml` at commit 13b8f10).
+On the macro's extraction at typical the bandwidth is 41.1 MHz in the wide range and 4.92 MHz in the narrow one, against 41.4 and 4.94 MHz on the block extractions alone (`signoff run -j 4 signoff/adavir_tia.toml` on the layout of commit 13b8f10, and the same figures in the `.ci/run` of 2e5d39c).
 
 ![Layout of the macro adavir_tia](plots/adavir_tia_layout.png)
 
@@ -663,5 +663,5 @@ Items that are not met or not built stand in `signoff/pending`. The list below i
 |---|---|
 | `stretch_rows` | loop_gain_wide_stretch 23.904 dB at typical against 24 dB (make datasheet run at commit 36decef, extractions of ota_core, bias and fbbank). The negative Miller stage lifts the loop gain above 5 MHz and not at 1 MHz, and one more finger on the cross-coupled tail would take r at the ff and wcs crossing above the 0.70 centre. The stretch HD3 row is met (-52.1 dBc at worst, slow_hot). |
 | `headroom_crossings` | On the schematic at the corners of sweeps/crossings.toml (benches op and swing of signoff/headroom.toml, both supplies, -40, 27 and 85 C, run once outside CI), the cross-coupled tail keeps 27.1 mV over VDSAT at ss with the bcs passives, -40 C, 1.08 V, wide, and the OTA tail 43.0 mV there at 85 C, against 50 mV. The input device keeps 16.5 mV over the hd3 swing at ss with the bcs passives, 85 C, 1.08 V, against 20 mV. With rppd alone at -3 sigma at typical, 1.08 V, the OTA tail keeps 47.0 mV and the cascode 18.9 mV. The PTAT current of the stack targets cancels the resistor corner only to first order, because its VGS difference falls as the current rises. Every locked corner meets these rows in CI. They were not run at these corners for the mid range. |
-| `hd3_stretch_crossings` | hd3_wide_stretch (-50 dBc) is met on every locked corner (-52.1 dBc at slow_hot, make datasheet at 36decef), but the crossing sweep gives -47.7 dBc at ff MOS with the wcs passives, 1.08 V, 85 C (make crossings at 68284a7 with the uncommitted sweep configuration that takes the three extractions). make negcap gives -47.3 dBc there with and without the Miller capacitors, so HD3 at that point comes from the pairs' headroom at 1.08 V and 85 C, which one recorded attempt (the negative Miller stage) does not reach. |
+| `hd3_stretch_crossings` | hd3_wide_stretch (-50 dBc) is met on every locked corner (-52.1 dBc at slow_hot, make datasheet at 36decef), but the crossing sweep gives -47.7 dBc at ff MOS with the wcs passives, 1.08 V, 85 C (make crossings at 2e5d39c, on the three extractions). make negcap gives -47.3 dBc there with and without the Miller capacitors, so HD3 at that point comes from the pairs' headroom at 1.08 V and 85 C, which one recorded attempt (the negative Miller stage) does not reach. |
 <!-- END GENERATED pending -->
